@@ -1,0 +1,143 @@
+"""Running the project's ngspice decks, under signoff or by hand while designing."""
+
+import os
+import re
+import string
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+# hand runs only: signoff writes the real header, with the corner's passives
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "typical"),
+    "ss": ("ss", 1.71, 125, "high"),
+    "ff": ("ff", 1.89, -40, "low"),
+}
+
+
+def _section(path, name):
+    """The cards of one section of the kit's model library, with the sections it calls written out."""
+    text = path.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
+    for line in body.split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """Where a run's files go, and the header and netlist that its decks include."""
+
+    def __init__(self, corner=None, name="run"):
+        self.cpu = {}
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            return
+        self.corner = corner or "tt"
+        process, self.vdd, self.temp, passives = CORNERS[self.corner]
+        self.folder = ROOT / "build" / "dev" / f"{name}-{self.corner}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        self.header = self.folder / "header.spice"
+        # the kit pairs its passive corners with typical devices only, so they are swapped in here
+        lines = list(_section(KIT / "libs.tech/combined/sky130.lib.spice", process))
+        if passives != "typical":
+            lines = [line.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+                     .replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}") for line in lines]
+        lines += [f".temp {self.temp}", f".param vdd={self.vdd}"]
+        self.header.write_text("\n".join(lines) + "\n")
+        self.netlist = self.folder / "cells.spice"
+        cells = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice")))
+        standard = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        self.netlist.write_text(cells + f"\n.include {standard}\n")
+
+    def seeded_header(self, seed):
+        """The corner's header drawing mismatch sample `seed`: ngspice keeps the first seed it reads."""
+        path = self.folder / f"header_seed{seed}.spice"
+        path.write_text(f".option seed={seed}\n" + self.header.read_text())
+        return path
+
+    def render(self, template, **values):
+        text = (ROOT / template).read_text() if not isinstance(template, str) or "\n" not in template else template
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "VDD": self.vdd, "HALF": self.vdd / 2, "HIGH": 0.9 * self.vdd, "TEMP": self.temp}
+        return string.Template(text).substitute(fields | {key.upper(): value for key, value in values.items()})
+
+    def run(self, template, name, **values):
+        """Run a deck and return its printed figures; any error or failed measure raises."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(self.render(template, **values))
+        log = self.folder / f"{name}.log"
+        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+        if "SIGNOFF_HEADER" not in os.environ:
+            environment["SPICE_USERINIT_DIR"] = str(self.folder)
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        text = log.read_text(errors="replace")
+        problems = errors(text)
+        if code != 0 or problems:
+            raise SimulationError(f"{deck.name}: {problems[:2] or ['exit code ' + str(code)]}; see {log}")
+        return figures(text)
+
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|undefined parameter|"
+                   r"unable to open|could not find a valid modelname|too (few|many) parameters", re.I)
+FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", re.I)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
+
+
+def errors(text):
+    lines = text.split("\n")
+    found = [line.strip() for line in lines if ERROR.search(line)]
+    found += [f"measure {match[1] or match[2]} failed" for match in map(FAILED.match, lines) if match]
+    return found
+
+
+def figures(text):
+    """{name: value} of every 'name = number' line; a name printed twice keeps its last value."""
+    found = {}
+    for line in text.split("\n"):
+        if match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def vectors(path):
+    """Columns of an ngspice wrdata file: {name: list of floats}, the time column as 'time'."""
+    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    if not rows:
+        raise SimulationError(f"{path} is empty")
+    header = rows[0]
+    if all(_is_number(word) for word in header):
+        raise SimulationError(f"{path} has no header line (set wr_vecnames)")
+    data = rows[1:]
+    if not data or any(len(row) != len(header) or not all(map(_is_number, row)) for row in data):
+        raise SimulationError(f"{path} has a garbled row")
+    columns = {name: [float(row[index]) for row in data] for index, name in enumerate(header)}
+    columns["time"] = columns[header[0]]
+    return columns
+
+
+def _is_number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False

@@ -1,0 +1,133 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and its fix.
+
+Behavioural oscillator ran slow at coarse time steps
+    With the maximum step at 1/200 of the fb period, the quadrature oscillator of
+    ``spice/vco_behavioural.sp`` ran 81 ppm slow and drifted 1.6 ps per cycle, because trap
+    integration shortens the rotation of two integrators by (ωh)²/12. Runs of the model use a
+    maximum step under 1/400 of the fb period, which leaves 0.32 ps per cycle.
+
+``pi`` unknown in ``.param``
+    ngspice's ``.param`` expressions do not know ``pi``, so the behavioural subcircuit failed to
+    parse. The model writes 2π as a number.
+
+Parameter measures fail under ``ngbehavior=hsa``
+    ``.meas ... param='...'`` failed with "insertnumber fails" in the model's check deck. That deck
+    does its arithmetic in ``.control`` with ``meas``, ``let`` and ``print``.
+
+Spur amplitude biased by the ripple's harmonics
+    Fitting the mean, a drift line and the fref sine together read the pump ripple 0.23 % low,
+    because the harmonics leaked into the drift line. The drift is fitted to the mean of each
+    reference cycle and the straight segments are integrated exactly.
+
+Lock reported with fb stopped
+    An fb that stopped halfway through the lock window still passed the lock check, because the
+    frequency from its remaining edges looked right. The check requires exactly one fb edge for
+    every reference cycle and reports the slipped cycles.
+
+Weak PMOS headroom in the vtoi replica
+    pfet_01v8 at L = 1 µm has a threshold near 1 V, so a scaled header replica sat at vpg ≈ 0.3 V
+    and a plain copy of the footer diode went into triode and lost current. A wide, low-overdrive
+    NMOS diode now carries the tuning current, and its copy drives the header replica.
+
+Fold node too close to the rail in vtoi
+    The folded node first sat at 1.5 V because the PMOS with its gate at vss was narrow, so its
+    source PMOS lost current and compressed the top of the tuning range. It was widened to
+    W = 20 µm with its bulk at its source, which brought the node to 1.2 V.
+
+False DC solutions from xhigh_po
+    The xhigh_po model's voltage-coefficient factor goes negative at high field. Newton and gmin
+    stepping then converged to states with internal nodes at ±1200 V at ss and ff. A wider xhigh_po
+    and a reordered string did not help, so every xhigh_po was replaced by high_po. The zero-TC mix
+    of the plan is therefore not built, and the reference current carries high_po's temperature
+    coefficient.
+
+Slow bias start-up from the vmid filter
+    The amplifier's reference shared its divider with the vmid filter, so the icp settling followed
+    the vmid RC (about 1 µs at tt). A divider of its own for vmid brought the tt start-up to 120 ns.
+
+Bias start-up read from a ringing ammeter
+    The start-up deck seemed to show icp creeping for microseconds at ff and settling in 1.24 µs
+    at ss. Plain trap integration leaves the kit's internal body-resistor nodes ringing from step
+    to step, so the ammeter alternated by several µA while the transistor currents had settled.
+    The deck uses ``method=trap xmu=0.45`` (gear gave the same result), and it fails if icp moves in
+    its final window or differs from the DC solution.
+
+Slow vmid settling
+    vmid took 1.6 µs to settle to 1 % because its divider of 39 kΩ units drove 1.7 pF. The divider
+    units were cut to a third of that length and the enable switch widened, so vmid settles in
+    0.72 µs at worst for 7 µW more.
+
+Off-state current path in the pump's matching amplifier
+    With en low, an NMOS pulled nbias to ground, and the amplifier's lvt load then fed 66 µA through
+    its input pair into that pull-down at ss. The pull-down was removed, because the series enable
+    switches already turn both sinks off.
+
+Down switch could not pass 1.2 V
+    At 1.71 V and −40 °C a regular NMOS switch with its gate at vdd cannot pass 1.2 V, so the
+    replica sink lost control and Idn fell to 0.01 µA. The down switches and their replica are lvt
+    NMOS.
+
+Pump amplifier's NMOS half died near 1.2 V at ss and −40 °C
+    Its regular PMOS loads needed a source-gate voltage of 1.24 V, which pushed the pair into triode
+    near 1.2 V and collapsed the output to 0.48 V. The loads are lvt PMOS.
+
+Steering charge error from driver skew
+    With up from a buffer and upb from an inverter, about 60 ps apart, the down side saw a gap with
+    both switches off and recharged from vctrl, about 1.5 fC a cycle (roughly 75 ps of static phase
+    error). The up switches are lvt devices and the complementary drives are matched in timing.
+
+Slew-limited preset
+    The preset driver's output gate had to swing 1.2 V through a 1 pF Miller capacitor on a 10 µA
+    tail, so settling took 406 ns at ss and −40 °C. The input pair's W/L was halved and the tail
+    doubled, which keeps the unity-gain frequency and brings settling to 300 ns.
+
+The ring would not starve
+    The first ring used 0.3 µm inverters with 0.4× assists and stayed inverter-limited at 460 to
+    850 MHz, drawing far less than the replica current, so f did not follow I. Minimum-length
+    inverters scaled up about 3× made the ring current-limited (f ∝ I^0.85).
+
+Plain PMOS headers had no headroom
+    pfet_01v8 at L = 1 µm needed a gate drive of about 1.5 V at 300 µA because its threshold is
+    about 1 V. An lvt header of the same length fixed it, and widening it to 108 µm also evened
+    rise and fall (from 156/139 to 144/141 ps).
+
+Holding only n0 and n4 did not give a differential start
+    With the starved rails cut, the two holds fought each other through the stage's back-fed rail
+    (n0 and n4 ended at 0.20 and 0.24 V, with up to 420 µA flowing), and the ring once latched in
+    its common mode. All eight nodes are now held in one snapshot of the oscillation through weak
+    L = 1 µm switches, which leaves one stage in conflict, 9 to 29 µA, and a start at every corner.
+
+A measure started exactly at a crossing skipped it
+    ``meas ... td=`` set exactly at a crossing skips that crossing, which doubled the period in the
+    spacing loop of the ring deck. Each next edge is searched from half a cycle earlier.
+
+Lock window spread over corners
+    The first ``wide`` discriminator clocked a flip-flop with the first edge of the pair, delayed
+    through gates and a poly and MIM RC. Its threshold ran from 310 ps (ff) to 544 ps (ss), wider
+    than the 0.3 to 0.5 ns window, because the passives spread with the corners like the gates.
+    The RC is now driven from the XOR pulse itself, so gate delays cancel, with an NMOS gate
+    capacitor and a PMOS detector about one threshold below vdd. The spread fell to 335 to 467 ps.
+
+A discriminator that could miss a cycle
+    The first discriminator was clocked only when the delayed edge crossed the receiver threshold,
+    so a short phase pair could leave ``wide`` stale at 1. The result is captured at the end of
+    every pair (NOR of the two flip-flops) and the detector is cleared after the capture.
+
+Reset resistor broke the slow and fast corners
+    A ``res_xhigh_po_0p35`` symbol writes ``m=1`` and the passives file re-includes the resistor
+    models, so the PFD deck failed at ss and ff with "Too few parameters for subcircuit type pfd".
+    The generic ``res_xhigh_po`` symbol with W = 0.35 µm fixed it.
+
+Simulator stall on coincident breakpoints
+    The PFD sweep stopped with "timestep too small" at some skews, because the breakpoints of the
+    ref and fb pulse sources nearly coincided. ``.option minbreak=1e-12`` in the deck fixed it.
+
+Slow start of the starving gates
+    vtoi's replicas carry 1/9 of a stage's current into 3.7 pF of header gates, so vpg takes about
+    30 ns to settle after the ring is released, and the first tuning runs read the frequency 2.5 %
+    high. vtoi is enabled with the references (its own reference filter takes about 1 µs), the
+    ring's start switches hold the starving gates until the ring is released, and the tuning decks
+    average 16 cycles after the 40th.

@@ -1,0 +1,162 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+FREF = 50e6
+
+
+def square(rising, width, time, edge=20e-12):
+    """A 0..VDD pulse train with the given rising edges, sampled on time."""
+    value = np.zeros_like(time)
+    for start in rising:
+        up = np.clip((time - start) / edge, 0, 1)
+        down = np.clip((time - start - width) / edge, 0, 1)
+        value += up - down
+    return VDD * value
+
+
+def grid(stop, step=10e-12):
+    return np.arange(0, stop, step)
+
+
+def settling_case(tau=0.3e-6, initial=2e-9, stop=3e-6, fb_rate=FREF):
+    time = grid(stop, 20e-12)
+    ref_edges = np.arange(5e-9, stop - 10e-9, 1 / FREF)
+    fb_edges = [5e-9 + k / fb_rate + initial * math.exp(-(k / FREF) / tau) for k in range(len(ref_edges))]
+    fb_edges = [edge for edge in fb_edges if edge < stop - 10e-9]
+    return time, square(ref_edges, 10e-9, time), square(fb_edges, 5e-9, time)
+
+
+def test_settling_lock_time_and_sign():
+    time, ref, fb = settling_case()
+    locked, figures = measure.settling(time, ref, fb, VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+    assert locked
+    expected = 0.3e-6 * math.log(2 / 0.3)
+    assert abs(figures["lock_time_s"] - expected) < 25e-9
+    assert 0 < figures["mean_phase_error_s"] < 1e-12
+
+
+def test_settling_slower_decay_doubles_the_lock_time():
+    time, ref, fb = settling_case(tau=0.6e-6)
+    _, figures = measure.settling(time, ref, fb, VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+    assert abs(figures["lock_time_s"] - 0.6e-6 * math.log(2 / 0.3)) < 25e-9
+
+
+def test_settling_early_fb_gives_a_negative_error():
+    time, ref, fb = settling_case(initial=-2e-9, tau=10e-6)
+    locked, figures = measure.settling(time, ref, fb, VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+    assert not locked
+    assert figures["mean_phase_error_s"] < -1e-9
+
+
+def test_settling_off_frequency_is_not_locked():
+    time, ref, fb = settling_case(fb_rate=FREF * 1.002)
+    locked, figures = measure.settling(time, ref, fb, VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+    assert not locked
+
+
+def test_settling_refuses_a_short_or_missing_run():
+    time, ref, fb = settling_case(stop=0.8e-6)
+    with pytest.raises(ValueError):
+        measure.settling(time, ref, fb, VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+    with pytest.raises(ValueError):
+        measure.settling(time, ref, None, VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+    with pytest.raises(ValueError):
+        measure.settling(time, ref, ["x"] * len(time), VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
+
+
+def locked_case(ratio=16, late=100e-12, swap=False, cycles=10):
+    stop = (cycles + 2) / FREF
+    time = grid(stop, 5e-12)
+    ref_edges = 2e-9 + np.arange(cycles + 1) / FREF
+    fb_edges = ref_edges + late
+    ring_period = 1 / (FREF * ratio)
+    ring_edges = np.arange(ref_edges[0] - 1e-9 + late, stop - 1e-9, ring_period)
+    # both pulses end one reset delay after the later edge
+    reset = 0.4e-9
+    finish = np.maximum(ref_edges, fb_edges) + reset
+    up = square(ref_edges, (finish - ref_edges)[0], time)
+    down = square(fb_edges, (finish - fb_edges)[0], time)
+    if swap:
+        up, down = down, up
+    ring = square(ring_edges, ring_period / 2, time)
+    return time, square(ref_edges, 10e-9, time), square(fb_edges, 5e-9, time), ring, up, down, ref_edges[0]
+
+
+def test_locked_cycles_count_and_sign():
+    time, ref, fb, ring, up, down, start = locked_case()
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert set(found["counts"]) == {16}
+    assert found["right_sign"] and found["judged"] >= 9
+
+
+def test_locked_cycles_catches_a_wrong_count():
+    time, ref, fb, ring, up, down, start = locked_case(ratio=15)
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert set(found["counts"]) == {15}
+
+
+def test_locked_cycles_catches_a_swapped_correction():
+    time, ref, fb, ring, up, down, start = locked_case(swap=True)
+    assert not measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)["right_sign"]
+
+
+def test_locked_cycles_early_fb_asks_for_down():
+    time, ref, fb, ring, up, down, start = locked_case(late=-100e-12)
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert found["right_sign"] and found["mean_phase_error_s"] < 0
+
+
+def test_locked_cycles_refuses_a_missing_wave():
+    time, ref, fb, ring, up, down, start = locked_case()
+    with pytest.raises(ValueError):
+        measure.locked_cycles(time, ref, fb, None, up, down, VDD / 2, start, 10, FREF)
+
+
+def test_average_power():
+    time = grid(100e-9)
+    assert measure.average_power(time, np.full_like(time, -1e-3), 1.8, 10e-9, 90e-9) == pytest.approx(1.8e-3, rel=1e-6)
+    assert measure.average_power(time, np.full_like(time, -2e-3), 1.8, 10e-9, 90e-9) == pytest.approx(3.6e-3, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.average_power(time, np.full_like(time, -1e-3), 1.8, 200e-9, 300e-9)
+
+
+def test_pulse_width():
+    time = grid(50e-9)
+    wave = square([10e-9], 3e-9, time)
+    assert measure.pulse_width(time, wave, VDD / 2, 5e-9, 20e-9) == pytest.approx(3e-9, abs=20e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_width(time, wave, VDD / 2, 20e-9, 5e-9)
+
+
+def test_settled_error_finds_the_asymptote_and_its_sign():
+    edges = np.arange(400) / FREF
+    for final in (35e-12, -35e-12):
+        errors = final + 1.5e-9 * np.exp(-edges / 0.9e-6)
+        found, tau = measure.settled_error(edges, errors, 1e-6)
+        assert found == pytest.approx(final, abs=2e-12)
+        assert tau == pytest.approx(0.9e-6, rel=0.05)
+
+
+def test_settled_error_tells_a_doubled_offset():
+    edges = np.arange(400) / FREF
+    one, _ = measure.settled_error(edges, 30e-12 + 1e-9 * np.exp(-edges / 0.5e-6), 1e-6)
+    two, _ = measure.settled_error(edges, 60e-12 + 1e-9 * np.exp(-edges / 0.5e-6), 1e-6)
+    assert two == pytest.approx(2 * one, rel=0.1)
+
+
+def test_settled_error_refuses_short_or_garbled_input():
+    edges = np.arange(400) / FREF
+    with pytest.raises(ValueError):
+        measure.settled_error(edges, np.zeros(400), 7.9e-6)
+    with pytest.raises(ValueError):
+        measure.settled_error(edges, np.zeros(399), 0)
+    with pytest.raises(ValueError):
+        measure.settled_error(edges, [math.nan] * 400, 0)
