@@ -16,10 +16,11 @@ WINDOW = (0.50, 1.20)
 CODES = range(16)
 RATIOS = range(5)
 TEMPERATURES = (-40, 27, 125)
-PFD_SKEWS_NS = (-2.0, -0.7, -0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.7, 2.0)
+WIDE_STEPS_NS = (0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 2.0)
+PFD_SKEWS_NS = (*(-step for step in reversed(WIDE_STEPS_NS)), 0.0, *WIDE_STEPS_NS)
 
-# corners whose settling run uses the behavioural ring and divider, because the whole
-# transistor deck takes over 30 cpu minutes there (doc/loop.rst gives the measured times)
+# corners whose settling run uses the behavioural ring and divider, because the whole transistor
+# deck takes over 30 cpu minutes there; the loop bench prints settle_cpu_minutes at every corner
 SPLIT_CORNERS = ()
 
 SETTLE_PHASE_ERROR = 2e-9
@@ -28,7 +29,7 @@ LOCK_TOLERANCE = 1e-3
 HOLD = 1e-6
 TAIL = 1.5e-6
 OFFSET_SEEDS = 5
-SETTLE_LENGTHS = (3e-6, 4e-6)
+SETTLE_LENGTH = 3e-6
 LOCKED_OFFSET = 0.2e-9
 LOCKED_CYCLES = 10
 
@@ -40,8 +41,8 @@ def bits(code, width):
 class Bench:
     """A corner's runs, a few at a time, each in its own deck and log."""
 
-    def __init__(self, corner=None, workers=2):
-        self.context = Context(corner, "bench")
+    def __init__(self, name, corner=None, workers=2):
+        self.context = Context(corner, name)
         self.workers = workers
         self.vmid = VMID
 
@@ -60,12 +61,12 @@ class Bench:
 
 # oscillator
 
-def oscillator_job(code, vctrl, temp=None, cycles=1.0):
+def oscillator_job(code, vctrl, temp=None):
     """One tuning point of the whole ip with the pump idle: the mean frequency of 16 cycles after
     40 from the ring's release, by which time the starving gates have settled from their operating
     point (about 12 ns). The run is long enough for a band well below its expected low end."""
     slowest = 0.6 * 1.2e9 / (1 + 0.1 * code)
-    stop = cycles * 57 / slowest
+    stop = 57 / slowest
     fields = {f"b{index}": value for index, value in bits(code, 4).items()}
     fields |= {"vctrl": f"{vctrl:.4f}", "step": "16p", "stop": f"{stop:.4g}", "first": 40, "last": 56}
     name = f"osc_c{code}_v{vctrl:.3f}" + ("" if temp is None else f"_t{temp}")
@@ -118,7 +119,7 @@ def vctrl_for(fit, target):
 # blocks
 
 def blocks(arguments):
-    bench = Bench(arguments.corner, arguments.workers)
+    bench = Bench("blocks", arguments.corner, arguments.workers)
     corner = bench.context
 
     points = (WINDOW[0], VMID, WINDOW[1])
@@ -138,17 +139,15 @@ def blocks(arguments):
     # gain across the window, in three bands
     inner = ((WINDOW[0] + VMID) / 2, (VMID + WINDOW[1]) / 2)
     extra = tuning(bench, (0, 8, 15), inner)
-    gains, kvco = [], {}
-    for code in CODES:
-        fit = measure.fit_tuning(list(points), [curves[(code, vctrl)] * 1e6 for vctrl in points], VMID)
-        kvco[code] = fit[0] * fit[1]
+    gains = []
+    fits = {code: measure.fit_tuning(list(points), [curves[(code, vctrl)] * 1e6 for vctrl in points], VMID) for code in CODES}
     for code in (0, 8, 15):
         grid = sorted([*points, *inner])
         table = {**{vctrl: curves[(code, vctrl)] for vctrl in points}, **{vctrl: extra[(code, vctrl)] for vctrl in inner}}
         for left, right in zip(grid, grid[1:]):
             middle = (table[left] + table[right]) / 2
             gains.append((table[right] - table[left]) / (right - left) / middle)
-    print(f"kvco_over_f_mid_per_v = {kvco[8] / (curves[(8, VMID)] * 1e6):.4f}")
+    print(f"kvco_over_f_mid_per_v = {fits[8][1]:.4f}")
     print(f"kvco_over_f_min_per_v = {min(gains):.4f}")
     print(f"kvco_over_f_max_per_v = {max(gains):.4f}")
 
@@ -165,12 +164,13 @@ def blocks(arguments):
     print(f"pump_down_ua = {pump[1]['idn_ua']:.3f}")
     print(f"pump_mismatch_pct = {max(abs(result['mismatch_pct']) for result in pump):.3f}")
     print(f"pump_leak_na = {max(abs(result['leak_na']) for result in pump):.3f}")
+    # the ripple at each point of the window against every band's gain there
     spurs = []
     for vctrl in points:
         ripple = bench.run("benches/decks/cp_ripple.sp", f"cp_ripple_v{vctrl:.2f}", vctrl=vctrl, pulse="0.4n")
-        wave = vectors(bench.file(f"ripple.txt"))
-        gains_here = [kvco[code] for code in CODES]
-        spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, gains_here))
+        wave = vectors(bench.file("ripple.txt"))
+        gains = [f0 * (slope + 2 * curve * (vctrl - VMID)) for f0, slope, curve in fits.values()]
+        spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, gains))
         print(f"ripple_v{int(vctrl * 100)}_mv = {ripple['ripple_mv']:.4f}")
     print(f"ref_spur_dbc = {max(spurs):.2f}")
 
@@ -179,17 +179,28 @@ def blocks(arguments):
     sweep = bench.many([("benches/decks/pfd_sweep.sp", f"pfd_{index}", {"skew": f"{skew:.4g}"}) for index, skew in enumerate(skews)])
     zero = sweep[PFD_SKEWS_NS.index(0.0)]
     print(f"reset_pulse_ps = {zero['reset_pulse_ps']:.2f}")
-    late = [skew for skew, result in zip(skews, sweep) if skew > 0 and result["wide"] > 0.5]
-    early = [skew for skew, result in zip(skews, sweep) if skew < 0 and result["wide"] > 0.5]
-    inside = [skew for skew, result in zip(skews, sweep) if result["wide"] < 0.5]
-    print(f"wide_late_threshold_ps = {1e12 * min(late, default=math.inf):.1f}")
-    print(f"wide_early_threshold_ps = {-1e12 * max(early, default=-math.inf):.1f}")
-    print(f"wide_inside_ps = {1e12 * max(map(abs, inside), default=0):.1f}")
+    flags = [result["wide"] > 0.5 for result in sweep]
+    for side, sign in (("late", 1), ("early", -1)):
+        points = sorted((abs(skew), flag) for skew, flag in zip(skews, flags) if skew * sign > 0)
+        outside = [size for size, flag in points if flag]
+        inside = [size for size, flag in points if not flag]
+        # the flag must switch once: low up to the threshold, high beyond it
+        monotonic = bool(outside) and all(size < min(outside) for size in inside)
+        threshold = (min(outside) + max(inside, default=0)) / 2 if monotonic else math.nan
+        print(f"wide_{side}_threshold_ps = {threshold * 1e12:.1f}")
+        print(f"wide_{side}_monotonic = {int(monotonic)}")
+    print(f"wide_at_zero = {int(flags[PFD_SKEWS_NS.index(0.0)])}")
 
     # divider up to the ring's fastest frequency
     fastest = max(high for _, high in bands)
-    counts = bench.many([("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS])
-    wrong = sum(abs(result["div_ratio"] - (12 + ratio)) > 0.01 for ratio, result in zip(RATIOS, counts))
+    wrong = 0
+    for ratio in RATIOS:
+        # a divider that stops counting fails its measures; that is a wrong count, not a broken bench
+        try:
+            counted = bench.run("benches/decks/div_count.sp", f"div_r{ratio}", freq=f"{fastest:.6g}", ratio=ratio)["div_ratio"]
+        except SimulationError:
+            counted = math.nan
+        wrong += not abs(counted - (12 + ratio)) <= 0.01
     print(f"div_test_mhz = {fastest / 1e6:.1f}")
     print(f"div_wrong_ratios = {wrong}")
 
@@ -201,13 +212,13 @@ def blocks(arguments):
     print(f"preset_settle_ns = {start[1]['preset_settle_ns']:.2f}")
     print(f"ring_startup_ns = {start[2]['startup_ns']:.2f}")
     print(f"ring_startup_mhz = {start[2]['freq_mhz']:.2f}")
-    print(f"source = schematic, corner {corner.corner}")
+    print(f"figures from the schematic at corner {corner.corner}")
 
 
 # loop
 
 def loop(arguments):
-    bench = Bench(arguments.corner, arguments.workers)
+    bench = Bench("loop", arguments.corner, arguments.workers)
     corner = bench.context.corner
     split = corner in SPLIT_CORNERS
 
@@ -311,12 +322,9 @@ def settle_run(bench, code, fit, split, name="settle"):
     step = 1 / (500 * FREF) if split else 1 / (50 * 12 * FREF)
     fields = control_fields(code, 0) | {"core": instance, "step": f"{step:.3g}", "initial": ""}
     probes = f"v(ref) {fb} v(vctrl)"
-    for length in SETTLE_LENGTHS:
-        wave, start = two_pass(bench, name, fields, fb, SETTLE_PHASE_ERROR, length, probes, release=1e-9)
-        locked, figures = measure.settling(wave["time"], wave["v(ref)"], wave[fb], bench.context.vdd / 2, FREF,
-                                           LOCK_WINDOW, LOCK_TOLERANCE, HOLD)
-        if locked:
-            break
+    wave, start = two_pass(bench, name, fields, fb, SETTLE_PHASE_ERROR, SETTLE_LENGTH, probes, release=1e-9)
+    locked, figures = measure.settling(wave["time"], wave["v(ref)"], wave[fb], bench.context.vdd / 2, FREF,
+                                       LOCK_WINDOW, LOCK_TOLERANCE, HOLD)
     edges, errors = measure.phase_errors(wave["time"], wave["v(ref)"], wave["time"], wave[fb], bench.context.vdd / 2)
     figures["settled_error_s"], figures["tail_s"] = measure.settled_error(edges, errors, edges[-1] - TAIL)
     return locked, figures

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+STANDARD_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # hand runs only: signoff writes the real header, with the corner's passives
 CORNERS = {
@@ -62,9 +63,7 @@ class Context:
         lines += [f".temp {self.temp}", f".param vdd={self.vdd}"]
         self.header.write_text("\n".join(lines) + "\n")
         self.netlist = self.folder / "cells.spice"
-        cells = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice")))
-        standard = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        self.netlist.write_text(cells + f"\n.include {standard}\n")
+        self.netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice"))))
 
     def seeded_header(self, seed):
         """The corner's header drawing mismatch sample `seed`: ngspice keeps the first seed it reads."""
@@ -74,7 +73,8 @@ class Context:
 
     def render(self, template, **values):
         text = (ROOT / template).read_text() if not isinstance(template, str) or "\n" not in template else template
-        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "VDD": self.vdd, "HALF": self.vdd / 2, "HIGH": 0.9 * self.vdd, "TEMP": self.temp}
+        # the kit's standard cells drive the benches; a cell's own copy in the netlist comes first and wins
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "STANDARD": STANDARD_CELLS, "ROOT": ROOT, "VDD": self.vdd, "HALF": self.vdd / 2, "HIGH": 0.9 * self.vdd, "TEMP": self.temp}
         return string.Template(text).substitute(fields | {key.upper(): value for key, value in values.items()})
 
     def run(self, template, name, **values):

@@ -32,11 +32,11 @@ C {devices/lab_pin.sym} 1120 150 0 0 {name=l10 lab=qd}
 C {devices/lab_pin.sym} 1120 190 0 0 {name=l11 lab=rstn}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l12 lab=rbq}
 T {both high or rstn low resets} 1140 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 0 0 0 {name=R1 W=0.35 L=1 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R1 W=0.35 L=6.19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l13 lab=rbq}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l14 lab=rb}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l15 lab=vss}
-T {poly rc stretches the reset pulse, holds at ff} 1530 -10 0 0 0.2 0.2 {}
+T {7.1k poly rc stretches the reset pulse, holds at ff} 1530 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPU1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l17 lab=qu}
@@ -150,11 +150,11 @@ C {devices/lab_pin.sym} 2980 1000 0 0 {name=l88 lab=diff}
 C {devices/lab_pin.sym} 3020 1030 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 3020 1000 0 0 {name=l90 lab=vss}
 T {drives the rc} 3040 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3500 1000 0 0 {name=R2 W=0.35 L=2.55 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3500 1000 0 0 {name=R2 W=0.35 L=16.57 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3500 970 0 0 {name=l91 lab=drv}
 C {devices/lab_pin.sym} 3500 1030 0 0 {name=l92 lab=slow}
 C {devices/lab_pin.sym} 3480 1000 0 0 {name=l93 lab=vss}
-T {sets the lock window with the gate capacitor} 3530 990 0 0 0.2 0.2 {}
+T {17.5k with the gate capacitor sets the lock window} 3530 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNW3 L=1.2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l95 lab=slow}

@@ -96,3 +96,70 @@ First review
        lock, a behavioural ring and divider built with the first loop.
      - ``loop`` prints ``cpu_minutes``. The behavioural oscillator and divider are in
        ``spice/vco_behavioural.sp`` and the split deck in ``spice/laoquad_split.sp``.
+
+Second review
+-------------
+
+A second reading of the plan against the specification, with no simulation, found six more
+cases. Each was checked against the design as built, by the shortest run that shows it where a
+part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The jitter budget counts the ring, pump and filter but not vtoi and bias. One 50 µA mirror
+       device with gm = 0.4 mS alone gives L(1 MHz) = −95 dBc/Hz at 600 MHz, which adds about
+       10 ps to the integrated jitter, so the 12 ps row could be missed while the budget reads 7 ps.
+     - serious
+     - The noise budget must take vtoi, bias and mirror noise with flicker. vtoi filters its I0
+       reference (300 kΩ and 0.8 pF on both mirror gates) and uses mirrors of L ≥ 2 µm. Raising the
+       vtoi branch currents is left until the noise budget gives figures.
+     - Not covered yet: the noise budget is on the pending list with this rule.
+   * - 2
+     - With auto relock clear, a loss of lock sets the sticky flag but the sequencer stays in LOCK,
+       so the lock output stays asserted while the lanes run at a wrong frequency.
+     - serious
+     - Lock is deasserted on every loss. With auto relock clear the loop keeps running and lock
+       returns after 64 consecutive cycles of ``wide`` low.
+     - Not covered yet: the logic is not built. The rule and its bench case are on the pending
+       list.
+   * - 3
+     - A ratio write during BIAS jumps to PRESET before the bias has started, so the first search
+       trial counts a slow ring and the search can end 16 % from the band centre.
+     - serious
+     - In BIAS the new ratio is stored and the 64 cycles finish before PRESET. Only later states
+       return to PRESET on a write.
+     - Not covered yet: the logic is not built. The rule and a bench case with a write in the
+       first BIAS cycles are on the pending list.
+   * - 4
+     - The static phase error was judged on matched devices near mid-window, so random up/down
+       mismatch never counted.
+     - serious
+     - The loop bench runs PFD and pump with fixed-seed mismatch (five samples) at vctrl 0.50,
+       0.85 and 1.20 V, and ``static_phase_error_ps`` is the worst of those offsets and the loop's
+       own settled error. The case held: at ss the worst offset is 97 ps (vctrl 1.20 V), over the
+       80 ps row, so the row stays on the pending list until PFD and pump are improved.
+     - ``loop`` prints ``pump_offset_worst_ps`` and ``static_phase_error_ps`` at every corner.
+   * - 5
+     - An ACQUIRE time-out goes straight to SEARCH with the preset off and the pump on, so the
+       retry counts a moving vctrl and can end in FAIL on a good part.
+     - serious
+     - The first time-out returns to PRESET, keeping the retry count, and SEARCH holds preset on
+       and the pump off.
+     - Not covered yet: the logic is not built. The rule and a case where the retry must succeed
+       are on the pending list.
+   * - 6
+     - No bench simulates the monitor's transistors, and at 800 MHz its edge latch must set and
+       reset within 156 ps. A ±1 % of the period resolution is 16.7 ps at 600 MHz, more than the
+       10 ps spacing row.
+     - serious
+     - A transistor bench of the monitor at every corner, at 600 and 800 MHz, with known duties
+       and spacings and an error limit below 10 ps.
+     - Not covered yet: the monitor is not built. The rule is on the pending list.

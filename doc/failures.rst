@@ -131,3 +131,37 @@ Slow start of the starving gates
     high. vtoi is enabled with the references (its own reference filter takes about 1 µs), the
     ring's start switches hold the starving gates until the ring is released, and the tuning decks
     average 16 cycles after the 40th.
+
+Phase buffers dominated the spacing error
+    With a first stage of 0.5/0.15 and 1.4/0.15 µm the buffers gave 30 to 49 ps of adjacent-phase
+    spacing error under mismatch, while the ring nodes alone gave 3 to 10 ps. Four times the
+    first-stage area cut the spread fourfold but cost 10 % of ring frequency, about 2 % per fF on a
+    ring node. The first stage is now skewed, with its area in the NMOS (2.4/0.3 µm) and a small
+    PMOS, and stages 2 and 3 are wider at minimum length. The worst of 12 seeds fell to 10.6 ps.
+
+Wider later buffer stages made the spread worse
+    A second buffer stage at L = 0.3 µm loaded the first stage's output and slowed its edge, so the
+    spread rose. Stages 2 and 3 are wider at minimum length instead.
+
+Pump charge depended on the time step
+    With a 50 ps maximum step the pump gain of the offset deck read 16.4 µA and the offset 51.6 ps,
+    against 24 µA and 27.2 ps at 2 to 10 ps, because the sub-nanosecond up and down pulses were
+    under-resolved. ``reltol=1e-4 trtol=1`` with a 200 ps maximum step matches the fine-step answer
+    within 0.4 ps at a quarter of the cost.
+
+A deck's own seed is ignored after the header's
+    ngspice keeps the first ``.option seed`` it reads, so the offset deck's own seed had no effect
+    after a header that sets one. The characterisation script writes a copy of the corner's header
+    with the sample's seed in front.
+
+Tuning curves read with a netlist swapped mid-run
+    A second hand run in the same run folder rewrote its cell netlist while the loop bench was
+    running, so the ten-cycle run at N = 16 used buffers 8 % slower than the tuning that chose its
+    vctrl, and it did not start in lock. Each hand-run bench now has a run folder of its own.
+
+xhigh_po overflowed in the PFD at the slow corner
+    The PFD's reset and lock-window resistors were xhigh_po. With the kit's high resistor corner at
+    125 °C, the resistor's voltage-dependent body expression overflowed ("out of range for ^") in
+    the first closed-loop run at ss. Both are high_po of the same resistance, and the lock-window
+    resistor was trimmed by 6 % because high_po's temperature coefficient moved the slow-corner
+    threshold above 0.5 ns.

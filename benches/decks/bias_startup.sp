@@ -1,6 +1,7 @@
 bias start-up from en, output currents and vmid with consumer replicas
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 * xmu below 0.5 damps trap slightly. Plain trap leaves the kit's body-resistor nodes
 * ringing from step to step for microseconds, and the ammeters then read a few ua either side of icp.
 .option method=trap xmu=0.45

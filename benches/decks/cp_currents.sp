@@ -1,6 +1,7 @@
 charge pump up and down currents, mismatch and idle leakage
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

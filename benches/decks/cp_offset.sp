@@ -1,6 +1,7 @@
 pfd and pump static phase offset with vctrl held at $VCTRL, fb skewed by -$SKEW, 0 and +$SKEW s
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 * mismatch sample, drawn by the kit's continuous models from the header's seed
 .param mc_mm_switch=$MISMATCH

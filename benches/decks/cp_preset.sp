@@ -1,6 +1,7 @@
 charge pump preset, control voltage from 0 V to vmid with the loop filter attached
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .option method=trap
 
 vdd vdd 0 {vdd}

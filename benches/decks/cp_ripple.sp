@@ -1,6 +1,7 @@
 charge pump in lock, control ripple and drift with the loop filter
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .option method=trap
 
 vdd vdd 0 {vdd}

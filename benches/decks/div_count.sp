@@ -1,6 +1,7 @@
 * divider count and delay, clock from a loaded pbuf at $FREQ Hz, ratio code $RATIO
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 .param freq=$FREQ period={1/freq} ratio=$RATIO nominal={12+ratio}
 .param bit0={ratio-2*floor(ratio/2)} bit1={floor(ratio/2)-2*floor(ratio/4)} bit2={floor(ratio/4)}

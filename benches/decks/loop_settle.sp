@@ -1,6 +1,7 @@
 * closed loop from the preset band and vctrl, with a phase error at the first comparison
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .include "$ROOT/spice/laoquad.sp"
 .include "$ROOT/spice/laoquad_split.sp"
 .include "$ROOT/spice/vco_behavioural.sp"

@@ -1,6 +1,7 @@
 loop filter impedance and fitted element values
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 * the filter alone, driven by an ac voltage at vctrl
 vin vctrl 0 dc 0.85 ac 1

@@ -1,6 +1,7 @@
 * ring start-up from en_ring, references already on, noiseless
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .include "$ROOT/spice/laoquad.sp"
 .option method=trap xmu=0.45 klu
 .param band0=$B0 band1=$B1 band2=$B2 band3=$B3 vforce=$VCTRL release=5n

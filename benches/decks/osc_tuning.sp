@@ -1,6 +1,7 @@
 * oscillator tuning point: whole ip with the pump idle and vctrl forced
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .include "$ROOT/spice/laoquad.sp"
 .option method=trap xmu=0.45 klu
 .temp $TEMP

@@ -1,6 +1,7 @@
 * pbuf edges and input capacitance, ring-like input at $FREQ Hz with swing $SWING of vdd
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 .param freq=$FREQ period={1/freq} swing=$SWING
 .param low={vdd*(1-swing)/2} high={vdd*(1+swing)/2} edge=150p

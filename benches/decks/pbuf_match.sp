@@ -1,6 +1,7 @@
 * pbuf 0 with the divider against pbuf 1 with its dummy, same ring node edge at $FREQ Hz
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 .param freq=$FREQ period={1/freq} edge=150p vhalf={vdd/2}
 .param t4={1n+4*period} t8={1n+8*period}

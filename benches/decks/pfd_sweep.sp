@@ -1,6 +1,7 @@
 * pfd pulse widths and lock window flag, fb edge $SKEW s after the ref edge
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 
 .param skew=$SKEW period=20n start=5n vhalf={vdd/2}
 

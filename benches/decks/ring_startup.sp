@@ -1,6 +1,7 @@
 ring start-up from en
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .temp $TEMP
 .option method=trap
 

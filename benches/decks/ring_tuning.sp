@@ -1,6 +1,7 @@
 ring tuning point at one band and stage current
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .temp $TEMP
 .option method=trap
 

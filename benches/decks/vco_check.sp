@@ -1,6 +1,7 @@
 vco_check: behavioural oscillator and divider against their own parameters
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .include "$ROOT/spice/vco_behavioural.sp"
 .option method=trap
 

@@ -1,6 +1,7 @@
 vtoi transfer, stage current against vctrl with four ring stages as the load
 .include "$HEADER"
 .include "$NETLIST"
+.include "$STANDARD"
 .option method=trap
 
 * supplies: bias and vtoi on their own rail for the power figure

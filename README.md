@@ -34,14 +34,60 @@ resistor and current ratios and on fref, not on the band, N, VDD or the absolute
 | pbuf | `cells/pbuf.sch` | phase buffer, main output into 100 fF and an auxiliary output |
 | divdummy, monload | `cells/divdummy.sch`, `cells/monload.sch` | the divider's input load and the monitor's future input load, on every auxiliary output |
 
-The whole analog IP is the subcircuit `laoquad` in `spice/laoquad.sp`. Its ports are listed there.
+The whole analog IP is the subcircuit `laoquad` in `spice/laoquad.sp`.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 % |
+| ref | in | 50 MHz reference, logic levels |
+| en_bias | in | references, vtoi and pump on |
+| en_ring | in | releases the ring from its start switches |
+| rstn | in | divider and PFD reset, active low |
+| preset | in | holds vctrl at vmid with the pump off |
+| b0..b3 | in | band code, 0 (bank empty, fastest) to 15 |
+| r0..r2 | in | ratio code, N = 12 + code, codes 0 to 4 |
+| p0..p7 | out | the eight phases, 45° apart, each for a 100 fF load |
+| wide | out | high for the reference cycle after one whose phase error exceeded the lock window |
+| vctrl | out | control voltage, for observation only |
+
+The control logic that sequences these inputs is not built yet.
 `spice/laoquad_split.sp` replaces the ring, phase buffers and divider by the behavioural oscillator
 and divider of `spice/vco_behavioural.sp`, for settling runs at corners where the whole transistor
 deck is too slow.
 
 ## Results
 
-RESULTS
+Every figure here comes from the schematic (transistors with junction areas and estimated wire
+loads), since nothing is drawn yet. The runs are named in the last column: `signoff sim` runs of
+the project's benches, and hand runs of `benches/characterise.py` made while designing. The CI run
+(`signoff run signoff/laoquad.toml`) prints every figure at tt, ss and ff. The model's rows
+(bandwidth, peaking, jitter, cold start, agreement) and the logic's rows are not built yet.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| range_low | ≤ 600 MHz | 384 MHz (band 15, vctrl 0.50 V) at tt; 568 MHz at ff | `signoff sim` blocks, tt; loop's tuning runs at ff |
+| range_high | ≥ 800 MHz | 1226 MHz (band 0, vctrl 1.20 V) at tt; band 0 reaches 863 MHz at vmid at ss | `signoff sim` blocks, tt; loop's tuning runs at ss |
+| band_overlap | ≥ 10 % | 80 % at tt, largest band step 7.9 % | `signoff sim` blocks, tt |
+| reference_spur | ≤ −35 dBc | −73.5 dBc at tt | hand run of `blocks` at tt with bands 0, 7, 8 and 15 |
+| phase_spacing | ≤ 10 ps | 10.62 ps, worst of 20 mismatch samples (unmet) | `signoff sim` ring |
+| static_phase_error | ≤ 80 ps at ss | 97 ps, PFD and pump under mismatch at ss, vctrl 1.20 V (unmet) | hand runs of `benches/decks/cp_offset.sp` |
+| power | ≤ 14 mW at tt | 7.18 mW at 800 MHz, outputs loaded | hand run of `loop` at tt (first phase buffer) |
+| lock_typical | locked | locked at tt: phase error inside 0.3 ns from 1.64 µs after a 2 ns step, held to 3 µs | hand run of `loop` at tt (first phase buffer) |
+| lock | locked at every corner | not at ff (unmet): the slowest band runs at 711 MHz at vmid | loop's tuning runs at ff |
+
+Supporting figures at tt (`signoff sim` blocks unless marked): Kvco/f 0.50/V at vmid and 0.375
+to 0.59/V across the window in bands 0, 8 and 15; drift of band 8 at fixed vctrl −3.2 % at −40 °C
+and −0.3 % at 125 °C; pump currents 20.0 µA up and down, mismatch 0.01 %, leakage 1 pA (hand run);
+PFD reset pulse 366 ps at tt, 504 ps at ss and 244 ps at ff (hand runs of `pfd_sweep.sp`); bias
+start-up 199 ns, preset settling 188 ns, ring start-up from enable 32 ns (hand run). The
+settling run on transistors at tt took 25 CPU minutes, under the 30 minutes that would call for the
+behavioural ring and divider.
+
+Known shortfalls of this first loop, each on the pending list or in `doc/failures.rst`: the ring's
+frequency spreads about 2:1 between ss and ff because its current follows the corner's resistors,
+so the band plan does not cover N = 12 near vmid at ff; the zero-TC resistor mix was replaced by
+high_po after xhigh_po gave false DC solutions; Kvco/f falls to 0.375/V at the window's ends against
+the plan's 0.50/V.
 
 ## Using it
 
@@ -55,7 +101,8 @@ and the sign-off command `signoff`. `signoff` is the project's sign-off: only a 
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
 
-CITIME
+A whole CI run (`.ci/run`) was estimated at about 70 minutes on 8 cores from the bench times above: the
+loop bench takes about 50 CPU minutes a corner, mostly in series, and the blocks bench about 45.
 
 ## Verification
 
