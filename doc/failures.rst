@@ -165,3 +165,27 @@ xhigh_po overflowed in the PFD at the slow corner
     the first closed-loop run at ss. Both are high_po of the same resistance, and the lock-window
     resistor was trimmed by 6 % because high_po's temperature coefficient moved the slow-corner
     threshold above 0.5 ns.
+
+The loop at ss did not lock within 3 µs
+    In the CI run the transistor settling run at ss (band 4 from vmid, 2 ns step) was still 0.6 ns
+    from the lock window after 3 µs, with fb 603 ppm slow. The preset leaves a frequency error that
+    the pump must integrate through the 0.95 µs R·C1 zero, so the phase error decays slowly.
+    Not fixed yet: the row is on the pending list.
+
+Behavioural oscillator stopped at ss
+    The split comparison run at ss stopped with "timestep too small" in the output source of
+    ``vco_behavioural`` at 253 ns, although the same model ran at tt and in its own check deck at
+    every corner. Not fixed yet: the cause (the frequency clamp or the edge filter are the
+    suspects) is still to be found, and the loop bench prints nothing after it at ss.
+
+Settled-error fit refused a fast fb
+    At ff the loop bench stopped in its own analysis with "edges is not strictly increasing".
+    The phase-error list pairs each fb edge with its nearest reference edge, so when fb runs faster
+    than ref two fb edges share a reference edge, and the tail fit refuses the repeated times. Not
+    fixed yet: the fit must take the fb edge times, or the cycles after the last slip only.
+
+Ring current follows the corner's resistors
+    The ring's I0 is k·VDD/R of the bias block's poly, which is −20 % at the high resistor corner
+    and +25 % at the low one, on top of the devices' own speed. The slowest band then runs at
+    711 MHz at vmid at ff, above the 600 MHz that the band plan needs there, while ss needs band 4
+    for 600 MHz. Not fixed yet: the bank needs more range, or I0 less spread.

@@ -58,36 +58,52 @@ deck is too slow.
 ## Results
 
 Every figure here comes from the schematic (transistors with junction areas and estimated wire
-loads), since nothing is drawn yet. The runs are named in the last column: `signoff sim` runs of
-the project's benches, and hand runs of `benches/characterise.py` made while designing. The CI run
-(`signoff run signoff/laoquad.toml`) prints every figure at tt, ss and ff. The model's rows
-(bandwidth, peaking, jitter, cold start, agreement) and the logic's rows are not built yet.
+loads), since nothing is drawn yet. Unless marked otherwise, each comes from one whole CI run
+(`.ci/run` in a fresh clone, `signoff run signoff/laoquad.toml`, verdict SIGNOFF OPEN), which prints
+every figure at tt, ss and ff. The model's rows (bandwidth, peaking, jitter, cold start, agreement)
+and the logic's rows are not built yet.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| range_low | ≤ 600 MHz | 384 MHz (band 15, vctrl 0.50 V) at tt; 568 MHz at ff | `signoff sim` blocks, tt; loop's tuning runs at ff |
-| range_high | ≥ 800 MHz | 1226 MHz (band 0, vctrl 1.20 V) at tt; band 0 reaches 863 MHz at vmid at ss | `signoff sim` blocks, tt; loop's tuning runs at ss |
-| band_overlap | ≥ 10 % | 80 % at tt, largest band step 7.9 % | `signoff sim` blocks, tt |
-| reference_spur | ≤ −35 dBc | −73.5 dBc at tt | hand run of `blocks` at tt with bands 0, 7, 8 and 15 |
-| phase_spacing | ≤ 10 ps | 10.62 ps, worst of 20 mismatch samples (unmet) | `signoff sim` ring |
-| static_phase_error | ≤ 80 ps at ss | 97 ps, PFD and pump under mismatch at ss, vctrl 1.20 V (unmet) | hand runs of `benches/decks/cp_offset.sp` |
-| power | ≤ 14 mW at tt | 7.18 mW at 800 MHz, outputs loaded | hand run of `loop` at tt (first phase buffer) |
-| lock_typical | locked | locked at tt: phase error inside 0.3 ns from 1.64 µs after a 2 ns step, held to 3 µs | hand run of `loop` at tt (first phase buffer) |
-| lock | locked at every corner | not at ff (unmet): the slowest band runs at 711 MHz at vmid | loop's tuning runs at ff |
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| range_low | ≤ 600 MHz | 384 MHz | 281 MHz | 568 MHz | blocks |
+| range_high | ≥ 800 MHz | 1226 MHz | 994 MHz | 1602 MHz | blocks |
+| band_overlap | ≥ 10 % | 80 % | 72 % | 90 % | blocks |
+| reference_spur | ≤ −35 dBc | −72.5 dBc | −77.8 dBc | −67.1 dBc | blocks |
+| phase_spacing | ≤ 10 ps | 10.62 ps, worst of 20 mismatch samples (unmet) | | | ring |
+| static_phase_error | ≤ 80 ps at ss | 80.6 ps (not judged) | not printed: the bench stopped (unmet) | not printed | loop |
+| power | ≤ 14 mW at tt | 7.66 mW at 800 MHz, outputs loaded | | | loop |
+| lock_typical | locked at tt | locked | | | loop |
+| lock | locked at every corner | locked | not locked within 3 µs (unmet) | not printed: the bench stopped (unmet) | loop |
 
-Supporting figures at tt (`signoff sim` blocks unless marked): Kvco/f 0.50/V at vmid and 0.375
-to 0.59/V across the window in bands 0, 8 and 15; drift of band 8 at fixed vctrl −3.2 % at −40 °C
-and −0.3 % at 125 °C; pump currents 20.0 µA up and down, mismatch 0.01 %, leakage 1 pA (hand run);
-PFD reset pulse 366 ps at tt, 504 ps at ss and 244 ps at ff (hand runs of `pfd_sweep.sp`); bias
-start-up 199 ns, preset settling 188 ns, ring start-up from enable 32 ns (hand run). The
-settling run on transistors at tt took 25 CPU minutes, under the 30 minutes that would call for the
-behavioural ring and divider.
+The closed loop on transistors at tt reached the 0.3 ns lock window 1.84 µs after a 2 ns phase step
+from the preset band (9) and vmid, and held it to 3 µs, with the fb frequency 186 ppm from the
+reference over the last microsecond. The same step with the behavioural ring and divider reached the
+window at 1.92 µs. The ten cycles at N = 16 started in lock counted 16 ring cycles in every fb period,
+and the pump's net correction had the sign of the phase error on all 10 judged cycles. The settling
+run took 28.9 CPU minutes, under the 30 minutes that would call for the behavioural ring and divider,
+and the whole bench 62.9.
+
+Supporting figures (blocks, CI run):
+
+| figure | tt | ss | ff | plan |
+|---|---|---|---|---|
+| Kvco/f at vmid, band 8 | 0.50/V | 0.46/V | 0.52/V | 0.57/V |
+| least Kvco/f across the window, bands 0, 8, 15 | 0.375/V | 0.320/V | 0.417/V | ≥ 0.50/V |
+| drift of band 8 at fixed vctrl, −40 to 125 °C | 3.2 % | 4.9 % | 9.5 % | ≤ 4 % |
+| largest band step | 7.9 % | 9.5 % | 6.1 % | ≤ 12 % |
+| pump current, up/down mismatch | 20.0 µA, 0.01 % | 16.0 µA, 0.04 % | 24.9 µA, 0.02 % | 20 µA, ≤ 3 % |
+| PFD reset pulse | 366 ps | 504 ps | 272 ps | 0.15 to 0.7 ns |
+| `wide` threshold, fb late / early | 425 / 375 ps | 475 / 425 ps | 325 / 325 ps | 0.3 to 0.5 ns |
+| divider, every N at the ring's fastest frequency | right at 1226 MHz | right at 994 MHz | right at 1602 MHz | |
+| bias start-up, preset settling | 199, 188 ns | 273, 279 ns | 147, 123 ns | ≤ 1000, ≤ 500 ns |
+| ring start-up from enable | 32 ns | 38 ns | 26 ns | |
 
 Known shortfalls of this first loop, each on the pending list or in `doc/failures.rst`: the ring's
 frequency spreads about 2:1 between ss and ff because its current follows the corner's resistors,
 so the band plan does not cover N = 12 near vmid at ff; the zero-TC resistor mix was replaced by
-high_po after xhigh_po gave false DC solutions; Kvco/f falls to 0.375/V at the window's ends against
-the plan's 0.50/V.
+high_po after xhigh_po gave false DC solutions, and the drift at ff is 9.5 %; Kvco/f falls below the
+plan's 0.50/V at the window's ends; the PFD and pump offset grows with vctrl and with mismatch; the
+loop bench stopped at ss in its behavioural comparison run and at ff in its own analysis.
 
 ## Using it
 
@@ -101,8 +117,8 @@ and the sign-off command `signoff`. `signoff` is the project's sign-off: only a 
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
 
-A whole CI run (`.ci/run`) was estimated at about 70 minutes on 8 cores from the bench times above: the
-loop bench takes about 50 CPU minutes a corner, mostly in series, and the blocks bench about 45.
+A whole CI run (`.ci/run`) took 75 minutes on 8 cores. The loop bench takes about an hour a corner,
+mostly in series, and the blocks bench about 45 CPU minutes a corner.
 
 ## Verification
 
