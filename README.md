@@ -83,6 +83,14 @@ and the pump's net correction had the sign of the phase error on all 10 judged c
 run took 28.9 CPU minutes, under the 30 minutes that would call for the behavioural ring and divider,
 and the whole bench 62.9.
 
+![ring tuning curves at tt](doc/tuning.png)
+
+![closed-loop settling at tt](doc/lock.png)
+
+Both plots are drawn by `doc/plots.py` from the run folders of the CI run above (blocks and loop at
+tt, schematic). The phase error in the lower plot is fb's rising edge less the nearest reference
+edge at the PFD inputs, and the band is the 0.3 ns lock window.
+
 Supporting figures (blocks, CI run):
 
 | figure | tt | ss | ff | plan |
