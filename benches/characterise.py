@@ -169,8 +169,8 @@ def blocks(arguments):
     for vctrl in points:
         ripple = bench.run("benches/decks/cp_ripple.sp", f"cp_ripple_v{vctrl:.2f}", vctrl=vctrl, pulse="0.4n")
         wave = vectors(bench.file("ripple.txt"))
-        gains = [f0 * (slope + 2 * curve * (vctrl - VMID)) for f0, slope, curve in fits.values()]
-        spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, gains))
+        kvcos = [f0 * (slope + 2 * curve * (vctrl - VMID)) for f0, slope, curve in fits.values()]
+        spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, kvcos))
         print(f"ripple_v{int(vctrl * 100)}_mv = {ripple['ripple_mv']:.4f}")
     print(f"ref_spur_dbc = {max(spurs):.2f}")
 
@@ -181,9 +181,9 @@ def blocks(arguments):
     print(f"reset_pulse_ps = {zero['reset_pulse_ps']:.2f}")
     flags = [result["wide"] > 0.5 for result in sweep]
     for side, sign in (("late", 1), ("early", -1)):
-        points = sorted((abs(skew), flag) for skew, flag in zip(skews, flags) if skew * sign > 0)
-        outside = [size for size, flag in points if flag]
-        inside = [size for size, flag in points if not flag]
+        side_flags = sorted((abs(skew), flag) for skew, flag in zip(skews, flags) if skew * sign > 0)
+        outside = [size for size, flag in side_flags if flag]
+        inside = [size for size, flag in side_flags if not flag]
         # the flag must switch once: low up to the threshold, high beyond it
         monotonic = bool(outside) and all(size < min(outside) for size in inside)
         threshold = (min(outside) + max(inside, default=0)) / 2 if monotonic else math.nan
