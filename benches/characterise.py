@@ -1,41 +1,57 @@
 #!/usr/bin/env python3
-"""Block characterisation and the closed loop on transistors (signoff benches blocks and loop)."""
+"""Tuning, block characterisation and the closed loop (signoff benches tuning, blocks, loop and bank)."""
 
 import argparse
 import math
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import measure
-from spice import Context, SimulationError, vectors
+from spice import ROOT, Context, SimulationError, vectors
+
+sys.path.insert(0, str(ROOT))
 
 FREF = 50e6
 VMID = 0.85
 WINDOW = (0.50, 1.20)
-CODES = range(16)
+REACH = (0.55, 1.15)
+BANK_BITS = 4
+CODES = range(2 ** BANK_BITS)
+MIDDLE_CODE = 2 ** (BANK_BITS - 1)
 RATIOS = range(5)
 TEMPERATURES = (-40, 27, 125)
-WIDE_STEPS_NS = (0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 2.0)
-PFD_SKEWS_NS = (*(-step for step in reversed(WIDE_STEPS_NS)), 0.0, *WIDE_STEPS_NS)
 
-# corners whose settling run uses the behavioural ring and divider, because the whole transistor
-# deck takes over 30 cpu minutes there; the loop bench prints settle_cpu_minutes at every corner
-SPLIT_CORNERS = ()
+# band stepping: the starving gates settle from the start snapshot in about 50 ns, and a band
+# change disturbs them by under 0.3 % for a few ns, so each band is read over its last 5.5 ns
+SETTLE = 50e-9
+SLOT = 8e-9
+SLOT_LEAD = 2.5e-9
 
+WIDE_SKEWS_NS = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 2.0)
 SETTLE_PHASE_ERROR = 2e-9
-LOCK_WINDOW = 0.3e-9
 LOCK_TOLERANCE = 1e-3
 HOLD = 1e-6
 TAIL = 1.5e-6
+SETTLE_LENGTH = 6e-6
 OFFSET_SEEDS = 5
-SETTLE_LENGTH = 3e-6
 LOCKED_OFFSET = 0.2e-9
 LOCKED_CYCLES = 10
 
 
-def bits(code, width):
-    return {f"{index}": (code >> index) & 1 for index in range(width)}
+def bits(code, width=BANK_BITS):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def bank_ports():
+    return " ".join(f"b{index}" for index in range(BANK_BITS))
+
+
+def ring_step(context):
+    """Maximum time step: a 50th of the fastest ring period that the corner reaches."""
+    return {"ff": 11e-12, "ss": 18e-12}.get(context.process, 14e-12)
 
 
 class Bench:
@@ -44,7 +60,6 @@ class Bench:
     def __init__(self, name, corner=None, workers=2):
         self.context = Context(corner, name)
         self.workers = workers
-        self.vmid = VMID
 
     def run(self, template, name, **fields):
         return self.context.run(template, name, **fields)
@@ -59,212 +74,255 @@ class Bench:
         return self.context.folder / name
 
 
-# oscillator
-
-def oscillator_job(code, vctrl, temp=None):
-    """One tuning point of the whole ip with the pump idle: the mean frequency of 16 cycles after
-    40 from the ring's release, by which time the starving gates have settled from their operating
-    point (about 12 ns). The run is long enough for a band well below its expected low end."""
-    slowest = 0.6 * 1.2e9 / (1 + 0.1 * code)
-    stop = 57 / slowest
-    fields = {f"b{index}": value for index, value in bits(code, 4).items()}
-    fields |= {"vctrl": f"{vctrl:.4f}", "step": "16p", "stop": f"{stop:.4g}", "first": 40, "last": 56}
-    name = f"osc_c{code}_v{vctrl:.3f}" + ("" if temp is None else f"_t{temp}")
-    return ("benches/decks/osc_tuning.sp", name, fields | ({"temp": temp} if temp is not None else {}))
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
-def tuning(bench, codes, points, temp=None):
-    """{(code, vctrl): MHz}"""
-    keys = [(code, vctrl) for code in codes for vctrl in points]
-    jobs = [oscillator_job(code, vctrl, temp) for code, vctrl in keys]
-    results = bench.many(jobs)
-    bench.vmid = results[0]["vmid_v"]
-    return {key: result["freq_mhz"] for key, result in zip(keys, results)}
+# band stepping
+
+def band_sources(sequence, vdd):
+    """PWL sources that step the band code through `sequence`, one slot each after SETTLE."""
+    lines = []
+    for bit in range(BANK_BITS):
+        points, level = ["0 0"], 0
+        for slot, code in enumerate(sequence):
+            moment = SETTLE + slot * SLOT
+            value = (code >> bit) & 1
+            if slot == 0:
+                level = value
+                points = [f"0 {value * vdd:.4g}"]
+                continue
+            points += [f"{moment:.6g} {level * vdd:.4g}", f"{moment + 50e-12:.6g} {value * vdd:.4g}"]
+            level = value
+        lines.append(f"vb{bit} b{bit}_in 0 pwl " + " ".join(points))
+        lines.append(f"rb{bit} b{bit} b{bit}_in 1k")
+    return "\n".join(lines)
 
 
-def search_band(bench, target):
-    """The logic's band search at vmid: MSB first, a bit stays set while the band is too fast,
-    then the result and its slower neighbour are compared and the nearer wins."""
-    code, seen = 0, {}
-    vmid = bench.vmid
-
-    def frequency(trial):
-        if trial not in seen:
-            seen[trial] = tuning(bench, [trial], [vmid])[(trial, vmid)] * 1e6
-        return seen[trial]
-
-    for bit in (8, 4, 2, 1):
-        if frequency(code | bit) > target:
-            code |= bit
-    if code < 15 and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
-        code += 1
-    return code, seen
-
-
-def band_fit(bench, code):
-    points = (WINDOW[0], VMID, WINDOW[1])
-    found = tuning(bench, [code], points)
-    return measure.fit_tuning(list(points), [found[(code, vctrl)] * 1e6 for vctrl in points], VMID)
+def stepped_job(bench, name, vctrl, sequence, temp=None):
+    """A run of the ring at one forced vctrl (None: vctrl tied to vmid) through every code of sequence."""
+    context = bench.context
+    stop = SETTLE + len(sequence) * SLOT
+    fields = {
+        "vctrl": "0" if vctrl is None else f"{vctrl:.4f}",
+        "vctrlfrom": "vmid" if vctrl is None else "0",
+        "bandsources": band_sources(sequence, context.vdd),
+        "bankports": bank_ports(),
+        "step": f"{ring_step(context):.3g}",
+        "stop": f"{stop:.6g}",
+        "settle": f"{SETTLE:.6g}",
+        "output": f"{name}.txt",
+        "templine": "" if temp is None else f".temp {temp}",
+    }
+    return ("benches/decks/tuning_steps.sp", name, fields)
 
 
-def vctrl_for(fit, target):
-    f0, slope, curve = fit
-    a, b, c = f0 * curve, f0 * slope, f0 - target
-    if abs(a) < 1e-12 * f0:
-        return VMID - c / b
-    root = math.sqrt(b * b - 4 * a * c)
-    return VMID + min(((-b + root) / (2 * a), (-b - root) / (2 * a)), key=abs)
+def read_stepped(bench, name, sequence):
+    """{code: Hz} of a stepped run, and the least number of time steps in a ring period."""
+    wave = vectors(bench.file(f"{name}.txt"))
+    edges = measure.crossings(wave["time"], wave["v(p0)"], bench.context.vdd / 2)
+    starts = [SETTLE + slot * SLOT + SLOT_LEAD for slot in range(len(sequence))]
+    stops = [SETTLE + (slot + 1) * SLOT for slot in range(len(sequence))]
+    found = measure.slot_frequencies(edges, starts, stops)
+    return dict(zip(sequence, found))
 
 
-# blocks
+def stepped(bench, runs):
+    """runs: [(name, vctrl, sequence, temp)]; returns [{code: Hz}] in order."""
+    bench.many([stepped_job(bench, name, vctrl, sequence, temp) for name, vctrl, sequence, temp in runs])
+    return [read_stepped(bench, name, sequence) for name, _, sequence, _ in runs]
 
-def blocks(arguments):
-    bench = Bench("blocks", arguments.corner, arguments.workers)
-    corner = bench.context
 
-    points = (WINDOW[0], VMID, WINDOW[1])
-    curves = tuning(bench, CODES, points)
-    bands = [(curves[(code, WINDOW[0])] * 1e6, curves[(code, WINDOW[1])] * 1e6) for code in CODES]
-    for code, (low, high) in zip(CODES, bands):
-        print(f"band{code}_low_mhz = {low / 1e6:.2f}")
-        print(f"band{code}_mid_mhz = {curves[(code, VMID)]:.2f}")
-        print(f"band{code}_high_mhz = {high / 1e6:.2f}")
-    low, high = measure.range_low(bands), measure.range_high(bands)
-    print(f"range_low_mhz = {low / 1e6:.2f}")
-    print(f"range_high_mhz = {high / 1e6:.2f}")
+def steps_per_cycle(bench, fastest):
+    return 1 / (fastest * ring_step(bench.context))
+
+
+# tuning
+
+def tuning(arguments):
+    bench = Bench("tuning", arguments.corner, 3)
+    codes = list(CODES)
+    low, middle, high = stepped(bench, [("steps_low", WINDOW[0], codes, None), ("steps_mid", None, codes, None),
+                                        ("steps_high", WINDOW[1], codes, None)])
+    bands = [(low[code], high[code]) for code in codes]
+    for code in codes:
+        print(f"band{code}_low_mhz = {low[code] / 1e6:.2f}")
+        print(f"band{code}_mid_mhz = {middle[code] / 1e6:.2f}")
+        print(f"band{code}_high_mhz = {high[code] / 1e6:.2f}")
+    print(f"range_low_mhz = {measure.range_low(bands) / 1e6:.2f}")
+    print(f"range_high_mhz = {measure.range_high(bands) / 1e6:.2f}")
     print(f"band_overlap_pct = {measure.band_overlap_pct(bands):.2f}")
-    steps = [curves[(code, VMID)] / curves[(slower, VMID)] - 1 for code, slower in zip(CODES, CODES[1:])]
-    print(f"band_step_max_pct = {100 * max(steps):.2f}")
+    print(f"band_step_max_pct = {100 * measure.largest_step(middle[code] for code in codes):.2f}")
+    reach = [min(middle[code] / low[code], high[code] / middle[code]) - 1 for code in codes]
+    print(f"window_reach_min_pct = {100 * min(reach):.2f}")
+    print(f"steps_per_cycle_min = {steps_per_cycle(bench, max(high.values())):.1f}")
 
-    # gain across the window, in three bands
-    inner = ((WINDOW[0] + VMID) / 2, (VMID + WINDOW[1]) / 2)
-    extra = tuning(bench, (0, 8, 15), inner)
-    gains = []
-    fits = {code: measure.fit_tuning(list(points), [curves[(code, vctrl)] * 1e6 for vctrl in points], VMID) for code in CODES}
-    for code in (0, 8, 15):
-        grid = sorted([*points, *inner])
-        table = {**{vctrl: curves[(code, vctrl)] for vctrl in points}, **{vctrl: extra[(code, vctrl)] for vctrl in inner}}
-        for left, right in zip(grid, grid[1:]):
-            middle = (table[left] + table[right]) / 2
-            gains.append((table[right] - table[left]) / (right - left) / middle)
-    print(f"kvco_over_f_mid_per_v = {fits[8][1]:.4f}")
-    print(f"kvco_over_f_min_per_v = {min(gains):.4f}")
-    print(f"kvco_over_f_max_per_v = {max(gains):.4f}")
-
-    # drift at fixed band and vctrl
-    drift = {temp: tuning(bench, [8], [VMID], temp)[(8, VMID)] for temp in TEMPERATURES}
-    reference = drift[27]
-    for temp in TEMPERATURES:
-        print(f"drift_{'m' if temp < 0 else ''}{abs(temp)}c_pct = {100 * (drift[temp] / reference - 1):.2f}")
-    print(f"drift_pct = {100 * max(abs(drift[temp] / reference - 1) for temp in TEMPERATURES):.2f}")
-
-    # pump
-    pump = bench.many([("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points])
-    print(f"pump_up_ua = {pump[1]['iup_ua']:.3f}")
-    print(f"pump_down_ua = {pump[1]['idn_ua']:.3f}")
-    print(f"pump_mismatch_pct = {max(abs(result['mismatch_pct']) for result in pump):.3f}")
-    print(f"pump_leak_na = {max(abs(result['leak_na']) for result in pump):.3f}")
-    # the ripple at each point of the window against every band's gain there
+    # pump ripple at each point of the window against every band's gain there
+    fits = {code: measure.fit_tuning([WINDOW[0], VMID, WINDOW[1]], [low[code], middle[code], high[code]], VMID) for code in codes}
     spurs = []
-    for vctrl in points:
+    for vctrl in (WINDOW[0], VMID, WINDOW[1]):
         ripple = bench.run("benches/decks/cp_ripple.sp", f"cp_ripple_v{vctrl:.2f}", vctrl=vctrl, pulse="0.4n")
         wave = vectors(bench.file("ripple.txt"))
         kvcos = [f0 * (slope + 2 * curve * (vctrl - VMID)) for f0, slope, curve in fits.values()]
         spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, kvcos))
         print(f"ripple_v{int(vctrl * 100)}_mv = {ripple['ripple_mv']:.4f}")
     print(f"ref_spur_dbc = {max(spurs):.2f}")
+    print(f"figures from the schematic at corner {bench.context.corner}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
-    # phase detector
-    skews = [skew * 1e-9 for skew in PFD_SKEWS_NS]
-    sweep = bench.many([("benches/decks/pfd_sweep.sp", f"pfd_{index}", {"skew": f"{skew:.4g}"}) for index, skew in enumerate(skews)])
-    zero = sweep[PFD_SKEWS_NS.index(0.0)]
-    print(f"reset_pulse_ps = {zero['reset_pulse_ps']:.2f}")
-    flags = [result["wide"] > 0.5 for result in sweep]
-    for side, sign in (("late", 1), ("early", -1)):
-        side_flags = sorted((abs(skew), flag) for skew, flag in zip(skews, flags) if skew * sign > 0)
-        outside = [size for size, flag in side_flags if flag]
-        inside = [size for size, flag in side_flags if not flag]
-        # the flag must switch once: low up to the threshold, high beyond it
-        monotonic = bool(outside) and all(size < min(outside) for size in inside)
-        threshold = (min(outside) + max(inside, default=0)) / 2 if monotonic else math.nan
-        print(f"wide_{side}_threshold_ps = {threshold * 1e12:.1f}")
-        print(f"wide_{side}_monotonic = {int(monotonic)}")
-    print(f"wide_at_zero = {int(flags[PFD_SKEWS_NS.index(0.0)])}")
 
-    # divider up to the ring's fastest frequency
-    fastest = max(high for _, high in bands)
-    wrong = 0
-    for ratio in RATIOS:
-        # a divider that stops counting fails its measures; that is a wrong count, not a broken bench
-        try:
-            counted = bench.run("benches/decks/div_count.sp", f"div_r{ratio}", freq=f"{fastest:.6g}", ratio=ratio)["div_ratio"]
-        except SimulationError:
-            counted = math.nan
-        wrong += not abs(counted - (12 + ratio)) <= 0.01
+# bank
+
+def bank(arguments):
+    """Each bit's step at vmid: the codes on both sides of every carry, in one run."""
+    bench = Bench("bank", arguments.corner, 1)
+    sequence = [0]
+    for bit in range(BANK_BITS):
+        sequence += [code for code in ((1 << bit) - 1, 1 << bit) if code not in sequence]
+    sequence.append(max(CODES))
+    found, = stepped(bench, [("bank_steps", None, sequence, None)])
+    for code in sequence:
+        print(f"bank_code{code}_mhz = {found[code] / 1e6:.2f}")
+    figures = measure.bank_figures({code: found[code] for code in sequence}, BANK_BITS)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+# blocks
+
+def blocks(arguments):
+    from model import loop as loop_model
+
+    bench = Bench("blocks", arguments.corner, 3)
+    context = bench.context
+    ends = [0, MIDDLE_CODE, max(CODES)]
+
+    # gain across the window in the fastest, middle and slowest bands
+    levels = (WINDOW[0], None, WINDOW[1])
+    curves = stepped(bench, [(f"gain_{index}", vctrl, ends, None) for index, vctrl in enumerate(levels)])
+    points = (WINDOW[0], VMID, WINDOW[1])
+    slopes = {}
+    for code in ends:
+        values = [curve[code] for curve in curves]
+        fit = measure.fit_tuning(points, values, VMID)
+        # chords of each half, and the fitted slope at the window's ends
+        chords = [(right - left) / (b - a) / ((right + left) / 2) for a, b, left, right in zip(points, points[1:], values, values[1:])]
+        ends_slope = [fit[1] + 2 * fit[2] * (v - VMID) for v in WINDOW]
+        ends_slope = [slope / (1 + fit[1] * (v - VMID) + fit[2] * (v - VMID) ** 2) for slope, v in zip(ends_slope, WINDOW)]
+        slopes[code] = chords + ends_slope
+        print(f"band{code}_mid_mhz = {values[1] / 1e6:.2f}")
+        print(f"kvco_over_f_band{code}_per_v = {fit[1]:.4f}")
+    every = [slope for values in slopes.values() for slope in values]
+    print(f"kvco_over_f_min_per_v = {min(every):.4f}")
+    print(f"kvco_over_f_max_per_v = {max(every):.4f}")
+    fastest = curves[2][0]
+
+    # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
+    others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
+    drift_runs = stepped(bench, [(f"drift_t{temp}", None, [MIDDLE_CODE], temp) for temp in others])
+    drift = {temp: run[MIDDLE_CODE] for temp, run in zip(others, drift_runs)}
+    drift[context.temp] = curves[1][MIDDLE_CODE]
+    centre = drift[min(drift, key=lambda temp: abs(temp - 27))]
+    for temp in sorted(drift):
+        print(f"drift_{'m' if temp < 0 else ''}{abs(round(temp))}c_pct = {100 * (drift[temp] / centre - 1):.2f}")
+    print(f"drift_pct = {100 * max(abs(value / centre - 1) for value in drift.values()):.2f}")
+
+    # pump, filter, phase detector, divider, bias and preset
+    jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
+    jobs += [("benches/decks/lpf_ac.sp", "lpf_ac", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
+             ("benches/decks/cp_preset.sp", "cp_preset", {}),
+             ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())]
+    jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
+    results = bench.many(jobs)
+    pump, (lpf, bias, preset, pfd), dividers = results[:3], results[3:7], results[7:]
+    icp = (pump[1]["iup_ua"] + pump[1]["idn_ua"]) / 2 * 1e-6
+    print(f"pump_up_ua = {pump[1]['iup_ua']:.3f}")
+    print(f"pump_down_ua = {pump[1]['idn_ua']:.3f}")
+    print(f"pump_mismatch_pct = {max(abs(result['mismatch_pct']) for result in pump):.3f}")
+    print(f"pump_leak_na = {max(abs(result['leak_na']) for result in pump):.3f}")
+    print(f"lpf_r_kohm = {lpf['lpf_r_kohm']:.3f}")
+    print(f"lpf_c1_pf = {lpf['lpf_c1_pf']:.3f}")
+    print(f"lpf_c2_pf = {lpf['lpf_c2_pf']:.3f}")
+    print(f"bias_startup_ns = {bias['bias_startup_ns']:.2f}")
+    print(f"preset_settle_ns = {preset['preset_settle_ns']:.2f}")
+    wide = pfd_thresholds(pfd)
+    for name, value in wide.items():
+        print(f"{name} = {value:.2f}")
+    wrong = sum(not abs(result["div_ratio"] - (12 + ratio)) <= 0.01 for ratio, result in zip(RATIOS, dividers))
     print(f"div_test_mhz = {fastest / 1e6:.1f}")
     print(f"div_wrong_ratios = {wrong}")
 
-    # start-up and settling
-    start = bench.many([("benches/decks/bias_startup.sp", "bias_startup", {}),
-                        ("benches/decks/cp_preset.sp", "cp_preset", {}),
-                        ("benches/decks/osc_startup.sp", "ring_startup", {f"b{index}": value for index, value in bits(8, 4).items()} | {"vctrl": VMID})])
-    print(f"bias_startup_ns = {start[0]['bias_startup_ns']:.2f}")
-    print(f"preset_settle_ns = {start[1]['preset_settle_ns']:.2f}")
-    print(f"ring_startup_ns = {start[2]['startup_ns']:.2f}")
-    print(f"ring_startup_mhz = {start[2]['freq_mhz']:.2f}")
-    print(f"figures from the schematic at corner {corner.corner}")
+    # the loop over every band and ratio: kvco/f is the band's, at lock f = n fref
+    r, c1, c2 = lpf["lpf_r_kohm"] * 1e3, lpf["lpf_c1_pf"] * 1e-12, lpf["lpf_c2_pf"] * 1e-12
+    kvcos = [gain * (12 + ratio) * FREF for gain in every for ratio in RATIOS]
+    spread = loop_model.spread(icp, r, c1, c2, kvcos, [12 + ratio for ratio in RATIOS])
+    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db"):
+        print(f"{name} = {spread[name]:.4f}")
+    print(f"figures from the schematic at corner {context.corner}; bandwidth and peaking from the loop model")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def pfd_skews():
+    return [*WIDE_SKEWS_NS, *(-skew for skew in WIDE_SKEWS_NS if skew)]
+
+
+def pfd_fields():
+    """The feedback source of the stepped pfd run: each skew for two reference cycles."""
+    start, period, points = 5e-9, 1 / FREF, ["0 0"]
+    skews = pfd_skews()
+    for index, skew in enumerate(skews):
+        for cycle in (2 * index, 2 * index + 1):
+            edge = start + cycle * period + skew * 1e-9
+            points += [f"{edge - 50e-12:.6g} 0", f"{edge + 50e-12:.6g} {{vdd}}",
+                       f"{edge + period / 2 - 50e-12:.6g} {{vdd}}", f"{edge + period / 2 + 50e-12:.6g} 0"]
+    stop = start + (2 * len(skews) + 1.5) * period
+    return {"fbsource": "vfb fbsrc 0 pwl " + " ".join(points), "count": len(skews), "stop": f"{stop:.6g}"}
+
+
+def pfd_thresholds(figures):
+    """Reset pulse at zero skew and the wide flag's threshold on each side, from one stepped run."""
+    skews = pfd_skews()
+    flags = [figures[f"wide{index}"] > 0.5 for index in range(len(skews))]
+    found = {"reset_pulse_ps": figures["reset_pulse_ps"], "wide_at_zero": int(flags[0])}
+    for side, sign in (("late", 1), ("early", -1)):
+        pairs = [(abs(skew) * 1e-9, flag) for skew, flag in zip(skews, flags) if skew * sign > 0]
+        threshold, monotonic = measure.flag_threshold(pairs)
+        found[f"wide_{side}_threshold_ps"] = threshold * 1e12
+        found[f"wide_{side}_monotonic"] = int(monotonic)
+    return found
 
 
 # loop
 
 def loop(arguments):
-    bench = Bench("loop", arguments.corner, arguments.workers)
-    corner = bench.context.corner
-    split = corner in SPLIT_CORNERS
+    bench = Bench("loop", arguments.corner, 2)
+    context = bench.context
+    started = cpu_minutes()
 
-    # blocks that the chosen bands need, searched at the corner's own vmid
-    tuning(bench, [8], [VMID])
-    print(f"vmid_v = {bench.vmid:.4f}")
-    low_code, _ = search_band(bench, 12 * FREF)
-    high_code, _ = search_band(bench, 16 * FREF)
-    low_fit, high_fit = band_fit(bench, low_code), band_fit(bench, high_code)
-    v16 = vctrl_for(high_fit, 16 * FREF)
+    # band search at vmid, as the logic makes it, from one run through every band
+    centre, = stepped(bench, [("search", None, list(CODES), None)])
+    low_code = measure.search_band(centre, 12 * FREF)
+    high_code = measure.search_band(centre, 16 * FREF)
+    ends = stepped(bench, [("fit_low", WINDOW[0], [low_code, high_code], None), ("fit_high", WINDOW[1], [low_code, high_code], None)])
+    fits = {code: measure.fit_tuning([WINDOW[0], VMID, WINDOW[1]], [ends[0][code], centre[code], ends[1][code]], VMID)
+            for code in (low_code, high_code)}
+    v16 = measure.vctrl_for(fits[high_code], VMID, 16 * FREF)
     print(f"band_n12 = {low_code}")
     print(f"band_n16 = {high_code}")
+    print(f"vctrl_n12_v = {measure.vctrl_for(fits[low_code], VMID, 12 * FREF):.4f}")
     print(f"vctrl_n16_v = {v16:.4f}")
+    print(f"search_cpu_minutes = {cpu_minutes() - started:.2f}")
 
-    # settling at n = 12 from the preset band and vmid
-    settled, settle = settle_run(bench, low_code, low_fit, split)
-    print(f"locked_settle = {int(settled)}")
-    print(f"lock_time_us = {settle['lock_time_s'] * 1e6:.3f}")
-    print(f"mean_phase_error_ps = {settle['mean_phase_error_s'] * 1e12:.2f}")
-    print(f"worst_phase_error_ps = {abs(settle['worst_phase_error_s']) * 1e12:.2f}")
-    print(f"settled_phase_error_ps = {settle['settled_error_s'] * 1e12:.2f}")
-    print(f"tail_us = {settle['tail_s'] * 1e6:.3f}")
-    print(f"frequency_error_ppm = {settle['frequency_error_pct'] * 1e4:.1f}")
-    print(f"slipped_cycles = {settle['slipped_cycles']}")
-
-    # the same step with the behavioural ring and divider, as the split uses it
-    if not split:
-        behavioural, figures = settle_run(bench, low_code, low_fit, True, "split")
-        print(f"behavioural_locked = {int(behavioural)}")
-        print(f"behavioural_lock_time_us = {figures['lock_time_s'] * 1e6:.3f}")
-        print(f"behavioural_settled_phase_error_ps = {figures['settled_error_s'] * 1e12:.2f}")
-
-    # pump and pfd offset over the window, nominal and with fixed-seed mismatch
-    jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}_s{seed}",
-             {"vctrl": vctrl, "skew": "50p", "mismatch": int(seed > 0)} | ({"header": bench.context.seeded_header(seed)} if seed else {}))
-            for vctrl in (WINDOW[0], VMID, WINDOW[1]) for seed in range(OFFSET_SEEDS + 1)]
-    offsets = [result["offset_ps"] for result in bench.many(jobs)]
-    nominal = offsets[::OFFSET_SEEDS + 1]
-    print(f"pump_offset_low_ps = {nominal[0]:.2f}")
-    print(f"pump_offset_mid_ps = {nominal[1]:.2f}")
-    print(f"pump_offset_high_ps = {nominal[2]:.2f}")
-    worst = max(map(abs, offsets))
-    print(f"pump_offset_worst_ps = {worst:.2f}")
-    print(f"static_phase_error_ps = {max(worst, abs(settle['settled_error_s']) * 1e12):.2f}")
+    # settling at n = 12 from the preset band and vmid: behavioural ring and divider, the lock
+    # detector of the logic through d_cosim
+    settle = settle_run(bench, fits[low_code])
+    for name, value in settle.items():
+        print(f"{name} = {value:.6g}")
 
     # ten cycles at n = 16 on transistors, started in lock
+    started = cpu_minutes()
     locked = locked_run(bench, high_code, v16)
     counted = set(locked["counts"]) == {16}
     print(f"count_n16_min = {min(locked['counts'])}")
@@ -272,38 +330,46 @@ def loop(arguments):
     print(f"corrections_judged = {locked['judged']}")
     print(f"correction_right = {int(locked['right_sign'])}")
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"locked_run_cpu_minutes = {cpu_minutes() - started:.2f}")
 
-    print(f"locked = {int(settled and counted and locked['right_sign'])}")
-    print(f"settling_behavioural = {int(split)}")
-    print(f"settle_cpu_minutes = {bench.context.cpu['settle'] / 60:.2f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    # pump and pfd offset over the window, nominal everywhere, under mismatch where the row applies
+    seeds = range(OFFSET_SEEDS + 1) if context.process == "ss" else range(1)
+    jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}_s{seed}",
+             {"vctrl": vctrl, "skew": "50p", "mismatch": int(seed > 0)} | ({"header": context.seeded_header(seed)} if seed else {}))
+            for vctrl in (WINDOW[0], VMID, WINDOW[1]) for seed in seeds]
+    offsets = [result["offset_ps"] for result in bench.many(jobs)]
+    nominal = offsets[::len(seeds)]
+    print(f"pump_offset_low_ps = {nominal[0]:.2f}")
+    print(f"pump_offset_mid_ps = {nominal[1]:.2f}")
+    print(f"pump_offset_high_ps = {nominal[2]:.2f}")
+    print(f"pump_offset_nominal_ps = {max(map(abs, nominal)):.2f}")
+    if len(seeds) > 1:
+        print(f"pump_offset_mismatch_ps = {max(map(abs, offsets)):.2f}")
+    print(f"static_phase_error_ps = {max(max(map(abs, offsets)), abs(settle['settled_phase_error_ps'])):.2f}")
+
+    # the model on the same step
+    model = model_step(bench, fits[low_code], settle)
+    for name, value in model.items():
+        print(f"{name} = {value:.4g}")
+
+    print(f"locked = {int(settle['detector_locked'] > 0 and counted and locked['right_sign'])}")
+    print("settling from the behavioural ring and divider with transistor pump, filter, pfd, vtoi and bias; "
+          "ten cycles and power from the whole transistor ip")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
-def control_fields(code, ratio):
-    fields = {f"b{index}": value for index, value in bits(code, 4).items()}
-    return fields | {f"r{index}": value for index, value in bits(ratio, 3).items()}
+def control_fields(code, ratio, vdd):
+    sources = [f"vb{bit} b{bit}_in 0 {value * vdd:.4g}\nrb{bit} b{bit} b{bit}_in 1k" for bit, value in enumerate(bits(code))]
+    fields = {"bandsources": "\n".join(sources), "bankports": bank_ports()}
+    return fields | {f"r{index}": value for index, value in enumerate(bits(ratio, 3))}
 
 
-def core(split, vdd, fit=None, ratio=0):
-    """The instance lines of the settling deck, and the name of its fb node. The whole ip's ring
-    starts at time 0 from the snapshot that its start switches hold."""
-    if not split:
-        start = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
-        return ("xip vdd 0 ref en_bias en_ring rstn preset b0 b1 b2 b3 r0 r1 r2 p0 p1 p2 p3 p4 p5 p6 p7 wide vctrl laoquad\n"
-                + "\n".join(f"cp{index} p{index} 0 100f" for index in range(8)) + f"\n.ic {start}"), "v(xip.fb)"
-    f0, slope, curve = fit
-    return (f"xip vdd 0 ref en_bias rstn preset wide vctrl fb laoquad_split f0={f0:.6g} kvco1={slope:.6g} kvco2={curve:.6g} "
-            f"vcenter={VMID} n={12 + ratio} tdelay=0"), "v(fb)"
-
-
-def two_pass(bench, name, fields, fb, lead, length, probes, release=None):
+def two_pass(bench, template, name, fields, fb, lead, length, probes, release=None):
     """Find the first fb edge after the divider's reset with the reference off, then run again
     with the reference's first edge `lead` before it, for `length` after that edge. With a
     release time, preset holds vctrl at vmid until that long before the first reference edge."""
     held = "dc {vdd}" if release is not None else "dc 0"
-    bench.run("benches/decks/loop_settle.sp", f"{name}_find", **fields, preset=held, refdelay="1", stop="60n",
-              output=f"{name}_find.txt", probes=fb)
+    bench.run(template, f"{name}_find", **fields, preset=held, refdelay="1", stop="60n", output=f"{name}_find.txt", probes=fb)
     wave = vectors(bench.file(f"{name}_find.txt"))
     edges = [edge for edge in measure.crossings(wave["time"], wave[fb], bench.context.vdd / 2) if edge > 12e-9]
     if not edges:
@@ -311,35 +377,73 @@ def two_pass(bench, name, fields, fb, lead, length, probes, release=None):
     start = edges[0] - lead
     if release is not None:
         held = f"pwl 0 {{vdd}} {start - release:.6g} {{vdd}} {start - release + 50e-12:.6g} 0"
-    bench.run("benches/decks/loop_settle.sp", name, **fields, preset=held, refdelay=f"{start:.6g}", stop=f"{start + length:.6g}",
-              output=f"{name}.txt", probes=probes)
-    return vectors(bench.file(f"{name}.txt")), start
+    figures = bench.run(template, name, **fields, preset=held, refdelay=f"{start:.6g}", stop=f"{start + length:.6g}",
+                        output=f"{name}.txt", probes=probes)
+    return vectors(bench.file(f"{name}.txt")), start, figures
 
 
-def settle_run(bench, code, fit, split, name="settle"):
-    instance, fb = core(split, bench.context.vdd, fit)
-    # 50 steps a ring cycle, or 1/500 of a reference cycle for the behavioural oscillator's integrators
-    step = 1 / (500 * FREF) if split else 1 / (50 * 12 * FREF)
-    fields = control_fields(code, 0) | {"core": instance, "step": f"{step:.3g}", "initial": ""}
-    probes = f"v(ref) {fb} v(vctrl)"
-    wave, start = two_pass(bench, name, fields, fb, SETTLE_PHASE_ERROR, SETTLE_LENGTH, probes, release=1e-9)
-    locked, figures = measure.settling(wave["time"], wave["v(ref)"], wave[fb], bench.context.vdd / 2, FREF,
-                                       LOCK_WINDOW, LOCK_TOLERANCE, HOLD)
-    edges, errors = measure.phase_errors(wave["time"], wave["v(ref)"], wave["time"], wave[fb], bench.context.vdd / 2)
-    figures["settled_error_s"], figures["tail_s"] = measure.settled_error(edges, errors, edges[-1] - TAIL)
-    return locked, figures
+def lock_detector():
+    compiled = ROOT / "build" / "rtl" / "lock_detect.vvp"
+    if not compiled.exists():
+        raise SimulationError(f"{compiled} is missing: run make")
+    return compiled
+
+
+def settle_run(bench, fit):
+    started = cpu_minutes()
+    f0, slope, curve = fit
+    fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{VMID}", "ratio": 12,
+              "step": f"{1 / (500 * FREF):.3g}", "detector": lock_detector()}
+    probes = "v(ref) v(fb) v(vctrl) v(lock)"
+    wave, start, figures = two_pass(bench, "benches/decks/loop_split.sp", "settle", fields, "v(fb)", SETTLE_PHASE_ERROR,
+                                    SETTLE_LENGTH, probes, release=1e-9)
+    level = bench.context.vdd / 2
+    found = measure.detector_lock(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(lock)"], level, FREF,
+                                  LOCK_TOLERANCE, HOLD)
+    edges, errors = measure.fb_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], level)
+    settled, tail = measure.settled_error(edges, errors, edges[-1] - TAIL)
+    bench.settle_start = start
+    bench.settle_errors = (edges - start, errors)
+    return {
+        "detector_locked": float(found["locked"]),
+        "lock_assert_us": (found["assert_s"] - start) * 1e6,
+        "frequency_error_ppm": found["frequency_error"] * 1e6,
+        "settled_phase_error_ps": settled * 1e12,
+        "tail_us": tail * 1e6,
+        "settle_cpu_minutes": cpu_minutes() - started,
+    }
 
 
 def locked_run(bench, code, vctrl):
-    instance, fb = core(False, bench.context.vdd)
-    fields = control_fields(code, 4) | {"core": instance, "step": f"{1 / (50 * 16 * FREF):.3g}", "initial": f".ic v(vctrl)={vctrl:.4f}"}
-    probes = f"v(ref) {fb} v(p0) v(xip.up) v(xip.dn) i(vsupply)"
-    wave, start = two_pass(bench, "locked", fields, fb, LOCKED_OFFSET, (LOCKED_CYCLES + 0.5) / FREF, probes)
-    level = bench.context.vdd / 2
-    found = measure.locked_cycles(wave["time"], wave["v(ref)"], wave[fb], wave["v(p0)"], wave["v(xip.up)"], wave["v(xip.dn)"],
-                                  level, start, LOCKED_CYCLES, FREF)
-    found["power"] = measure.average_power(wave["time"], wave["i(vsupply)"], bench.context.vdd, start, start + LOCKED_CYCLES / FREF)
+    vdd = bench.context.vdd
+    start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
+    fields = control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
+                                        "initial": f".ic v(vctrl)={vctrl:.4f} {start_state}"}
+    probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
+    wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "locked", fields, "v(xip.fb)", LOCKED_OFFSET,
+                              (LOCKED_CYCLES + 0.5) / FREF, probes)
+    level = vdd / 2
+    found = measure.locked_cycles(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(p0)"], wave["v(xip.up)"],
+                                  wave["v(xip.dn)"], level, start, LOCKED_CYCLES, FREF)
+    found["power"] = measure.average_power(wave["time"], wave["i(vsupply)"], vdd, start, start + LOCKED_CYCLES / FREF)
     return found
+
+
+def model_step(bench, fit, settle):
+    """The real-number model on the settling run's step, against the run's phase-error response."""
+    from model import run as model_run
+
+    edges, errors = bench.settle_errors
+    parameters = model_parameters(bench, fit)
+    parameters |= {"ratio": 12, "phase_error_s": SETTLE_PHASE_ERROR, "stop_s": SETTLE_LENGTH}
+    found = model_run.run_model(bench.context.folder / "model", parameters, "phase_step")
+    model_edges, model_errors = found["edges"], found["errors"]
+    return {"model_error_pct": measure.response_difference_pct(edges, errors, model_edges, model_errors, SETTLE_PHASE_ERROR)}
+
+
+def model_parameters(bench, fit):
+    f0, slope, curve = fit
+    return {"f0_hz": f0, "kvco1_per_v": slope, "kvco2_per_v2": curve, "vmid_v": VMID}
 
 
 def deck(arguments):
@@ -353,10 +457,9 @@ def deck(arguments):
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, run in (("blocks", blocks), ("loop", loop)):
+    for name, run in (("tuning", tuning), ("bank", bank), ("blocks", blocks), ("loop", loop)):
         one = commands.add_parser(name)
         one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"], help="hand runs only; signoff sets the corner")
-        one.add_argument("--workers", type=int, default=2)
         one.set_defaults(run=run)
     one = commands.add_parser("deck", help="run one deck of benches/decks by hand")
     one.add_argument("template")

@@ -458,3 +458,153 @@ def settled_error(edges, errors, start):
         if best is None or residual < best[0]:
             best = (residual, float(solution[0]), float(tau))
     return best[1], best[2]
+
+
+def slot_frequencies(edges, starts, stops):
+    """Mean frequency of the rising edges inside each [start, stop]; each slot needs two edges."""
+    edges = _edges(edges, "edges")
+    starts, stops = _samples(starts, "starts", least=1), _samples(stops, "stops", least=1)
+    if starts.size != stops.size or np.any(stops <= starts):
+        raise ValueError("slots must pair a start with a later stop")
+    found = []
+    for start, stop in zip(starts, stops):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"{inside.size} edges between {start:.4g} and {stop:.4g} s, fewer than 2")
+        found.append(float((inside.size - 1) / (inside[-1] - inside[0])))
+    return found
+
+
+def largest_step(frequencies):
+    """Largest ratio less one between neighbours of a list ordered from fast to slow."""
+    values = _samples(list(frequencies), "frequencies")
+    if np.any(values <= 0):
+        raise ValueError("frequencies must be positive")
+    return float(np.max(values[:-1] / values[1:] - 1))
+
+
+def bank_figures(frequencies, width):
+    """Steps of a binary bank at every carry ((2^k - 1) to 2^k), and each bit's weight against bit 0,
+    read as capacitance (1/f). frequencies: {code: Hz} holding 0 and both sides of every carry."""
+    if not isinstance(frequencies, dict):
+        raise ValueError("frequencies must map codes to Hz")
+    needed = {0, *(1 << bit for bit in range(width)), *((1 << bit) - 1 for bit in range(width))}
+    missing = sorted(needed - set(frequencies))
+    if missing:
+        raise ValueError(f"codes {missing} are missing")
+    for code, value in frequencies.items():
+        if _number(value, f"code {code}") <= 0:
+            raise ValueError(f"code {code} has no positive frequency")
+    codes = sorted(frequencies)
+    steps = [frequencies[(1 << bit) - 1] / frequencies[1 << bit] - 1 for bit in range(width)]
+    ordered = [frequencies[code] for code in codes]
+    monotonic = all(left > right for left, right in zip(ordered, ordered[1:]))
+    unit = 1 / frequencies[1] - 1 / frequencies[0]
+    if unit <= 0:
+        raise ValueError("bit 0 does not slow the ring")
+    weights = [(1 / frequencies[1 << bit] - 1 / frequencies[0]) / unit / (1 << bit) - 1 for bit in range(1, width)]
+    figures = {"bank_monotonic": int(monotonic), "bank_step_min_pct": 100 * min(steps), "bank_step_max_pct": 100 * max(steps),
+               "bank_weight_error_pct": 100 * max(map(abs, weights), default=0.0)}
+    return figures
+
+
+def flag_threshold(pairs):
+    """(threshold, monotonic) of a flag over sizes: low up to the threshold, high beyond it.
+    pairs: [(size, flag)]. The threshold is nan where the flag does not switch once."""
+    if not pairs:
+        raise ValueError("no sizes")
+    sizes = sorted(pairs)
+    outside = [size for size, flag in sizes if flag]
+    inside = [size for size, flag in sizes if not flag]
+    monotonic = bool(outside) and all(size < min(outside) for size in inside)
+    threshold = (min(outside) + max(inside, default=0.0)) / 2 if monotonic else math.nan
+    return threshold, monotonic
+
+
+def search_band(frequencies, target):
+    """The logic's band search: MSB first, a bit stays set while the band runs faster than the
+    target, then the result and its slower neighbour are compared and the nearer wins.
+    frequencies: {code: Hz} for every code of the bank, code 0 the fastest."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise ValueError("frequencies must map every code to Hz")
+    top = max(frequencies)
+    if sorted(frequencies) != list(range(top + 1)) or top & (top + 1):
+        raise ValueError("frequencies must hold every code of a binary bank")
+    target = _number(target, "target")
+    code = 0
+    bit = (top + 1) >> 1
+    while bit:
+        if _number(frequencies[code | bit], f"code {code | bit}") > target:
+            code |= bit
+        bit >>= 1
+    if code < top and abs(frequencies[code + 1] - target) < abs(frequencies[code] - target):
+        code += 1
+    return code
+
+
+def vctrl_for(fit, vmid, target):
+    """The vctrl nearest vmid at which a fitted band reaches target."""
+    f0, slope, curve = (_number(value, "fit") for value in fit)
+    vmid, target = _number(vmid, "vmid"), _number(target, "target")
+    a, b, c = f0 * curve, f0 * slope, f0 - target
+    if abs(a) < 1e-12 * f0:
+        if b == 0:
+            raise ValueError("the band does not tune")
+        return vmid - c / b
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        raise ValueError("the band never reaches the target")
+    root = math.sqrt(discriminant)
+    return vmid + min(((-b + root) / (2 * a), (-b - root) / (2 * a)), key=abs)
+
+
+def fb_phase_errors(time, ref, fb, level):
+    """fb's rising edges and, for each, its time less the nearest ref rising edge (fb late is
+    positive). The edge times are fb's own, so they increase even when fb runs fast."""
+    ref_edges = crossings(time, ref, level)
+    fb_edges = crossings(time, fb, level)
+    if ref_edges.size < 2 or fb_edges.size < 1:
+        raise ValueError("too few edges for phase errors")
+    half = 0.5 * (ref_edges[-1] - ref_edges[0]) / (ref_edges.size - 1)
+    fb_edges = fb_edges[(fb_edges >= ref_edges[0] - half) & (fb_edges <= ref_edges[-1] + half)]
+    if fb_edges.size < 1:
+        raise ValueError("no fb rising edge lies within the reference edges")
+    after = np.clip(np.searchsorted(ref_edges, fb_edges), 1, ref_edges.size - 1)
+    nearest = np.where(fb_edges - ref_edges[after - 1] <= ref_edges[after] - fb_edges, after - 1, after)
+    return fb_edges, fb_edges - ref_edges[nearest]
+
+
+def detector_lock(time, ref, fb, lock, level, fref, tolerance, hold):
+    """A run judged by its lock detector: the time it last asserted, whether it then stayed
+    asserted for at least `hold` to the end of the run, and fb's frequency error over the last
+    `hold`. Locked means both, with the frequency within tolerance of fref."""
+    time, lock = _waveform(time, lock)
+    fref, tolerance, hold = _number(fref, "fref"), _number(tolerance, "tolerance"), _number(hold, "hold")
+    level = _number(level, "level")
+    end = float(time[-1])
+    if end - hold <= time[0]:
+        raise ValueError("the run is shorter than the hold time")
+    rises = crossings(time, lock, level)
+    falls = crossings(time, lock, level, rising=False)
+    asserted = float(rises[-1]) if rises.size else math.inf
+    held = rises.size > 0 and not np.any(falls > asserted) and lock[-1] > level and end - asserted >= hold
+    measured = frequency(time, fb, level, end - hold, end)
+    error = measured / fref - 1
+    return {"locked": bool(held and abs(error) <= tolerance), "assert_s": asserted, "frequency_error": float(error)}
+
+
+def response_difference_pct(edges, errors, model_edges, model_errors, step):
+    """Largest difference of two phase-error responses, as a share of the step, over the span
+    both cover; the model's response is interpolated at the run's edges."""
+    edges, errors = _edges(edges, "edges"), _samples(errors, "errors")
+    model_edges, model_errors = _edges(model_edges, "model edges"), _samples(model_errors, "model errors")
+    if edges.size != errors.size or model_edges.size != model_errors.size:
+        raise ValueError("edges and errors differ in length")
+    step = _number(step, "step")
+    if step == 0:
+        raise ValueError("the step is zero")
+    inside = (edges >= model_edges[0]) & (edges <= model_edges[-1])
+    if np.count_nonzero(inside) < 8:
+        raise ValueError("the responses share fewer than 8 cycles")
+    model = np.interp(edges[inside], model_edges, model_errors)
+    return float(100 * np.max(np.abs(model - errors[inside])) / abs(step))

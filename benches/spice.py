@@ -46,11 +46,13 @@ class Context:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.corner = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ["SIGNOFF_PROCESS"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             return
         self.corner = corner or "tt"
         process, self.vdd, self.temp, passives = CORNERS[self.corner]
+        self.process = process
         self.folder = ROOT / "build" / "dev" / f"{name}-{self.corner}"
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")

@@ -1,7 +1,7 @@
 * behavioural ring, vtoi and divider for the loop's settling run
 
 * f = f0 (1 + kvco1 (v - vmid) + kvco2 (v - vmid)^2), clamped to low..high times f0
-.subckt vco_behavioural vdd vss vctrl fb f0=700e6 kvco1=0.57 kvco2=0 vmid=0.85 n=14 tdelay=300p
+.subckt vco_behavioural vdd vss vctrl fb f0=700e6 kvco1=0.57 kvco2=0 vmid=0.85 n=14
 + cin=50f low=0.25 high=2.5 edge=75p
 
 * tanh gain for a 20-80 % edge near the given one at f0/n
@@ -10,24 +10,20 @@
 * control input, high impedance
 cin vctrl vss {cin}
 
-* ring frequency in GHz (readable as v(xname.freq)) and fb angular frequency in Grad/s
+* ring frequency in GHz, readable as v(xname.freq)
 bfreq freq 0 v={1e-9*f0}*min(max(1 + {kvco1}*(v(vctrl,vss) - {vmid}) + {kvco2}*(v(vctrl,vss) - {vmid})^2, {low}), {high})
-bomega omega 0 v={6.283185307179586/n}*v(freq)
 
-* quadrature pair at f/n with weak amplitude regulation
-* The pull at time 0 sets x = 1 and y = 0 in the operating point, because the pair
-* has no other start. With uic the capacitor initial conditions do the same.
-cx x 0 1p ic=1
-cy y 0 1p ic=0
-bx 0 x i=1e-3*v(omega)*(-v(y) + 0.05*(1 - v(x)^2 - v(y)^2)*v(x)) + (time <= 0 ? 1 - v(x) : 0)
-by 0 y i=1e-3*v(omega)*(v(x) + 0.05*(1 - v(x)^2 - v(y)^2)*v(y)) + (time <= 0 ? -v(y) : 0)
+* fb phase in cycles, integrated on 1 pF: one volt a cycle
+* A phase integrator keeps the frequency exact at any step; the first model's quadrature pair
+* lost (wh)^2/12 of its rotation to trap integration and needed its own amplitude loop.
+* The integrator is idle in the operating point, so that the phase starts at zero.
+bphase 0 phase i={1e-3/n}*v(freq)*(time > 0 ? 1 : 0)
+cphase phase 0 1p
+rphase phase 0 1e12
 
-* divider delay as a phase lag at the present frequency
-bphase shifted 0 v=v(x)*cos(1e9*v(omega)*{tdelay}) + v(y)*sin(1e9*v(omega)*{tdelay})
-
-* fb edge, rail to rail
-* The 20 ps filter gives the edge a capacitor, so that the time step is cut across it.
-bedge edge 0 v=tanh({sharpness}*v(shifted))
+* fb edge, rail to rail, rising at every whole cycle
+* The 20 fF filter gives the edge a capacitor, so that the time step is cut across it.
+bedge edge 0 v=tanh({sharpness}*sin(6.283185307179586*v(phase)))
 redge edge edgef 1k
 cedge edgef 0 20f
 bout out 0 v=v(vss) + (v(vdd) - v(vss))*(1 + v(edgef))/2

@@ -1,10 +1,8 @@
-* closed loop from the preset band and vctrl, with a phase error at the first comparison
+* closed loop on transistors from a given band and vctrl, with a phase error at the first comparison
 .include "$HEADER"
 .include "$NETLIST"
 .include "$STANDARD"
 .include "$ROOT/spice/laoquad.sp"
-.include "$ROOT/spice/laoquad_split.sp"
-.include "$ROOT/spice/vco_behavioural.sp"
 .option method=trap xmu=0.45 klu
 
 vsupply vdd 0 {vdd}
@@ -23,23 +21,33 @@ xdrv_rst rst_in 0 0 vdrv vdrv rstn sky130_fd_sc_hd__buf_2
 xdrv_pre pre_in 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
 
 * band and ratio bits through a source resistance
-rb0 b0 b0_in 1k
-rb1 b1 b1_in 1k
-rb2 b2 b2_in 1k
-rb3 b3 b3_in 1k
+$BANDSOURCES
 rr0 r0 r0_in 1k
 rr1 r1 r1_in 1k
 rr2 r2 r2_in 1k
-vb0 b0_in 0 {$B0*vdd}
-vb1 b1_in 0 {$B1*vdd}
-vb2 b2_in 0 {$B2*vdd}
-vb3 b3_in 0 {$B3*vdd}
 vr0 r0_in 0 {$R0*vdd}
 vr1 r1_in 0 {$R1*vdd}
 vr2 r2_in 0 {$R2*vdd}
 
-$CORE
+xip vdd 0 ref en_bias en_ring rstn preset $BANKPORTS r0 r1 r2 p0 p1 p2 p3 p4 p5 p6 p7 wide vctrl laoquad
+cp0 p0 0 100f
+cp1 p1 0 100f
+cp2 p2 0 100f
+cp3 p3 0 100f
+cp4 p4 0 100f
+cp5 p5 0 100f
+cp6 p6 0 100f
+cp7 p7 0 100f
 $INITIAL
+
+* lock detector of the logic, clocked by the reference; the bridges sample at the logic threshold
+.model todigital adc_bridge(in_low=$HALF in_high=$HALF rise_delay=1p fall_delay=1p)
+.model toanalog dac_bridge(out_low=0 out_high=$VDD t_rise=50p t_fall=50p)
+.model detector d_cosim simulation="ivlng" sim_args=["$DETECTOR"]
+abridge [ref rstn wide] [dref drstn dwide] todigital
+adetect [dref drstn dwide] [dlock] detector
+aback [dlock] [lock] toanalog
+rlock lock 0 100k
 
 .control
 set wr_singlescale
