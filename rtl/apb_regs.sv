@@ -12,12 +12,10 @@ module apb_regs (
     output logic       pready,
     output logic       pslverr,
 
-    // control fields, each group with its own write toggle
-    output logic       ctrl_toggle,
+    // control fields
     output logic       enable,
     output logic       auto_relock,
     output logic [2:0] ratio_code,
-    output logic       band_toggle,
     output logic [4:0] band_override,
     output logic       band_force,
     output logic       mon_toggle,
@@ -33,7 +31,6 @@ module apb_regs (
     input  logic       search_done,
     input  logic       cal_failed,
     input  logic       mon_busy,
-    input  logic       result_toggle,
     input  logic [4:0] band_result,
     input  logic [7:0] mon_result
 );
@@ -56,8 +53,6 @@ module apb_regs (
   logic search_done_seen;
   logic cal_failed_seen;
   logic mon_busy_seen;
-  logic [12:0] results;
-  logic results_strobe;
   logic loss_of_lock;
   logic ref_lost;
   logic bad_ratio;
@@ -79,35 +74,21 @@ module apb_regs (
           mon_busy_seen})
   );
 
-  toggle_capture #(
+  stable_capture #(
       .WIDTH(13)
   ) result_capture (
       .clk(pclk),
       .rst_n(rst_n),
-      .toggle(result_toggle),
       .d({band_result, mon_result}),
-      .q(results),
-      .strobe(results_strobe)
+      .q({band_shown, result_shown})
   );
-
-  always_ff @(posedge pclk or negedge rst_n) begin
-    if (!rst_n) begin
-      band_shown <= '0;
-      result_shown <= '0;
-    end else if (results_strobe) begin
-      band_shown <= results[12:8];
-      result_shown <= results[7:0];
-    end
-  end
 
   // control registers
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl_toggle <= 1'b0;
       enable <= 1'b0;
       auto_relock <= 1'b0;
       ratio_code <= '0;
-      band_toggle <= 1'b0;
       band_override <= '0;
       band_force <= 1'b0;
       mon_toggle <= 1'b0;
@@ -117,13 +98,11 @@ module apb_regs (
     end else if (write) begin
       case (paddr)
         CTRL: begin
-          ctrl_toggle <= ~ctrl_toggle;
           enable <= pwdata[0];
           auto_relock <= pwdata[1];
           if (pwdata[4:2] < RATIO_CODES) ratio_code <= pwdata[4:2];
         end
         BAND: begin
-          band_toggle <= ~band_toggle;
           band_override <= pwdata[4:0];
           band_force <= pwdata[7];
         end

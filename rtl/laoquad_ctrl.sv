@@ -38,11 +38,9 @@ module laoquad_ctrl (
   logic bus_rst_n;
   logic fb_rst_n;
 
-  logic ctrl_toggle;
   logic enable_bus;
   logic auto_relock_bus;
   logic [2:0] ratio_bus;
-  logic band_toggle;
   logic [4:0] band_override_bus;
   logic band_force_bus;
   logic mon_toggle;
@@ -50,12 +48,13 @@ module laoquad_ctrl (
   logic [2:0] mon_sa_bus;
   logic [2:0] mon_sb_bus;
 
-  logic ctrl_strobe;
   logic enable;
   logic auto_relock;
   logic [2:0] ratio_code;
   logic [4:0] band_override;
   logic band_force;
+  logic mon_start_seen;
+  logic [1:0] start_delay;
   logic mon_start;
   logic mon_mode;
   logic [2:0] mon_sa;
@@ -65,7 +64,8 @@ module laoquad_ctrl (
   logic [7:0] fb_gray_seen;
   logic [7:0] fb_count;
   logic wide_seen;
-  logic ref_toggle;
+  logic [3:0] ref_count;
+  logic [3:0] ref_gray;
   logic ref_missing;
   logic missing_seen;
 
@@ -74,15 +74,11 @@ module laoquad_ctrl (
   logic cal_failed;
   logic lol_toggle;
   logic [4:0] band_result;
-  logic band_strobe;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [2:0] state;
-  logic band_strobe_unused;
   /* verilator lint_on UNUSEDSIGNAL */
   logic mon_busy;
   logic [7:0] mon_result;
-  logic mon_strobe;
-  logic result_toggle;
 
   // resets, asserted at once and released on each domain's own clock
   reset_sync ref_reset (
@@ -115,11 +111,9 @@ module laoquad_ctrl (
       .prdata(prdata),
       .pready(pready),
       .pslverr(pslverr),
-      .ctrl_toggle(ctrl_toggle),
       .enable(enable_bus),
       .auto_relock(auto_relock_bus),
       .ratio_code(ratio_bus),
-      .band_toggle(band_toggle),
       .band_override(band_override_bus),
       .band_force(band_force_bus),
       .mon_toggle(mon_toggle),
@@ -133,44 +127,45 @@ module laoquad_ctrl (
       .search_done(search_done),
       .cal_failed(cal_failed),
       .mon_busy(mon_busy),
-      .result_toggle(result_toggle),
       .band_result(band_result),
       .mon_result(mon_result)
   );
 
   // control fields into the reference domain
-  toggle_capture #(
-      .WIDTH(5)
-  ) ctrl_capture (
+  stable_capture #(
+      .WIDTH(18)
+  ) control_capture (
       .clk(clk_ref),
       .rst_n(ref_rst_n),
-      .toggle(ctrl_toggle),
-      .d({enable_bus, auto_relock_bus, ratio_bus}),
-      .q({enable, auto_relock, ratio_code}),
-      .strobe(ctrl_strobe)
+      .d({
+        enable_bus,
+        auto_relock_bus,
+        ratio_bus,
+        band_force_bus,
+        band_override_bus,
+        mon_mode_bus,
+        mon_sa_bus,
+        mon_sb_bus
+      }),
+      .q({enable, auto_relock, ratio_code, band_force, band_override, mon_mode, mon_sa, mon_sb})
   );
 
-  toggle_capture #(
-      .WIDTH(6)
-  ) band_capture (
-      .clk(clk_ref),
-      .rst_n(ref_rst_n),
-      .toggle(band_toggle),
-      .d({band_force_bus, band_override_bus}),
-      .q({band_force, band_override}),
-      .strobe(band_strobe_unused)
-  );
-
-  toggle_capture #(
-      .WIDTH(7)
-  ) monitor_capture (
+  // a start is an event, so it crosses as a toggle; starts closer than a few reference
+  // cycles can merge, which is harmless because a conversion takes 512 cycles
+  toggle_sync monitor_start (
       .clk(clk_ref),
       .rst_n(ref_rst_n),
       .toggle(mon_toggle),
-      .d({mon_mode_bus, mon_sa_bus, mon_sb_bus}),
-      .q({mon_mode, mon_sa, mon_sb}),
-      .strobe(mon_start)
+      .strobe(mon_start_seen)
   );
+
+  // the start waits two cycles for its fields, which cross through a stable capture
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) start_delay <= '0;
+    else start_delay <= {start_delay[0], mon_start_seen};
+  end
+
+  assign mon_start = start_delay[1];
 
   // fb count and reference watch
   fb_counter counter (
@@ -192,15 +187,22 @@ module laoquad_ctrl (
     for (int index = 0; index < 8; index++) fb_count[index] = ^(fb_gray_seen >> index);
   end
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
-    if (!ref_rst_n) ref_toggle <= 1'b0;
-    else ref_toggle <= ~ref_toggle;
+  // the reference count moves on the falling edge, because in lock the fb edges that sample
+  // it sit on the rising reference edges, where a sample could see a change in either cycle
+  always_ff @(negedge clk_ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      ref_count <= '0;
+      ref_gray <= '0;
+    end else begin
+      ref_count <= ref_count + 1'b1;
+      ref_gray <= (ref_count + 1'b1) ^ ((ref_count + 1'b1) >> 1);
+    end
   end
 
   ref_watch watch (
       .fb(fb),
       .rst_n(fb_rst_n),
-      .ref_toggle(ref_toggle),
+      .ref_gray(ref_gray),
       .missing(ref_missing)
   );
 
@@ -219,7 +221,6 @@ module laoquad_ctrl (
       .enable(enable),
       .auto_relock(auto_relock),
       .ratio_code(ratio_code),
-      .ctrl_strobe(ctrl_strobe),
       .band_override(band_override),
       .band_force(band_force),
       .fb_count(fb_count),
@@ -236,7 +237,6 @@ module laoquad_ctrl (
       .cal_failed(cal_failed),
       .lol_toggle(lol_toggle),
       .band_result(band_result),
-      .result_strobe(band_strobe),
       .state(state)
   );
 
@@ -256,14 +256,8 @@ module laoquad_ctrl (
       .mon_code(mon_code),
       .mon_clk(mon_clk),
       .busy(mon_busy),
-      .result(mon_result),
-      .result_strobe(mon_strobe)
+      .result(mon_result)
   );
-
-  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
-    if (!ref_rst_n) result_toggle <= 1'b0;
-    else if (band_strobe || mon_strobe) result_toggle <= ~result_toggle;
-  end
 
   // a missing reference clears lock at once, without waiting for the reference domain
   assign locked = seq_locked && !ref_missing;

@@ -17,8 +17,7 @@ module monitor_seq (
     output logic [7:0] mon_code,
     output logic       mon_clk,
     output logic       busy,
-    output logic [7:0] result,
-    output logic       result_strobe
+    output logic [7:0] result
 );
 
   localparam int unsigned STEP_CYCLES = 64;
@@ -47,9 +46,7 @@ module monitor_seq (
       mon_clk <= 1'b0;
       busy <= 1'b0;
       result <= '0;
-      result_strobe <= 1'b0;
     end else begin
-      result_strobe <= 1'b0;
       mon_clk <= busy && timer == 6'(CLOCK_CYCLE);
 
       if (!busy) begin
@@ -77,7 +74,6 @@ module monitor_seq (
             busy <= 1'b0;
             mon_en <= 1'b0;
             result <= cmp_seen ? mon_code : mon_code & ~8'h01;
-            result_strobe <= 1'b1;
           end else begin
             mon_code[bit_index-1] <= 1'b1;
             bit_index <= bit_index - 1'b1;

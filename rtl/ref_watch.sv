@@ -3,33 +3,42 @@
 module ref_watch #(
     parameter int unsigned IDLE_CYCLES = 4
 ) (
-    input  logic fb,
-    input  logic rst_n,
-    input  logic ref_toggle,
-    output logic missing
+    input  logic       fb,
+    input  logic       rst_n,
+    input  logic [3:0] ref_gray,
+    output logic       missing
 );
 
-  logic toggle_seen;
-  logic toggle_last;
+  logic [3:0] seen;
+  logic [3:0] last;
+  logic armed;
   logic [$clog2(IDLE_CYCLES)-1:0] idle;
 
-  sync2 toggle_sync (
+  sync2 #(
+      .WIDTH(4)
+  ) gray_sync (
       .clk(fb),
       .rst_n(rst_n),
-      .d(ref_toggle),
-      .q(toggle_seen)
+      .d(ref_gray),
+      .q(seen)
   );
 
+  // a count rather than a toggle, so that an even number of reference edges in one fb
+  // cycle still reads as a change while fb runs slower than the reference
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
-      toggle_last <= 1'b0;
+      last <= '0;
+      armed <= 1'b0;
       idle <= '0;
       missing <= 1'b0;
     end else begin
-      toggle_last <= toggle_seen;
-      if (toggle_seen != toggle_last) begin
+      last <= seen;
+      if (seen != last) begin
+        armed <= 1'b1;
         idle <= '0;
         missing <= 1'b0;
+      end else if (!armed) begin
+        idle <= '0;
       end else if (idle == $bits(idle)'(IDLE_CYCLES - 1)) begin
         missing <= 1'b1;
       end else begin

@@ -6,7 +6,6 @@ module sequencer (
     input  logic       enable,
     input  logic       auto_relock,
     input  logic [2:0] ratio_code,
-    input  logic       ctrl_strobe,
     input  logic [4:0] band_override,
     input  logic       band_force,
     input  logic [7:0] fb_count,
@@ -24,7 +23,6 @@ module sequencer (
     output logic       cal_failed,
     output logic       lol_toggle,
     output logic [4:0] band_result,
-    output logic       result_strobe,
     output logic [2:0] state
 );
 
@@ -69,7 +67,7 @@ module sequencer (
   logic [7:0] winner_count;
 
   assign count = fb_count - count_start;
-  assign ratio_write = ctrl_strobe && ratio_code != ratio_request;
+  assign ratio_write = ratio_code != ratio_request;
   assign lock_event = locked && ((detect_last && !detect_locked) || (ref_missing && !missing_last));
   assign slower_wins = code != 5'd31 && distance(count_slower) < distance(count_this);
   assign winner = slower_wins ? code + 1'b1 : code;
@@ -116,13 +114,11 @@ module sequencer (
       cal_failed <= 1'b0;
       lol_toggle <= 1'b0;
       band_result <= '0;
-      result_strobe <= 1'b0;
     end else begin
       timer <= timer + 1'b1;
       detect_last <= detect_locked;
       missing_last <= ref_missing;
-      result_strobe <= 1'b0;
-      if (ctrl_strobe) ratio_request <= ratio_code;
+      ratio_request <= ratio_code;
 
       if (!enable) begin
         state <= OFF;
@@ -191,7 +187,6 @@ module sequencer (
             timer <= '0;
             step <= '0;
             band_result <= winner;
-            result_strobe <= 1'b1;
             search_done <= 1'b1;
             if (winner_count < COUNT_LOW || winner_count > COUNT_HIGH) begin
               state <= FAIL;

@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus reset test and the self-checking cases around the model (signoff bench logic)."""
+
+import argparse
+import json
+import math
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from run import ModelAssertion, ModelError, compile_model, run_model  # noqa: E402
+
+CORNERS_FILE = ROOT / "tests" / "cases" / "model_corners.json"
+FREF = 50e6
+TARGET_COUNT = 32
+COUNT_LIMITS = (26, 38)
+COLD_START_LIMIT_US = 15.0
+LOCK_TOLERANCE_PPM = 1000.0
+REF_CLEAR_LIMIT_NS = 200.0
+STATES = {"OFF": 0, "BIAS": 1, "PRESET": 2, "SEARCH": 3, "ACQUIRE": 4, "LOCK": 5, "FAIL": 6}
+
+BENCH = {
+    "fref_hz": FREF,
+    "pclk_hz": 100e6,
+    "reset_s": 50e-9,
+    "limit_s": 40e-6,
+    "hold_s": 1.5e-6,
+    "monitor_share": 0.5,
+}
+
+
+def corner_parameters(corner, path=CORNERS_FILE):
+    """The model's parameters at a corner, from the first loop's figures and the plan's bank.
+
+    The tuning curve is f = f_band (1 + k1 dv + k2 dv^2) with k1 the measured Kvco/f at vmid and
+    k2 set so that Kvco/f falls to its measured least at the top of the window. Band 0 (bank empty)
+    and the first loop's slowest band come from the range ends through that curve. The 5-bit bank
+    keeps f = f0 / (1 + a code) with the first loop's capacitance a code scaled by one factor at
+    every corner, chosen so that code 31 at vmid is the plan's slowest band at ff."""
+    data = json.loads(Path(path).read_text())
+    plan = data["plan"]
+    vmid = plan["vmid_v"]
+    top = plan["window_high_v"] - vmid
+    bottom = plan["window_low_v"] - vmid
+
+    def curve(figures):
+        k1, least = figures["kvco_per_v"], figures["kvco_least_per_v"]
+        k2 = (least * (1 + k1 * top) - k1) / (2 * top - least * top * top)
+        return k1, k2
+
+    def bank(figures):
+        k1, k2 = curve(figures)
+        fastest = figures["range_high_mhz"] * 1e6 / (1 + k1 * top + k2 * top * top)
+        slowest = figures["range_low_mhz"] * 1e6 / (1 + k1 * bottom + k2 * bottom * bottom)
+        return fastest, (fastest / slowest - 1) / 15
+
+    fastest_ff, step_ff = bank(data["corners"]["ff"])
+    scale = (fastest_ff / (plan["slowest_band_ff_mhz"] * 1e6) - 1) / 31 / step_ff
+
+    figures = data["corners"][corner]
+    k1, k2 = curve(figures)
+    fastest, step = bank(figures)
+    parameters = dict(BENCH)
+    parameters |= {f"band{code}_hz": fastest / (1 + step * scale * code) for code in range(32)}
+    parameters |= {
+        "kvco1_per_v": k1,
+        "kvco2_per_v2": k2,
+        "vdd_v": figures["vdd_v"],
+        "vmid_v": vmid,
+        "temp_c": figures["temp_c"],
+        "band_temp_c": figures["temp_c"],
+        # the sign of the drift was not recorded; the ring is taken to slow when hot
+        "drift_per_c": -figures["drift_pct"] / 100 / 165,
+        "ring_startup_s": figures["ring_startup_ns"] * 1e-9,
+        "bias_startup_s": figures["bias_startup_ns"] * 1e-9,
+        "preset_settle_s": figures["preset_settle_ns"] * 1e-9,
+        "icp_up_a": figures["icp_ua"] * 1e-6,
+        "icp_dn_a": figures["icp_ua"] * 1e-6,
+        "reset_pulse_s": figures["reset_pulse_ps"] * 1e-12,
+        "wide_late_s": figures["wide_late_ps"] * 1e-12,
+        "wide_early_s": figures["wide_early_ps"] * 1e-12,
+        "r_ohm": plan["r_ohm"],
+        "c1_f": plan["c1_f"],
+        "c2_f": plan["c2_f"],
+        # the pump is taken to stop at the ends of the plan's vctrl window
+        "pump_vmin_v": plan["window_low_v"],
+        "pump_vmax_v": plan["window_high_v"],
+    }
+    return parameters
+
+
+def bands(parameters):
+    return [parameters[f"band{code}_hz"] for code in range(32)]
+
+
+def band_misses(parameters, ratio_code, chosen):
+    """The chosen band must be as near the target as the best band, give or take one count."""
+    target = (12 + ratio_code) * FREF
+    errors = [abs(frequency / target - 1) for frequency in bands(parameters)]
+    best = min(range(32), key=errors.__getitem__)
+    chosen = int(chosen)
+    if not 0 <= chosen < 32:
+        return [f"band {chosen} out of range"]
+    misses = []
+    if errors[chosen] > errors[best] + 1.5 / TARGET_COUNT:
+        misses.append(f"band {chosen} ({100 * errors[chosen]:.1f} % off), best {best} ({100 * errors[best]:.1f} %)")
+    count = TARGET_COUNT * bands(parameters)[chosen] / target
+    if not COUNT_LIMITS[0] <= count <= COUNT_LIMITS[1]:
+        misses.append(f"band {chosen} counts {count:.1f}, outside {COUNT_LIMITS}")
+    return misses
+
+
+def best_band(parameters, ratio_code):
+    target = (12 + ratio_code) * FREF
+    return min(range(32), key=lambda code: abs(bands(parameters)[code] / target - 1))
+
+
+def expect(found, **wanted):
+    """Misses of figures that must equal the given values."""
+    return [f"{name} = {found[name]:g}, expected {value}" for name, value in wanted.items()
+            if found[name] != value]
+
+
+def locked_misses(found, parameters, ratio_code):
+    misses = expect(found, locked=1, status_locked=1, state=STATES["LOCK"], ratio=ratio_code,
+                    calibration_failed=0, checks_failed=0)
+    if abs(found["frequency_error_ppm"]) > LOCK_TOLERANCE_PPM:
+        misses.append(f"fb {found['frequency_error_ppm']:g} ppm from the reference in lock")
+    if found["band_register"] != found["band"]:
+        misses.append(f"BAND reads {found['band_register']:g}, band is {found['band']:g}")
+    return misses
+
+
+# cases: (name, corner, model case, settings, judge)
+
+def cold(corner, ratio_code):
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, ratio_code)
+        misses += band_misses(parameters, ratio_code, found["band"])
+        misses += expect(found, search_done=1, preset_entries=1, loss_of_lock=0, reference_lost=0)
+        if found["lock_time_us"] > COLD_START_LIMIT_US:
+            misses.append(f"lock took {found['lock_time_us']:g} us")
+        return misses
+    return (f"cold_{corner}_n{12 + ratio_code}", corner, "cold_start",
+            {"ratio_code": ratio_code, "auto_relock": 0}, judge)
+
+
+def out_of_reach():
+    def settings(parameters):
+        return {f"band{code}_hz": 0.6 * parameters[f"band{code}_hz"] for code in range(32)}
+
+    def judge(found, parameters):
+        return expect(found, state=STATES["FAIL"], calibration_failed=1, locked=0, status_locked=0,
+                      search_done=1, checks_failed=0)
+    return ("fail_out_of_reach_n16", "tt", "cold_start", {"ratio_code": 4, "auto_relock": 0, "scale": settings},
+            judge)
+
+
+def ratio_write(state, delay, old, new):
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, new)
+        misses += band_misses(parameters, new, found["band"])
+        misses += expect(found, loss_of_lock=0, write_state_seen=STATES[state],
+                         preset_entries=1 if state in ("BIAS", "PRESET") else 2)
+        return misses
+    suffix = "_early" if state == "BIAS" and delay == 0 else ""
+    return (f"ratio_in_{state.lower()}{suffix}", "tt", "ratio_write",
+            {"ratio_code": old, "new_ratio_code": new, "write_state": STATES[state],
+             "write_delay_cycles": delay}, judge)
+
+
+def acquire(disturbed):
+    def judge(found, parameters):
+        if disturbed == 1:
+            misses = locked_misses(found, parameters, 2)
+            return misses + expect(found, preset_entries=2, search_runs=2, acquire_runs=2)
+        return expect(found, state=STATES["FAIL"], calibration_failed=1, locked=0, acquire_runs=2,
+                      checks_failed=0)
+    name = "acquire_timeout_retry" if disturbed == 1 else "acquire_timeout_twice"
+    return (name, "tt", "acquire_timeout", {"ratio_code": 2, "disturbed_acquires": disturbed}, judge)
+
+
+def lose_lock(relock):
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, 2)
+        misses += expect(found, loss_of_lock_cleared=1, preset_entries=2 if relock else 1,
+                         search_runs=2 if relock else 1)
+        return misses
+    return (f"loss_of_lock_{'auto' if relock else 'manual'}", "tt", "lose_lock",
+            {"ratio_code": 2, "auto_relock": relock, "kick_v": 0.2}, judge)
+
+
+def stop_reference():
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, 3)
+        misses += expect(found, stopped_status_locked=0, stopped_reference_lost=1, stopped_loss_of_lock=1,
+                         reference_lost=1, loss_of_lock=1)
+        if found["lock_clear_ns"] > REF_CLEAR_LIMIT_NS:
+            misses.append(f"lock cleared {found['lock_clear_ns']:g} ns after the last reference edge")
+        return misses
+    return ("reference_stopped_2us", "tt", "stop_reference",
+            {"ratio_code": 3, "auto_relock": 1, "stop_s": 2e-6}, judge)
+
+
+def refuse_ratio(code):
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, 2)
+        return misses + expect(found, bad_ratio=1, preset_entries=1, loss_of_lock=0)
+    return (f"bad_ratio_code_{code}", "tt", "refuse_ratio", {"ratio_code": 2, "bad_code": code}, judge)
+
+
+def force_band():
+    def settings(parameters):
+        return {"forced_band": best_band(parameters, 2) + 1}
+
+    def judge(found, parameters):
+        forced = best_band(parameters, 2) + 1
+        misses = locked_misses(found, parameters, 2)
+        return misses + expect(found, band=forced, band_register=forced, search_runs=0, search_done=0)
+    return ("band_forced", "tt", "force_band", {"ratio_code": 2, "scale": settings}, judge)
+
+
+def latched(presets):
+    def judge(found, parameters):
+        if presets == 1:
+            misses = locked_misses(found, parameters, 1)
+            return misses + expect(found, ring_restarts=1, preset_entries=1)
+        return expect(found, state=STATES["FAIL"], calibration_failed=1, ring_restarts=1, search_runs=0,
+                      checks_failed=0)
+    name = "zero_fb_count_restart" if presets == 1 else "zero_fb_count_twice"
+    return (name, "ss", "latched_ring", {"ratio_code": 1, "latched_presets": presets}, judge)
+
+
+def monitor():
+    share = 0.37
+
+    def judge(found, parameters):
+        misses = expect(found, checks_failed=0, monitor_phases=5 * 8 + 2)
+        wanted = math.floor(share * 256)
+        if abs(found["monitor_result"] - wanted) > 1:
+            misses.append(f"monitor_result = {found['monitor_result']:g}, expected {wanted}")
+        return misses
+    return ("monitor_sequence", "ff", "monitor", {"ratio_code": 0, "monitor_share": share}, judge)
+
+
+def phase_step():
+    def settings(parameters):
+        return {"band": best_band(parameters, 0)}
+
+    def judge(found, parameters):
+        misses = expect(found, detector_locked=1)
+        if abs(found["final_phase_error_ps"]) > 300:
+            misses.append(f"phase error {found['final_phase_error_ps']:g} ps after the step")
+        return misses
+    return ("phase_step_2ns", "tt", "phase_step",
+            {"ratio_code": 0, "vctrl_start_v": 0.85, "phase_error_s": 2e-9, "stop_s": 4e-6, "scale": settings},
+            judge)
+
+
+def cases():
+    listed = [cold(corner, code) for corner in ("tt", "ss", "ff") for code in (0, 2, 4)]
+    listed.append(out_of_reach())
+    listed += [ratio_write("BIAS", 0, 0, 4), ratio_write("BIAS", 40, 4, 0), ratio_write("PRESET", 10, 0, 4),
+               ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0)]
+    listed += [acquire(1), acquire(2), lose_lock(1), lose_lock(0), stop_reference(), refuse_ratio(6),
+               force_band(), latched(1), latched(2), monitor(), phase_step()]
+    return listed
+
+
+# reset test
+
+def reset_test(folder):
+    """Count output bits of laoquad_ctrl left unknown by the reset."""
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "reset.vvp"
+    sources = [ROOT / "tests" / "logic" / "reset_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise ModelError(f"reset test did not compile: {(built.stdout + built.stderr)[:2000]}")
+    done = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / "reset.log").write_text(text)
+    found = [line.split("=")[1] for line in text.splitlines() if line.startswith("unknown_outputs =")]
+    if done.returncode != 0 or len(found) != 1:
+        raise ModelError(f"reset test failed (exit {done.returncode}): {text[-2000:]}")
+    return int(found[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--only", help="run the cases whose names contain this")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder)
+
+    unknown = reset_test(folder / "reset")
+    print(f"unknown_outputs = {unknown}")
+
+    compiled = compile_model(folder / "model")
+    corners = {corner: corner_parameters(corner) for corner in ("tt", "ss", "ff")}
+    failures, count, misses = 0, 0, []
+    for name, corner, case, settings, judge in cases():
+        if arguments.only and arguments.only not in name:
+            continue
+        parameters = dict(corners[corner])
+        settings = dict(settings)
+        scale = settings.pop("scale", None)
+        parameters |= settings
+        if scale:
+            parameters |= scale(parameters)
+        count += 1
+        try:
+            found = run_model(folder / name, parameters, case, compiled)
+            problems = judge(found, parameters)
+        except ModelAssertion as error:
+            problems = [f"assertion: {error}"]
+            found = {}
+        failures += len(problems)
+        shown = ", ".join(f"{key} {found[key]:g}" for key in ("band", "lock_time_us", "preset_entries") if key in found)
+        print(f"case {name}: {'pass' if not problems else 'MISS'} ({shown})", file=sys.stderr)
+        for problem in problems:
+            misses.append(f"{name}: {problem}")
+
+    for miss in misses:
+        print(f"miss {miss}", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    print(f"cases = {count}")
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        sys.exit(1)
