@@ -25,8 +25,8 @@ module laoquad_model;
   logic pclk = 1'b0;
   logic rst_n;
   logic reference_on = 1'b0;
-  real ref_period;
-  real pclk_period;
+  real ref_period = 0.0;
+  real pclk_period = 0.0;
   real fref;
 
   logic psel = 1'b0;
@@ -163,8 +163,9 @@ module laoquad_model;
   );
 
   // clocks
+  // the clocks wait for their periods, so that a missing parameter cannot spin them at time 0
   always begin
-    wait (reference_on);
+    wait (reference_on && ref_period > 0.0);
     clk_ref = 1'b1;
     #(ref_period / 2.0);
     clk_ref = 1'b0;
@@ -172,6 +173,7 @@ module laoquad_model;
   end
 
   always begin
+    wait (pclk_period > 0.0);
     #(pclk_period / 2.0);
     pclk = ~pclk;
   end
@@ -488,7 +490,7 @@ module laoquad_model;
 
   // phase step: the blocks run open from the testbench, then the reference starts with its
   // first edge the given time ahead of fb, and only the lock detector acts
-  logic detect_rst_n = 1'b0;
+  logic detect_rst_n;
   logic detect_locked;
   real detect_time = -1.0;
   real step_time;
@@ -567,6 +569,7 @@ module laoquad_model;
   initial begin
     string name;
     rst_n = 1'b0;
+    detect_rst_n = 1'b0;
     fref = need("fref_hz");
     ref_period = ns(1.0 / fref);
     pclk_period = ns(1.0 / need("pclk_hz"));

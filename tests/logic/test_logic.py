@@ -1,0 +1,166 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+import run  # noqa: E402
+
+GOOD_LOG = "\n".join(
+    [f"{name} = 0" for name in run.COMMON + run.FIGURES["cold_start"] if name != "lock_time_us"]
+    + ["lock_time_us = 9.77", "model/laoquad_model.sv:1: $finish called at 1 (1fs)"]
+)
+
+
+# figures of a log
+
+def test_figures_read_numbers_and_skip_other_lines():
+    found = run.figures("locked = 1\nnoise line\n lock_time_us = 9.7700\nband = 13\n")
+    assert found == {"locked": 1.0, "lock_time_us": 9.77, "band": 13.0}
+
+
+@pytest.mark.parametrize("text", ["band = x", "band = 1.2.3", "lock_time_us = nan"])
+def test_figures_refuse_garbled_values(text):
+    with pytest.raises(run.ModelError):
+        run.figures(text)
+
+
+def test_judge_returns_the_figures_of_a_good_log():
+    found = run.judge(GOOD_LOG, "cold_start")
+    assert found["lock_time_us"] == 9.77
+    assert found["checks_failed"] == 0
+
+
+def test_judge_raises_on_an_assertion_line():
+    text = GOOD_LOG + "\nASSERTION FAILED at 10.000 ns: vctrl 1.9 V outside the rails"
+    with pytest.raises(run.ModelAssertion, match="outside the rails"):
+        run.judge(text, "cold_start")
+
+
+def test_judge_raises_on_counted_assertions():
+    text = GOOD_LOG.replace("assertions_failed = 0", "assertions_failed = 2")
+    with pytest.raises(run.ModelAssertion):
+        run.judge(text, "cold_start")
+
+
+def test_judge_raises_on_a_missing_figure():
+    text = GOOD_LOG.replace("lock_time_us = 9.77", "")
+    with pytest.raises(run.ModelError, match="lock_time_us"):
+        run.judge(text, "cold_start")
+
+
+@pytest.mark.parametrize("value", [True, "1e-9", math.nan, math.inf, None])
+def test_plusargs_refuse_what_is_not_a_finite_number(value):
+    with pytest.raises(run.ModelError):
+        run.plusargs({"r_ohm": value})
+
+
+def test_plusargs_keep_full_precision():
+    assert run.plusargs({"c2_f": 2.4e-12, "ratio_code": 4}) == ["+c2_f=2.4e-12", "+ratio_code=4"]
+
+
+# phase error file
+
+def test_phase_errors_read_rows(tmp_path):
+    path = tmp_path / "phase_error.txt"
+    path.write_text("3.8e-07 2.0e-09\n4.0e-07 -1.5e-10\n")
+    assert run.phase_errors(path) == [(3.8e-7, 2.0e-9), (4.0e-7, -1.5e-10)]
+
+
+@pytest.mark.parametrize("text", ["", "3.8e-07\n", "3.8e-07 two\n"])
+def test_phase_errors_refuse_empty_or_garbled_files(tmp_path, text):
+    path = tmp_path / "phase_error.txt"
+    path.write_text(text)
+    with pytest.raises(run.ModelError):
+        run.phase_errors(path)
+
+
+# the model itself
+
+def test_run_model_refuses_an_unknown_case(tmp_path):
+    with pytest.raises(run.ModelError, match="unknown case"):
+        run.run_model(tmp_path, {}, "warm_start")
+
+
+def test_run_model_fails_on_a_missing_parameter(tmp_path):
+    parameters = logic.corner_parameters("tt") | {"ratio_code": 2, "auto_relock": 0}
+    del parameters["r_ohm"]
+    with pytest.raises(run.ModelError, match="r_ohm"):
+        run.run_model(tmp_path, parameters, "cold_start")
+
+
+def test_phase_step_starts_with_the_requested_error_of_either_sign(tmp_path):
+    base = logic.corner_parameters("tt") | {"ratio_code": 0, "vctrl_start_v": 0.85, "stop_s": 0.1e-6}
+    base["band"] = logic.best_band(base, 0)
+    for step in (2e-9, -1.2e-9):
+        folder = tmp_path / f"step{step}"
+        found = run.run_model(folder, base | {"phase_error_s": step}, "phase_step")
+        rows = run.phase_errors(folder / "phase_error.txt")
+        assert found["phase_error_start_ns"] == pytest.approx(step * 1e9)
+        assert rows[0][1] == pytest.approx(step, abs=0.02e-9)
+        assert len(rows) == pytest.approx(0.1e-6 * logic.FREF, abs=1)
+        assert found["detector_locked"] == 0
+
+
+# corner parameters
+
+def test_corner_curve_meets_the_first_loop_figures():
+    for corner, high, least in (("tt", 1226e6, 0.375), ("ss", 994e6, 0.320), ("ff", 1602e6, 0.417)):
+        parameters = logic.corner_parameters(corner)
+        k1, k2 = parameters["kvco1_per_v"], parameters["kvco2_per_v2"]
+        top = 1.20 - parameters["vmid_v"]
+        gain = 1 + k1 * top + k2 * top * top
+        assert parameters["band0_hz"] * gain == pytest.approx(high, rel=1e-9)
+        assert (k1 + 2 * k2 * top) / gain == pytest.approx(least, rel=1e-9)
+        assert k2 < 0
+
+
+def test_corner_bank_is_monotonic_with_small_steps_and_reaches_580_mhz_at_ff():
+    for corner in ("tt", "ss", "ff"):
+        bands = logic.bands(logic.corner_parameters(corner))
+        steps = [faster / slower - 1 for faster, slower in zip(bands, bands[1:])]
+        assert all(0 < step <= 0.10 for step in steps)
+    assert logic.bands(logic.corner_parameters("ff"))[31] == pytest.approx(580e6, rel=1e-9)
+    assert logic.corner_parameters("ss")["icp_up_a"] == pytest.approx(16e-6)
+
+
+def test_corner_file_with_a_missing_figure_fails(tmp_path):
+    data = json.loads(logic.CORNERS_FILE.read_text())
+    del data["corners"]["ff"]["range_high_mhz"]
+    path = tmp_path / "corners.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(KeyError):
+        logic.corner_parameters("tt", path)
+
+
+# judging the band
+
+def table(frequencies):
+    return {f"band{code}_hz": frequency for code, frequency in enumerate(frequencies)}
+
+
+def test_best_band_is_the_nearest_from_above_or_below():
+    above = table([760e6, 712e6] + [600e6] * 30)
+    below = table([800e6, 730e6, 693e6] + [600e6] * 29)
+    assert logic.best_band(above, 2) == 1
+    assert logic.best_band(below, 2) == 2
+
+
+def test_band_misses_accept_the_best_and_refuse_a_band_two_steps_away():
+    bands = table([700e6 * 1.06 ** (16.5 - code) for code in range(32)])
+    assert logic.band_misses(bands, 2, 16) == []
+    assert logic.band_misses(bands, 2, 17) == []
+    assert logic.band_misses(bands, 2, 18)
+    assert logic.band_misses(bands, 2, 15)
+    assert logic.band_misses(bands, 2, 40)
+
+
+def test_expect_lists_each_unequal_figure():
+    found = {"locked": 1.0, "state": 6.0}
+    assert logic.expect(found, locked=1, state=5) == ["state = 6, expected 5"]
