@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists loop test clean
+.PHONY: all netlists loop rtl model logic test clean
 
 all: netlists
 
@@ -20,6 +20,26 @@ build/cells.spice: $(NETLISTS)
 
 loop: netlists
 	signoff sim signoff/laoquad.toml loop --corner tt
+
+RTL := $(sort $(wildcard rtl/*.sv))
+MODEL := model/parameters.sv $(RTL) $(addprefix model/,bias.sv ring.sv divider.sv pfd.sv pump_filter.sv monitor.sv laoquad_model.sv)
+
+# lint, synthesis without latches, and the lock detector built alone for d_cosim
+rtl:
+	verilator --lint-only -Wall -Irtl $(RTL) --top-module laoquad_ctrl
+	verilator --lint-only -Wall rtl/lock_detect.sv --top-module lock_detect
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p 'read_slang $(RTL); synth -top laoquad_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH*'
+	iverilog -g2012 -o build/rtl/lock_detect.vvp rtl/lock_detect.sv
+
+model: build/model/laoquad.vvp
+
+build/model/laoquad.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL)
+
+logic:
+	python3 benches/logic.py
 
 test: netlists
 	python3 -m pytest -q tests

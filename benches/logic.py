@@ -151,11 +151,12 @@ def cold(corner, ratio_code):
 
 def out_of_reach():
     def settings(parameters):
-        return {f"band{code}_hz": 0.6 * parameters[f"band{code}_hz"] for code in range(32)}
+        return {f"band{code}_hz": 0.55 * parameters[f"band{code}_hz"] for code in range(32)}
 
+    # band 0 counts about 23.5, so the search itself must refuse the part
     def judge(found, parameters):
         return expect(found, state=STATES["FAIL"], calibration_failed=1, locked=0, status_locked=0,
-                      search_done=1, checks_failed=0)
+                      search_done=1, acquire_runs=0, band=0, checks_failed=0)
     return ("fail_out_of_reach_n16", "tt", "cold_start", {"ratio_code": 4, "auto_relock": 0, "scale": settings},
             judge)
 

@@ -312,8 +312,9 @@ module laoquad_model;
     bus_read(STATUS, status);
     bus_read(BAND, band_read);
     $display("locked = %0d", locked);
-    $display("lock_time_us = %0.4f", (lock_time < 0.0 ? $realtime : lock_time) / 1e3
-             - (enable_time < 0.0 ? 0.0 : enable_time / 1e3));
+    // a run that never locked reports its whole time limit, so that no budget can pass on it
+    if (lock_time < 0.0) $display("lock_time_us = %0.4f", need("limit_s") * 1e6);
+    else $display("lock_time_us = %0.4f", (lock_time - enable_time) / 1e3);
     $display("band = %0d", band);
     $display("band_register = %0d", band_read[4:0]);
     $display("ratio = %0d", ratio);
