@@ -189,3 +189,58 @@ Ring current follows the corner's resistors
     and +25 % at the low one, on top of the devices' own speed. The slowest band then runs at
     711 MHz at vmid at ff, above the 600 MHz that the band plan needs there, while ss needs band 4
     for 600 MHz. Not fixed yet: the bank needs more range, or I0 less spread.
+
+Reference watch flagged a lost reference as the ring started
+    The watch counted idle fb cycles from its reset, before its synchroniser had passed any
+    reference edge, so it flagged a lost reference in PRESET at ff (band 0, fb at 2.3 times the
+    reference, logic bench ``monitor_sequence``). The watch is now armed by the first reference
+    edge it sees.
+
+Reference toggle aliased with a slow fb
+    With a reference toggle sampled by fb, a trial band that ran fb at half the reference rate saw
+    two toggles in every fb cycle and no change, and the watch flagged a lost reference during the
+    search at ss, N = 16 (logic bench ``cold_ss_n16``). The reference domain now keeps a 4-bit Gray
+    count, which reads as changed for up to 15 edges in one fb cycle.
+
+Reference watch sampled on the reference edge in lock
+    In lock the fb edges sit on the rising reference edges, where the toggle changed. The samples
+    fell on either side of the change from cycle to cycle, saw no change for 4 cycles, and cleared
+    lock at ff, N = 12 (``monitor_sequence``). The count advances on the falling reference edge, half
+    a period away from fb.
+
+Monitor started before its phase selects arrived
+    The start crossed through two flops and the mode and phase fields through a stable capture that
+    needs three cycles, so the monitor latched the old selects (``monitor_phases`` read 0 instead of
+    42). The start is delayed by two reference cycles.
+
+Frequency assertion fired inside the detector's latency
+    Checking the 0.1 % lock frequency over the last 64 cycles fired right after a 0.2 V vctrl kick,
+    before the lock detector's 8 wide cycles and its synchroniser had dropped lock (1283 ppm at
+    tt, ``loss_of_lock_auto``). The window is judged 16 cycles late, and lock must have been held
+    through it.
+
+Phase step started one ring cycle off
+    The first fb period after the divider's reset is one ring cycle short, so a reference timed from
+    it gave a first phase error of 3.63 ns instead of 2 ns at tt. The reference is now timed from
+    the second full fb period, and the first error reads 1.995 ns.
+
+A failed cold start reported a short lock time
+    A cold start that ended in FAIL printed the time of the failure as its lock time (6.98 µs for
+    ``fail_out_of_reach_n16``), under the 15 µs row. A run that never locks now reports its whole
+    time limit.
+
+Unknown outputs after a reset held from time 0
+    Declaring ``rst_n`` with an initial value of 0 gives Icarus no negative edge, so the
+    asynchronous resets never ran and the reset test counted 30 unknown output bits. The testbench
+    and the model drive the reset from an initial block.
+
+Icarus misread a concatenation in ``$isunknown``
+    ``$isunknown({band, ratio})`` on known nets returned true in Icarus 13 and every cold start
+    failed its band assertion. The model compares the XOR reduction with ``1'bx``. A ``case`` on a
+    string also stopped vvp with an operand width error, so the case names are compared with
+    ``if``.
+
+Model spun at time 0 on a missing parameter
+    ``$fatal`` ends an Icarus run only after the current time step, and the bus clock, whose period
+    was still 0, looped there until the run was killed after 9 minutes. The clocks wait for a
+    nonzero period.
