@@ -248,6 +248,21 @@ def monitor():
     return ("monitor_sequence", "ff", "monitor", {"ratio_code": 0, "monitor_share": share}, judge)
 
 
+def temperature(start, end):
+    window = (0.55, 1.15)
+
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, 0)
+        misses += expect(found, loss_of_lock=0, temperature_c=end)
+        if found["vctrl_lowest_v"] < window[0] or found["vctrl_highest_v"] > window[1]:
+            misses.append(f"vctrl {found['vctrl_lowest_v']:g} to {found['vctrl_highest_v']:g} V, outside {window}")
+        return misses
+    # slow enough that the loop tracks; 0.5 degC a step moves f by 0.03 % at ff
+    return (f"temperature_ff_n12_{'up' if end > start else 'down'}", "ff", "temperature_ramp",
+            {"ratio_code": 0, "auto_relock": 0, "temp_c": start, "temp_end_c": end, "ramp_s": 200e-6,
+             "ramp_steps": 330, "limit_s": 300e-6}, judge)
+
+
 def phase_step():
     def settings(parameters):
         return {"band": best_band(parameters, 0)}
@@ -268,7 +283,8 @@ def cases():
     listed += [ratio_write("BIAS", 0, 0, 4), ratio_write("BIAS", 40, 4, 0), ratio_write("PRESET", 10, 0, 4),
                ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0)]
     listed += [acquire(1), acquire(2), lose_lock(1), lose_lock(0), stop_reference(), refuse_ratio(6),
-               force_band(), latched(1), latched(2), monitor(), phase_step()]
+               force_band(), latched(1), latched(2), monitor(), temperature(-40, 125), temperature(125, -40),
+               phase_step()]
     return listed
 
 

@@ -374,7 +374,7 @@ simulator fails, a parameter is missing or not a finite number, or a figure is m
    * - ``vdd_v``, ``vmid_v``
      - supply and vctrl midpoint
    * - ``temp_c``, ``band_temp_c``, ``drift_per_c``
-     - die temperature, temperature of the band table, relative frequency change per °C
+     - die temperature at the start, temperature of the band table, relative frequency change per °C
    * - ``ring_startup_s``, ``bias_startup_s``, ``preset_settle_s``
      - start-up delays and preset settling to 1 % from 0 V
    * - ``icp_up_a``, ``icp_dn_a``, ``pump_vmin_v``, ``pump_vmax_v``
@@ -397,7 +397,9 @@ first edge ``phase_error_s`` ahead of the second full fb period. Only ``lock_det
 case writes ``folder/phase_error.txt`` with one row per reference edge (edge time in s, and the
 nearer fb edge less the reference edge in s, read back by ``phase_errors``) and prints
 ``detector_locked``, ``detector_time_us`` (from the first reference edge) and
-``final_phase_error_ps``.
+``final_phase_error_ps``. ``temperature_ramp`` locks from a cold start at ``temp_c``, then steps
+the temperature to ``temp_end_c`` in ``ramp_steps`` equal steps over ``ramp_s`` and prints the
+lowest and highest vctrl seen (``vctrl_lowest_v``, ``vctrl_highest_v``).
 
 Verification
 ------------
@@ -449,6 +451,9 @@ and the plan's 5-bit bank and filter.
    * - ``monitor_sequence``
      - ff
      - result 94 for a share of 0.37, phase selects passed
+   * - ``temperature_ff_n12_{up,down}``
+     - ff
+     - lock at one temperature end, 200 µs ramp to the other: lock held, vctrl inside 0.55 to 1.15 V
    * - ``phase_step_2ns``
      - tt
      - lock detector asserted within 4 µs, final phase error ≤ 300 ps
@@ -460,8 +465,8 @@ Results
 -------
 
 From ``python3 benches/logic.py`` with the parameters above (the first loop's figures, schematic):
-``unknown_outputs = 0``, ``failures = 0``, ``cases = 27``, 0.14 CPU minutes. With the band-search
-fault applied to a copy of the tree, 158 failures.
+``unknown_outputs = 0``, ``failures = 0``, ``cases = 29``, 0.23 CPU minutes. With the band-search
+fault applied to a copy of the tree, FAULT_COUNT failures.
 
 .. list-table::
    :header-rows: 1
@@ -485,4 +490,6 @@ fault applied to a copy of the tree, 158 failures.
      - 10.57 µs, band 16
 
 The 2 ns phase step at tt (N = 12, band 13, vctrl 0.85 V) asserted the lock detector 3.16 µs after
-the first reference edge, and fb was 18.6 ps early at 4 µs.
+the first reference edge, and fb was 18.6 ps early at 4 µs. In the temperature ramps at ff
+(N = 12, first-loop drift of 9.5 %), vctrl moved from 0.843 to 1.047 V heating from −40 to 125 °C
+(band 29) and from 0.840 to 0.661 V cooling (band 24), with lock held.

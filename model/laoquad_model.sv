@@ -77,6 +77,7 @@ module laoquad_model;
   logic stuck = 1'b0;
   logic disturb = 1'b0;
   real vctrl;
+  real temperature;
 
   assign a_en_bias = direct ? direct_en : en_bias;
   assign a_en_ring = direct ? direct_en : en_ring;
@@ -126,6 +127,7 @@ module laoquad_model;
       .stuck(stuck),
       .band(a_band),
       .vctrl(vctrl),
+      .temperature(temperature),
       .out(ring_out)
   );
 
@@ -471,6 +473,37 @@ module laoquad_model;
     stuck = 1'b0;
   endtask
 
+  // the die heats or cools in steps while the loop holds lock
+  task automatic ramp_temperature();
+    real limit;
+    real start_temp;
+    real end_temp;
+    real lowest;
+    real highest;
+    int steps;
+    limit = ns(need("limit_s"));
+    start_temp = temperature;
+    end_temp = need("temp_end_c");
+    steps = need_int("ramp_steps");
+    start(need_int("ratio_code"), 0);
+    wait_lock(limit);
+    #(ns(need("hold_s")));
+    lowest = vctrl;
+    highest = vctrl;
+    for (int step = 1; step <= steps; step++) begin
+      repeat (10) begin
+        #(ns(need("ramp_s")) / steps / 10.0);
+        if (vctrl < lowest) lowest = vctrl;
+        if (vctrl > highest) highest = vctrl;
+      end
+      temperature = start_temp + (end_temp - start_temp) * step / steps;
+    end
+    #(ns(need("hold_s")));
+    $display("vctrl_lowest_v = %0.4f", lowest);
+    $display("vctrl_highest_v = %0.4f", highest);
+    $display("temperature_c = %0.1f", temperature);
+  endtask
+
   task automatic measure_monitor();
     real limit;
     logic [7:0] status;
@@ -572,6 +605,7 @@ module laoquad_model;
     rst_n = 1'b0;
     detect_rst_n = 1'b0;
     fref = need("fref_hz");
+    temperature = need("temp_c");
     ref_period = ns(1.0 / fref);
     pclk_period = ns(1.0 / need("pclk_hz"));
     if (!$value$plusargs("case=%s", name)) $fatal(1, "missing parameter case");
@@ -589,6 +623,7 @@ module laoquad_model;
     else if (name == "force_band") force_band();
     else if (name == "latched_ring") latched_ring();
     else if (name == "monitor") measure_monitor();
+    else if (name == "temperature_ramp") ramp_temperature();
     else if (name == "phase_step") phase_step();
     else $fatal(1, "unknown case %s", name);
 

@@ -6,6 +6,7 @@ module ring_model (
     input  logic       stuck,
     input  logic [4:0] band,
     input  real        vctrl,
+    input  real        temperature,
     output logic       out
 );
 
@@ -16,13 +17,14 @@ module ring_model (
   real k2;
   real vmid;
   real drift;
+  real band_temp;
   real startup;
   real frequency_hz;
 
   function automatic real frequency(input logic [4:0] code, input real control);
     real offset;
     offset = control - vmid;
-    return band_hz[code] * (1.0 + k1 * offset + k2 * offset * offset) * drift;
+    return band_hz[code] * (1.0 + k1 * offset + k2 * offset * offset) * (1.0 + drift * (temperature - band_temp));
   endfunction
 
   initial begin
@@ -30,7 +32,8 @@ module ring_model (
     k1 = need("kvco1_per_v");
     k2 = need("kvco2_per_v2");
     vmid = need("vmid_v");
-    drift = 1.0 + need("drift_per_c") * (need("temp_c") - need("band_temp_c"));
+    drift = need("drift_per_c");
+    band_temp = need("band_temp_c");
     startup = ns(need("ring_startup_s"));
     out = 1'b0;
     frequency_hz = 0.0;

@@ -27,6 +27,7 @@ FIGURES = {
     "force_band": REPORT,
     "latched_ring": REPORT,
     "monitor": REPORT + ("monitor_result", "monitor_phases"),
+    "temperature_ramp": REPORT + ("vctrl_lowest_v", "vctrl_highest_v", "temperature_c"),
     "phase_step": (
         "phase_error_start_ns", "detector_locked", "detector_time_us", "final_phase_error_ps", "vctrl_v"),
 }
@@ -111,7 +112,7 @@ def run_model(folder, parameters, case, compiled=None):
         raise ModelError(f"unknown case {case}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = Path(compiled) if compiled else compile_model(folder)
+    target = (Path(compiled) if compiled else compile_model(folder)).resolve()
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
     saved = json.loads((folder / "parameters.json").read_text())
     command = ["vvp", "-n", str(target), f"+case={case}", *plusargs(saved)]
