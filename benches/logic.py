@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import os
 import resource
 import subprocess
 import sys
@@ -310,7 +311,7 @@ def reset_test(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
     parser.add_argument("--only", help="run the cases whose names contain this")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
