@@ -24,7 +24,6 @@ module apb_regs (
     output logic [2:0] mon_sb,
 
     // status from the reference and fb domains
-    input  logic       locked,
     input  logic       seq_locked,
     input  logic       ref_missing,
     input  logic       lol_toggle,
@@ -65,14 +64,16 @@ module apb_regs (
 
   // status crossings
   sync2 #(
-      .WIDTH(7)
+      .WIDTH(6)
   ) status_sync (
       .clk(pclk),
       .rst_n(rst_n),
-      .d({locked, seq_locked, ref_missing, lol_toggle, search_done, cal_failed, mon_busy}),
-      .q({locked_seen, seq_locked_seen, missing_seen, lol_seen, search_done_seen, cal_failed_seen,
-          mon_busy_seen})
+      .d({seq_locked, ref_missing, lol_toggle, search_done, cal_failed, mon_busy}),
+      .q({seq_locked_seen, missing_seen, lol_seen, search_done_seen, cal_failed_seen, mon_busy_seen})
   );
+
+  // each half of the lock output crosses on its own, so that no gate output is synchronised
+  assign locked_seen = seq_locked_seen && !missing_seen;
 
   stable_capture #(
       .WIDTH(13)

@@ -120,7 +120,6 @@ module laoquad_ctrl (
       .mon_mode(mon_mode_bus),
       .mon_sa(mon_sa_bus),
       .mon_sb(mon_sb_bus),
-      .locked(locked),
       .seq_locked(seq_locked),
       .ref_missing(ref_missing),
       .lol_toggle(lol_toggle),
