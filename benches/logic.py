@@ -291,7 +291,7 @@ def cases():
 
 # reset test
 
-def reset_test(folder):
+def reset_test(folder, plusargs=()):
     """Count output bits of laoquad_ctrl left unknown by the reset."""
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "reset.vvp"
@@ -300,7 +300,7 @@ def reset_test(folder):
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise ModelError(f"reset test did not compile: {(built.stdout + built.stderr)[:2000]}")
-    done = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(target), *plusargs], capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "reset.log").write_text(text)
     found = [line.split("=")[1] for line in text.splitlines() if line.startswith("unknown_outputs =")]

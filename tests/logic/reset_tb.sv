@@ -66,7 +66,8 @@ module reset_tb;
 
   // fb is never clocked, so its domain must rely on its asynchronous reset alone
   initial begin
-    rst_n = 1'b0;
+    // +no_reset leaves the reset released from time 0, to show that unknowns are counted
+    rst_n = $test$plusargs("no_reset") ? 1'b1 : 1'b0;
     #1;
     count("in reset");
     #200;

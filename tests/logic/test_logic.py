@@ -164,3 +164,30 @@ def test_band_misses_accept_the_best_and_refuse_a_band_two_steps_away():
 def test_expect_lists_each_unequal_figure():
     found = {"locked": 1.0, "state": 6.0}
     assert logic.expect(found, locked=1, state=5) == ["state = 6, expected 5"]
+
+
+# reset test and case judges
+
+def test_reset_test_counts_unknowns_only_without_a_reset(tmp_path):
+    assert logic.reset_test(tmp_path / "reset") == 0
+    assert logic.reset_test(tmp_path / "released", ["+no_reset"]) > 20
+
+
+def cold_figures(parameters, **changes):
+    band = logic.best_band(parameters, 2)
+    found = {name: 0.0 for name in run.REPORT + run.COMMON}
+    found |= {"locked": 1, "status_locked": 1, "state": 5, "ratio": 2, "band": band, "band_register": band,
+              "search_done": 1, "preset_entries": 1, "lock_time_us": 9.8, "frequency_error_ppm": 30}
+    return found | changes
+
+
+def test_cold_start_judge_passes_a_good_run_and_names_each_fault():
+    name, corner, case, settings, judge = logic.cold("tt", 2)
+    parameters = logic.corner_parameters("tt")
+    assert (name, case, settings["ratio_code"]) == ("cold_tt_n14", "cold_start", 2)
+    assert judge(cold_figures(parameters), parameters) == []
+    assert len(judge(cold_figures(parameters, lock_time_us=15.5), parameters)) == 1
+    assert len(judge(cold_figures(parameters, frequency_error_ppm=-1500), parameters)) == 1
+    far = logic.best_band(parameters, 2) + 3
+    assert judge(cold_figures(parameters, band=far, band_register=far), parameters)
+    assert judge(cold_figures(parameters, locked=0), parameters)
