@@ -355,6 +355,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except ModelError as error:
+    except (ModelError, OSError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         sys.exit(1)

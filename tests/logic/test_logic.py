@@ -191,3 +191,12 @@ def test_cold_start_judge_passes_a_good_run_and_names_each_fault():
     far = logic.best_band(parameters, 2) + 3
     assert judge(cold_figures(parameters, band=far, band_register=far), parameters)
     assert judge(cold_figures(parameters, locked=0), parameters)
+
+
+def test_bench_exits_non_zero_without_icarus(tmp_path):
+    import subprocess
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--folder", str(tmp_path)],
+                          capture_output=True, text=True, env={"PATH": str(tmp_path)})
+    assert done.returncode == 1
+    assert "could not run" in done.stderr
+    assert "failures =" not in done.stdout
