@@ -490,6 +490,7 @@ fault applied to a copy of the tree, 178 failures, and 26 of the 29 cases missed
      - 10.57 µs, band 16
 
 The 2 ns phase step at tt (N = 12, band 13, vctrl 0.85 V) asserted the lock detector 3.16 µs after
-the first reference edge, and fb was 18.6 ps early at 4 µs. In the temperature ramps at ff
+the first reference edge, and fb was 18.6 ps early at 4 µs. Its phase error stayed inside 0.3 ns
+from 2.04 µs after the step, where the first loop's transistor run at tt took 1.84 µs. In the temperature ramps at ff
 (N = 12, first-loop drift of 9.5 %), vctrl moved from 0.843 to 1.047 V heating from −40 to 125 °C
 (band 29) and from 0.840 to 0.661 V cooling (band 24), with lock held.

@@ -10,7 +10,7 @@ module toggle_sync (
   logic seen;
   logic last;
 
-  sync2 toggle_sync (
+  sync2 toggle_stages (
       .clk(clk),
       .rst_n(rst_n),
       .d(toggle),
