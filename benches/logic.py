@@ -175,6 +175,16 @@ def ratio_write(state, delay, old, new):
              "write_delay_cycles": delay}, judge)
 
 
+def ratio_outside(state, old, new):
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, new)
+        misses += band_misses(parameters, new, found["band"])
+        misses += expect(found, write_state_seen=STATES[state], preset_entries=2 if state == "FAIL" else 1)
+        return misses
+    return (f"ratio_in_{state.lower()}", "tt", "ratio_outside",
+            {"ratio_code": old, "new_ratio_code": new, "write_state": STATES[state]}, judge)
+
+
 def acquire(disturbed):
     def judge(found, parameters):
         if disturbed == 1:
@@ -282,7 +292,8 @@ def cases():
     listed = [cold(corner, code) for corner in ("tt", "ss", "ff") for code in (0, 2, 4)]
     listed.append(out_of_reach())
     listed += [ratio_write("BIAS", 0, 0, 4), ratio_write("BIAS", 40, 4, 0), ratio_write("PRESET", 10, 0, 4),
-               ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0)]
+               ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0),
+               ratio_outside("OFF", 0, 3), ratio_outside("FAIL", 1, 4)]
     listed += [acquire(1), acquire(2), lose_lock(1), lose_lock(0), stop_reference(), refuse_ratio(6),
                force_band(), latched(1), latched(2), monitor(), temperature(-40, 125), temperature(125, -40),
                phase_step()]

@@ -429,6 +429,9 @@ and the plan's 5-bit bank and filter.
    * - ``ratio_in_{bias_early,bias,preset,search,acquire,lock}``
      - tt
      - a new ratio in each state: lock at the new N with its own band, no loss of lock
+   * - ``ratio_in_{off,fail}``
+     - tt
+     - a new ratio while disabled or in FAIL: no start, then lock at the new N after a new enable
    * - ``acquire_timeout_{retry,twice}``
      - tt
      - ``wide`` held high through the first (or both) acquisitions: lock after a second search,
@@ -465,8 +468,8 @@ Results
 -------
 
 From ``python3 benches/logic.py`` with the parameters above (the first loop's figures, schematic):
-``unknown_outputs = 0``, ``failures = 0``, ``cases = 29``, 0.23 CPU minutes. With the band-search
-fault applied to a copy of the tree, 178 failures, and 26 of the 29 cases missed.
+``unknown_outputs = 0``, ``failures = 0``, ``cases = CASES``, CPU CPU minutes. With the band-search
+fault applied to a copy of the tree, FAULTS failures, and MISSED of the CASES cases missed.
 
 .. list-table::
    :header-rows: 1

@@ -361,6 +361,37 @@ module laoquad_model;
     if (locked) #(ns(need("hold_s")));
   endtask
 
+  // a ratio written while disabled, or in FAIL, takes effect only with the next enable
+  task automatic ratio_outside();
+    int code;
+    int new_code;
+    real limit;
+    code = need_int("ratio_code");
+    new_code = need_int("new_ratio_code");
+    limit = ns(need("limit_s"));
+    if (need_int("write_state") == FAIL) begin
+      stuck = 1'b1;
+      start(code, 0);
+      wait_until(limit, FAIL);
+      stuck = 1'b0;
+      $display("write_state_seen = %0d", dut.control.state);
+      bus_write(CTRL, {3'b000, 3'(new_code), 2'b01});
+      #(ns(need("hold_s")));
+      check(dut.control.state == FAIL, "left FAIL without a new enable");
+      bus_write(CTRL, {3'b000, 3'(new_code), 2'b00});
+    end else begin
+      $display("write_state_seen = %0d", dut.control.state);
+      bus_write(CTRL, {3'b000, 3'(new_code), 2'b00});
+      #(ns(need("hold_s")));
+      check(dut.control.state == OFF && !en_bias, "started without enable");
+    end
+    cycles(8);
+    lock_time = -1.0;
+    start(new_code, 0);
+    wait_lock(limit);
+    if (locked) #(ns(need("hold_s")));
+  endtask
+
   task automatic acquire_timeout();
     int disturbed;
     real limit;
@@ -616,6 +647,7 @@ module laoquad_model;
 
     if (name == "cold_start") cold_start();
     else if (name == "ratio_write") ratio_write();
+    else if (name == "ratio_outside") ratio_outside();
     else if (name == "acquire_timeout") acquire_timeout();
     else if (name == "lose_lock") lose_lock();
     else if (name == "stop_reference") stop_reference();

@@ -19,6 +19,7 @@ REPORT = (
 FIGURES = {
     "cold_start": REPORT,
     "ratio_write": REPORT + ("write_state_seen",),
+    "ratio_outside": REPORT + ("write_state_seen",),
     "acquire_timeout": REPORT,
     "lose_lock": REPORT + ("loss_of_lock_cleared",),
     "stop_reference": REPORT + (
