@@ -468,8 +468,8 @@ Results
 -------
 
 From ``python3 benches/logic.py`` with the parameters above (the first loop's figures, schematic):
-``unknown_outputs = 0``, ``failures = 0``, ``cases = CASES``, CPU CPU minutes. With the band-search
-fault applied to a copy of the tree, FAULTS failures, and MISSED of the CASES cases missed.
+``unknown_outputs = 0``, ``failures = 0``, ``cases = 31``, 0.23 CPU minutes. With the band-search
+fault applied to a copy of the tree, 192 failures, and 28 of the 31 cases missed.
 
 .. list-table::
    :header-rows: 1
