@@ -2,9 +2,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists loop rtl model logic test clean
+.PHONY: all netlists loop crossings rtl model logic test clean
 
-all: netlists
+all: netlists rtl
 
 netlists: build/cells.spice
 
@@ -18,8 +18,13 @@ build/netlist/%.spice: cells/%.sch xschemrc
 build/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
-loop: netlists
-	signoff sim signoff/laoquad.toml loop --corner tt
+# the settling run on the whole transistor ip at tt, about 45 cpu minutes, outside CI
+loop: netlists rtl
+	python3 benches/characterise.py settle --corner tt
+
+# each block's shortest bench at the crossings, once, outside CI
+crossings: netlists
+	python3 benches/crossings.py
 
 RTL := $(sort $(wildcard rtl/*.sv))
 MODEL := model/parameters.sv $(RTL) $(addprefix model/,bias.sv ring.sv divider.sv pfd.sv pump_filter.sv monitor.sv laoquad_model.sv)
@@ -41,7 +46,7 @@ build/model/laoquad.vvp: $(MODEL)
 logic:
 	python3 benches/logic.py
 
-test: netlists
+test: netlists rtl
 	python3 -m pytest -q tests
 	signoff run signoff/laoquad.toml
 

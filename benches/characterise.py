@@ -35,7 +35,7 @@ SETTLE_PHASE_ERROR = 2e-9
 LOCK_TOLERANCE = 1e-3
 HOLD = 1e-6
 TAIL = 1.5e-6
-SETTLE_LENGTH = 6e-6
+SETTLE_LENGTH = 5e-6
 OFFSET_SEEDS = 5
 LOCKED_OFFSET = 0.2e-9
 LOCKED_CYCLES = 10
@@ -60,6 +60,7 @@ class Bench:
     def __init__(self, name, corner=None, workers=2):
         self.context = Context(corner, name)
         self.workers = workers
+        self.first_edge = {}
 
     def run(self, template, name, **fields):
         return self.context.run(template, name, **fields)
@@ -125,6 +126,7 @@ def read_stepped(bench, name, sequence):
     starts = [SETTLE + slot * SLOT + SLOT_LEAD for slot in range(len(sequence))]
     stops = [SETTLE + (slot + 1) * SLOT for slot in range(len(sequence))]
     found = measure.slot_frequencies(edges, starts, stops)
+    bench.first_edge[name] = float(edges[0]) if len(edges) else math.inf
     return dict(zip(sequence, found))
 
 
@@ -218,6 +220,8 @@ def blocks(arguments):
     print(f"kvco_over_f_min_per_v = {min(every):.4f}")
     print(f"kvco_over_f_max_per_v = {max(every):.4f}")
     fastest = curves[2][0]
+    # the ring's start from its snapshot: the first phase-0 edge after release at time 0
+    bench.ring_startup = bench.first_edge["gain_1"]
 
     # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
     others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
@@ -256,12 +260,70 @@ def blocks(arguments):
 
     # the loop over every band and ratio: kvco/f is the band's, at lock f = n fref
     r, c1, c2 = lpf["lpf_r_kohm"] * 1e3, lpf["lpf_c1_pf"] * 1e-12, lpf["lpf_c2_pf"] * 1e-12
-    kvcos = [gain * (12 + ratio) * FREF for gain in every for ratio in RATIOS]
-    spread = loop_model.spread(icp, r, c1, c2, kvcos, [12 + ratio for ratio in RATIOS])
-    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db"):
-        print(f"{name} = {spread[name]:.4f}")
-    print(f"figures from the schematic at corner {context.corner}; bandwidth and peaking from the loop model")
+    # each ratio with its own kvco, and the pump current wherever in the window the band locks
+    currents = [(result["iup_ua"] + result["idn_ua"]) / 2 * 1e-6 for result in pump]
+    cases = [loop_model.loop_figures(current, r, c1, c2, gain * (12 + ratio) * FREF, 12 + ratio)
+             for current in currents for gain in every for ratio in RATIOS]
+    print(f"bandwidth_min_mhz = {min(case['bandwidth_mhz'] for case in cases):.4f}")
+    print(f"bandwidth_max_mhz = {max(case['bandwidth_mhz'] for case in cases):.4f}")
+    print(f"peaking_db = {max(case['peaking_db'] for case in cases):.4f}")
+    print(f"phase_margin_min_deg = {min(case['phase_margin_deg'] for case in cases):.2f}")
+    # phase noise and jitter, an estimate from the ring's isf and device noise in the middle band
+    from model import noise_budget
+
+    band_fields = {f"b{index}": value for index, value in enumerate(bits(MIDDLE_CODE))}
+    middle_fit = measure.fit_tuning(points, [curve[MIDDLE_CODE] for curve in curves], VMID)
+    nominal = {"icp": icp, "r": r, "c1": c1, "c2": c2, "kvco_hz_per_v": middle_fit[1] * 14 * FREF, "n": 14}
+    noise = noise_budget.estimate(context, band_fields, nominal, ring_hz=curves[1][MIDDLE_CODE],
+                                  pump_on=wide["reset_pulse_ps"] * 1e-12)
+    for name, value in noise.items():
+        if isinstance(value, (int, float)):
+            print(f"{name} = {value:.4g}")
+
+    # cold start with the band search, from this run's figures; the bank is 1/f linear in the code
+    table = measure.bank_table({code: curves[1][code] for code in ends}, max(CODES))
+    drift_per_c = (drift[max(drift)] - drift[min(drift)]) / centre / (max(drift) - min(drift))
+    settling = {"ring_startup_s": bench.ring_startup, "bias_startup_s": bias["bias_startup_ns"] * 1e-9,
+                "preset_settle_s": preset["preset_settle_ns"] * 1e-9}
+    parameters = model_parameters(context, table, middle_fit, pump[1], lpf, wide, settling, drift_per_c)
+    cold = cold_starts(bench, parameters)
+    for name, value in cold.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in temperature_reach(table, middle_fit, drift_per_c, context.temp).items():
+        print(f"{name} = {value:.4g}")
+    print(f"figures from the schematic at corner {context.corner}; bandwidth, peaking, lock time and reach from the model")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def cold_starts(bench, parameters):
+    """Enable to lock with the band search at every ratio; the worst ratio's time is the row's."""
+    from model import run as model_run
+
+    folder = bench.context.folder / "model"
+    compiled = model_run.compile_model(folder)
+    found = {}
+    for ratio in RATIOS:
+        result = model_run.run_model(folder / f"cold_n{12 + ratio}", parameters | {"ratio_code": ratio, "auto_relock": 1},
+                                     "cold_start", compiled)
+        found[f"cold_n{12 + ratio}_band"] = result["band"]
+        found[f"cold_n{12 + ratio}_us"] = result["lock_time_us"] if result["locked"] else math.inf
+    found["lock_time_us"] = max(value for name, value in found.items() if name.endswith("_us"))
+    return found
+
+
+def temperature_reach(table, fit, drift_per_c, temp):
+    """For N = 12 and 16, the vctrl at which the band searched at one temperature end reaches N fref
+    at the other end, with the measured drift; each must lie inside REACH."""
+    found = {}
+    for ratio in (12, 16):
+        for searched, used in ((-40, 125), (125, -40)):
+            scale = {moment: 1 + drift_per_c * (moment - temp) for moment in (searched, used)}
+            code = measure.search_band({code: value * scale[searched] for code, value in table.items()}, ratio * FREF)
+            shifted = (table[code] * scale[used], fit[1], fit[2])
+            vctrl = measure.vctrl_for(shifted, VMID, ratio * FREF)
+            found[f"reach_n{ratio}_{'hot' if used > 0 else 'cold'}_v"] = vctrl
+    found["reach_ok"] = int(all(REACH[0] <= value <= REACH[1] for value in found.values()))
+    return found
 
 
 def pfd_skews():
@@ -347,14 +409,43 @@ def loop(arguments):
         print(f"pump_offset_mismatch_ps = {max(map(abs, offsets)):.2f}")
     print(f"static_phase_error_ps = {max(max(map(abs, offsets)), abs(settle['settled_phase_error_ps'])):.2f}")
 
-    # the model on the same step
-    model = model_step(bench, fits[low_code], settle)
+    # the model on the same step, from this run's own pump, filter and phase detector
+    pump, lpf, pfd = bench.many([("benches/decks/cp_currents.sp", "cp_vmid", {"vctrl": VMID}),
+                                 ("benches/decks/lpf_ac.sp", "lpf_ac", {}),
+                                 ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())])
+    parameters = model_parameters(context, centre, fits[low_code], pump, lpf, pfd_thresholds(pfd))
+    model = model_step(bench, parameters, low_code)
     for name, value in model.items():
         print(f"{name} = {value:.4g}")
 
     print(f"locked = {int(settle['detector_locked'] > 0 and counted and locked['right_sign'])}")
     print("settling from the behavioural ring and divider with transistor pump, filter, pfd, vtoi and bias; "
           "ten cycles and power from the whole transistor ip")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def transistor_settle(arguments):
+    """The settling run on the whole transistor ip (make loop, outside CI): N = 12 from the searched
+    band at vmid with a 2 ns phase step, the lock detector of the logic acting, until it has
+    asserted and held lock for 1 us."""
+    bench = Bench("settle", arguments.corner, 2)
+    vdd = bench.context.vdd
+    centre, = stepped(bench, [("search", None, list(CODES), None)])
+    code = measure.search_band(centre, 12 * FREF)
+    start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
+    fields = control_fields(code, 0, vdd) | {"step": f"{1 / (50 * 12 * FREF):.3g}", "initial": f".ic {start_state}",
+                                             "detector": lock_detector()}
+    probes = "v(ref) v(xip.fb) v(xip.vctrl) v(lock)"
+    wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "settle", fields, "v(xip.fb)", SETTLE_PHASE_ERROR,
+                              arguments.length * 1e-6, probes, release=1e-9)
+    level = vdd / 2
+    found = measure.detector_lock(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(lock)"], level, FREF,
+                                  LOCK_TOLERANCE, HOLD)
+    print(f"band_n12 = {code}")
+    print(f"locked = {int(found['locked'])}")
+    print(f"lock_assert_us = {(found['assert_s'] - start) * 1e6:.3f}")
+    print(f"frequency_error_ppm = {found['frequency_error'] * 1e6:.1f}")
+    print(f"figures from the whole transistor ip at corner {bench.context.corner}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
@@ -418,7 +509,7 @@ def locked_run(bench, code, vctrl):
     vdd = bench.context.vdd
     start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
     fields = control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
-                                        "initial": f".ic v(vctrl)={vctrl:.4f} {start_state}"}
+                                        "initial": f".ic v(vctrl)={vctrl:.4f} {start_state}", "detector": lock_detector()}
     probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "locked", fields, "v(xip.fb)", LOCKED_OFFSET,
                               (LOCKED_CYCLES + 0.5) / FREF, probes)
@@ -429,21 +520,43 @@ def locked_run(bench, code, vctrl):
     return found
 
 
-def model_step(bench, fit, settle):
+def model_parameters(context, bands, fit, pump, lpf, pfd, settling=None, drift_per_c=0.0):
+    """The real-number model's parameters, every one measured by the calling bench at its corner.
+    bands: {code: Hz} at vmid; fit: (f0, kvco1, kvco2) of the band that the tuning curve stands for;
+    settling: start-up times in s, or None for a run that starts from settled references."""
+    settling = settling or {"ring_startup_s": 0.0, "bias_startup_s": 0.0, "preset_settle_s": 0.0}
+    parameters = {
+        "fref_hz": FREF, "pclk_hz": 100e6, "reset_s": 50e-9, "limit_s": 40e-6, "hold_s": 1.5e-6, "monitor_share": 0.5,
+        "vdd_v": context.vdd, "vmid_v": VMID, "temp_c": context.temp, "band_temp_c": context.temp, "drift_per_c": drift_per_c,
+        "kvco1_per_v": fit[1], "kvco2_per_v2": fit[2],
+        "icp_up_a": pump["iup_ua"] * 1e-6, "icp_dn_a": pump["idn_ua"] * 1e-6,
+        "pump_vmin_v": WINDOW[0], "pump_vmax_v": WINDOW[1],
+        "r_ohm": lpf["lpf_r_kohm"] * 1e3, "c1_f": lpf["lpf_c1_pf"] * 1e-12, "c2_f": lpf["lpf_c2_pf"] * 1e-12,
+        "reset_pulse_s": pfd["reset_pulse_ps"] * 1e-12,
+        "wide_late_s": pfd["wide_late_threshold_ps"] * 1e-12, "wide_early_s": pfd["wide_early_threshold_ps"] * 1e-12,
+    }
+    parameters |= {f"band{code}_hz": value for code, value in bands.items()}
+    parameters |= {f"band{code}_hz": parameters[f"band{max(bands)}_hz"] for code in range(max(bands) + 1, 32)}
+    return parameters | settling
+
+
+def model_step(bench, parameters, code):
     """The real-number model on the settling run's step, against the run's phase-error response."""
     from model import run as model_run
 
     edges, errors = bench.settle_errors
-    parameters = model_parameters(bench, fit)
-    parameters |= {"ratio": 12, "phase_error_s": SETTLE_PHASE_ERROR, "stop_s": SETTLE_LENGTH}
-    found = model_run.run_model(bench.context.folder / "model", parameters, "phase_step")
-    model_edges, model_errors = found["edges"], found["errors"]
-    return {"model_error_pct": measure.response_difference_pct(edges, errors, model_edges, model_errors, SETTLE_PHASE_ERROR)}
-
-
-def model_parameters(bench, fit):
-    f0, slope, curve = fit
-    return {"f0_hz": f0, "kvco1_per_v": slope, "kvco2_per_v2": curve, "vmid_v": VMID}
+    # each run's response is keyed by its reference edges, counted from the first
+    edges = edges - errors
+    parameters = parameters | {"band": code, "ratio_code": 0, "vctrl_start_v": VMID, "phase_error_s": SETTLE_PHASE_ERROR,
+                               "stop_s": SETTLE_LENGTH}
+    folder = bench.context.folder / "model_step"
+    found = model_run.run_model(folder, parameters, "phase_step")
+    rows = model_run.phase_errors(folder / "phase_error.txt")
+    model_edges = [time - rows[0][0] for time, _ in rows]
+    model_errors = [error for _, error in rows]
+    difference = measure.response_difference_pct(edges - edges[0], errors, model_edges, model_errors, SETTLE_PHASE_ERROR)
+    return {"model_error_pct": difference, "model_lock_assert_us": found["detector_time_us"],
+            "model_detector_locked": found["detector_locked"]}
 
 
 def deck(arguments):
@@ -461,6 +574,10 @@ def main():
         one = commands.add_parser(name)
         one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"], help="hand runs only; signoff sets the corner")
         one.set_defaults(run=run)
+    one = commands.add_parser("settle", help="the settling run on the whole transistor ip, outside CI")
+    one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    one.add_argument("--length", type=float, default=5.0, help="run length after the step, in us")
+    one.set_defaults(run=transistor_settle)
     one = commands.add_parser("deck", help="run one deck of benches/decks by hand")
     one.add_argument("template")
     one.add_argument("values", nargs="*", help="NAME=VALUE for the deck's $NAME fields")

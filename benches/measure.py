@@ -608,3 +608,18 @@ def response_difference_pct(edges, errors, model_edges, model_errors, step):
         raise ValueError("the responses share fewer than 8 cycles")
     model = np.interp(edges[inside], model_edges, model_errors)
     return float(100 * np.max(np.abs(model - errors[inside])) / abs(step))
+
+
+def bank_table(frequencies, top):
+    """Every code's frequency from a few measured codes of a binary bank, with 1/f (the node
+    capacitance) fitted as a straight line in the code."""
+    if not isinstance(frequencies, dict) or len(frequencies) < 2:
+        raise ValueError("a bank table needs at least two measured codes")
+    codes = np.array(sorted(frequencies), dtype=float)
+    periods = np.array([1 / _number(frequencies[code], f"code {code}") for code in sorted(frequencies)])
+    if np.any(periods <= 0):
+        raise ValueError("frequencies must be positive")
+    slope, intercept = np.polyfit(codes, periods, 1)
+    if slope <= 0:
+        raise ValueError("the bank does not slow the ring")
+    return {code: float(1 / (intercept + slope * code)) for code in range(int(top) + 1)}

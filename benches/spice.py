@@ -15,6 +15,11 @@ CORNERS = {
     "tt": ("tt", 1.8, 27, "typical"),
     "ss": ("ss", 1.71, 125, "high"),
     "ff": ("ff", 1.89, -40, "low"),
+    # crossings, run once outside CI
+    "ss_cold": ("ss", 1.71, -40, "high"),
+    "ff_hot_low_supply": ("ff", 1.71, 125, "low"),
+    "ff_passives_high": ("ff", 1.89, -40, "high"),
+    "ss_passives_low": ("ss", 1.71, 125, "low"),
 }
 
 
