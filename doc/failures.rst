@@ -189,3 +189,37 @@ Ring current follows the corner's resistors
     and +25 % at the low one, on top of the devices' own speed. The slowest band then runs at
     711 MHz at vmid at ff, above the 600 MHz that the band plan needs there, while ss needs band 4
     for 600 MHz. Not fixed yet: the bank needs more range, or I0 less spread.
+
+ISF from one kicked transient moved with the kick times
+    The first ISF fit took the edge times of one kicked transient and fitted a settling drift
+    beside the kicks' delays. Two runs at tt (``isf_ring.sp``, band 8) whose kicks differed only by
+    a 1.5 % change in spacing gave a header rail dF/dI of 0.25 and 0.16 MHz/µA, because the rising
+    and falling edges drift in their own ways while the ring settles and the drift looks like the
+    kicks' summed delays. The transient is now run twice with kicks of opposite sign and only the
+    difference of the edge times is used, which cancels the drift and the even orders of the kick.
+    The kicks start after 35 ns, since at 20 ns the ring still ran 3 % fast.
+
+Rail ISF misread where its samples left a gap
+    At ss the kicks were spaced from a frequency read at the end of the settling time, 478 MHz
+    against the 469 MHz that the ring settled to, and the phases drifted off their shares. The
+    footer rail's samples left a third of its half cycle empty next to its peak, and the
+    interpolation across the gap read its dF/dI as −0.29 MHz/µA against −0.17 MHz/µA at tt. The
+    budget now reads the frequency after twice the settling time, reports the widest gap
+    (``isf_widest_gap``), and the blocks bench should pass the tuning run's frequency.
+
+Ring current noise from the tuning and bias mirrors
+    The noise estimate at tt (``isf_ring.sp`` and ``noise_ring.sp``, band 8 at vmid, nominal loop)
+    gave 71 ps of jitter at every N and 101 ps at the 0.65× gain end, against the 12 ps row. The
+    ring's own devices reach L(1 MHz) = −100 dBc/Hz referred to 600 MHz, but the whole oscillator
+    reaches −79 dBc/Hz. The ring's current is a fixed multiple of the small currents in the vpg
+    mirror of vtoi (MN7, MN8), the iring mirror of the bias block (MN2, MN4) and vtoi's tail and fold
+    devices (MN4, MP4), so their relative white and flicker noise becomes the ring's relative
+    frequency noise. vtoi gives 91 ps and the bias block 43 ps. Not fixed yet: these mirrors need more current and less
+    gm/I, or the reference share of I0 needs a filter below the loop bandwidth, and vtoi's tuning
+    path needs its own noise budget.
+
+Time step collapse on a band bit's buffer at ss
+    The kicked transient at ss (``isf_ring.sp``, band 8, kicks spaced for 469.5 MHz) stopped at
+    58.1 ns with "timestep too small" at the branch of the DC source feeding band bit b3's kit
+    buffer, 18 ps before a kick, and ``minbreak`` did not help. The static band bits are driven
+    through 1 kΩ instead of a buffer, and the same run to 62 ns then passed.

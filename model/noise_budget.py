@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Phase noise and integrated jitter of the loop, an estimate.
+"""Phase noise and integrated jitter of the loop, an estimate (doc/phase_noise.rst).
 
-The ring's impulse sensitivity function (ISF) comes from small charge kicks in one transient, the
-devices' noise from `.noise` at bias points of the ring's cycle, and the loop's shaping from
-`model/loop.py`. ngspice has no periodic noise analysis, so the cyclostationary sum is taken over
-the bias points: white noise adds in power, flicker adds coherently through the cycle mean.
-
-    python3 model/noise_budget.py --corner tt
+    python3 model/noise_budget.py --corner tt --ring-mhz 637 --plot doc/phase_noise.png
 """
 
 import argparse
@@ -30,7 +25,6 @@ FREF = 50e6
 BAND = (10e3, 25e6)
 REFERENCE_AT_10K_DBC = -140.0
 REFERENCE_FLOOR_DBC = -150.0
-NOISE_FREQUENCIES = np.logspace(2, 10, 33)
 GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal", "flicker"}
 RAILS = ("rp0", "rp1", "rp2", "rp3", "rn0", "rn1", "rn2", "rn3")
 NODES = tuple(f"n{index}" for index in range(8))
@@ -57,14 +51,14 @@ OSCILLATOR = SOURCES[:5]
 # deck fields
 
 def band_fields_lines(band_fields, vdd):
-    """Sources and ring ports for the band bits, each driven through a kit buffer."""
+    """Sources and ring ports for the band bits, each static bit driven through 1 kΩ."""
     names = sorted(band_fields, key=lambda name: int(name[1:]) if re.fullmatch(r"b\d+", name) else -1)
     lines = []
     for name in names:
         if not re.fullmatch(r"b\d+", name) or band_fields[name] not in (0, 1):
             raise ValueError(f"band field {name}={band_fields[name]!r}: expected b<index> = 0 or 1")
         lines.append(f"v{name} {name}_in 0 dc {band_fields[name] * vdd}")
-        lines.append(f"xd{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        lines.append(f"r{name} {name}_in {name} 1k")
     return "\n".join(lines), " ".join(names)
 
 
@@ -323,6 +317,26 @@ def device_spectra(raw):
 
 # runs
 
+def measure_ring_hz(context, band_fields, guess_hz=700e6):
+    """The ring's frequency in the band, from the kicked deck run without kicks, for a caller that
+    has no tuning figure. The run goes on past the settling time, because at ss the ring is still
+    2 % fast there."""
+    subcircuit, _ = ring_with_rails(context.netlist)
+    ring = context.folder / "ring_rails.spice"
+    ring.write_text(subcircuit)
+    sources, nodes = band_fields_lines(band_fields, context.vdd)
+    output = context.folder / "isf_ring_free.txt"
+    output.unlink(missing_ok=True)
+    context.run("benches/decks/isf_ring.sp", "isf_ring_free", bands=sources, band_nodes=nodes, ring=ring, rails=" ".join(RAILS),
+                kicks_n0="0 0", kicks_rp="0 0", kicks_rn="0 0", step=f"{1 / (200 * guess_hz):.4g}",
+                stop=f"{2 * SETTLE:.4g}", output=output.name, rail_vectors="")
+    wave = vectors(output)
+    rises = np.asarray(measure.crossings(wave["time"], wave["v(n0)"], context.vdd / 2, hysteresis=0.2 * context.vdd))
+    if rises.size < 20:
+        raise SimulationError(f"the ring made only {rises.size} cycles in {2 * SETTLE * 1e9:.0f} ns")
+    return float(1 / np.median(np.diff(rises[-8:])))
+
+
 def run_isf(context, band_fields, ring_hz):
     """The kicked transient, once with each sign of kick; returns the plus run's waveforms, the
     kick schedule, the ISF fit, the node delays and the bias points."""
@@ -374,9 +388,13 @@ def run_ring_noise(context, isf):
                 rails=" ".join(RAILS), vctrl=f"{isf['vmid']:.6f}", holds=holds, weighted=weighted, points="\n".join(commands))
 
     terminals = devices(isf["subcircuit"])
-    white, flicker, frequency = {}, {}, None
+    white, flicker, frequency, gains = {}, {}, None, []
     for index, weight in enumerate(weights):
-        frequency, spectra = device_spectra(read_raw(context.folder / f"noise_ring_{index}.raw"))
+        raw = read_raw(context.folder / f"noise_ring_{index}.raw")
+        frequency, spectra = device_spectra(raw)
+        # vctrl is the noise input, so output over input noise is the ISF-weighted tuning gain
+        low = np.searchsorted(frequency, 1e3)
+        gains.append(raw["onoise_spectrum"][low] / raw["inoise_spectrum"][low] * 1e15 / (2 * np.pi))
         for path, (total, low) in spectra.items():
             top = path.split(".")[0]
             if top not in ("xring", "xvtoi", "xbias"):
@@ -388,7 +406,7 @@ def run_ring_noise(context, isf):
             # output volts are rad/s scaled by 1e-15
             white[path] = white.get(path, 0) + np.clip(total - low, 0, None) * 1e30 / len(weights)
             flicker[path] = flicker.get(path, 0) + sign * np.sqrt(low) * 1e15 / len(weights)
-    return frequency, {path: (white[path], flicker[path] ** 2) for path in white}, terminals
+    return frequency, {path: (white[path], flicker[path] ** 2) for path in white}, terminals, float(np.mean(gains))
 
 
 def ring_source(path, terminals):
@@ -481,20 +499,23 @@ def flicker_corner(frequency, white, flicker):
 
 # the budget
 
-def estimate(context, band_fields, loop, ring_hz=700e6, ratios=range(12, 17), gain_end=0.65, low_end_hz=600e6, pump_on=0.5e-9):
+def estimate(context, band_fields, loop, ring_hz=None, ratios=range(12, 17), gain_end=0.65, low_end_hz=600e6, pump_on=0.5e-9):
     """Phase noise by source and integrated jitter at the context's corner, an estimate.
 
     band_fields: {"b0": 0 or 1, ...}, the middle band's bits for every band port of the ring.
     loop: icp, r, c1, c2, kvco_hz_per_v and n of the measured loop (as loop.loop_figures returns
-    them), with the corner's R and C. ring_hz: a guess of the ring's frequency in that band, which
-    only spaces the kicks. pump_on: the pump's on-time in lock (the PFD's reset pulse).
-    Writes phase_noise.txt into the run folder and returns the figures."""
+    them), with the corner's R and C. ring_hz: the ring's frequency in that band at vmid, within
+    about 1 %, which spaces the kicks (measured in a short run of its own when not given).
+    pump_on: the pump's on-time in lock (the PFD's reset pulse).
+    Writes phase_noise.txt and noise_devices.txt into the run folder and returns the figures."""
     for key in ("icp", "r", "c1", "c2", "kvco_hz_per_v", "n"):
         if key not in loop or not math.isfinite(float(loop[key])) or float(loop[key]) <= 0:
             raise ValueError(f"loop figure {key} is missing or not a positive number")
+    if ring_hz is None:
+        ring_hz = measure_ring_hz(context, band_fields)
     isf = run_isf(context, band_fields, ring_hz)
     ring = 1 / isf["fit"]["period"]
-    frequency, spectra, terminals = run_ring_noise(context, isf)
+    frequency, spectra, terminals, kvco = run_ring_noise(context, isf)
     pump = run_pump_noise(context, isf["vmid"])
 
     white = {source: np.zeros_like(frequency) for source in OSCILLATOR}
@@ -542,13 +563,15 @@ def estimate(context, band_fields, loop, ring_hz=700e6, ratios=range(12, 17), ga
         "isf_rms_per_fc": float(np.sqrt(np.mean(isf_value(isf["fit"]["isf"]["n0"], np.linspace(0, 1, 400, endpoint=False)) ** 2)) * 1e-15),
         "dfdi_header_mhz_per_ua": isf_mean(isf["fit"]["isf"]["rp0"]) / (2 * np.pi) * 1e-12,
         "dfdi_footer_mhz_per_ua": isf_mean(isf["fit"]["isf"]["rn0"]) / (2 * np.pi) * 1e-12,
+        "kvco_from_isf_mhz_per_v": kvco / 1e6,
         "isf_scatter_ps": isf["fit"]["scatter"] * 1e12,
         "isf_widest_gap": max(widest_gap(value) for value in isf["fit"]["isf"].values()),
-        "noise_cpu_s": sum(context.cpu.get(name, 0.0) for name in ("isf_ring_plus", "isf_ring_minus", "noise_ring", "noise_pump")),
+        "noise_cpu_s": sum(context.cpu.get(name, 0.0) for name in ("isf_ring_free", "isf_ring_plus", "isf_ring_minus", "noise_ring", "noise_pump")),
     }
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise SimulationError(f"noise figure {name} is {value}")
+    write_devices(context.folder / "noise_devices.txt", frequency, spectra, terminals)
     write_table(context.folder / "phase_noise.txt", curves[worst], cases[worst][0], frequency,
                 {source: (white[source] + flicker[source]) for source in OSCILLATOR}, ring, worst)
     return figures
@@ -559,6 +582,19 @@ def worst_case(jitters):
     if not jitters or not all(math.isfinite(value) for value in jitters.values()):
         raise SimulationError(f"jitter is missing or nan in {jitters}")
     return max(jitters, key=jitters.get)
+
+
+def write_devices(path, frequency, spectra, terminals):
+    """Each oscillator device's phase-rate PSD at 1 MHz (white) and 10 kHz (flicker), largest first."""
+    rows = []
+    for device, (white, flicker) in spectra.items():
+        at = {offset: float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(np.maximum(spectrum, 1e-300)))))
+              for offset, spectrum in ((1e6, white), (1e4, flicker))}
+        rows.append((at[1e6] + float(np.interp(1e6, frequency, flicker)), device, ring_source(device, terminals), at[1e6], at[1e4]))
+    rows.sort(reverse=True)
+    lines = ["# phase-rate PSD, (rad/s)^2/Hz: white at 1 MHz, flicker at 10 kHz", "device source white_1mhz flicker_10khz"]
+    lines += [f"{device} {source.replace(' ', '_')} {white:.4e} {flicker:.4e}" for _, device, source, white, flicker in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_table(path, curve, f0, frequency, free_running, ring, case):
@@ -602,7 +638,7 @@ def plot(table, png):
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_title(title.split(";")[0].replace("estimate: ", "estimate, "), fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2, loc="upper right")
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(png)
 
@@ -612,7 +648,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--band", type=int, default=8, help="band code of the ISF run")
     parser.add_argument("--bits", type=int, default=4, help="band bits of the ring")
-    parser.add_argument("--ring-mhz", type=float, default=700.0, help="guess of the ring's frequency, for the kick spacing")
+    parser.add_argument("--ring-mhz", type=float, help="the ring's frequency in the band at vmid, if known; it spaces the kicks")
     parser.add_argument("--icp", type=float, default=20e-6)
     parser.add_argument("--kvco", type=float, default=400e6, help="Hz/V at the ratio given")
     parser.add_argument("--n", type=int, default=14)
@@ -626,7 +662,8 @@ def main():
     bands = {f"b{index}": (arguments.band >> index) & 1 for index in range(arguments.bits)}
     loop = loop_model.loop_figures(arguments.icp, arguments.r, arguments.c1, arguments.c2, arguments.kvco, arguments.n)
     try:
-        figures = estimate(context, bands, loop, ring_hz=arguments.ring_mhz * 1e6, pump_on=arguments.pump_on)
+        ring_hz = arguments.ring_mhz * 1e6 if arguments.ring_mhz else None
+        figures = estimate(context, bands, loop, ring_hz=ring_hz, pump_on=arguments.pump_on)
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

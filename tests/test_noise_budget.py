@@ -256,7 +256,7 @@ def test_ring_without_rails_or_ring_fails(tmp_path):
 def test_band_fields():
     sources, nodes = budget.band_fields_lines({"b4": 1, "b0": 0, "b1": 1, "b2": 0, "b3": 0}, 1.8)
     assert nodes == "b0 b1 b2 b3 b4"
-    assert "vb4 b4_in 0 dc 1.8" in sources and "vb0 b0_in 0 dc 0" in sources
+    assert "vb4 b4_in 0 dc 1.8" in sources and "vb0 b0_in 0 dc 0" in sources and "rb4 b4_in b4 1k" in sources
     with pytest.raises(ValueError):
         budget.band_fields_lines({"b0": 2}, 1.8)
     with pytest.raises(ValueError):

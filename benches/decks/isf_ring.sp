@@ -4,13 +4,13 @@
 .include "$STANDARD"
 .include "$RING"
 .temp $TEMP
-.option method=trap xmu=0.45 klu
+.option method=trap xmu=0.45 klu minbreak=1e-12
 .ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=$VDD v(n5)=$VDD v(n6)=$VDD v(n7)=$VDD
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* enable and band code through kit buffers
+* enable through a kit buffer, band bits through 1 kohm
 ven enin 0 dc {vdd}
 xden enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 $BANDS

@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* enable and band code through kit buffers
+* enable through a kit buffer, band bits through 1 kohm
 ven enin 0 dc {vdd}
 xden enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 $BANDS
