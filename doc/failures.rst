@@ -207,16 +207,19 @@ Rail ISF misread where its samples left a gap
     budget now reads the frequency after twice the settling time, reports the widest gap
     (``isf_widest_gap``), and the blocks bench should pass the tuning run's frequency.
 
-Ring current noise from the tuning and bias mirrors
-    The noise estimate at tt (``isf_ring.sp`` and ``noise_ring.sp``, band 8 at vmid, nominal loop)
-    gave 71 ps of jitter at every N and 101 ps at the 0.65× gain end, against the 12 ps row. The
-    ring's own devices reach L(1 MHz) = −100 dBc/Hz referred to 600 MHz, but the whole oscillator
-    reaches −79 dBc/Hz. The ring's current is a fixed multiple of the small currents in the vpg
-    mirror of vtoi (MN7, MN8), the iring mirror of the bias block (MN2, MN4) and vtoi's tail and fold
-    devices (MN4, MP4), so their relative white and flicker noise becomes the ring's relative
-    frequency noise. vtoi gives 91 ps and the bias block 43 ps. Not fixed yet: these mirrors need more current and less
-    gm/I, or the reference share of I0 needs a filter below the loop bandwidth, and vtoi's tuning
-    path needs its own noise budget.
+Ring current noise from vtoi and the bias mirrors
+    The noise estimate (``isf_ring.sp`` and ``noise_ring.sp``, band 8 at vmid, nominal loop) gave
+    74 ps of jitter at every N and 104 ps at the 0.65× gain end at tt, and 73 and 103 ps at ss,
+    against the 12 ps row. The ring's own devices reach L(1 MHz) = −100 dBc/Hz referred to
+    600 MHz, but the whole oscillator only −78 dBc/Hz. The ring's current is a fixed multiple of
+    the small currents in vtoi and the bias block, so their relative noise becomes the ring's
+    relative frequency noise. At 1 MHz the largest terms are the thermal noise of vtoi's gate filter
+    resistors R1 and R2 (high_po, 320 µm long), which reaches the mirror gates below the filters'
+    corner, then the vpg mirror (MN7, MN8), the bias block's MN2 and MN4, and vtoi's MN4 and MP4.
+    The flicker at 10 kHz comes mostly from the bias block's MN2 and vtoi's MN9 and MN2. vtoi gives
+    94 ps and the bias block 45 ps. Not fixed yet: the gate filters need a corner well below the
+    loop bandwidth with less resistance, the mirrors need more current at a lower gm/I, and vtoi's
+    tuning path needs a noise budget of its own.
 
 Time step collapse on a band bit's buffer at ss
     The kicked transient at ss (``isf_ring.sp``, band 8, kicks spaced for 469.5 MHz) stopped at

@@ -44,6 +44,7 @@ SETTLE = 35e-9
 SEED = 7
 BIAS_POINTS = 16
 
+DECKS = ("isf_ring_free", "isf_ring_plus", "isf_ring_minus", "noise_ring", "noise_pump")
 SOURCES = ("ring inverters", "ring starving devices", "ring bank", "vtoi", "bias", "pump", "filter", "reference")
 OSCILLATOR = SOURCES[:5]
 
@@ -566,14 +567,15 @@ def estimate(context, band_fields, loop, ring_hz=None, ratios=range(12, 17), gai
         "kvco_from_isf_mhz_per_v": kvco / 1e6,
         "isf_scatter_ps": isf["fit"]["scatter"] * 1e12,
         "isf_widest_gap": max(widest_gap(value) for value in isf["fit"]["isf"].values()),
-        "noise_cpu_s": sum(context.cpu.get(name, 0.0) for name in ("isf_ring_free", "isf_ring_plus", "isf_ring_minus", "noise_ring", "noise_pump")),
+        "noise_cpu_s": sum(context.cpu.get(name, 0.0) for name in DECKS),
+        **{f"cpu_{name}_s": context.cpu[name] for name in DECKS if name in context.cpu},
     }
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise SimulationError(f"noise figure {name} is {value}")
     write_devices(context.folder / "noise_devices.txt", frequency, spectra, terminals)
     write_table(context.folder / "phase_noise.txt", curves[worst], cases[worst][0], frequency,
-                {source: (white[source] + flicker[source]) for source in OSCILLATOR}, ring, worst)
+                {source: (white[source] + flicker[source]) for source in OSCILLATOR}, ring, f"{worst} at {context.corner}")
     return figures
 
 
@@ -593,7 +595,7 @@ def write_devices(path, frequency, spectra, terminals):
         rows.append((at[1e6] + float(np.interp(1e6, frequency, flicker)), device, ring_source(device, terminals), at[1e6], at[1e4]))
     rows.sort(reverse=True)
     lines = ["# phase-rate PSD, (rad/s)^2/Hz: white at 1 MHz, flicker at 10 kHz", "device source white_1mhz flicker_10khz"]
-    lines += [f"{device} {source.replace(' ', '_')} {white:.4e} {flicker:.4e}" for _, device, source, white, flicker in rows]
+    lines += [f"{device} {source.replace(' ', '_')} {white:.4e} {flicker if flicker > 1e-200 else 0:.4e}" for _, device, source, white, flicker in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -615,16 +617,20 @@ def write_table(path, curve, f0, frequency, free_running, ring, case):
 
 def plot(table, png):
     """Draw the phase noise by source from a phase_noise.txt table into a small PNG."""
+    lines = Path(table).read_text().split("\n")
+    try:
+        title, header = lines[0].lstrip("# "), lines[1].split()
+        rows = np.array([[float(word) for word in line.split()] for line in lines[2:] if line.strip()])
+    except (IndexError, ValueError) as error:
+        raise SimulationError(f"{table} is garbled: {error}") from error
+    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != len(header):
+        raise SimulationError(f"{table} is empty or garbled")
+
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    lines = Path(table).read_text().split("\n")
-    title, header = lines[0].lstrip("# "), lines[1].split()
-    rows = np.array([[float(word) for word in line.split()] for line in lines[2:] if line.strip()])
-    if rows.size == 0 or rows.shape[1] != len(header):
-        raise SimulationError(f"{table} is empty or garbled")
     figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=100)
     colours = iter(plt.cm.tab10.colors)
     for index, name in enumerate(header[1:], start=1):

@@ -328,3 +328,34 @@ def test_estimate_refuses_a_loop_without_its_figures():
         budget.estimate(None, {"b0": 0}, {key: value for key, value in LOOP.items() if key != "icp"})
     with pytest.raises(ValueError):
         budget.estimate(None, {"b0": 0}, LOOP | {"r": math.nan})
+
+
+def test_table_and_plot(tmp_path):
+    frequency = np.logspace(2, 10, 33)
+    oscillator = {source: (frequency, np.full(frequency.size, 1e4)) for source in budget.OSCILLATOR}
+    pump = (frequency, np.full(frequency.size, 1e-22), np.zeros(frequency.size))
+    curve = budget.output_spectra(oscillator, pump, LOOP, 700e6)
+    table = tmp_path / "phase_noise.txt"
+    budget.write_table(table, curve, 700e6, frequency, {"ring inverters": np.full(frequency.size, 1e4)}, 700e6, "n14 at tt")
+    lines = table.read_text().split("\n")
+    assert "n14 at tt" in lines[0]
+    assert lines[1].split() == ["offset_hz", *[source.replace(" ", "_") for source in curve[1]], "total", "free_running"]
+    first = [float(word) for word in lines[2].split()]
+    assert first[0] == pytest.approx(10e3)
+    # the reference in band: -140 dBc/Hz times N squared
+    assert first[lines[1].split().index("reference")] == pytest.approx(-140 + 20 * math.log10(14), abs=0.2)
+    # the free-running oscillator: S/(2πf)²/2
+    assert first[-1] == pytest.approx(10 * math.log10(1e4 / (2 * math.pi * 10e3) ** 2 / 2), abs=0.01)
+    pytest.importorskip("matplotlib")
+    budget.plot(table, tmp_path / "phase_noise.png")
+    assert (tmp_path / "phase_noise.png").stat().st_size > 1000
+
+
+def test_garbled_table_fails(tmp_path):
+    table = tmp_path / "phase_noise.txt"
+    table.write_text("# title\noffset_hz total\n1e4 garbled\n")
+    with pytest.raises(SimulationError):
+        budget.plot(table, tmp_path / "phase_noise.png")
+    table.write_text("# title\noffset_hz total\n")
+    with pytest.raises(SimulationError):
+        budget.plot(table, tmp_path / "phase_noise.png")

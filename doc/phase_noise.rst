@@ -1,0 +1,223 @@
+Phase noise estimate
+====================
+
+The loop's phase noise is estimated by source from the ring's impulse sensitivity function (ISF),
+the device noise at bias points of the ring's cycle and the loop's transfer functions. The jitter
+is integrated from 10 kHz to 25 MHz. Every figure here is an estimate: ngspice has no periodic
+noise analysis, so the cyclostationary noise is assembled in ``model/noise_budget.py`` from
+ordinary transient and ``.noise`` runs.
+
+Loop model
+----------
+
+``model/loop.py`` holds the linear loop. The pump gain is Icp/2π, the filter is R in series with
+C1 with C2 across both, and the oscillator adds 2π·Kvco/s::
+
+    Z(s) = (1 + sRC1) / (s(C1 + C2)(1 + sRC1C2/(C1 + C2)))
+    G(s) = Icp·Z(s)·Kvco / (N·s)
+    H(s) = G/(1 + G)        output phase over N times the reference phase
+    E(s) = 1/(1 + G)        output phase over the free-running oscillator's phase
+
+The bandwidth is the highest frequency at which |H| falls through −3 dB, and the peaking is the
+maximum of |H|. ``spread`` takes every band's Kvco and every N and returns the least and greatest
+bandwidth and the worst peaking.
+
+.. list-table:: Nominal loop (Icp 20 µA, Kvco 400 MHz/V, N 14, R 11 kΩ, C1 86 pF, C2 2.4 pF)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - crossover
+     - 0.98 MHz
+   * - −3 dB bandwidth
+     - 1.33 MHz
+   * - peaking
+     - 1.04 dB
+   * - phase margin
+     - 71.3°
+   * - zero, pole
+     - 168 kHz, 6.20 MHz
+
+Impulse sensitivity function
+----------------------------
+
+``benches/decks/isf_ring.sp`` runs the ring, vtoi and bias with eight loaded phase buffers at a
+middle band and vctrl = vmid. The ring's four stage rails (rp0..rp3, rn0..rn3) are internal nodes
+of the ring, so the budget writes the ring's subcircuit again as ``ring_rails`` with the rails as
+ports. The band bits are fields filled from the caller's ``band_fields``, so a wider bank needs no
+change to the deck.
+
+After 35 ns of settling, 40 charge kicks of 2 fC (20 ps current pulses) are placed one in each slot
+of two ring cycles: 20 into n0 and 10 into each rail of stage 0. The kick phases are spread in
+equal shares of the node's ISF period, which holds while the frequency passed in (``ring_hz``) is
+within about 1 % of the ring's. The transient is run twice with kicks of opposite sign. The
+difference of the two runs' edge times is twice the summed delay of the kicks so far, so the
+settling drift, the time-step pattern and the even orders of the kick cancel. Edges less than 0.6
+cycle after a kick are left out. Each kick gives one sample of its node's ISF (rad/C), and the ISF
+is interpolated linearly and periodically between the samples. A rail feeds both sides of its
+stage, so its ISF is folded over half a cycle.
+
+The ISF of every other ring node and rail follows from the measured delays of the node's edges
+after n0 and of each stage's input after stage 0. The cycle mean of a rail's ISF is its dφ/dt per
+ampere of steady current, so the rail's dF/dI is that mean over 2π.
+
+Device noise
+------------
+
+``benches/decks/noise_ring.sp`` takes 16 snapshots of the cycle before the first kick. At each one
+the eight ring nodes and eight rails are held by sources at their snapshot voltages, vtoi and bias
+run free, and vctrl is held quiet at vmid because the filter's and pump's noise are counted apart.
+The ``.noise`` output is the sum of the currents injected into the held nodes, each weighted by
+its node's ISF at that phase, so it is the phase rate dφ/dt in rad/s, and ngspice splits it by
+device and by flicker. White noise is averaged in power over the snapshots. Flicker is slow, so it
+is averaged in amplitude with the sign of the device's weight (the source node's ISF less the drain
+node's), which gives the coherent cycle mean. The noise of vtoi, the bias block and every mirror
+that sets the ring's current reaches the rails as a current and so takes the rails' dF/dI.
+
+As a check, the ratio of output to input noise at vctrl is the tuning gain that these weights
+imply (``kvco_from_isf_mhz_per_v``). It reads 256 MHz/V at tt and 177 MHz/V at ss, against about
+318 and 216 MHz/V from the tuning runs of the first loop (Kvco/f of 0.50/V and 0.46/V at the ISF
+runs' frequencies), so the current-setting sources may read up to 2 dB low.
+
+``benches/decks/noise_pump.sp`` holds vctrl at vmid with both pump switches on, as during the reset
+pulse in lock. The pump's white noise is scaled by the on-time share of the reference period and its
+flicker by that share squared, because the sources are steered to vctrl only during the pulse. The
+budget takes an on-time of 0.5 ns unless the caller passes the measured reset pulse.
+
+Shaping by the loop
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Input
+     - Transfer to the output phase
+   * - oscillator (ring, vtoi, bias)
+     - S\ :sub:`ω` / (2πf)², referred to f0 by (f0/f\ :sub:`ring`)²
+     - \|E\|²
+   * - pump
+     - current PSD with both switches on, by the on-time share
+     - \|2π·N·H/Icp\|²
+   * - filter resistor
+     - 4kTR in series with R, reaching vctrl through C1/(C1 + C2)/(1 + sRC1C2/(C1 + C2))
+     - \|Kvco/f\|²·\|E\|²
+   * - reference
+     - −140 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor
+     - \|N·H\|²
+
+The jitter is evaluated at every N from 12 to 16 with Kvco/f held at its measured value, which keeps
+the loop gain the same, and at the gain end: 600 MHz, N = 12, 0.65 times the loop gain. The divider,
+the PFD and the phase buffers are not in the budget.
+
+Results
+-------
+
+Both corners ran band 8 at vmid with the nominal loop (Icp 20 µA, Kvco 400 MHz/V at N = 14,
+R 11 kΩ, C1 86 pF, C2 2.4 pF) and a pump on-time of 0.5 ns, so only the oscillator's part follows the
+corner. The blocks bench passes the corner's own loop figures.
+
+.. list-table:: Estimate by corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ring frequency in the ISF runs
+     - 636.7 MHz
+     - 469.1 MHz
+   * - integrated jitter, every N from 12 to 16
+     - 73.6 ps
+     - 72.5 ps
+   * - integrated jitter at the gain end (``jitter_ps``)
+     - 104.1 ps
+     - 102.8 ps
+   * - L(1 MHz), ring, vtoi and bias, referred to 600 MHz
+     - −78.4 dBc/Hz
+     - −78.8 dBc/Hz
+   * - L(1 MHz), ring devices alone, referred to 600 MHz
+     - −100.5 dBc/Hz
+     - −98.9 dBc/Hz
+   * - 1/f³ corner of the oscillator
+     - 31 kHz
+     - 19 kHz
+   * - dF/dI of a header rail
+     - 0.201 MHz/µA
+     - 0.191 MHz/µA
+   * - dF/dI of a footer rail
+     - −0.171 MHz/µA
+     - −0.146 MHz/µA
+   * - CPU of the decks
+     - 116 s
+     - 131 s, with the free run
+
+.. list-table:: Jitter by source at the gain end
+   :header-rows: 1
+
+   * - Source
+     - tt (ps)
+     - ss (ps)
+   * - vtoi
+     - 93.8
+     - 91.7
+   * - bias
+     - 44.6
+     - 45.7
+   * - ring inverters
+     - 5.4
+     - 7.1
+   * - ring starving devices
+     - 4.5
+     - 4.4
+   * - filter resistor
+     - 1.9
+     - 2.2
+   * - pump
+     - 1.2
+     - 1.2
+   * - reference
+     - 0.2
+     - 0.2
+
+The sources add in power. The ring's current is a fixed multiple of the small currents in vtoi and
+the bias block, so their relative noise becomes the ring's relative frequency noise. At 1 MHz the
+largest terms are the thermal noise of vtoi's gate filter resistors R1 and R2, then the vpg mirror
+(MN7, MN8), the bias block's MN2 and MN4, and vtoi's MN4 and MP4. The flicker comes mostly from the
+bias block's MN2 and vtoi's MN9 and MN2. The ring's own devices stay near the −101 dBc/Hz budget.
+
+.. image:: phase_noise.png
+
+The plot is drawn by ``python3 model/noise_budget.py --corner tt --ring-mhz 637 --plot
+doc/phase_noise.png``, from the table ``phase_noise.txt`` that the run leaves in its folder.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Returns
+   * - ``loop.loop_figures(icp, r, c1, c2, kvco_hz_per_v, n, fref=50e6)``
+     - its inputs and ``crossover_mhz``, ``bandwidth_mhz``, ``peaking_db``, ``phase_margin_deg``,
+       ``zero_khz``, ``pole_mhz``
+   * - ``loop.spread(icp, r, c1, c2, kvcos, ratios, fref=50e6)``
+     - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``, ``peaking_db``, ``phase_margin_min_deg`` and
+       the three extreme cases
+   * - ``noise_budget.estimate(context, band_fields, loop, ring_hz=None, ratios=range(12, 17),
+       gain_end=0.65, low_end_hz=600e6, pump_on=0.5e-9)``
+     - ``jitter_ps`` (worst case), ``jitter_gain_end_ps``, ``jitter_n12_ps`` to ``jitter_n16_ps``,
+       ``share_<source>_ps``, ``ring_l1mhz_dbc``, ``ring_core_l1mhz_dbc``,
+       ``flicker_corner_khz``, ``ring_mhz``, ``dfdi_header_mhz_per_ua``,
+       ``dfdi_footer_mhz_per_ua``, ``kvco_from_isf_mhz_per_v``, ``noise_cpu_s``, the CPU of each
+       deck and the fit checks ``isf_scatter_ps`` and ``isf_widest_gap``
+
+``context`` is a ``benches.spice.Context``, whose header, netlist and run folder the decks use.
+``band_fields`` maps each band port of the ring (``b0``, ``b1`` and so on) to 0 or 1 and must name
+exactly the ring's band ports. ``loop`` carries ``icp``, ``r``, ``c1``, ``c2``, ``kvco_hz_per_v``
+and ``n`` at the corner, as ``loop_figures`` returns them. ``ring_hz`` should be the tuning run's
+frequency of that band at vmid, and without it a short run of its own measures it. ``pump_on`` is
+the PFD's reset pulse. The run folder receives ``phase_noise.txt`` (phase noise by source and the
+free-running oscillator, dBc/Hz, at 36 offsets) and ``noise_devices.txt`` (every oscillator
+device's phase-rate PSD). A failed run, a missing or garbled output, a device sum that misses the
+total and a nan all raise.
