@@ -42,6 +42,9 @@ SLOT_CYCLES = 2.0
 SETTLE_CYCLES = 0.6
 SETTLE = 35e-9
 SEED = 7
+# steps a cycle for jitter, and for a frequency alone
+STEPS_PER_CYCLE = 200
+FREQUENCY_STEPS_PER_CYCLE = 50
 BIAS_POINTS = 16
 
 DECKS = ("isf_ring_free", "isf_ring_plus", "isf_ring_minus", "noise_ring", "noise_pump")
@@ -321,7 +324,7 @@ def device_spectra(raw):
 def measure_ring_hz(context, band_fields, guess_hz=700e6):
     """The ring's frequency in the band, from the kicked deck run without kicks, for a caller that
     has no tuning figure. The run goes on past the settling time, because at ss the ring is still
-    2 % fast there."""
+    2 % fast there and within 0.4 % 20 ns later."""
     subcircuit, _ = ring_with_rails(context.netlist)
     ring = context.folder / "ring_rails.spice"
     ring.write_text(subcircuit)
@@ -329,12 +332,12 @@ def measure_ring_hz(context, band_fields, guess_hz=700e6):
     output = context.folder / "isf_ring_free.txt"
     output.unlink(missing_ok=True)
     context.run("benches/decks/isf_ring.sp", "isf_ring_free", bands=sources, band_nodes=nodes, ring=ring, rails=" ".join(RAILS),
-                kicks_n0="0 0", kicks_rp="0 0", kicks_rn="0 0", step=f"{1 / (200 * guess_hz):.4g}",
-                stop=f"{2 * SETTLE:.4g}", output=output.name, rail_vectors="")
+                kicks_n0="0 0", kicks_rp="0 0", kicks_rn="0 0", step=f"{1 / (FREQUENCY_STEPS_PER_CYCLE * guess_hz):.4g}",
+                stop=f"{1.6 * SETTLE:.4g}", output=output.name, rail_vectors="")
     wave = vectors(output)
     rises = np.asarray(measure.crossings(wave["time"], wave["v(n0)"], context.vdd / 2, hysteresis=0.2 * context.vdd))
     if rises.size < 20:
-        raise SimulationError(f"the ring made only {rises.size} cycles in {2 * SETTLE * 1e9:.0f} ns")
+        raise SimulationError(f"the ring made only {rises.size} cycles in {1.6 * SETTLE * 1e9:.0f} ns")
     return float(1 / np.median(np.diff(rises[-8:])))
 
 
@@ -355,7 +358,7 @@ def run_isf(context, band_fields, ring_hz):
         output.unlink(missing_ok=True)
         context.run("benches/decks/isf_ring.sp", f"isf_ring_{name}", bands=sources, band_nodes=nodes, ring=ring, rails=" ".join(RAILS),
                     kicks_n0=pwl(schedule, "n0", sign), kicks_rp=pwl(schedule, "rp0", sign), kicks_rn=pwl(schedule, "rn0", sign),
-                    step=f"{1 / (200 * ring_hz):.4g}", stop=f"{stop:.4g}", output=output.name,
+                    step=f"{1 / (STEPS_PER_CYCLE * ring_hz):.4g}", stop=f"{stop:.4g}", output=output.name,
                     rail_vectors=" ".join(f"v({rail})" for rail in RAILS))
         waves[name] = {key: np.asarray(values) for key, values in vectors(output).items()}
         edges[name] = ring_edges(waves[name], context.vdd)
