@@ -209,8 +209,8 @@ Rail ISF misread where its samples left a gap
 
 Ring current noise from vtoi and the bias mirrors
     The noise estimate (``isf_ring.sp`` and ``noise_ring.sp``, band 8 at vmid, nominal loop) gave
-    74 ps of jitter at every N and 104 ps at the 0.65× gain end at tt, and 73 and 103 ps at ss,
-    against the 12 ps row. The ring's own devices reach L(1 MHz) = −100 dBc/Hz referred to
+    74 ps of jitter at every N and 104 ps at the 0.65× gain end at tt, 71 and 101 ps at ss, and
+    69 and 97 ps at ff, against the 12 ps row. The ring's own devices reach L(1 MHz) = −100 dBc/Hz referred to
     600 MHz, but the whole oscillator only −78 dBc/Hz. The ring's current is a fixed multiple of
     the small currents in vtoi and the bias block, so their relative noise becomes the ring's
     relative frequency noise. At 1 MHz the largest terms are the thermal noise of vtoi's gate filter

@@ -3,9 +3,9 @@ Phase noise estimate
 
 The loop's phase noise is estimated by source from the ring's impulse sensitivity function (ISF),
 the device noise at bias points of the ring's cycle and the loop's transfer functions. The jitter
-is integrated from 10 kHz to 25 MHz. Every figure here is an estimate: ngspice has no periodic
-noise analysis, so the cyclostationary noise is assembled in ``model/noise_budget.py`` from
-ordinary transient and ``.noise`` runs.
+is integrated from 10 kHz to 25 MHz. Every figure here is an estimate, because ngspice has no
+periodic noise analysis and the cyclostationary noise is assembled in ``model/noise_budget.py``
+from ordinary transient and ``.noise`` runs.
 
 Loop model
 ----------
@@ -75,9 +75,10 @@ node's), which gives the coherent cycle mean. The noise of vtoi, the bias block 
 that sets the ring's current reaches the rails as a current and so takes the rails' dF/dI.
 
 As a check, the ratio of output to input noise at vctrl is the tuning gain that these weights
-imply (``kvco_from_isf_mhz_per_v``). It reads 256 MHz/V at tt and 177 MHz/V at ss, against about
-318 and 216 MHz/V from the tuning runs of the first loop (Kvco/f of 0.50/V and 0.46/V at the ISF
-runs' frequencies), so the current-setting sources may read up to 2 dB low.
+imply (``kvco_from_isf_mhz_per_v``). It reads 256, 175 and 361 MHz/V at tt, ss and ff, against
+318, 216 and 482 MHz/V from the Kvco/f that the first loop's tuning runs measured in band 8 (0.50,
+0.46 and 0.52 per volt) at the ISF runs' frequencies, so the current-setting sources may read up
+to 2.5 dB low.
 
 ``benches/decks/noise_pump.sp`` holds vctrl at vmid with both pump switches on, as during the reset
 pulse in lock. The pump's white noise is scaled by the on-time share of the reference period and its
@@ -113,9 +114,10 @@ the PFD and the phase buffers are not in the budget.
 Results
 -------
 
-Both corners ran band 8 at vmid with the nominal loop (Icp 20 µA, Kvco 400 MHz/V at N = 14,
+Every corner ran band 8 at vmid with the nominal loop (Icp 20 µA, Kvco 400 MHz/V at N = 14,
 R 11 kΩ, C1 86 pF, C2 2.4 pF) and a pump on-time of 0.5 ns, so only the oscillator's part follows the
-corner. The blocks bench passes the corner's own loop figures.
+corner. The blocks bench passes the corner's own loop figures. The tt run was given the ring's
+frequency, and the ss and ff runs measured it in a short run of their own.
 
 .. list-table:: Estimate by corner
    :header-rows: 1
@@ -123,59 +125,77 @@ corner. The blocks bench passes the corner's own loop figures.
    * - Figure
      - tt
      - ss
-   * - ring frequency in the ISF runs
-     - 636.7 MHz
-     - 469.1 MHz
-   * - integrated jitter, every N from 12 to 16
-     - 73.6 ps
-     - 72.5 ps
-   * - integrated jitter at the gain end (``jitter_ps``)
-     - 104.1 ps
-     - 102.8 ps
-   * - L(1 MHz), ring, vtoi and bias, referred to 600 MHz
-     - −78.4 dBc/Hz
-     - −78.8 dBc/Hz
-   * - L(1 MHz), ring devices alone, referred to 600 MHz
-     - −100.5 dBc/Hz
-     - −98.9 dBc/Hz
-   * - 1/f³ corner of the oscillator
-     - 31 kHz
-     - 19 kHz
-   * - dF/dI of a header rail
-     - 0.201 MHz/µA
-     - 0.191 MHz/µA
-   * - dF/dI of a footer rail
-     - −0.171 MHz/µA
-     - −0.146 MHz/µA
-   * - CPU of the decks
-     - 116 s
-     - 131 s, with the free run
+     - ff
+   * - ring frequency in the ISF runs (MHz)
+     - 636.7
+     - 469.2
+     - 926.1
+   * - integrated jitter, every N from 12 to 16 (ps)
+     - 73.6
+     - 71.1
+     - 68.7
+   * - integrated jitter at the gain end, ``jitter_ps`` (ps)
+     - 104.1
+     - 100.9
+     - 96.9
+   * - L(1 MHz), ring, vtoi and bias, referred to 600 MHz (dBc/Hz)
+     - −78.4
+     - −79.0
+     - −78.7
+   * - L(1 MHz), ring devices alone, referred to 600 MHz (dBc/Hz)
+     - −100.5
+     - −99.4
+     - −100.1
+   * - 1/f³ corner of the oscillator (kHz)
+     - 31
+     - 18
+     - 53
+   * - dF/dI of a header rail (MHz/µA)
+     - 0.201
+     - 0.198
+     - 0.202
+   * - dF/dI of a footer rail (MHz/µA)
+     - −0.171
+     - −0.132
+     - −0.221
+   * - CPU of the decks (s)
+     - 116
+     - 120
+     - 156
 
-.. list-table:: Jitter by source at the gain end
+.. list-table:: Jitter by source at the gain end (ps)
    :header-rows: 1
 
    * - Source
-     - tt (ps)
-     - ss (ps)
+     - tt
+     - ss
+     - ff
    * - vtoi
      - 93.8
-     - 91.7
+     - 89.9
+     - 87.7
    * - bias
      - 44.6
-     - 45.7
+     - 45.1
+     - 40.5
    * - ring inverters
      - 5.4
-     - 7.1
+     - 6.8
+     - 5.9
    * - ring starving devices
      - 4.5
-     - 4.4
+     - 4.0
+     - 4.7
    * - filter resistor
      - 1.9
      - 2.2
+     - 1.7
    * - pump
      - 1.2
      - 1.2
+     - 1.2
    * - reference
+     - 0.2
      - 0.2
      - 0.2
 
@@ -184,6 +204,10 @@ the bias block, so their relative noise becomes the ring's relative frequency no
 largest terms are the thermal noise of vtoi's gate filter resistors R1 and R2, then the vpg mirror
 (MN7, MN8), the bias block's MN2 and MN4, and vtoi's MN4 and MP4. The flicker comes mostly from the
 bias block's MN2 and vtoi's MN9 and MN2. The ring's own devices stay near the −101 dBc/Hz budget.
+
+The ring's own figures carry the ISF's sampling. Two ff runs whose kicks landed at slightly
+different phases gave ring-inverter shares of 3.3 and 5.9 ps and ring-device L(1 MHz) of −102.1
+and −100.1 dBc/Hz, while the vtoi and bias shares moved by 3 %.
 
 .. image:: phase_noise.png
 

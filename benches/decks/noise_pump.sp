@@ -3,6 +3,8 @@
 .include "$NETLIST"
 .include "$STANDARD"
 .temp $TEMP
+* klu gives wrong .noise results, so the default solver is pinned here in case a header selects klu
+.option sparse
 
 vdd vdd 0 {vdd}
 vss vss 0 0
