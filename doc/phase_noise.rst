@@ -18,8 +18,8 @@ C1 with C2 across both, and the oscillator adds 2π·Kvco/s::
     H(s) = G/(1 + G)        output phase over N times the reference phase
     E(s) = 1/(1 + G)        output phase over the free-running oscillator's phase
 
-The bandwidth is the highest frequency at which |H| falls through −3 dB, and the peaking is the
-maximum of |H|. ``spread`` takes every band's Kvco and every N and returns the least and greatest
+The bandwidth is the highest frequency at which the magnitude of H falls through −3 dB, and the
+peaking is its maximum. ``spread`` takes every band's Kvco and every N and returns the least and greatest
 bandwidth and the worst peaking.
 
 .. list-table:: Nominal loop (Icp 20 µA, Kvco 400 MHz/V, N 14, R 11 kΩ, C1 86 pF, C2 2.4 pF)
