@@ -244,3 +244,40 @@ Model spun at time 0 on a missing parameter
     ``$fatal`` ends an Icarus run only after the current time step, and the bus clock, whose period
     was still 0, looped there until the run was killed after 9 minutes. The clocks wait for a
     nonzero period.
+
+ISF from one kicked transient moved with the kick times
+    The first ISF fit took the edge times of one kicked transient and fitted a settling drift
+    beside the kicks' delays. Two runs at tt (``isf_ring.sp``, band 8) whose kicks differed only by
+    a 1.5 % change in spacing gave a header rail dF/dI of 0.25 and 0.16 MHz/µA, because the rising
+    and falling edges drift in their own ways while the ring settles and the drift looks like the
+    kicks' summed delays. The transient is now run twice with kicks of opposite sign and only the
+    difference of the edge times is used, which cancels the drift and the even orders of the kick.
+    The kicks start after 35 ns, since at 20 ns the ring still ran 3 % fast.
+
+Rail ISF misread where its samples left a gap
+    At ss the kicks were spaced from a frequency read at the end of the settling time, 478 MHz
+    against the 469 MHz that the ring settled to, and the phases drifted off their shares. The
+    footer rail's samples left a third of its half cycle empty next to its peak, and the
+    interpolation across the gap read its dF/dI as −0.29 MHz/µA against −0.17 MHz/µA at tt. The
+    budget now reads the frequency after twice the settling time, reports the widest gap
+    (``isf_widest_gap``), and the blocks bench should pass the tuning run's frequency.
+
+Ring current noise from vtoi and the bias mirrors
+    The noise estimate (``isf_ring.sp`` and ``noise_ring.sp``, band 8 at vmid, nominal loop) gave
+    74 ps of jitter at every N and 104 ps at the 0.65× gain end at tt, 71 and 101 ps at ss, and
+    69 and 97 ps at ff, against the 12 ps row. The ring's own devices reach L(1 MHz) = −100 dBc/Hz referred to
+    600 MHz, but the whole oscillator only −78 dBc/Hz. The ring's current is a fixed multiple of
+    the small currents in vtoi and the bias block, so their relative noise becomes the ring's
+    relative frequency noise. At 1 MHz the largest terms are the thermal noise of vtoi's gate filter
+    resistors R1 and R2 (high_po, 320 µm long), which reaches the mirror gates below the filters'
+    corner, then the vpg mirror (MN7, MN8), the bias block's MN2 and MN4, and vtoi's MN4 and MP4.
+    The flicker at 10 kHz comes mostly from the bias block's MN2 and vtoi's MN9 and MN2. vtoi gives
+    94 ps and the bias block 45 ps. Not fixed yet: the gate filters need a corner well below the
+    loop bandwidth with less resistance, the mirrors need more current at a lower gm/I, and vtoi's
+    tuning path needs a noise budget of its own.
+
+Time step collapse on a band bit's buffer at ss
+    The kicked transient at ss (``isf_ring.sp``, band 8, kicks spaced for 469.5 MHz) stopped at
+    58.1 ns with "timestep too small" at the branch of the DC source feeding band bit b3's kit
+    buffer, 18 ps before a kick, and ``minbreak`` did not help. The static band bits are driven
+    through 1 kΩ instead of a buffer, and the same run to 62 ns then passed.
