@@ -24,8 +24,10 @@ MIDDLE_CODE = 2 ** (BANK_BITS - 1)
 RATIOS = range(5)
 TEMPERATURES = (-40, 27, 125)
 
-# band stepping: the starving gates settle from the start snapshot in about 50 ns, and a band
-# change disturbs them by under 0.3 % for a few ns, so each band is read over its last 5.5 ns
+# band stepping: the starving gates settle from the start snapshot in about 50 ns. A step to a
+# slower band pulls the starving gates for tens of ns (-0.25 % after one code, -1.3 % after eight),
+# while a step to a faster band moves them by under 0.1 %, so the codes run from slow to fast and
+# each band is read over its last 5.5 ns
 SETTLE = 50e-9
 SLOT = 8e-9
 SLOT_LEAD = 2.5e-9
@@ -144,19 +146,19 @@ def steps_per_cycle(bench, fastest):
 
 def tuning(arguments):
     bench = Bench("tuning", arguments.corner, 3)
-    codes = list(CODES)
+    codes = sorted(CODES, reverse=True)
     low, middle, high = stepped(bench, [("steps_low", WINDOW[0], codes, None), ("steps_mid", None, codes, None),
                                         ("steps_high", WINDOW[1], codes, None)])
-    bands = [(low[code], high[code]) for code in codes]
-    for code in codes:
+    bands = [(low[code], high[code]) for code in CODES]
+    for code in CODES:
         print(f"band{code}_low_mhz = {low[code] / 1e6:.2f}")
         print(f"band{code}_mid_mhz = {middle[code] / 1e6:.2f}")
         print(f"band{code}_high_mhz = {high[code] / 1e6:.2f}")
     print(f"range_low_mhz = {measure.range_low(bands) / 1e6:.2f}")
     print(f"range_high_mhz = {measure.range_high(bands) / 1e6:.2f}")
     print(f"band_overlap_pct = {measure.band_overlap_pct(bands):.2f}")
-    print(f"band_step_max_pct = {100 * measure.largest_step(middle[code] for code in codes):.2f}")
-    reach = [min(middle[code] / low[code], high[code] / middle[code]) - 1 for code in codes]
+    print(f"band_step_max_pct = {100 * measure.largest_step(middle[code] for code in CODES):.2f}")
+    reach = [min(middle[code] / low[code], high[code] / middle[code]) - 1 for code in CODES]
     print(f"window_reach_min_pct = {100 * min(reach):.2f}")
     print(f"steps_per_cycle_min = {steps_per_cycle(bench, max(high.values())):.1f}")
 
@@ -182,9 +184,9 @@ def bank(arguments):
     sequence = [0]
     for bit in range(BANK_BITS):
         sequence += [code for code in ((1 << bit) - 1, 1 << bit) if code not in sequence]
-    sequence.append(max(CODES))
+    sequence = sorted({*sequence, max(CODES)}, reverse=True)
     found, = stepped(bench, [("bank_steps", None, sequence, None)])
-    for code in sequence:
+    for code in sorted(sequence):
         print(f"bank_code{code}_mhz = {found[code] / 1e6:.2f}")
     figures = measure.bank_figures({code: found[code] for code in sequence}, BANK_BITS)
     for name, value in figures.items():
@@ -199,7 +201,7 @@ def blocks(arguments):
 
     bench = Bench("blocks", arguments.corner, 3)
     context = bench.context
-    ends = [0, MIDDLE_CODE, max(CODES)]
+    ends = [max(CODES), MIDDLE_CODE, 0]
 
     # gain across the window in the fastest, middle and slowest bands
     levels = (WINDOW[0], None, WINDOW[1])
@@ -364,10 +366,11 @@ def loop(arguments):
     started = cpu_minutes()
 
     # band search at vmid, as the logic makes it, from one run through every band
-    centre, = stepped(bench, [("search", None, list(CODES), None)])
+    centre, = stepped(bench, [("search", None, sorted(CODES, reverse=True), None)])
     low_code = measure.search_band(centre, 12 * FREF)
     high_code = measure.search_band(centre, 16 * FREF)
-    ends = stepped(bench, [("fit_low", WINDOW[0], [low_code, high_code], None), ("fit_high", WINDOW[1], [low_code, high_code], None)])
+    pair = sorted({low_code, high_code}, reverse=True)
+    ends = stepped(bench, [("fit_low", WINDOW[0], pair, None), ("fit_high", WINDOW[1], pair, None)])
     fits = {code: measure.fit_tuning([WINDOW[0], VMID, WINDOW[1]], [ends[0][code], centre[code], ends[1][code]], VMID)
             for code in (low_code, high_code)}
     v16 = measure.vctrl_for(fits[high_code], VMID, 16 * FREF)
@@ -430,11 +433,11 @@ def transistor_settle(arguments):
     asserted and held lock for 1 us."""
     bench = Bench("settle", arguments.corner, 2)
     vdd = bench.context.vdd
-    centre, = stepped(bench, [("search", None, list(CODES), None)])
+    centre, = stepped(bench, [("search", None, sorted(CODES, reverse=True), None)])
     code = measure.search_band(centre, 12 * FREF)
     start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
     fields = control_fields(code, 0, vdd) | {"step": f"{1 / (50 * 12 * FREF):.3g}", "initial": f".ic {start_state}",
-                                             "detector": lock_detector()}
+                                             "detectorlines": detector_lines(vdd)}
     probes = "v(ref) v(xip.fb) v(xip.vctrl) v(lock)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "settle", fields, "v(xip.fb)", SETTLE_PHASE_ERROR,
                               arguments.length * 1e-6, probes, release=1e-9)
@@ -460,7 +463,7 @@ def two_pass(bench, template, name, fields, fb, lead, length, probes, release=No
     with the reference's first edge `lead` before it, for `length` after that edge. With a
     release time, preset holds vctrl at vmid until that long before the first reference edge."""
     held = "dc {vdd}" if release is not None else "dc 0"
-    bench.run(template, f"{name}_find", **fields, preset=held, refdelay="1", stop="60n", output=f"{name}_find.txt", probes=fb)
+    bench.run(template, f"{name}_find", **fields, preset=held, refdelay="1", stop="45n", output=f"{name}_find.txt", probes=fb)
     wave = vectors(bench.file(f"{name}_find.txt"))
     edges = [edge for edge in measure.crossings(wave["time"], wave[fb], bench.context.vdd / 2) if edge > 12e-9]
     if not edges:
@@ -471,6 +474,21 @@ def two_pass(bench, template, name, fields, fb, lead, length, probes, release=No
     figures = bench.run(template, name, **fields, preset=held, refdelay=f"{start:.6g}", stop=f"{start + length:.6g}",
                         output=f"{name}.txt", probes=probes)
     return vectors(bench.file(f"{name}.txt")), start, figures
+
+
+def detector_lines(vdd):
+    """The logic's lock detector through d_cosim, clocked by the reference; the bridges sample
+    at the logic threshold. XSPICE bridges cut the time step about 2.5 times, so only the
+    settling runs carry them."""
+    return "\n".join([
+        f".model todigital adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        f".model toanalog dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=50p t_fall=50p)",
+        f'.model detector d_cosim simulation="ivlng" sim_args=["{lock_detector()}"]',
+        "abridge [ref rstn wide] [dref drstn dwide] todigital",
+        "adetect [dref drstn dwide] [dlock] detector",
+        "aback [dlock] [lock] toanalog",
+        "rlock lock 0 100k",
+    ])
 
 
 def lock_detector():
@@ -509,7 +527,7 @@ def locked_run(bench, code, vctrl):
     vdd = bench.context.vdd
     start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
     fields = control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
-                                        "initial": f".ic v(vctrl)={vctrl:.4f} {start_state}", "detector": lock_detector()}
+                                        "initial": f".ic v(vctrl)={vctrl:.4f} {start_state}", "detectorlines": ""}
     probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "locked", fields, "v(xip.fb)", LOCKED_OFFSET,
                               (LOCKED_CYCLES + 0.5) / FREF, probes)

@@ -13,7 +13,7 @@ CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ff_passives_high", "ss_passives_lo
 def crossing(corner):
     bench = Bench("crossing", corner, 2)
     top = max(characterise.CODES)
-    fast_first, slow_first = stepped(bench, [("start_fast", None, [0, top], None), ("start_slow", None, [top, 0], None)])
+    fast_first, slow_first = stepped(bench, [("start_fast", None, [0], None), ("start_slow", None, [top], None)])
     print(f"{corner}: ring_start_band0_ns = {bench.first_edge['start_fast'] * 1e9:.2f}")
     print(f"{corner}: ring_start_band{top}_ns = {bench.first_edge['start_slow'] * 1e9:.2f}")
     print(f"{corner}: band0_mhz = {fast_first[0] / 1e6:.1f}")

@@ -163,3 +163,115 @@ part exists.
      - A transistor bench of the monitor at every corner, at 600 and 800 MHz, with known duties
        and spacings and an error limit below 10 ps.
      - Not covered yet: the monitor is not built. The rule is on the pending list.
+
+Review of the first loop
+------------------------
+
+The first loop's netlists, benches and figures were read against the plan, and seven cases were
+found. Each repair went into the design or the benches, and the run that shows it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 1
+     - At ff the slowest of 16 bands ran at 711 MHz at vmid, so N = 12 locked near the window's
+       edge, and at ss code 0 reached only 879 MHz.
+     - serious
+     - A 5-bit bank (b0 to b4, 32 bands), one MIM and one switch a bit on each node.
+     - ``tuning`` prints every band at the window's ends and at vmid, and ``band_step_max_pct``, at
+       every corner. ``bank`` prints the step at every carry.
+   * - 2
+     - Band 8 drifted 9.5 % from −40 to 125 °C at ff because the zero-TC resistor was dropped, and
+       Kvco/f fell to 0.32 to 0.42/V at the window's ends.
+     - serious
+     - A compensated bias with one DC solution at every corner and temperature.
+     - ``blocks`` prints ``drift_pct``, ``kvco_over_f_min_per_v`` and, from the model, the vctrl at
+       which the band searched at one temperature end reaches N·fref at the other
+       (``reach_n12_hot_v`` and the like). The logic bench ramps the temperature in both
+       directions at ff while locked.
+   * - 3
+     - The PFD and pump offset was 14, 45 and 62 ps at vctrl 0.50, 0.85 and 1.20 V with matched
+       devices, and 97 ps under mismatch at ss.
+     - serious
+     - The charge error was found switch by switch (``cp_charge``), and the pump's steering
+       drives and dummy amplifier were changed.
+     - ``loop`` prints ``pump_offset_nominal_ps`` at every corner and ``pump_offset_mismatch_ps``
+       at ss.
+   * - 4
+     - At ss the settling run was still 603 ppm off after 3 µs, the behavioural oscillator stopped
+       with "timestep too small", and at ff the bench's own tail fit refused repeated reference
+       edges.
+     - serious
+     - A settling split at every corner with the logic's lock detector through ``d_cosim``, a
+       phase-integrating behavioural oscillator, and a tail fit on fb edges.
+     - ``loop`` prints ``detector_locked`` and ``lock_assert_us`` at every corner.
+   * - 5
+     - CI used 691 CPU minutes and timed out. A tuning point cost 2 to 5 CPU minutes and the blocks
+       bench ran about 60 of them a corner.
+     - serious
+     - One transient a window level steps the band code every 8 ns, a stepped PFD sweep, offsets
+       under mismatch at ss only.
+     - Every bench prints ``cpu_minutes``. The README gives CI's minutes and CPU total.
+   * - 6
+     - The whole transistor settling at tt would take about 40 CPU minutes once the detector must
+       assert and hold.
+     - serious
+     - Kept as ``make loop``, outside CI.
+     - ``make loop``, with its result in the README.
+   * - 7
+     - Three design decks drove the starving gates from ideal currents.
+     - minor
+     - Decks that no bench or make target uses were deleted.
+     - None needed.
+
+Review of the revision after the first loop
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Matching area at twice the length makes the ring inverter-limited, and twice the area at
+       minimum length would take ss from 879 to about 600 MHz.
+     - serious
+     - Ring inverters widened at minimum length, starving devices scaled with the node
+       capacitance.
+     - ``tuning`` (code 0 at vmid at ss) and ``ring`` (20 mismatch samples).
+   * - 12
+     - Holding only n0 and n4 let the two holds fight through the shared rail, and the ring once
+       latched.
+     - serious
+     - All eight nodes held in one snapshot through weak L = 1 µm switches, sized against the
+       widened inverters.
+     - Every stepped run starts the ring from its snapshot. ``make crossings`` starts it in bands
+       0 and 31 at the crossings.
+   * - 13
+     - A reset pulse capped at 0.35 ns cannot be met with kit flip-flops at ss.
+     - serious
+     - Reset pulse 0.15 to 0.7 ns, static phase error held by pump matching (mismatch ≤ 4 % in
+       every sample, nominal offset ≤ 15 ps).
+     - ``blocks`` prints ``reset_pulse_ps`` at every corner, ``loop`` the offsets.
+   * - 14
+     - With the reference stopped in LOCK, nothing samples ``wide`` and lock stays asserted while
+       the phases run 15 to 20 % slow.
+     - serious
+     - A missing-reference detector clocked by fb, and a register block on pclk.
+     - The logic bench case that stops the reference for 2 µs in LOCK.
+   * - 15
+     - The CPU caps did not add up, about 500 CPU minutes in all.
+     - serious
+     - One transient a window level, offsets under mismatch at ss only, a short bank bench for
+       the bank fault.
+     - Every bench prints ``cpu_minutes``. The README gives CI's minutes and CPU total.

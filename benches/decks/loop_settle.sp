@@ -40,14 +40,7 @@ cp6 p6 0 100f
 cp7 p7 0 100f
 $INITIAL
 
-* lock detector of the logic, clocked by the reference; the bridges sample at the logic threshold
-.model todigital adc_bridge(in_low=$HALF in_high=$HALF rise_delay=1p fall_delay=1p)
-.model toanalog dac_bridge(out_low=0 out_high=$VDD t_rise=50p t_fall=50p)
-.model detector d_cosim simulation="ivlng" sim_args=["$DETECTOR"]
-abridge [ref rstn wide] [dref drstn dwide] todigital
-adetect [dref drstn dwide] [dlock] detector
-aback [dlock] [lock] toanalog
-rlock lock 0 100k
+$DETECTORLINES
 
 .control
 set wr_singlescale
