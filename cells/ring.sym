@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -38,6 +38,9 @@ T {b2} -75 134 0 0 0.2 0.2 {}
 L 4 -100 160 -80 160 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=b3 dir=in}
 T {b3} -75 154 0 0 0.2 0.2 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=b4 dir=in}
+T {b4} -75 174 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=n0 dir=out}
 T {n0} 75 -6 0 1 0.2 0.2 {}
@@ -62,5 +65,5 @@ T {n6} 75 114 0 1 0.2 0.2 {}
 L 4 80 140 100 140 {}
 B 5 97.5 137.5 102.5 142.5 {name=n7 dir=out}
 T {n7} 75 134 0 1 0.2 0.2 {}
-T {@symname} 0 185 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 205 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}

@@ -1,8 +1,8 @@
 * laoquad analog ip: loop, ring and phase buffers
-* band b0..b3 (code 0 fastest), ratio r0..r2 (n = 12 + code), preset and enables come from the control logic
+* band b0..b4 (code 0 fastest), ratio r0..r2 (n = 12 + code), preset and enables come from the control logic
 * en_bias powers the references, vtoi and the pump, en_ring releases the ring; preset holds vctrl at vmid with the pump off
 
-.subckt laoquad vdd vss ref en_bias en_ring rstn preset b0 b1 b2 b3 r0 r1 r2 p0 p1 p2 p3 p4 p5 p6 p7 wide vctrl
+.subckt laoquad vdd vss ref en_bias en_ring rstn preset b0 b1 b2 b3 b4 r0 r1 r2 p0 p1 p2 p3 p4 p5 p6 p7 wide vctrl
 
 * references
 xbias vdd vss en_bias icp iring vmid bias
@@ -14,7 +14,7 @@ xlpf vctrl vss lpf
 
 * oscillator
 xvtoi vdd vss en_bias vctrl vmid iring vpg vng vtoi
-xring vdd vss en_ring vpg vng b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vdd vss en_ring vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers, each aux output with the same load
 xbuf0 vdd vss n0 p0 a0 pbuf

@@ -27,6 +27,7 @@ rb0 b0 b0_in 1k
 rb1 b1 b1_in 1k
 rb2 b2 b2_in 1k
 rb3 b3 b3_in 1k
+rb4 b4 b4_in 1k
 rr0 r0 r0_in 1k
 rr1 r1 r1_in 1k
 rr2 r2 r2_in 1k
@@ -34,6 +35,7 @@ vb0 b0_in 0 {$B0*vdd}
 vb1 b1_in 0 {$B1*vdd}
 vb2 b2_in 0 {$B2*vdd}
 vb3 b3_in 0 {$B3*vdd}
+vb4 b4_in 0 {$B4*vdd}
 vr0 r0_in 0 {$R0*vdd}
 vr1 r1_in 0 {$R1*vdd}
 vr2 r2_in 0 {$R2*vdd}

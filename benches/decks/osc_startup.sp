@@ -4,7 +4,7 @@
 .include "$STANDARD"
 .include "$ROOT/spice/laoquad.sp"
 .option method=trap xmu=0.45 klu
-.param band0=$B0 band1=$B1 band2=$B2 band3=$B3 vforce=$VCTRL release=5n
+.param band0=$B0 band1=$B1 band2=$B2 band3=$B3 band4=$B4 vforce=$VCTRL release=5n
 .include "$ROOT/benches/decks/ip_open_loop.inc"
 
 .control

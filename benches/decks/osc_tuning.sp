@@ -5,7 +5,7 @@
 .include "$ROOT/spice/laoquad.sp"
 .option method=trap xmu=0.45 klu
 .temp $TEMP
-.param band0=$B0 band1=$B1 band2=$B2 band3=$B3 vforce=$VCTRL release=0
+.param band0=$B0 band1=$B1 band2=$B2 band3=$B3 band4=$B4 vforce=$VCTRL release=0
 .include "$ROOT/benches/decks/ip_open_loop.inc"
 
 * the ring is released at time 0 from the snapshot its start switches hold
