@@ -188,4 +188,43 @@ Ring current follows the corner's resistors
     The ring's I0 is k·VDD/R of the bias block's poly, which is −20 % at the high resistor corner
     and +25 % at the low one, on top of the devices' own speed. The slowest band then runs at
     711 MHz at vmid at ff, above the 600 MHz that the band plan needs there, while ss needs band 4
-    for 600 MHz. Not fixed yet: the bank needs more range, or I0 less spread.
+    for 600 MHz. The five-bit bank now reaches 529 MHz at ff in its slowest band at vmid
+    (``bank_sweep.sp``).
+
+The five-bit bank slowed the empty band
+    With the first loop's inverters and a fifth bit, one MIM a bit and node, the empty band at vmid
+    fell from 879 to 801 MHz at ss (``osc_tuning.sp``, code 0), because the off switches, twice as
+    wide in all, and their MIMs in series load every node even with the bank empty. The headers and
+    footers were made 1.5 times wider together with the 1.6 times wider inverters, which brought the
+    empty band to 998 MHz at ss (``bank_sweep.sp``).
+
+The shortened ring deck ran out of cycles
+    Cut to 40 ns, the ring deck first measured 16 cycles from 16 ns and its last measures failed at
+    tt, because the middle band (code 16) runs near 610 MHz. It now measures 12 cycles from 14 ns.
+
+Weak assists left an even-odd spacing error
+    With the mains 1.6 times wider and the assists still 0.28 of them, the ring deck's worst of 20
+    samples at tt was 13.8 ps at code 16 and 13.3 ps at code 11, both from sample 11, whose
+    spacings alternated by about ±12 ps between even and odd phases. Doubling the mains alone in
+    that sample raised the error to 54 ps, and stronger assists lowered it, so the coupling between
+    the two halves sets the spacing. The assists are now 0.56 of the mains (sample 11 at 8.4 ps),
+    with the headers and footers 1.4 times the first loop's to keep the frequency.
+
+A larger bank unit and 2.5 times the assists lowered the empty band
+    Assists 0.7 of the mains and a 1.5 µm unit gave 8.5 ps in the ring deck, but the empty band ran
+    at 777 MHz at ss, under the 880 MHz target, while the slowest band reached 458 MHz at ff
+    (``osc_tuning.sp``, vmid), far below the 580 MHz that was needed. The assists went back to 0.56
+    of the mains and the unit to 1.4 µm, which gives 940 and 529 MHz (``bank_sweep.sp``).
+
+The start hold sags against the wider ring
+    With the 0.42/1 µm holds and the wider ring, the conflicting stage pulls the held nodes towards
+    each other while en is low: n0 sits at 0.08 V and n4 at 0.84 V at ss, 1.71 V and −40 °C, and
+    n0 at 0.65 V and n4 at 1.16 V at ff, 1.71 V and 125 °C (``osc_startup.sp``, operating point,
+    code 0). Three times wider holds moved n0 to 0.27 V but n4 down to 0.91 V at ff, because the
+    two holds share one path through that stage, so they were kept. The ring started from the
+    hold in bands 0 and 31 at both crossings.
+
+The start-up deck is too short for the slowest band when cold
+    At ss, 1.71 V and −40 °C the slowest band runs near 280 MHz and its start takes 74 ns, so the
+    36th rise of p0 falls after the 150 ns of ``osc_startup.sp`` and the frequency measure failed.
+    That crossing was run with the same deck lengthened to 250 ns.
