@@ -261,12 +261,12 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l151 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l153 sig_type=std_logic lab=vss}
 T {icp = 8 units = 20 ua} 40 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=MN4 L=4 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=MN4 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l154 sig_type=std_logic lab=iring}
 C {devices/lab_pin.sym} 280 1560 0 0 {name=l155 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 320 1590 0 0 {name=l156 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1560 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {vtoi reference, 5 units} 340 1500 0 0 0.2 0.2 {}
+T {vtoi reference, 4 units} 340 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MN5 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l158 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 1560 0 0 {name=l159 sig_type=std_logic lab=nd}

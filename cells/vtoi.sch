@@ -60,41 +60,41 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=2
 C {devices/lab_pin.sym} 0 230 0 0 {name=l29 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {filter cap} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MN3 L=2 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MN3 L=2 W=18 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l31 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l32 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {tail of the vctrl side} 340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MN4 L=2 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.5 iref, mn5 stays on at the bottom of the window} 340 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MN4 L=2 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l35 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l36 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {larger tail keeps mn6 on at the top of the window} 640 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 260 0 0 {name=MN5 L=0.9 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {3 iref, mn6 stays on with mn13 at full current} 640 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 260 0 0 {name=MN5 L=0.9 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l40 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l41 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {native follower keeps vctrl 0.4 v in range} 940 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 260 0 0 {name=MN6 L=0.9 W=35 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 260 0 0 {name=MN6 L=0.9 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l44 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l45 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {width in the ratio of the tails, no offset at vmid} 1240 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R3 W=1 L=82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R3 W=1 L=138 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l47 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l48 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {rdeg, same poly as the filter r: gm/i0 = rbias/(rdeg k vdd)} 1540 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=2 W=90 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=2 W=108 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l50 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l51 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 260 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {i0/2 + i0 replica, ratio of the bias current} 1840 200 0 0 0.2 0.2 {}
+T {6 iref: 3 iref to mn6, 3 iref to the replicas} 1840 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MP5 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 290 0 0 {name=l54 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l55 sig_type=std_logic lab=vss}
@@ -107,18 +107,18 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l59 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l61 sig_type=std_logic lab=vss}
 T {low overdrive so mn8 stays saturated at low vpg} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MN8 L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MN8 L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l62 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l63 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {matched to mn7} 340 460 0 0 0.2 0.2 {}
+T {1.25 x mn7, replica current from 0.8 of the fold} 340 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l66 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l67 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {header replica, 1/9 of a ring header: i0 = 9 x 38.9 ua} 640 460 0 0 0.2 0.2 {}
+T {header replica, 1/9 of a ring header: i0 = 9 x 39.6 ua} 640 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l70 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l71 sig_type=std_logic lab=vpg}
@@ -132,11 +132,11 @@ C {devices/lab_pin.sym} 1220 550 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {footer replica, 1/9 of a ring footer} 1240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=MP8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 550 0 0 {name=l78 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1520 550 0 0 {name=l78 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l79 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 490 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 520 0 0 {name=l81 sig_type=std_logic lab=vdd}
-T {pulls the mirrors off} 1540 460 0 0 0.2 0.2 {}
+T {mirrors off, on the diode side so its leakage bypasses r1} 1540 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MP9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 550 0 0 {name=l82 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l83 sig_type=std_logic lab=en}
@@ -150,11 +150,11 @@ C {devices/lab_pin.sym} 2120 550 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 520 0 0 {name=l89 sig_type=std_logic lab=vss}
 T {ring footers off} 2140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MN11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l90 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l90 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l91 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {tails off} 40 720 0 0 0.2 0.2 {}
+T {tails off, on the diode side so its leakage bypasses r2} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l94 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l95 sig_type=std_logic lab=enb}
@@ -173,3 +173,14 @@ C {devices/capa.sym} 1200 780 0 0 {name=C5 m=1 value=5f footprint=1206 device="c
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l102 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {wire estimate} 1240 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 780 0 0 {name=MN13 L=0.9 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 750 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 780 0 0 {name=l105 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1520 810 0 0 {name=l106 sig_type=std_logic lab=xs}
+C {devices/lab_pin.sym} 1520 780 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {one finger of mn6 at vmid: convex term for the top of the window} 1540 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R4 W=1 L=125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 750 0 0 {name=l108 sig_type=std_logic lab=xs}
+C {devices/lab_pin.sym} 1800 810 0 0 {name=l109 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1780 780 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {softens the turn-on of mn13, same poly as r3} 1840 720 0 0 0.2 0.2 {}
