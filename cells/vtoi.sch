@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 320 490 0 0 {name=l62 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l63 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {1.25 x mn7, replica current from 0.8 of the fold} 340 460 0 0 0.2 0.2 {}
+T {1.25 x mn7, the replicas carry 1.25 x the fold current} 340 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l66 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l67 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {header replica, 1/9 of a ring header: i0 = 9 x 39.6 ua} 640 460 0 0 0.2 0.2 {}
+T {header replica, 1/9 of a ring header: i0 = 9 x 40.4 ua} 640 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l70 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l71 sig_type=std_logic lab=vpg}
