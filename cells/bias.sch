@@ -222,19 +222,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C1 model=cap_mim_m3_1 W=27 
 C {devices/lab_pin.sym} 300 1270 0 0 {name=l127 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 300 1330 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {with the divider, rc 0.1 us on vmid} 340 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R39 W=1 L=108.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R39 W=1 L=94.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1270 0 0 {name=l129 sig_type=std_logic lab=vr2}
 C {devices/lab_pin.sym} 600 1330 0 0 {name=l130 sig_type=std_logic lab=vr1}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {high_po share, 35.6k} 640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 900 1300 0 0 {name=R40 W=1 L=237 model=res_generic_po spiceprefix=X mult=1}
+T {high_po share, 31.1k} 640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 900 1300 0 0 {name=R40 W=1 L=259 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l132 sig_type=std_logic lab=vr1}
 C {devices/lab_pin.sym} 900 1330 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {generic_po share, 12.1k: its steeper tc lifts the cold ring current, w = 1 for less spread} 940 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1200 1300 0 0 {name=R41 W=1 L=237 model=res_generic_po spiceprefix=X mult=1}
+T {generic_po share, 13.2k: its steeper tc lifts the cold ring current, w = 1 for less spread} 940 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1200 1300 0 0 {name=R41 W=1 L=259 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1270 0 0 {name=l135 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1200 1330 0 0 {name=l136 sig_type=std_logic lab=vr4}
-T {generic_po share, 12.1k} 1240 1240 0 0 0.2 0.2 {}
+T {generic_po share, 13.2k} 1240 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MP3 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1330 0 0 {name=l138 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l139 sig_type=std_logic lab=vg}
@@ -347,11 +347,11 @@ C {devices/capa.sym} 0 2080 0 0 {name=C5 m=1 value=5f footprint=1206 device="cer
 C {devices/lab_pin.sym} 0 2050 0 0 {name=l208 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 0 2110 0 0 {name=l209 sig_type=std_logic lab=vss}
 T {wire estimate} 40 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1500 2080 0 0 {name=R42 W=1 L=237 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 1500 2080 0 0 {name=R42 W=1 L=259 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 2050 0 0 {name=l210 sig_type=std_logic lab=vr3}
 C {devices/lab_pin.sym} 1500 2110 0 0 {name=l211 sig_type=std_logic lab=vr2}
-T {generic_po share, 12.1k} 1540 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1800 2080 0 0 {name=R43 W=1 L=237 model=res_generic_po spiceprefix=X mult=1}
+T {generic_po share, 13.2k} 1540 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1800 2080 0 0 {name=R43 W=1 L=259 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 2050 0 0 {name=l212 sig_type=std_logic lab=vr4}
 C {devices/lab_pin.sym} 1800 2110 0 0 {name=l213 sig_type=std_logic lab=vr3}
-T {generic_po share, 12.1k} 1840 2020 0 0 0.2 0.2 {}
+T {generic_po share, 13.2k} 1840 2020 0 0 0.2 0.2 {}
