@@ -209,9 +209,9 @@ Ring slow at cold at ss with high_po alone
     With the leakage above removed, band 8 at vctrl = 0.85 V still drifted from −5.2 % at −40 °C to
     +4.5 % at 125 °C at ss, against +0.4 % and −2.3 % at ff (``osc_tuning.sp``). At fixed current the
     ring runs about 0.06 %/K faster with temperature at ss and tt and slightly slower at ff, so no
-    single reference TC centres every corner. The reference resistor is now 58 % generic_po
-    (TC 0.89e-3/K) and 42 % high_po, which steepens the reference TC by about 0.02 %/K. The
-    worst corners are then ss at −40 °C (−3.98 %) and ff at 125 °C (−3.69 %), close to the 4 % limit.
+    single reference TC centres every corner. The reference resistor is now 63 % generic_po
+    (TC 0.89e-3/K) and 37 % high_po, which steepens the reference TC by about 0.02 %/K. The
+    worst corners are then ss at −40 °C (−3.88 %) and ff at 125 °C (−3.82 %), close to the 4 % limit.
 
 Minimum-width generic_po widened the reference's corner spread
     At W = 0.33 µm the generic_po share moved icp to 15.8 µA at ss and 25.3 µA at ff
