@@ -34,6 +34,8 @@ xlogic ref wide rstn vss vss vdd vdd widesampled sky130_fd_sc_hd__dfrtp_1
 .save @m.xcp.xm6.msky130_fd_pr__pfet_01v8[id] @m.xcp.xm13.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcp.xm8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcp.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xcp.xm10.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcp.xm11.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xcp.xm32.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcp.xm33.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xcp.xm34.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcp.xm35.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .option method=trap minbreak=1e-12 reltol=1e-4 trtol=1
 .tran 5p {start+(cycles-0.5)*period} 0 200p
@@ -50,34 +52,80 @@ meas tran upb_fall when v(upb)=$$&vhalf fall=$$&edge
 meas tran upb_rise when v(upb)=$$&vhalf rise=$$&edge
 meas tran dn_rise when v(dn)=$$&vhalf rise=$$&edge
 meas tran dn_fall when v(dn)=$$&vhalf fall=$$&edge
-meas tran q_source integ @m.xcp.xm6.msky130_fd_pr__pfet_01v8[id] from=$$&from to=$$&to
-meas tran q_sink integ @m.xcp.xm13.msky130_fd_pr__nfet_01v8[id] from=$$&from to=$$&to
-meas tran q_m8 integ @m.xcp.xm8.msky130_fd_pr__pfet_01v8_lvt[id] from=$$&from to=$$&to
-meas tran q_m9 integ @m.xcp.xm9.msky130_fd_pr__pfet_01v8_lvt[id] from=$$&from to=$$&to
-meas tran q_m10 integ @m.xcp.xm10.msky130_fd_pr__nfet_01v8_lvt[id] from=$$&from to=$$&to
-meas tran q_m11 integ @m.xcp.xm11.msky130_fd_pr__nfet_01v8_lvt[id] from=$$&from to=$$&to
-meas tran q_vctrl integ i(vc) from=$$&from to=$$&to
+* running integrals read at both ends of the cycle; meas integ misreads the spiky currents
+let running = integ(@m.xcp.xm6.msky130_fd_pr__pfet_01v8[id])
+meas tran q_source_from find running at=$$&from
+meas tran q_source_to find running at=$$&to
+let q_source = q_source_to - q_source_from
+let running = integ(@m.xcp.xm13.msky130_fd_pr__nfet_01v8[id])
+meas tran q_sink_from find running at=$$&from
+meas tran q_sink_to find running at=$$&to
+let q_sink = q_sink_to - q_sink_from
+let running = integ(@m.xcp.xm8.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran q_m8_from find running at=$$&from
+meas tran q_m8_to find running at=$$&to
+let q_m8 = q_m8_to - q_m8_from
+let running = integ(@m.xcp.xm9.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran q_m9_from find running at=$$&from
+meas tran q_m9_to find running at=$$&to
+let q_m9 = q_m9_to - q_m9_from
+let running = integ(@m.xcp.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
+meas tran q_m10_from find running at=$$&from
+meas tran q_m10_to find running at=$$&to
+let q_m10 = q_m10_to - q_m10_from
+let running = integ(@m.xcp.xm11.msky130_fd_pr__nfet_01v8_lvt[id])
+meas tran q_m11_from find running at=$$&from
+meas tran q_m11_to find running at=$$&to
+let q_m11 = q_m11_to - q_m11_from
+let running = integ(@m.xcp.xm32.msky130_fd_pr__nfet_01v8_lvt[id])
+meas tran q_m32_from find running at=$$&from
+meas tran q_m32_to find running at=$$&to
+let q_m32 = q_m32_to - q_m32_from
+let running = integ(@m.xcp.xm33.msky130_fd_pr__nfet_01v8_lvt[id])
+meas tran q_m33_from find running at=$$&from
+meas tran q_m33_to find running at=$$&to
+let q_m33 = q_m33_to - q_m33_from
+let running = integ(@m.xcp.xm34.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran q_m34_from find running at=$$&from
+meas tran q_m34_to find running at=$$&to
+let q_m34 = q_m34_to - q_m34_from
+let running = integ(@m.xcp.xm35.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran q_m35_from find running at=$$&from
+meas tran q_m35_to find running at=$$&to
+let q_m35 = q_m35_to - q_m35_from
+let running = integ(i(vc))
+meas tran q_vctrl_from find running at=$$&from
+meas tran q_vctrl_to find running at=$$&to
+let q_vctrl = q_vctrl_to - q_vctrl_from
+meas tran dum_avg avg v(xcp.dum) from=$$&from to=$$&to
 meas tran dum_min min v(xcp.dum) from=$$&from to=$$&to
 meas tran dum_max max v(xcp.dum) from=$$&from to=$$&to
 
-* ngspice gives both polarities' drain currents as positive when conducting
 let up_width_ps = (upb_rise - upb_fall)*1e12
 let dn_width_ps = (dn_fall - dn_rise)*1e12
 let iup_ua = q_source/period*1e6
 let idn_ua = q_sink/period*1e6
-let q_up_vctrl_fc = q_m8*1e15
-let q_up_dummy_fc = q_m9*1e15
-let q_dn_vctrl_fc = q_m10*1e15
-let q_dn_dummy_fc = q_m11*1e15
-let up_on_ps = q_up_vctrl_fc/iup_ua*1e3
-let dn_on_ps = q_dn_vctrl_fc/idn_ua*1e3
-let q_switch_net_fc = q_up_vctrl_fc - q_dn_vctrl_fc
-let q_vctrl_net_fc = q_vctrl*1e15
-let net_ps = 2*q_vctrl_net_fc/(iup_ua + idn_ua)*1e3
+
+* each steering switch is a pmos and an nmos in parallel; ngspice gives a drain current positive in
+* the direction the device conducts, whichever terminal is higher
+let q_up_pmos_fc = q_m8*1e15
+let q_up_nmos_fc = q_m32*1e15
+let q_up_dummy_fc = (q_m9 + q_m33)*1e15
+let q_dn_nmos_fc = q_m10*1e15
+let q_dn_pmos_fc = q_m34*1e15
+let q_dn_dummy_fc = (q_m11 + q_m35)*1e15
+let q_up_fc = q_up_pmos_fc + q_up_nmos_fc
+let q_dn_fc = q_dn_nmos_fc + q_dn_pmos_fc
+let up_on_ps = q_up_fc/iup_ua*1e3
+let dn_on_ps = q_dn_fc/idn_ua*1e3
+let q_net_fc = q_vctrl*1e15
+let q_switches_fc = q_up_fc - q_dn_fc
+let dummy_offset_mv = (dum_avg - $VCTRL)*1e3
 let dummy_swing_mv = (dum_max - dum_min)*1e3
 print up_width_ps dn_width_ps iup_ua idn_ua
-print q_up_vctrl_fc q_dn_vctrl_fc q_up_dummy_fc q_dn_dummy_fc
-print up_on_ps dn_on_ps q_switch_net_fc q_vctrl_net_fc net_ps dummy_swing_mv
+print q_up_pmos_fc q_up_nmos_fc q_dn_nmos_fc q_dn_pmos_fc q_up_dummy_fc q_dn_dummy_fc
+print q_up_fc q_dn_fc up_on_ps dn_on_ps q_switches_fc q_net_fc
+print dummy_offset_mv dummy_swing_mv
 .endc
 
 .end

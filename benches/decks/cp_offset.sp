@@ -6,15 +6,15 @@ pfd and pump static phase offset with vctrl held at $VCTRL, fb skewed by -$SKEW,
 * mismatch sample, drawn by the kit's continuous models from the header's seed
 .param mc_mm_switch=$MISMATCH
 
-.param skew=$SKEW period=20n start=5n cycles=8 vhalf={vdd/2}
+.param skew=$SKEW period=20n start=5n cycles=5 settle=2 vhalf={vdd/2}
 .param segment={cycles*period}
-.csparam period={period} cycles={cycles} segment={segment} vhalf={vhalf}
+.csparam period={period} cycles={cycles} settle={settle} segment={segment} vhalf={vhalf}
 
 vsupply vdd 0 {vdd}
 vss vss 0 0
 vc vctrl 0 $VCTRL
 
-* 50 MHz reference, and fb in three segments of 8 cycles: early, aligned, late
+* 50 MHz reference, and fb in three segments of 5 cycles: early, aligned, late
 vref refsrc 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 vearly early 0 pulse(0 {vdd} {start-skew} 100p 100p {period/2-100p} {period})
 valigned aligned 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
@@ -51,8 +51,9 @@ xlogic ref wide rstn vss vss vdd vdd widesampled sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 run
 
-* skew is taken at the pfd pins, late in each segment, so that the drivers' own mismatch drops out
-let edge = cycles - 4
+* skew is taken at the pfd pins, at the last edge of each segment, so that the drivers' own
+* mismatch drops out
+let edge = cycles
 meas tran ref1 when v(ref)=$$&vhalf rise=$$&edge
 meas tran fb1 when v(fb)=$$&vhalf rise=$$&edge
 let edge = edge + cycles
@@ -62,23 +63,31 @@ let edge = edge + cycles
 meas tran ref3 when v(ref)=$$&vhalf rise=$$&edge
 meas tran fb3 when v(fb)=$$&vhalf rise=$$&edge
 
-* charge into vctrl from cycle 4 to the end of each segment
-let from = 3*period
-let to = segment
-meas tran q1 integ i(vc) from=$$&from to=$$&to
-let from = from + segment
-let to = to + segment
-meas tran q2 integ i(vc) from=$$&from to=$$&to
-let from = from + segment
-let to = to + segment
-meas tran q3 integ i(vc) from=$$&from to=$$&to
+* charge into vctrl over the last cycles of each segment; meas integ read this spiky current
+* 0.2 fC away from a trapezoidal sum of the same points, so the running integral is read instead
+let charge = integ(i(vc))
+let at = settle*period
+meas tran c0 find charge at=$$&at
+let at = segment
+meas tran c1 find charge at=$$&at
+let at = segment + settle*period
+meas tran c2 find charge at=$$&at
+let at = 2*segment
+meas tran c3 find charge at=$$&at
+let at = 2*segment + settle*period
+meas tran c4 find charge at=$$&at
+let at = 3*segment
+meas tran c5 find charge at=$$&at
+let q1 = c1 - c0
+let q2 = c3 - c2
+let q3 = c5 - c4
 
 let early_skew_ps = (fb1 - ref1)*1e12
 let aligned_skew_ps = (fb2 - ref2)*1e12
 let late_skew_ps = (fb3 - ref3)*1e12
-let early_charge_fc = q1/(cycles - 3)*1e15
-let aligned_charge_fc = q2/(cycles - 3)*1e15
-let late_charge_fc = q3/(cycles - 3)*1e15
+let early_charge_fc = q1/(cycles - settle)*1e15
+let aligned_charge_fc = q2/(cycles - settle)*1e15
+let late_charge_fc = q3/(cycles - settle)*1e15
 
 * straight line through the early and late points, the aligned one checks it
 let slope = (late_charge_fc - early_charge_fc)/(late_skew_ps - early_skew_ps)
