@@ -164,13 +164,13 @@ C {devices/lab_pin.sym} 540 690 0 0 {name=l93 lab=Aa}
 C {devices/lab_pin.sym} 500 720 0 0 {name=l94 lab=vctrl}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l95 lab=Atn}
 C {devices/lab_pin.sym} 540 720 0 0 {name=l96 lab=vss}
-T {lvt pair, upper part of the window} 560 650 0 0 0.2 0.2 {}
+T {lvt pair, l = 2u holds dum within 5 mV} 560 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 720 0 0 {name=MA2 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 690 0 0 {name=l97 lab=dum}
 C {devices/lab_pin.sym} 760 720 0 0 {name=l98 lab=dum}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l99 lab=Atn}
 C {devices/lab_pin.sym} 800 720 0 0 {name=l100 lab=vss}
-T {lvt pair, upper part of the window} 820 650 0 0 0.2 0.2 {}
+T {lvt pair, l = 2u holds dum within 5 mV} 820 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=MA3 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l101 lab=Atn}
 C {devices/lab_pin.sym} 1020 720 0 0 {name=l102 lab=nb}
@@ -182,25 +182,25 @@ C {devices/lab_pin.sym} 1320 750 0 0 {name=l105 lab=Aa}
 C {devices/lab_pin.sym} 1280 720 0 0 {name=l106 lab=Aa}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1320 720 0 0 {name=l108 lab=vdd}
-T {lvt load keeps the nmos pair alive at 1.2 V} 1340 650 0 0 0.2 0.2 {}
+T {lvt load, l = 4u for offset over the window} 1340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 720 0 0 {name=MA5 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=l109 lab=dum}
 C {devices/lab_pin.sym} 1540 720 0 0 {name=l110 lab=Aa}
 C {devices/lab_pin.sym} 1580 690 0 0 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1580 720 0 0 {name=l112 lab=vdd}
-T {lvt load keeps the nmos pair alive at 1.2 V} 1600 650 0 0 0.2 0.2 {}
+T {lvt load, l = 4u for offset over the window} 1600 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 720 0 0 {name=MA6 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1840 750 0 0 {name=l113 lab=Ab}
 C {devices/lab_pin.sym} 1800 720 0 0 {name=l114 lab=vctrl}
 C {devices/lab_pin.sym} 1840 690 0 0 {name=l115 lab=Atp}
 C {devices/lab_pin.sym} 1840 720 0 0 {name=l116 lab=Atp}
-T {lvt pair in own well, lower part of the window} 1860 650 0 0 0.2 0.2 {}
+T {lvt pair in own well, l = 2u for offset} 1860 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MA7 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l117 lab=dum}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l118 lab=dum}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l119 lab=Atp}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l120 lab=Atp}
-T {lvt pair in own well, lower part of the window} 40 890 0 0 0.2 0.2 {}
+T {lvt pair in own well, l = 2u for offset} 40 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=MA8 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 990 0 0 {name=l121 lab=Atp}
 C {devices/lab_pin.sym} 240 960 0 0 {name=l122 lab=icp}
@@ -212,13 +212,13 @@ C {devices/lab_pin.sym} 540 930 0 0 {name=l125 lab=Ab}
 C {devices/lab_pin.sym} 500 960 0 0 {name=l126 lab=Ab}
 C {devices/lab_pin.sym} 540 990 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 540 960 0 0 {name=l128 lab=vss}
-T {load, l = 1u for gain} 560 890 0 0 0.2 0.2 {}
+T {load, l = 4u for offset over the window} 560 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 960 0 0 {name=MA0 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l129 lab=dum}
 C {devices/lab_pin.sym} 760 960 0 0 {name=l130 lab=Ab}
 C {devices/lab_pin.sym} 800 990 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 800 960 0 0 {name=l132 lab=vss}
-T {load, l = 1u for gain} 820 890 0 0 0.2 0.2 {}
+T {load, l = 4u for offset over the window} 820 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 960 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 930 0 0 {name=l133 lab=dum}
 C {devices/lab_pin.sym} 1040 990 0 0 {name=l134 lab=vss}
@@ -417,39 +417,3 @@ C {devices/lab_pin.sym} 1240 2140 0 0 {name=l252 lab=dn}
 C {devices/lab_pin.sym} 1240 2180 0 0 {name=l253 lab=don}
 C {devices/lab_pin.sym} 1360 2160 0 0 {name=l254 lab=doff}
 T {overlap latch, dn pair} 1340 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l255 lab=vctrl}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l256 lab=gub}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l257 lab=ps}
-C {devices/lab_pin.sym} 20 2400 0 0 {name=l258 lab=vss}
-T {nmos half, carries the low window} 40 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2400 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 2370 0 0 {name=l259 lab=dum}
-C {devices/lab_pin.sym} 240 2400 0 0 {name=l260 lab=gu}
-C {devices/lab_pin.sym} 280 2430 0 0 {name=l261 lab=ps}
-C {devices/lab_pin.sym} 280 2400 0 0 {name=l262 lab=vss}
-T {nmos half, carries the low window} 300 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2400 0 0 {name=M34 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 2430 0 0 {name=l263 lab=vctrl}
-C {devices/lab_pin.sym} 500 2400 0 0 {name=l264 lab=doff}
-C {devices/lab_pin.sym} 540 2370 0 0 {name=l265 lab=ns}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=l266 lab=vdd}
-T {pmos half, carries the high window} 560 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 2400 0 0 {name=M35 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 2430 0 0 {name=l267 lab=dum}
-C {devices/lab_pin.sym} 760 2400 0 0 {name=l268 lab=don}
-C {devices/lab_pin.sym} 800 2370 0 0 {name=l269 lab=ns}
-C {devices/lab_pin.sym} 800 2400 0 0 {name=l270 lab=vdd}
-T {pmos half, carries the high window} 820 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2400 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 2370 0 0 {name=l271 lab=x}
-C {devices/lab_pin.sym} 1020 2400 0 0 {name=l272 lab=vdd}
-C {devices/lab_pin.sym} 1060 2430 0 0 {name=l273 lab=pr}
-C {devices/lab_pin.sym} 1060 2400 0 0 {name=l274 lab=vss}
-T {copy of m32 closed} 1080 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 2400 0 0 {name=M37 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 2430 0 0 {name=l275 lab=x}
-C {devices/lab_pin.sym} 1280 2400 0 0 {name=l276 lab=vss}
-C {devices/lab_pin.sym} 1320 2370 0 0 {name=l277 lab=nr}
-C {devices/lab_pin.sym} 1320 2400 0 0 {name=l278 lab=vdd}
-T {copy of m34 closed} 1340 2330 0 0 0.2 0.2 {}

@@ -34,8 +34,6 @@ xlogic ref wide rstn vss vss vdd vdd widesampled sky130_fd_sc_hd__dfrtp_1
 .save @m.xcp.xm6.msky130_fd_pr__pfet_01v8[id] @m.xcp.xm13.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcp.xm8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcp.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xcp.xm10.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcp.xm11.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xcp.xm32.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcp.xm33.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xcp.xm34.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcp.xm35.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .option method=trap minbreak=1e-12 reltol=1e-4 trtol=1
 .tran 5p {start+(cycles-0.5)*period} 0 200p
@@ -77,22 +75,6 @@ let running = integ(@m.xcp.xm11.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran q_m11_from find running at=$$&from
 meas tran q_m11_to find running at=$$&to
 let q_m11 = q_m11_to - q_m11_from
-let running = integ(@m.xcp.xm32.msky130_fd_pr__nfet_01v8_lvt[id])
-meas tran q_m32_from find running at=$$&from
-meas tran q_m32_to find running at=$$&to
-let q_m32 = q_m32_to - q_m32_from
-let running = integ(@m.xcp.xm33.msky130_fd_pr__nfet_01v8_lvt[id])
-meas tran q_m33_from find running at=$$&from
-meas tran q_m33_to find running at=$$&to
-let q_m33 = q_m33_to - q_m33_from
-let running = integ(@m.xcp.xm34.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran q_m34_from find running at=$$&from
-meas tran q_m34_to find running at=$$&to
-let q_m34 = q_m34_to - q_m34_from
-let running = integ(@m.xcp.xm35.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran q_m35_from find running at=$$&from
-meas tran q_m35_to find running at=$$&to
-let q_m35 = q_m35_to - q_m35_from
 let running = integ(i(vc))
 meas tran q_vctrl_from find running at=$$&from
 meas tran q_vctrl_to find running at=$$&to
@@ -106,25 +88,20 @@ let dn_width_ps = (dn_fall - dn_rise)*1e12
 let iup_ua = q_source/period*1e6
 let idn_ua = q_sink/period*1e6
 
-* each steering switch is a pmos and an nmos in parallel; ngspice gives a drain current positive in
-* the direction the device conducts, whichever terminal is higher
-let q_up_pmos_fc = q_m8*1e15
-let q_up_nmos_fc = q_m32*1e15
-let q_up_dummy_fc = (q_m9 + q_m33)*1e15
-let q_dn_nmos_fc = q_m10*1e15
-let q_dn_pmos_fc = q_m34*1e15
-let q_dn_dummy_fc = (q_m11 + q_m35)*1e15
-let q_up_fc = q_up_pmos_fc + q_up_nmos_fc
-let q_dn_fc = q_dn_nmos_fc + q_dn_pmos_fc
+* ngspice gives a drain current positive in the direction the device conducts
+let q_up_fc = q_m8*1e15
+let q_up_dummy_fc = q_m9*1e15
+let q_dn_fc = q_m10*1e15
+let q_dn_dummy_fc = q_m11*1e15
 let up_on_ps = q_up_fc/iup_ua*1e3
 let dn_on_ps = q_dn_fc/idn_ua*1e3
-let q_net_fc = q_vctrl*1e15
 let q_switches_fc = q_up_fc - q_dn_fc
+let q_net_fc = q_vctrl*1e15
 let dummy_offset_mv = (dum_avg - $VCTRL)*1e3
 let dummy_swing_mv = (dum_max - dum_min)*1e3
 print up_width_ps dn_width_ps iup_ua idn_ua
-print q_up_pmos_fc q_up_nmos_fc q_dn_nmos_fc q_dn_pmos_fc q_up_dummy_fc q_dn_dummy_fc
-print q_up_fc q_dn_fc up_on_ps dn_on_ps q_switches_fc q_net_fc
+print q_up_fc q_dn_fc q_up_dummy_fc q_dn_dummy_fc
+print up_on_ps dn_on_ps q_switches_fc q_net_fc
 print dummy_offset_mv dummy_swing_mv
 .endc
 
