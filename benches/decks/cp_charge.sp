@@ -3,6 +3,9 @@ pump charge per locked cycle through each steering switch, ref and fb aligned, v
 .include "$NETLIST"
 .include "$STANDARD"
 
+* mismatch sample, drawn by the kit's continuous models from the header's seed
+.param mc_mm_switch=$MISMATCH
+
 .param period=20n start=5n cycles=6 vhalf={vdd/2}
 .csparam period={period} start={start} cycles={cycles} vhalf={vhalf}
 
