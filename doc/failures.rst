@@ -189,3 +189,36 @@ Ring current follows the corner's resistors
     and +25 % at the low one, on top of the devices' own speed. The slowest band then runs at
     711 MHz at vmid at ff, above the 600 MHz that the band plan needs there, while ss needs band 4
     for 600 MHz. Not fixed yet: the bank needs more range, or I0 less spread.
+
+Down charge grew with vctrl
+    The first loop's pump offset grew with vctrl. The charge deck ``cp_charge.sp`` integrates the
+    current of each steering switch over one locked cycle with ref and fb aligned. At tt the up
+    switch carried Icp for 346, 346 and 343 ps at vctrl 0.50, 0.85 and 1.20 V, and the down switch
+    for 355, 386 and 408 ps, while both gate pulses stayed at 352 and 372 ps. The down pair's
+    common source sits just below vctrl, so near 1.2 V both NMOS switches were off over the middle
+    of their gate swing. The sink then discharged that node, and the vctrl switch refilled it. Each
+    pair is now driven by a cross-coupled NAND latch of its own (an inverter follows it for the PMOS
+    pair), so the incoming switch is on before the outgoing one turns off. The down on-time then
+    varied by 17 ps over the window instead of 53 ps.
+
+Dummy node offset over the window
+    With overlapping drives, the remaining trend followed the dummy amplifier. In a DC sweep at tt,
+    dum sat 17.6 mV above vctrl at 0.50 V and 9.3 mV below it at 1.20 V, because its input pairs
+    (L = 0.5 µm) and load mirrors (L = 1 µm) saw very different drain voltages at the two ends of the
+    window. Each steering node then changed its charge between the two states of its switches,
+    about 0.03 fC a cycle for each mV. The pairs are now L = 2 µm and the loads L = 4 µm, which brings
+    the offset to 4.3 and −2.9 mV and holds the up and down on-times within 352 ± 1 and 350 to
+    360 ps (``cp_charge.sp``, tt).
+
+``meas integ`` misread the charge into vctrl
+    Over one cycle at tt and 0.85 V, ``meas tran ... integ i(vc)`` read −0.259 fC. A trapezoidal sum
+    of the same saved points and ngspice's own ``integ()`` both gave −0.068 fC, in line with the
+    switch currents (−0.041 fC). The current into vctrl is a train of spikes of tens of µA that
+    nets to a fraction of a fC, so the error reached 10 ps of offset. The offset and charge decks
+    now read the running ``integ()`` vector at both ends of each window.
+
+Complementary halves of the steering switches changed nothing
+    NMOS halves were placed in parallel with the PMOS up switches and PMOS halves with the NMOS down
+    switches, each gated by the other switch of its pair. The charge per cycle stayed within
+    0.03 fC of the plain switches at tt and ss (``cp_charge.sp``), so the halves were taken out
+    again.
