@@ -207,8 +207,8 @@ Dummy node offset over the window
     (L = 0.5 µm) and load mirrors (L = 1 µm) saw very different drain voltages at the two ends of the
     window. Each steering node then changed its charge between the two states of its switches,
     about 0.03 fC a cycle for each mV. The pairs are now L = 2 µm and the loads L = 4 µm, which brings
-    the offset to 4.3 and −2.9 mV and holds the up and down on-times within 352 ± 1 and 350 to
-    360 ps (``cp_charge.sp``, tt).
+    the offset to 4.3 and −2.9 mV. The up switch now carries Icp for 351, 351 and 347 ps and the
+    down switch for 351, 355 and 356 ps at the three points (``cp_charge.sp``, tt).
 
 ``meas integ`` misread the charge into vctrl
     Over one cycle at tt and 0.85 V, ``meas tran ... integ i(vc)`` read −0.259 fC. A trapezoidal sum
