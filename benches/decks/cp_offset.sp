@@ -6,7 +6,7 @@ pfd and pump static phase offset with vctrl held at $VCTRL, fb skewed by -$SKEW,
 * mismatch sample, drawn by the kit's continuous models from the header's seed
 .param mc_mm_switch=$MISMATCH
 
-.param skew=$SKEW period=20n start=5n cycles=3 settle=1 vhalf={vdd/2}
+.param skew=$SKEW period=20n start=5n cycles=2 settle=1 vhalf={vdd/2}
 .param segment={cycles*period}
 .csparam period={period} cycles={cycles} settle={settle} segment={segment} vhalf={vhalf}
 
@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 vss vss 0 0
 vc vctrl 0 $VCTRL
 
-* 50 MHz reference, and fb in three segments of 3 cycles: early, aligned, late
+* 50 MHz reference, and fb in three segments of 2 cycles (early, aligned, late), the second of each measured
 vref refsrc 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 vearly early 0 pulse(0 {vdd} {start-skew} 100p 100p {period/2-100p} {period})
 valigned aligned 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
