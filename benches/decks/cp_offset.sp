@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 vss vss 0 0
 vc vctrl 0 $VCTRL
 
-* 50 MHz reference, and fb in three segments of 2 cycles (early, aligned, late), the second of each measured
+* 50 MHz reference, and fb in three segments of 2 cycles: early, aligned, late
 vref refsrc 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 vearly early 0 pulse(0 {vdd} {start-skew} 100p 100p {period/2-100p} {period})
 valigned aligned 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
