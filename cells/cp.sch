@@ -417,3 +417,27 @@ C {devices/lab_pin.sym} 1240 2140 0 0 {name=l252 lab=dn}
 C {devices/lab_pin.sym} 1240 2180 0 0 {name=l253 lab=don}
 C {devices/lab_pin.sym} 1360 2160 0 0 {name=l254 lab=doff}
 T {overlap latch, dn pair} 1340 2090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2400 0 0 {name=C19 value=1f}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l255 lab=uon}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l256 lab=vss}
+T {wire estimate} 40 2330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 260 2400 0 0 {name=C20 value=1f}
+C {devices/lab_pin.sym} 260 2370 0 0 {name=l257 lab=uoff}
+C {devices/lab_pin.sym} 260 2430 0 0 {name=l258 lab=vss}
+T {wire estimate} 300 2330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 2400 0 0 {name=C21 value=2f}
+C {devices/lab_pin.sym} 520 2370 0 0 {name=l259 lab=gu}
+C {devices/lab_pin.sym} 520 2430 0 0 {name=l260 lab=vss}
+T {wire estimate} 560 2330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 2400 0 0 {name=C22 value=2f}
+C {devices/lab_pin.sym} 780 2370 0 0 {name=l261 lab=gub}
+C {devices/lab_pin.sym} 780 2430 0 0 {name=l262 lab=vss}
+T {wire estimate} 820 2330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 2400 0 0 {name=C23 value=2f}
+C {devices/lab_pin.sym} 1040 2370 0 0 {name=l263 lab=don}
+C {devices/lab_pin.sym} 1040 2430 0 0 {name=l264 lab=vss}
+T {wire estimate} 1080 2330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2400 0 0 {name=C24 value=2f}
+C {devices/lab_pin.sym} 1300 2370 0 0 {name=l265 lab=doff}
+C {devices/lab_pin.sym} 1300 2430 0 0 {name=l266 lab=vss}
+T {wire estimate} 1340 2330 0 0 0.2 0.2 {}
