@@ -389,34 +389,34 @@ C {devices/capa.sym} 780 1920 0 0 {name=C18 value=2f}
 C {devices/lab_pin.sym} 780 1890 0 0 {name=l237 lab=pg}
 C {devices/lab_pin.sym} 780 1950 0 0 {name=l238 lab=vss}
 T {wire estimate} 820 1850 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 0 2160 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 0 2160 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -60 2140 0 0 {name=l239 lab=upb}
 C {devices/lab_pin.sym} -60 2180 0 0 {name=l240 lab=uoff}
 C {devices/lab_pin.sym} 60 2160 0 0 {name=l241 lab=uon}
-T {overlap latch, up pair} 40 2090 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 260 2160 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {overlap latch, up pair, x2 cell for matching} 40 2090 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 260 2160 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 200 2140 0 0 {name=l242 lab=up}
 C {devices/lab_pin.sym} 200 2180 0 0 {name=l243 lab=uon}
 C {devices/lab_pin.sym} 320 2160 0 0 {name=l244 lab=uoff}
-T {overlap latch, up pair} 300 2090 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 520 2160 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {overlap latch, up pair, x2 cell for matching} 300 2090 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 520 2160 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 480 2160 0 0 {name=l245 lab=uon}
 C {devices/lab_pin.sym} 560 2160 0 0 {name=l246 lab=gu}
-T {pmos gates low together} 560 2090 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 780 2160 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {pmos gates low together, x2 cell} 560 2090 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 780 2160 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 740 2160 0 0 {name=l247 lab=uoff}
 C {devices/lab_pin.sym} 820 2160 0 0 {name=l248 lab=gub}
-T {pmos gates low together} 820 2090 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1040 2160 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {pmos gates low together, x2 cell} 820 2090 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 1040 2160 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 980 2140 0 0 {name=l249 lab=dnb}
 C {devices/lab_pin.sym} 980 2180 0 0 {name=l250 lab=doff}
 C {devices/lab_pin.sym} 1100 2160 0 0 {name=l251 lab=don}
-T {overlap latch, dn pair} 1080 2090 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1300 2160 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {overlap latch, dn pair, x2 cell for matching} 1080 2090 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 1300 2160 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1240 2140 0 0 {name=l252 lab=dn}
 C {devices/lab_pin.sym} 1240 2180 0 0 {name=l253 lab=don}
 C {devices/lab_pin.sym} 1360 2160 0 0 {name=l254 lab=doff}
-T {overlap latch, dn pair} 1340 2090 0 0 0.2 0.2 {}
+T {overlap latch, dn pair, x2 cell for matching} 1340 2090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2400 0 0 {name=C19 value=1f}
 C {devices/lab_pin.sym} 0 2370 0 0 {name=l255 lab=uon}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l256 lab=vss}
