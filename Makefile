@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists loop crossings rtl model logic test clean
+.PHONY: all netlists loop crossings checks rtl model logic test clean
 
 all: netlists rtl
 
@@ -25,6 +25,13 @@ loop: netlists rtl
 # each block's shortest bench at the crossings, once, outside CI
 crossings: netlists
 	python3 benches/crossings.py
+
+# block design checks at tt, outside CI: the pump's charge through each switch, its dc
+# mismatch under one sample, and one dc solution of bias and vtoi from three starts
+checks: netlists
+	python3 benches/characterise.py deck benches/decks/cp_charge.sp VCTRL=0.85 MISMATCH=0
+	python3 benches/characterise.py deck benches/decks/cp_mismatch.sp MISMATCH=0
+	python3 benches/characterise.py deck benches/decks/bias_dc.sp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 MODEL := model/parameters.sv $(RTL) $(addprefix model/,bias.sv ring.sv divider.sv pfd.sv pump_filter.sv monitor.sv laoquad_model.sv)

@@ -30,6 +30,7 @@ TEMPERATURES = (-40, 27, 125)
 # each band is read over its last 5.5 ns
 SETTLE = 50e-9
 SLOT = 8e-9
+SLOW_SLOT = 12e-9
 SLOT_LEAD = 2.5e-9
 
 WIDE_SKEWS_NS = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 2.0)
@@ -84,13 +85,28 @@ def cpu_minutes():
 
 # band stepping
 
+def slot_length(code):
+    """8 ns a band, 12 ns for the slower half, which runs down to about 230 MHz at ss and needs
+    two whole cycles after the lead."""
+    return SLOW_SLOT if code >= len(CODES) // 2 else SLOT
+
+
+def slot_starts(sequence):
+    starts, moment = [], SETTLE
+    for code in sequence:
+        starts.append(moment)
+        moment += slot_length(code)
+    return starts, moment
+
+
 def band_sources(sequence, vdd):
     """PWL sources that step the band code through `sequence`, one slot each after SETTLE."""
     lines = []
+    starts, _ = slot_starts(sequence)
     for bit in range(BANK_BITS):
         points, level = ["0 0"], 0
         for slot, code in enumerate(sequence):
-            moment = SETTLE + slot * SLOT
+            moment = starts[slot]
             value = (code >> bit) & 1
             if slot == 0:
                 level = value
@@ -106,7 +122,7 @@ def band_sources(sequence, vdd):
 def stepped_job(bench, name, vctrl, sequence, temp=None):
     """A run of the ring at one forced vctrl (None: vctrl tied to vmid) through every code of sequence."""
     context = bench.context
-    stop = SETTLE + len(sequence) * SLOT
+    _, stop = slot_starts(sequence)
     fields = {
         "vctrl": "0" if vctrl is None else f"{vctrl:.4f}",
         "vctrlfrom": "vmid" if vctrl is None else "0",
@@ -125,8 +141,9 @@ def read_stepped(bench, name, sequence):
     """{code: Hz} of a stepped run, and the least number of time steps in a ring period."""
     wave = vectors(bench.file(f"{name}.txt"))
     edges = measure.crossings(wave["time"], wave["v(p0)"], bench.context.vdd / 2)
-    starts = [SETTLE + slot * SLOT + SLOT_LEAD for slot in range(len(sequence))]
-    stops = [SETTLE + (slot + 1) * SLOT for slot in range(len(sequence))]
+    begins, end = slot_starts(sequence)
+    starts = [begin + SLOT_LEAD for begin in begins]
+    stops = [*begins[1:], end]
     found = measure.slot_frequencies(edges, starts, stops)
     bench.first_edge[name] = float(edges[0]) if len(edges) else math.inf
     return dict(zip(sequence, found))

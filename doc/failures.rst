@@ -170,13 +170,13 @@ The loop at ss did not lock within 3 µs
     In the CI run the transistor settling run at ss (band 4 from vmid, 2 ns step) was still 0.6 ns
     from the lock window after 3 µs, with fb 603 ppm slow. The preset leaves a frequency error that
     the pump must integrate through the 0.95 µs R·C1 zero, so the phase error decays slowly.
-    Not fixed yet: the row is on the pending list.
+    The settling run is now the split with the logic's lock detector at every corner.
 
 Behavioural oscillator stopped at ss
     The split comparison run at ss stopped with "timestep too small" in the output source of
     ``vco_behavioural`` at 253 ns, although the same model ran at tt and in its own check deck at
-    every corner. Not fixed yet: the cause (the frequency clamp or the edge filter are the
-    suspects) is still to be found, and the loop bench prints nothing after it at ss.
+    every corner. The cause (the frequency clamp or the edge filter are the
+    suspects) was not found. The oscillator was replaced by a phase integrator (below).
 
 Settled-error fit refused a fast fb
     At ff the loop bench stopped in its own analysis with "edges is not strictly increasing".
@@ -188,7 +188,7 @@ Ring current follows the corner's resistors
     The ring's I0 is k·VDD/R of the bias block's poly, which is −20 % at the high resistor corner
     and +25 % at the low one, on top of the devices' own speed. The slowest band then runs at
     711 MHz at vmid at ff, above the 600 MHz that the band plan needs there, while ss needs band 4
-    for 600 MHz. Not fixed yet: the bank needs more range, or I0 less spread.
+    for 600 MHz. Fixed by the 5-bit bank, whose code 31 runs at 529 MHz at ff.
 
 Reference watch flagged a lost reference as the ring started
     The watch counted idle fb cycles from its reset, before its synchroniser had passed any
@@ -389,3 +389,35 @@ Complementary halves of the steering switches changed nothing
     switches, each gated by the other switch of its pair. The charge per cycle stayed within
     0.03 fC of the plain switches at tt and ss (``cp_charge.sp``), so the halves were taken out
     again.
+
+Behavioural oscillator replaced by a phase integrator
+    The quadrature pair of the first behavioural oscillator needed a step of 1/500 of a reference
+    cycle and stopped at ss with "timestep too small". The oscillator now integrates f/N on a
+    capacitor (one volt a cycle) and shapes fb from the sine of that phase. Its first version left
+    the integrator's current on in the operating point, so the phase node solved to about 5e10 V
+    and gmin stepping failed. The current is now switched on after time zero. A 2 µs settling run
+    at tt gave the same phase errors within 5 ps at a 40 ps and a 200 ps maximum step, so the split
+    runs at 200 ps (86 CPU seconds for 2 µs against 148).
+
+Tail fit now on fb edges
+    The settled-error fit takes fb's own edge times (``fb_phase_errors``), which increase even
+    when fb runs faster than the reference and two fb edges share a reference edge.
+
+Band steps pull the starving gates
+    In one transient that steps the band code, a band read right after a step to a slower band
+    ran low, by 0.25 % after one code and 1.3 % after eight, and recovered over tens of ns, while a
+    step to a faster band moved it by under 0.1 % (``tuning_steps.sp``, tt). The change of node
+    charge pulls the wide header gates through their overlap capacitance, and vtoi restores them
+    slowly. The stepped runs go from the slowest band to the fastest and read each band over the
+    last 5.5 ns of its 8 ns slot.
+
+XSPICE bridges cut the time step
+    With the lock detector's ``adc_bridge`` and ``dac_bridge`` in the whole transistor deck, a 60 ns
+    run took 6906 time points and 101 CPU seconds against 2749 points and 41 s without them, and
+    a ``d_buffer`` in place of ``d_cosim`` cost the same, so the bridges and not Icarus set the
+    step. The ten cycles started in lock carry no detector, and only the settling runs do.
+
+Stepped PFD sweep
+    The first PFD sweep ran 23 decks of 22 CPU seconds each at a 5 ps step. One transient now holds
+    each of 17 skews for two reference cycles (33 CPU seconds at tt). At the default tolerances the
+    reset pulse read 358 ps against 351 ps at ``reltol=1e-4``.

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
-from characterise import CODES, SETTLE, SLOT, SLOT_LEAD, VMID, WINDOW  # noqa: E402
+from characterise import CODES, SLOT_LEAD, VMID, WINDOW, slot_starts  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -25,8 +25,9 @@ def stepped(folder, name):
     wave = spice.vectors(Path(folder) / f"{name}.txt")
     edges = measure.crossings(wave["time"], wave["v(p0)"], max(wave["v(p0)"]) / 2)
     sequence = sorted(CODES, reverse=True)
-    starts = [SETTLE + slot * SLOT + SLOT_LEAD for slot in range(len(sequence))]
-    stops = [SETTLE + (slot + 1) * SLOT for slot in range(len(sequence))]
+    begins, end = slot_starts(sequence)
+    starts = [begin + SLOT_LEAD for begin in begins]
+    stops = [*begins[1:], end]
     return {code: value / 1e6 for code, value in zip(sequence, measure.slot_frequencies(edges, starts, stops))}
 
 

@@ -3,7 +3,7 @@
 Laoquad is an eight-phase receive-clock PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference
 by N = 12 to 16 and delivers eight phases, 45° apart, at 600 to 800 MHz to the data and edge
 samplers of four 3.2 Gb/s serial lanes. The oscillator is a four-stage pseudo-differential ring of
-current-starved inverters with cross-coupled assist inverters and a 4-bit capacitor bank on every
+current-starved inverters with cross-coupled assist inverters and a 5-bit capacitor bank on every
 node. The loop is an integer-N charge-pump loop with a passive second-order filter and a bandwidth
 near 1.3 MHz.
 
@@ -17,14 +17,14 @@ resistor and current ratios and on fref, not on the band, N, VDD or the absolute
 ```
  ref ──► pfd ══up/dn══► cp ──vctrl──┬── lpf (R, C1, C2)
           ▲   └─wide──► logic        ├──► vtoi ══vpg/vng══► ring + bank ══► pbuf x8 ──► p0..p7 (100 fF)
-          │                          │          b0..b3 ──►                      └─aux─► div, monitor load
+          │                          │          b0..b4 ──►                      └─aux─► div, monitor load
           └──────── fb ◄── div ◄── aux of pbuf 0
  bias ──► icp, iring, vmid
 ```
 
 | block | cell | contents |
 |---|---|---|
-| ring | `cells/ring.sch` | four pseudo-differential current-starved stages, assist inverters, 4-bit MIM bank on all eight nodes, start switches |
+| ring | `cells/ring.sch` | four pseudo-differential current-starved stages, assist inverters, 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
 | vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid) |
 | bias | `cells/bias.sch` | k·VDD/R reference with start-up and a zero-TC resistor, Icp, I0 and vmid |
 | cp | `cells/cp.sch` | current-steering pump with a replica amplifier and a preset path from vmid |
@@ -44,13 +44,16 @@ The whole analog IP is the subcircuit `laoquad` in `spice/laoquad.sp`.
 | en_ring | in | releases the ring from its start switches |
 | rstn | in | divider and PFD reset, active low |
 | preset | in | holds vctrl at vmid with the pump off |
-| b0..b3 | in | band code, 0 (bank empty, fastest) to 15 |
+| b0..b4 | in | band code, 0 (bank empty, fastest) to 31 |
 | r0..r2 | in | ratio code, N = 12 + code, codes 0 to 4 |
 | p0..p7 | out | the eight phases, 45° apart, each for a 100 fF load |
 | wide | out | high for the reference cycle after one whose phase error exceeded the lock window |
 | vctrl | out | control voltage, for observation only |
 
-The control logic that sequences these inputs is not built yet.
+The control logic that sequences these inputs is the SystemVerilog in `rtl/` (top `laoquad_ctrl`),
+described with its ports, registers and states in `doc/logic.rst`. The real-number model around it
+is in `model/`, and the loop model and noise budget in `model/loop.py` and `model/noise_budget.py`
+(`doc/phase_noise.rst`).
 `spice/laoquad_split.sp` replaces the ring, phase buffers and divider by the behavioural oscillator
 and divider of `spice/vco_behavioural.sp`, for settling runs at corners where the whole transistor
 deck is too slow.
@@ -58,66 +61,46 @@ deck is too slow.
 ## Results
 
 Every figure here comes from the schematic (transistors with junction areas and estimated wire
-loads), since nothing is drawn yet. Unless marked otherwise, each comes from one whole CI run
-(`.ci/run` in a fresh clone, `signoff run signoff/laoquad.toml`, verdict SIGNOFF OPEN), which prints
-every figure at tt, ss and ff. The model's rows (bandwidth, peaking, jitter, cold start, agreement)
-and the logic's rows are not built yet.
+loads) or from the model, as its row says; nothing is drawn yet. The figures of record are those of
+the whole CI run (`.ci/run`, `signoff run signoff/laoquad.toml`), which prints every row at tt, ss
+and ff; its report is `build/signoff/laoquad/report.json`. The hand runs below were made on this
+design with `python3 benches/characterise.py BENCH --corner C` before that run.
 
-| row | limit | tt | ss | ff | source |
-|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 384 MHz | 281 MHz | 568 MHz | blocks |
-| range_high | ≥ 800 MHz | 1226 MHz | 994 MHz | 1602 MHz | blocks |
-| band_overlap | ≥ 10 % | 80 % | 72 % | 90 % | blocks |
-| reference_spur | ≤ −35 dBc | −72.5 dBc | −77.8 dBc | −67.1 dBc | blocks |
-| phase_spacing | ≤ 10 ps | 10.62 ps, worst of 20 mismatch samples (unmet) | | | ring |
-| static_phase_error | ≤ 80 ps at ss | 80.6 ps (not judged) | not printed: the bench stopped (unmet) | not printed | loop |
-| power | ≤ 14 mW at tt | 7.66 mW at 800 MHz, outputs loaded | | | loop |
-| lock_typical | locked at tt | locked | | | loop |
-| lock | locked at every corner | locked | not locked within 3 µs (unmet) | not printed: the bench stopped (unmet) | loop |
+| figure | value | run, source |
+|---|---|---|
+| bands at vmid, code 0 / 31 | 1153 / 384 MHz tt, 940 / 289 MHz ss, 1432 / 529 MHz ff | ring design sweep, schematic |
+| largest band step at vmid | 7.1 % tt, 8.1 % ss, 5.9 % ff | ring design sweep, schematic |
+| bank steps at every carry, ss | monotonic, 1.6 to 6.9 %, weight error 2.7 % | `bank --corner ss`, schematic |
+| spacing error, worst of 20 samples | 8.37 ps (row 10 ps) | `signoff sim ... ring --corner tt`, schematic |
+| drift at band 8 and vmid, −40 to 125 °C | −2.1/+0.8 % tt, −3.9/+3.1 % ss, +2.0/−3.8 % ff | bias design runs, schematic |
+| pump offset, nominal over the window | −5.6 to 3.0 ps tt, −7.2 to 5.0 ps ss, −5.2 to 1.1 ps ff | `cp_offset.sp`, schematic |
+| pump offset under mismatch at ss, worst of 5 | 41.0 ps (row 80 ps) | `cp_offset.sp`, schematic |
+| split settling at ff, N = 12, 2 ns step | detector asserted 2.72 µs after the step, −3 ppm | `loop --corner ff`, behavioural ring with transistor pump, PFD, filter, vtoi, bias |
+| split settling at tt (four-bit ring) | detector asserted 2.66 µs, model 2.76 µs, model error 6.5 % | `loop --corner tt`, as above, and the model |
+| ten cycles at N = 16 started in lock, tt (four-bit ring) | 16 ring cycles every fb period, 10 of 10 corrections right, 7.69 mW | `loop --corner tt`, whole transistor IP |
+| bandwidth, peaking over every band and N, tt (four-bit ring) | 0.83 to 1.55 MHz, 1.49 dB | `blocks --corner tt`, model |
+| cold start at the worst N, ff | lock in under 15 µs | `blocks --corner ff`, model |
+| jitter, 10 kHz to 25 MHz, estimate | 84 ps at every N, 119 ps at the 0.65× gain end, tt (unmet, row 12 ps) | `blocks --corner tt`, noise budget |
+| logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | `python3 benches/logic.py` |
 
-The closed loop on transistors at tt reached the 0.3 ns lock window 1.84 µs after a 2 ns phase step
-from the preset band (9) and vmid, and held it to 3 µs, with the fb frequency 186 ppm from the
-reference over the last microsecond. The same step with the behavioural ring and divider reached the
-window at 1.92 µs. The ten cycles at N = 16 started in lock counted 16 ring cycles in every fb period,
-and the pump's net correction had the sign of the phase error on all 10 judged cycles. The settling
-run took 28.9 CPU minutes, under the 30 minutes that would call for the behavioural ring and divider,
-and the whole bench 62.9.
+The jitter estimate is dominated by vtoi and the bias block (`doc/phase_noise.rst`), so the row is on
+the pending list. The whole transistor settling run (`make loop`) was not run on this design.
 
-![ring tuning curves at tt](doc/tuning.png)
+![ring tuning curves](doc/tuning.png)
 
-![closed-loop settling at tt](doc/lock.png)
+![closed-loop settling](doc/lock.png)
 
-Both plots are drawn by `doc/plots.py` from the run folders of the CI run above (blocks and loop at
-tt, schematic). The phase error in the lower plot is fb's rising edge less the nearest reference
-edge at the PFD inputs, and the band is the 0.3 ns lock window.
-
-Supporting figures (blocks, CI run):
-
-| figure | tt | ss | ff | plan |
-|---|---|---|---|---|
-| Kvco/f at vmid, band 8 | 0.50/V | 0.46/V | 0.52/V | 0.57/V |
-| least Kvco/f across the window, bands 0, 8, 15 | 0.375/V | 0.320/V | 0.417/V | ≥ 0.50/V |
-| drift of band 8 at fixed vctrl, −40 to 125 °C | 3.2 % | 4.9 % | 9.5 % | ≤ 4 % |
-| largest band step | 7.9 % | 9.5 % | 6.1 % | ≤ 12 % |
-| pump current, up/down mismatch | 20.0 µA, 0.01 % | 16.0 µA, 0.04 % | 24.9 µA, 0.02 % | 20 µA, ≤ 3 % |
-| PFD reset pulse | 366 ps | 504 ps | 272 ps | 0.15 to 0.7 ns |
-| `wide` threshold, fb late / early | 425 / 375 ps | 475 / 425 ps | 325 / 325 ps | 0.3 to 0.5 ns |
-| divider, every N at the ring's fastest frequency | right at 1226 MHz | right at 994 MHz | right at 1602 MHz | |
-| bias start-up, preset settling | 199, 188 ns | 273, 279 ns | 147, 123 ns | ≤ 1000, ≤ 500 ns |
-| ring start-up from enable | 32 ns | 38 ns | 26 ns | |
-
-Known shortfalls of this first loop, each on the pending list or in `doc/failures.rst`: the ring's
-frequency spreads about 2:1 between ss and ff because its current follows the corner's resistors,
-so the band plan does not cover N = 12 near vmid at ff; the zero-TC resistor mix was replaced by
-high_po after xhigh_po gave false DC solutions, and the drift at ff is 9.5 %; Kvco/f falls below the
-plan's 0.50/V at the window's ends; the PFD and pump offset grows with vctrl and with mismatch; the
-loop bench stopped at ss in its behavioural comparison run and at ff in its own analysis.
+Both plots are drawn by `doc/plots.py` from the run folders of hand runs of `tuning` and `loop` at tt
+on the four-bit ring (schematic, split settling run), before the bank grew to five bits.
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the netlists and runs the closed loop on transistors at the typical corner, printing its figures |
+| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 45 CPU minutes, outside CI |
+| `make crossings` | each block's shortest bench at the crossings, outside CI |
+| `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
+| `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run signoff/laoquad.toml` |
 
 The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
@@ -125,21 +108,19 @@ and the sign-off command `signoff`. `signoff` is the project's sign-off: only a 
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
 
-A whole CI run (`.ci/run`) took 75 minutes on 8 cores. The loop bench takes about an hour a corner,
-mostly in series, and the blocks bench about 45 CPU minutes a corner.
+CI prints its wall time and CPU total on its line `ci time:`. The benches' CPU caps are tuning 12, blocks 8
+and loop 20 CPU minutes a corner, and each bench prints its `cpu_minutes`.
 
 ## Verification
 
 | bench | kind | figures |
 |---|---|---|
-| `blocks` | `benches/characterise.py blocks` | tuning curves of all 16 bands, range, band overlap, drift from −40 to 125 °C, Kvco/f across the window, pump currents and mismatch, reference spur, PFD reset pulse and `wide` sweep, divider count at every N, bias start-up, preset settling and ring start-up |
-| `loop` | `benches/characterise.py loop` | band search, the closed loop at N = 12 from the preset band with a 2 ns phase error, ten cycles at N = 16 started in lock (count, sign of the correction, power), CPU time |
-| `ring` | `benches/ring.sp` | adjacent-phase spacing error of the loaded outputs, 20 mismatch samples |
+| `tuning` | `benches/characterise.py tuning` | every band at the window's ends and at vmid from three stepped transients, range, overlap, band step, reference spur |
+| `bank` | `benches/characterise.py bank` | each bit's step at vmid, monotonic, in one transient |
+| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD, divider, bias and preset; the loop model, the noise budget and the model's cold start |
+| `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, offsets (under mismatch at ss), the model on the same step |
+| `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
+| `logic` | `benches/logic.py` | Icarus reset test and the self-checking cases around the model |
 
-The loop is in lock when, over the last 1 µs, the fb frequency is within 0.1 % of the reference and
-the phase error at the PFD inputs is inside the 0.3 ns lock window on every reference cycle. Once the
-control logic exists, its lock detector takes over this judgement in the run.
-
-Every figure names its source: these are all schematic figures (transistors with junction areas and
-estimated wire loads), since nothing is drawn yet. The behavioural oscillator is used only where
-`settling_run` says so.
+Three faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
+mirror slip that halves Icp (bandwidth_low) and a bank switch slip (bank_monotonic).
