@@ -15,7 +15,6 @@ from spice import ROOT, Context, SimulationError, vectors
 sys.path.insert(0, str(ROOT))
 
 FREF = 50e6
-VMID = 0.85
 WINDOW = (0.50, 1.20)
 REACH = (0.55, 1.15)
 BANK_BITS = 5
@@ -64,6 +63,7 @@ class Bench:
         self.context = Context(corner, name)
         self.workers = workers
         self.first_edge = {}
+        self.vmid = {}
 
     def run(self, template, name, **fields):
         return self.context.run(template, name, **fields)
@@ -138,10 +138,11 @@ def stepped_job(bench, name, vctrl, sequence, temp=None):
 
 
 def read_stepped(bench, name, sequence):
-    """{code: Hz} of a stepped run, and the least number of time steps in a ring period."""
+    """{code: Hz} of a stepped run; the run's first phase-0 edge and its vmid are kept on the bench."""
     wave = vectors(bench.file(f"{name}.txt"))
     edges = measure.crossings(wave["time"], wave["v(p0)"], bench.context.vdd / 2)
     begins, end = slot_starts(sequence)
+    bench.vmid[name] = measure.settled_level(wave["time"], wave["v(vmid)"], SETTLE)
     starts = [begin + SLOT_LEAD for begin in begins]
     stops = [*begins[1:], end]
     found = measure.slot_frequencies(edges, starts, stops)
@@ -167,6 +168,9 @@ def tuning(arguments):
     low, middle, high = stepped(bench, [("steps_low", WINDOW[0], codes, None), ("steps_mid", None, codes, None),
                                         ("steps_high", WINDOW[1], codes, None)])
     bands = [(low[code], high[code]) for code in CODES]
+    vmid = bench.vmid["steps_mid"]
+    points = (WINDOW[0], vmid, WINDOW[1])
+    print(f"vmid_v = {vmid:.4f}")
     for code in CODES:
         print(f"band{code}_low_mhz = {low[code] / 1e6:.2f}")
         print(f"band{code}_mid_mhz = {middle[code] / 1e6:.2f}")
@@ -180,14 +184,14 @@ def tuning(arguments):
     print(f"steps_per_cycle_min = {steps_per_cycle(bench, max(high.values())):.1f}")
 
     # pump ripple at each point of the window against every band's gain there
-    fits = {code: measure.fit_tuning([WINDOW[0], VMID, WINDOW[1]], [low[code], middle[code], high[code]], VMID) for code in codes}
+    fits = {code: measure.fit_tuning(points, [low[code], middle[code], high[code]], vmid) for code in codes}
     spurs = []
-    for vctrl in (WINDOW[0], VMID, WINDOW[1]):
-        ripple = bench.run("benches/decks/cp_ripple.sp", f"cp_ripple_v{vctrl:.2f}", vctrl=vctrl, pulse="0.4n")
+    for label, vctrl in zip(("low", "mid", "high"), points):
+        ripple = bench.run("benches/decks/cp_ripple.sp", f"cp_ripple_{label}", vctrl=f"{vctrl:.4f}", pulse="0.4n")
         wave = vectors(bench.file("ripple.txt"))
-        kvcos = [f0 * (slope + 2 * curve * (vctrl - VMID)) for f0, slope, curve in fits.values()]
+        kvcos = [f0 * (slope + 2 * curve * (vctrl - vmid)) for f0, slope, curve in fits.values()]
         spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, kvcos))
-        print(f"ripple_v{int(vctrl * 100)}_mv = {ripple['ripple_mv']:.4f}")
+        print(f"ripple_{label}_mv = {ripple['ripple_mv']:.4f}")
     print(f"ref_spur_dbc = {max(spurs):.2f}")
     print(f"figures from the schematic at corner {bench.context.corner}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
@@ -223,15 +227,17 @@ def blocks(arguments):
     # gain across the window in the fastest, middle and slowest bands
     levels = (WINDOW[0], None, WINDOW[1])
     curves = stepped(bench, [(f"gain_{index}", vctrl, ends, None) for index, vctrl in enumerate(levels)])
-    points = (WINDOW[0], VMID, WINDOW[1])
+    vmid = bench.vmid["gain_1"]
+    points = (WINDOW[0], vmid, WINDOW[1])
+    print(f"vmid_v = {vmid:.4f}")
     slopes = {}
     for code in ends:
         values = [curve[code] for curve in curves]
-        fit = measure.fit_tuning(points, values, VMID)
+        fit = measure.fit_tuning(points, values, vmid)
         # chords of each half, and the fitted slope at the window's ends
         chords = [(right - left) / (b - a) / ((right + left) / 2) for a, b, left, right in zip(points, points[1:], values, values[1:])]
-        ends_slope = [fit[1] + 2 * fit[2] * (v - VMID) for v in WINDOW]
-        ends_slope = [slope / (1 + fit[1] * (v - VMID) + fit[2] * (v - VMID) ** 2) for slope, v in zip(ends_slope, WINDOW)]
+        ends_slope = [fit[1] + 2 * fit[2] * (v - vmid) for v in WINDOW]
+        ends_slope = [slope / (1 + fit[1] * (v - vmid) + fit[2] * (v - vmid) ** 2) for slope, v in zip(ends_slope, WINDOW)]
         slopes[code] = chords + ends_slope
         print(f"band{code}_mid_mhz = {values[1] / 1e6:.2f}")
         print(f"kvco_over_f_band{code}_per_v = {fit[1]:.4f}")
@@ -291,7 +297,7 @@ def blocks(arguments):
     from model import noise_budget
 
     band_fields = {f"b{index}": value for index, value in enumerate(bits(MIDDLE_CODE))}
-    middle_fit = measure.fit_tuning(points, [curve[MIDDLE_CODE] for curve in curves], VMID)
+    middle_fit = measure.fit_tuning(points, [curve[MIDDLE_CODE] for curve in curves], vmid)
     nominal = {"icp": icp, "r": r, "c1": c1, "c2": c2, "kvco_hz_per_v": middle_fit[1] * 14 * FREF, "n": 14}
     noise = noise_budget.estimate(context, band_fields, nominal, ring_hz=curves[1][MIDDLE_CODE],
                                   pump_on=wide["reset_pulse_ps"] * 1e-12)
@@ -304,11 +310,11 @@ def blocks(arguments):
     drift_per_c = (drift[max(drift)] - drift[min(drift)]) / centre / (max(drift) - min(drift))
     settling = {"ring_startup_s": bench.ring_startup, "bias_startup_s": bias["bias_startup_ns"] * 1e-9,
                 "preset_settle_s": preset["preset_settle_ns"] * 1e-9}
-    parameters = model_parameters(context, table, middle_fit, pump[1], lpf, wide, settling, drift_per_c)
+    parameters = model_parameters(context, vmid, table, middle_fit, pump[1], lpf, wide, settling, drift_per_c)
     cold = cold_starts(bench, parameters)
     for name, value in cold.items():
         print(f"{name} = {value:.4g}")
-    for name, value in temperature_reach(table, middle_fit, drift_per_c, context.temp).items():
+    for name, value in temperature_reach(table, middle_fit, vmid, drift_per_c, context.temp).items():
         print(f"{name} = {value:.4g}")
     print(f"figures from the schematic at corner {context.corner}; bandwidth, peaking, lock time and reach from the model")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
@@ -330,7 +336,7 @@ def cold_starts(bench, parameters):
     return found
 
 
-def temperature_reach(table, fit, drift_per_c, temp):
+def temperature_reach(table, fit, vmid, drift_per_c, temp):
     """For N = 12 and 16, the vctrl at which the band searched at one temperature end reaches N fref
     at the other end, with the measured drift; each must lie inside REACH."""
     found = {}
@@ -339,7 +345,7 @@ def temperature_reach(table, fit, drift_per_c, temp):
             scale = {moment: 1 + drift_per_c * (moment - temp) for moment in (searched, used)}
             code = measure.search_band({code: value * scale[searched] for code, value in table.items()}, ratio * FREF)
             shifted = (table[code] * scale[used], fit[1], fit[2])
-            vctrl = measure.vctrl_for(shifted, VMID, ratio * FREF)
+            vctrl = measure.vctrl_for(shifted, vmid, ratio * FREF)
             found[f"reach_n{ratio}_{'hot' if used > 0 else 'cold'}_v"] = vctrl
     found["reach_ok"] = int(all(REACH[0] <= value <= REACH[1] for value in found.values()))
     return found
@@ -384,22 +390,24 @@ def loop(arguments):
 
     # band search at vmid, as the logic makes it, from one run through every band
     centre, = stepped(bench, [("search", None, sorted(CODES, reverse=True), None)])
+    vmid = bench.vmid["search"]
     low_code = measure.search_band(centre, 12 * FREF)
     high_code = measure.search_band(centre, 16 * FREF)
     pair = sorted({low_code, high_code}, reverse=True)
     ends = stepped(bench, [("fit_low", WINDOW[0], pair, None), ("fit_high", WINDOW[1], pair, None)])
-    fits = {code: measure.fit_tuning([WINDOW[0], VMID, WINDOW[1]], [ends[0][code], centre[code], ends[1][code]], VMID)
+    fits = {code: measure.fit_tuning([WINDOW[0], vmid, WINDOW[1]], [ends[0][code], centre[code], ends[1][code]], vmid)
             for code in (low_code, high_code)}
-    v16 = measure.vctrl_for(fits[high_code], VMID, 16 * FREF)
+    v16 = measure.vctrl_for(fits[high_code], vmid, 16 * FREF)
+    print(f"vmid_v = {vmid:.4f}")
     print(f"band_n12 = {low_code}")
     print(f"band_n16 = {high_code}")
-    print(f"vctrl_n12_v = {measure.vctrl_for(fits[low_code], VMID, 12 * FREF):.4f}")
+    print(f"vctrl_n12_v = {measure.vctrl_for(fits[low_code], vmid, 12 * FREF):.4f}")
     print(f"vctrl_n16_v = {v16:.4f}")
     print(f"search_cpu_minutes = {cpu_minutes() - started:.2f}")
 
     # settling at n = 12 from the preset band and vmid: behavioural ring and divider, the lock
     # detector of the logic through d_cosim
-    settle = settle_run(bench, fits[low_code])
+    settle = settle_run(bench, fits[low_code], vmid)
     for name, value in settle.items():
         print(f"{name} = {value:.6g}")
 
@@ -418,7 +426,7 @@ def loop(arguments):
     seeds = range(OFFSET_SEEDS + 1) if context.process == "ss" else range(1)
     jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}_s{seed}",
              {"vctrl": vctrl, "skew": "50p", "mismatch": int(seed > 0)} | ({"header": context.seeded_header(seed)} if seed else {}))
-            for vctrl in (WINDOW[0], VMID, WINDOW[1]) for seed in seeds]
+            for vctrl in (WINDOW[0], vmid, WINDOW[1]) for seed in seeds]
     offsets = [result["offset_ps"] for result in bench.many(jobs)]
     nominal = offsets[::len(seeds)]
     print(f"pump_offset_low_ps = {nominal[0]:.2f}")
@@ -430,10 +438,10 @@ def loop(arguments):
     print(f"static_phase_error_ps = {max(max(map(abs, offsets)), abs(settle['settled_phase_error_ps'])):.2f}")
 
     # the model on the same step, from this run's own pump, filter and phase detector
-    pump, lpf, pfd = bench.many([("benches/decks/cp_currents.sp", "cp_vmid", {"vctrl": VMID}),
+    pump, lpf, pfd = bench.many([("benches/decks/cp_currents.sp", "cp_vmid", {"vctrl": f"{vmid:.4f}"}),
                                  ("benches/decks/lpf_ac.sp", "lpf_ac", {}),
                                  ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())])
-    parameters = model_parameters(context, centre, fits[low_code], pump, lpf, pfd_thresholds(pfd))
+    parameters = model_parameters(context, vmid, centre, fits[low_code], pump, lpf, pfd_thresholds(pfd))
     model = model_step(bench, parameters, low_code)
     for name, value in model.items():
         print(f"{name} = {value:.4g}")
@@ -515,10 +523,10 @@ def lock_detector():
     return compiled
 
 
-def settle_run(bench, fit):
+def settle_run(bench, fit, vmid):
     started = cpu_minutes()
     f0, slope, curve = fit
-    fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{VMID}", "ratio": 12,
+    fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
               "step": f"{1 / (500 * FREF):.3g}", "detector": lock_detector()}
     probes = "v(ref) v(fb) v(vctrl) v(lock)"
     wave, start, figures = two_pass(bench, "benches/decks/loop_split.sp", "settle", fields, "v(fb)", SETTLE_PHASE_ERROR,
@@ -555,14 +563,14 @@ def locked_run(bench, code, vctrl):
     return found
 
 
-def model_parameters(context, bands, fit, pump, lpf, pfd, settling=None, drift_per_c=0.0):
+def model_parameters(context, vmid, bands, fit, pump, lpf, pfd, settling=None, drift_per_c=0.0):
     """The real-number model's parameters, every one measured by the calling bench at its corner.
     bands: {code: Hz} at vmid; fit: (f0, kvco1, kvco2) of the band that the tuning curve stands for;
     settling: start-up times in s, or None for a run that starts from settled references."""
     settling = settling or {"ring_startup_s": 0.0, "bias_startup_s": 0.0, "preset_settle_s": 0.0}
     parameters = {
         "fref_hz": FREF, "pclk_hz": 100e6, "reset_s": 50e-9, "limit_s": 40e-6, "hold_s": 1.5e-6, "monitor_share": 0.5,
-        "vdd_v": context.vdd, "vmid_v": VMID, "temp_c": context.temp, "band_temp_c": context.temp, "drift_per_c": drift_per_c,
+        "vdd_v": context.vdd, "vmid_v": vmid, "temp_c": context.temp, "band_temp_c": context.temp, "drift_per_c": drift_per_c,
         "kvco1_per_v": fit[1], "kvco2_per_v2": fit[2],
         "icp_up_a": pump["iup_ua"] * 1e-6, "icp_dn_a": pump["idn_ua"] * 1e-6,
         "pump_vmin_v": WINDOW[0], "pump_vmax_v": WINDOW[1],
@@ -582,7 +590,7 @@ def model_step(bench, parameters, code):
     edges, errors = bench.settle_errors
     # each run's response is keyed by its reference edges, counted from the first
     edges = edges - errors
-    parameters = parameters | {"band": code, "ratio_code": 0, "vctrl_start_v": VMID, "phase_error_s": SETTLE_PHASE_ERROR,
+    parameters = parameters | {"band": code, "ratio_code": 0, "vctrl_start_v": parameters["vmid_v"], "phase_error_s": SETTLE_PHASE_ERROR,
                                "stop_s": SETTLE_LENGTH}
     folder = bench.context.folder / "model_step"
     found = model_run.run_model(folder, parameters, "phase_step")

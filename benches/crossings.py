@@ -4,7 +4,7 @@
 import sys
 
 import characterise
-from characterise import FREF, VMID, WINDOW, Bench, pfd_fields, pfd_thresholds, stepped
+from characterise import FREF, WINDOW, Bench, pfd_fields, pfd_thresholds, stepped
 from spice import CORNERS, SimulationError
 
 CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ff_passives_high", "ss_passives_low")
@@ -18,7 +18,9 @@ def crossing(corner):
     print(f"{corner}: ring_start_band{top}_ns = {bench.first_edge['start_slow'] * 1e9:.2f}")
     print(f"{corner}: band0_mhz = {fast_first[0] / 1e6:.1f}")
     print(f"{corner}: band{top}_mhz = {slow_first[top] / 1e6:.1f}")
-    jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in (WINDOW[0], VMID, WINDOW[1])]
+    vmid = bench.vmid["start_fast"]
+    print(f"{corner}: vmid_v = {vmid:.4f}")
+    jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": f"{vctrl:.4f}"}) for vctrl in (WINDOW[0], vmid, WINDOW[1])]
     jobs += [("benches/decks/bias_startup.sp", "bias_startup", {}), ("benches/decks/cp_preset.sp", "cp_preset", {}),
              ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields()), ("benches/decks/lpf_ac.sp", "lpf_ac", {})]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fast_first[0]:.6g}", "ratio": ratio}) for ratio in (0, 4)]

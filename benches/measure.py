@@ -460,6 +460,18 @@ def settled_error(edges, errors, start):
     return best[1], best[2]
 
 
+def settled_level(time, value, start):
+    """Time average of a waveform from start to its end, such as a reference voltage after
+    its settling."""
+    time, value = _waveform(time, value)
+    start = _number(start, "start")
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 samples after {start:g} s")
+    t, v = time[inside], value[inside]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
 def slot_frequencies(edges, starts, stops):
     """Mean frequency of the rising edges inside each [start, stop]; each slot needs two edges."""
     edges = _edges(edges, "edges")

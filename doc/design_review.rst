@@ -25,48 +25,52 @@ First review
      - The result and its slower neighbour are counted again and the nearer count wins. FAIL only
        outside 26 to 38. Coverage is budgeted at vmid: code 0 reaches 800 MHz at ss, code 15 stays
        below 600 MHz at ff.
-     - Not covered yet. The logic bench cases at both ends and mid-range, and the cold start row at
-       every corner, come with the logic and the model. The loop bench's band choice already uses
-       the centred search (``search_band`` in the characterisation script).
+     - The logic bench's cold starts at N = 12, 14 and 16 with each corner's parameters
+       (``cold_tt_n12`` to ``cold_ff_n16``) and ``fail_out_of_reach_n16``. ``blocks`` runs the
+       model's cold start at every N and corner (``lock_time_us``), and the loop bench chooses its
+       band with the same centred search (``search_band``).
    * - 2
      - A loop locked near the window's edge leaves the window when the die heats or cools. With
        res_high_po alone, f moves 9.5 % from −40 to 125 °C.
      - blocking
      - Centred search, tuning ±20 %, Kvco/f at least 0.50/V, a zero-TC bias resistor (high_po in
        series with xhigh_po), drift budget ±4 %.
-     - ``blocks`` prints ``drift_pct`` (band 8, vctrl 0.85 V, −40, 27 and 125 °C) and
-       ``kvco_over_f_min_per_v`` across the window in bands 0, 8 and 15. The model case that locks
-       at one temperature end and drifts to the other comes with the model.
+     - ``blocks`` prints ``drift_pct`` (band 16 at vmid, −40, 27 and 125 °C),
+       ``kvco_over_f_min_per_v`` across the window in bands 0, 16 and 31, and ``reach_ok`` for
+       N = 12 and 16 searched at one temperature end and run at the other. The logic bench's
+       ``temperature_ff_n12_up`` and ``temperature_ff_n12_down`` lock at one end and drift to the
+       other.
    * - 3
      - BIAS and PRESET were shorter than the bias start-up and the preset settling, so the first
        search trial counted on a low vctrl and the search ended one band off.
      - serious
      - BIAS 64 cycles, PRESET 32 cycles. The model takes both times from their benches.
-     - ``blocks`` prints ``bias_startup_ns`` and ``preset_settle_ns``. The cold start row comes with
-       the model.
+     - ``blocks`` prints ``bias_startup_ns`` and ``preset_settle_ns`` and hands both to the model's
+       cold start (``lock_time_us``).
    * - 4
      - A ratio written outside LOCK was ignored or counted at two ratios, and ACQUIRE had no
        time-out, so the part could hang with no status.
      - serious
      - The ratio is latched in PRESET, a ratio write returns to PRESET, ACQUIRE times out after 512
        cycles, and bad ratio codes are refused and flagged.
-     - Not covered yet: the logic bench (ratio change in every state, ACQUIRE time-out, bad ratio)
-       comes with the logic.
+     - The logic bench's ``ratio_in_*`` cases (a write in every state), ``acquire_timeout_retry``,
+       ``acquire_timeout_twice`` and ``bad_ratio_code_6``.
    * - 5
      - A 128-cycle lock count after a 2 ns step could not complete inside a 3 µs transistor run at
        the low end of the gain spread.
      - serious
      - Lock count 64 cycles with a 0.3 to 0.5 ns window. The run lasts until lock is shown and held
        for 1 µs, 4 µs at most.
-     - ``loop`` prints ``lock_time_us`` and ``cpu_minutes`` at every corner.
+     - ``loop`` prints ``lock_assert_us`` and ``cpu_minutes`` at every corner.
    * - 6
      - The ring's common mode is an even ring of four inverters, which latches. Started symmetric, a
        noiseless transient never oscillates.
      - serious
      - n0 is held at vss and n4 at vdd while the ring is disabled. PRESET requires a nonzero fb
        count.
-     - ``blocks`` runs the ring start-up deck from enable and prints ``ring_startup_ns`` at every
-       corner. The PRESET count check comes with the logic.
+     - Every stepped run of the ring starts from the held snapshot, and ``blocks`` hands the time
+       of the first edge to the model. The logic bench's ``zero_fb_count_restart`` and
+       ``zero_fb_count_twice`` check the PRESET count, its one restart and FAIL.
    * - 7
      - A reset pulse of 150 to 300 ps cannot be met with kit flip-flops (0.43 to 0.58 ns at ss), and
        a ``wide`` flag taken from pulse width stays high in lock at ss.
@@ -80,14 +84,16 @@ First review
        filter peaked 2.04 dB at ff and 0.65× gain.
      - serious
      - MIM capacitors only, R 11 kΩ, C1 86 pF, C2 2.4 pF.
-     - Not covered yet: the bandwidth and peaking rows come with the model.
+     - ``blocks`` prints ``bandwidth_min_mhz``, ``bandwidth_max_mhz`` and ``peaking_db`` over every
+       band and N at every corner (model).
    * - 9
      - The jitter budget did not close: with the kit's flicker on short starving devices the total
        reached 12 to 16 ps.
      - blocking
      - Ring budget L(1 MHz) ≤ −101 dBc/Hz at 600 MHz, flicker included, starving devices L ≥ 1 µm,
        large-area mirrors.
-     - Not covered yet: the jitter row and the phase noise plot come with the noise budget.
+     - ``blocks`` prints ``jitter_ps`` from the noise budget (estimate) and ``doc/phase_noise.png``
+       shows it by source. The row is unmet and on the pending list.
    * - 10
      - The whole transistor deck was estimated at 21 to 41 CPU minutes, over the 30-minute limit, and
        the behavioural blocks of the split were planned late.
@@ -121,40 +127,40 @@ part exists.
      - The noise budget must take vtoi, bias and mirror noise with flicker. vtoi filters its I0
        reference (300 kΩ and 0.8 pF on both mirror gates) and uses mirrors of L ≥ 2 µm. Raising the
        vtoi branch currents is left until the noise budget gives figures.
-     - Not covered yet: the noise budget is on the pending list with this rule.
+     - The noise budget takes vtoi, bias and every mirror that sets the ring current. The case
+       held: vtoi and the bias block dominate the estimate, and the jitter row is on the pending
+       list (``doc/failures.rst``).
    * - 2
      - With auto relock clear, a loss of lock sets the sticky flag but the sequencer stays in LOCK,
        so the lock output stays asserted while the lanes run at a wrong frequency.
      - serious
      - Lock is deasserted on every loss. With auto relock clear the loop keeps running and lock
        returns after 64 consecutive cycles of ``wide`` low.
-     - Not covered yet: the logic is not built. The rule and its bench case are on the pending
-       list.
+     - The logic bench's ``loss_of_lock_manual`` and ``loss_of_lock_auto``.
    * - 3
      - A ratio write during BIAS jumps to PRESET before the bias has started, so the first search
        trial counts a slow ring and the search can end 16 % from the band centre.
      - serious
      - In BIAS the new ratio is stored and the 64 cycles finish before PRESET. Only later states
        return to PRESET on a write.
-     - Not covered yet: the logic is not built. The rule and a bench case with a write in the
-       first BIAS cycles are on the pending list.
+     - The logic bench's ``ratio_in_bias_early`` and ``ratio_in_bias``.
    * - 4
      - The static phase error was judged on matched devices near mid-window, so random up/down
        mismatch never counted.
      - serious
      - The loop bench runs PFD and pump with fixed-seed mismatch (five samples) at vctrl 0.50,
        0.85 and 1.20 V, and ``static_phase_error_ps`` is the worst of those offsets and the loop's
-       own settled error. The case held: at ss the worst offset is 97 ps (vctrl 1.20 V), over the
-       80 ps row, so the row stays on the pending list until PFD and pump are improved.
-     - ``loop`` prints ``pump_offset_worst_ps`` and ``static_phase_error_ps`` at every corner.
+       own settled error. The case held in the first loop (97 ps at ss, vctrl 1.20 V) and was
+       repaired in the pump (review of the first loop, case 3).
+     - ``loop`` prints ``pump_offset_mismatch_ps`` at ss and ``static_phase_error_ps`` at every
+       corner.
    * - 5
      - An ACQUIRE time-out goes straight to SEARCH with the preset off and the pump on, so the
        retry counts a moving vctrl and can end in FAIL on a good part.
      - serious
      - The first time-out returns to PRESET, keeping the retry count, and SEARCH holds preset on
        and the pump off.
-     - Not covered yet: the logic is not built. The rule and a case where the retry must succeed
-       are on the pending list.
+     - The logic bench's ``acquire_timeout_retry``.
    * - 6
      - No bench simulates the monitor's transistors, and at 800 MHz its edge latch must set and
        reset within 156 ps. A ±1 % of the period resolution is 16.7 ps at 600 MHz, more than the

@@ -421,3 +421,14 @@ Stepped PFD sweep
     The first PFD sweep ran 23 decks of 22 CPU seconds each at a 5 ps step. One transient now holds
     each of 17 skews for two reference cycles (33 CPU seconds at tt). At the default tolerances the
     reset pulse read 358 ps against 351 ps at ``reltol=1e-4``.
+
+Model and split settling disagreed at ss
+    The last CI run gave ``model_error_pct`` = 186 at ss. The split run's phase error first grew
+    from 1.8 to 3.3 ns and then decayed over 4 µs, while the model's corrected at once. The bias
+    block sets vmid as a share of VDD, 0.809 V at ss and 0.893 V at ff, but the benches fitted every
+    tuning curve with its middle point at a fixed 0.85 V. In the split run the preset held vctrl at
+    the real vmid, so the behavioural ring started 2.4 % slow, and the model started at vmid on the
+    right frequency. The stepped runs now read vmid from their own run (``vmid_v``) and use it as
+    the fit's centre, the split ring's ``vcenter`` and the model's ``vmid_v``. ``loop --corner ss``
+    then gave a model error of 7.95 %, the detector asserting 2.36 µs after the step against the
+    model's 2.64 µs (schematic with the behavioural ring).

@@ -177,3 +177,28 @@ def test_response_difference_known_answer_and_order():
         measure.response_difference_pct(edges, errors, edges[:5], errors[:5], 2e-9)
     with pytest.raises(ValueError):
         measure.response_difference_pct(edges, errors, edges, model, 0)
+
+
+def test_settled_level_ignores_the_start():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time < 50e-9, 0.2, 0.808)
+    assert measure.settled_level(time, value, 50e-9) == pytest.approx(0.808, abs=1e-9)
+    assert measure.settled_level(time, value, 0.0) == pytest.approx(0.505, abs=0.01)
+
+
+def test_settled_level_weights_by_time():
+    time = [0.0, 1.0, 1.1, 4.0]
+    value = [0.0, 0.0, 1.0, 1.0]
+    assert measure.settled_level(time, value, 1.0) == pytest.approx((0.05 + 2.9) / 3.0)
+
+
+@pytest.mark.parametrize("time, value, start", [
+    ([0.0, 1.0], [0.5, 0.5], 2.0),
+    ([0.0, 1.0, 2.0], [0.5, float("nan"), 0.5], 0.0),
+    ([0.0, 1.0, 2.0], [0.5, 0.5], 0.0),
+    ([0.0, 1.0, 2.0], [0.5, 0.5, 0.5], "late"),
+    (None, [0.5, 0.5], 0.0),
+])
+def test_settled_level_refuses_bad_input(time, value, start):
+    with pytest.raises(ValueError):
+        measure.settled_level(time, value, start)

@@ -346,7 +346,6 @@ def test_table_and_plot(tmp_path):
     assert first[lines[1].split().index("reference")] == pytest.approx(-140 + 20 * math.log10(14), abs=0.2)
     # the free-running oscillator: S/(2πf)²/2
     assert first[-1] == pytest.approx(10 * math.log10(1e4 / (2 * math.pi * 10e3) ** 2 / 2), abs=0.01)
-    pytest.importorskip("matplotlib")
     budget.plot(table, tmp_path / "phase_noise.png")
     assert (tmp_path / "phase_noise.png").stat().st_size > 1000
 
