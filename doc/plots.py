@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
-from characterise import CODES, SLOT_LEAD, VMID, WINDOW, slot_starts  # noqa: E402
+from characterise import CODES, SETTLE, SLOT_LEAD, WINDOW, slot_starts  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -33,7 +33,8 @@ def stepped(folder, name):
 
 def tuning(folder):
     runs = [stepped(folder, name) for name in ("steps_low", "steps_mid", "steps_high")]
-    levels = (WINDOW[0], VMID, WINDOW[1])
+    middle = spice.vectors(Path(folder) / "steps_mid.txt")
+    levels = (WINDOW[0], measure.settled_level(middle["time"], middle["v(vmid)"], SETTLE), WINDOW[1])
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
     for code in CODES:
         axes.plot(levels, [run[code] for run in runs], marker="o", markersize=2, linewidth=0.8,
