@@ -133,40 +133,28 @@ C {devices/lab_pin.sym} 1480 1000 0 0 {name=l77 lab=qdt}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l79 lab=vss}
 T {drives the pump switch gate} 1540 990 0 0 0.2 0.2 {}
-C {sky130_stdcells/xor2_1.sym} 2200 1150 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2140 1130 0 0 {name=l80 lab=qu}
-C {devices/lab_pin.sym} 2140 1170 0 0 {name=l81 lab=qd}
-C {devices/lab_pin.sym} 2260 1150 0 0 {name=l82 lab=diff}
-T {phase difference} 2140 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1000 0 0 {name=MPW1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 970 0 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 2480 1000 0 0 {name=l84 lab=diff}
-C {devices/lab_pin.sym} 2520 1030 0 0 {name=l85 lab=drv}
-C {devices/lab_pin.sym} 2520 1000 0 0 {name=l86 lab=vdd}
-T {drives the rc} 2540 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1000 0 0 {name=MNW1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 970 0 0 {name=l87 lab=drv}
-C {devices/lab_pin.sym} 2980 1000 0 0 {name=l88 lab=diff}
-C {devices/lab_pin.sym} 3020 1030 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 3020 1000 0 0 {name=l90 lab=vss}
-T {drives the rc} 3040 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3500 1000 0 0 {name=R2 W=0.35 L=16.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_stdcells/xnor2_1.sym} 2200 1150 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2140 1130 0 0 {name=l80 lab=qd}
+C {devices/lab_pin.sym} 2140 1170 0 0 {name=l81 lab=qu}
+C {devices/lab_pin.sym} 2260 1150 0 0 {name=l82 lab=drv}
+T {low for the phase difference, drives the rc; qd on A evens the two sides} 2140 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3500 1000 0 0 {name=R2 W=0.35 L=19.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3500 970 0 0 {name=l91 lab=drv}
 C {devices/lab_pin.sym} 3500 1030 0 0 {name=l92 lab=slow}
 C {devices/lab_pin.sym} 3480 1000 0 0 {name=l93 lab=vss}
-T {17.5k with the gate capacitor sets the lock window} 3530 990 0 0 0.2 0.2 {}
+T {20k with the gate capacitor sets the lock window near 0.4 ns} 3530 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNW3 L=1.2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l95 lab=slow}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l97 lab=vss}
 T {gate capacitor, spreads less than mim over corners} 40 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=MPW2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=MPW2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1470 0 0 {name=l98 lab=vdd}
-C {devices/lab_pin.sym} 480 1500 0 0 {name=l99 lab=slow}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l99 lab=trip}
 C {devices/lab_pin.sym} 520 1530 0 0 {name=l100 lab=late}
 C {devices/lab_pin.sym} 520 1500 0 0 {name=l101 lab=vdd}
-T {trips near one pmos threshold below vdd} 540 1490 0 0 0.2 0.2 {}
+T {fully driven, charges late within the reset pulse} 540 1490 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1200 1650 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1140 1630 0 0 {name=l102 lab=qu}
 C {devices/lab_pin.sym} 1140 1670 0 0 {name=l103 lab=qd}
@@ -206,6 +194,22 @@ C {devices/lab_pin.sym} 610 2150 0 0 {name=l122 lab=open}
 C {devices/lab_pin.sym} 610 2170 0 0 {name=l123 lab=rstn}
 C {devices/lab_pin.sym} 790 2130 0 0 {name=l124 lab=wide}
 T {wide held high in reset} 640 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1000 0 0 {name=MPW3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 970 0 0 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l158 lab=slow}
+C {devices/lab_pin.sym} 2520 1030 0 0 {name=l159 lab=cross}
+C {devices/lab_pin.sym} 2520 1000 0 0 {name=l160 lab=vdd}
+T {lvt keeps overdrive at the trip at ss cold} 2540 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1000 0 0 {name=MNW4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 970 0 0 {name=l161 lab=cross}
+C {devices/lab_pin.sym} 2980 1000 0 0 {name=l162 lab=slow}
+C {devices/lab_pin.sym} 3020 1030 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 3020 1000 0 0 {name=l164 lab=vss}
+T {narrow, trips near 0.54 vdd and higher at ss, against the high resistor there} 3040 990 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 2150 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 2150 0 0 {name=l165 lab=cross}
+C {devices/lab_pin.sym} 1240 2150 0 0 {name=l166 lab=trip}
+T {pulls the detector gate low} 1140 2190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1000 2000 0 0 {name=C10 value=2f}
 C {devices/lab_pin.sym} 1000 1970 0 0 {name=l125 lab=ref}
 C {devices/lab_pin.sym} 1000 2030 0 0 {name=l126 lab=vss}
@@ -243,7 +247,7 @@ C {devices/lab_pin.sym} 1000 2470 0 0 {name=l141 lab=dnb}
 C {devices/lab_pin.sym} 1000 2530 0 0 {name=l142 lab=vss}
 T {wire estimate} 1020 2500 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 2500 0 0 {name=C19 value=1f}
-C {devices/lab_pin.sym} 1500 2470 0 0 {name=l143 lab=diff}
+C {devices/lab_pin.sym} 1500 2470 0 0 {name=l143 lab=drv}
 C {devices/lab_pin.sym} 1500 2530 0 0 {name=l144 lab=vss}
 T {wire estimate} 1520 2500 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 2500 0 0 {name=C20 value=1f}

@@ -421,3 +421,82 @@ Stepped PFD sweep
     The first PFD sweep ran 23 decks of 22 CPU seconds each at a 5 ps step. One transient now holds
     each of 17 skews for two reference cycles (33 CPU seconds at tt). At the default tolerances the
     reset pulse read 358 ps against 351 ps at ``reltol=1e-4``.
+
+Lock window wide at ss and cold
+    At the crossing ``ss_cold`` (ss, 1.71 V, −40 °C, passives high) the stepped PFD run set
+    ``wide`` only between 0.6 and 2.0 ns on both sides, and a sweep in 0.2 ns steps put both
+    thresholds between 0.6 and 0.8 ns. The detector PMOS on the RC node tripped one threshold below
+    vdd, and at ss and −40 °C the pfet's threshold left it almost no overdrive there. A kit inverter
+    on the RC node in its place still gave 0.75 ns, and a regular-Vt inverter 0.51 ns, because such
+    a pair is close to weak inversion at its trip at ss cold. The regular-Vt pair let the node fall
+    to 0.37 vdd before it switched, against 0.46 vdd at ff.
+
+    The RC node is now sensed by an lvt inverter (p 2/0.35 µm, n 0.42/0.15 µm), which switches
+    within the pulse at every corner and drives the detector PMOS through a kit inverter. Its narrow
+    n side puts the trip at 0.52 vdd at ff and 0.58 vdd at ss, which offsets part of the high
+    resistor at ss. The XNOR of the two flip-flops now drives the resistor without the XOR's
+    inverter, which had shortened the pulse by 70 ps at tt and 150 ps at ss cold, and ``qd`` on its
+    A input evens the two sides. The resistor was lengthened to 19.3 µm to centre the window. The
+    bench's reference ramp started at the edge while the fb steps were centred on it, so fb led by
+    50 ps at zero skew and the two thresholds differed by 100 ps. Both ramps are now centred on the
+    edge, which also moved the reset pulse (358 to 364 ps at tt, 443 to 460 ps at ss_cold).
+
+    Two other changes were tried and dropped. A PMOS gate capacitor to vdd shortened the ff
+    threshold more than the ss_cold one. Stretching the XNOR pulse by a kit buffer's delay narrowed the
+    signoff corners but moved the passive crossings apart (310 to 450 ps). A share of
+    ``res_xhigh_po`` in the resistor was meant to cancel the ``res_high_po`` temperature
+    coefficient, but the kit's xhigh_po varied by under 2 % from −40 to 125 °C in ngspice, so it
+    did not.
+
+    Thresholds and reset pulse from the schematic, ``pfd_skew_steps.sp`` with skews from 0.26 to
+    0.54 ns in 20 ps steps (each threshold is the middle of the step where ``wide`` sets, ±10 ps):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Late (ps)
+         - Early (ps)
+         - Reset pulse (ps)
+       * - tt
+         - 390
+         - 410
+         - 364
+       * - tt at −40 °C
+         - 390
+         - 390
+         - 352
+       * - tt at 125 °C
+         - 410
+         - 410
+         - 394
+       * - ss
+         - 450
+         - 450
+         - 510
+       * - ff
+         - 350
+         - 330
+         - 282
+       * - ff at 125 °C
+         - 370
+         - 370
+         - 314
+       * - ss_cold
+         - 430
+         - 430
+         - 460
+       * - ff_hot_low_supply
+         - 370
+         - 370
+         - 355
+       * - ff_passives_high
+         - 430
+         - 430
+         - 296
+       * - ss_passives_low
+         - 370
+         - 390
+         - 494
+
+    ``wide`` stays low at zero skew and sets monotonically with skew in every run.

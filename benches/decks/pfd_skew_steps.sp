@@ -10,7 +10,8 @@ vsupply vdd 0 {vdd}
 vss vss 0 0
 
 * 50 MHz reference and the stepped feedback through kit buffers
-vref refsrc 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
+* ref starts 50 ps early so that its ramp is centred on the edge like the fb steps
+vref refsrc 0 pulse(0 {vdd} {start-50p} 100p 100p {period/2-100p} {period})
 $FBSOURCE
 vreset resetsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 xdrv0 refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
