@@ -273,6 +273,17 @@ def blocks(arguments):
     wide = pfd_thresholds(pfd)
     for name, value in wide.items():
         print(f"{name} = {value:.2f}")
+    thresholds = [wide["wide_late_threshold_ps"], wide["wide_early_threshold_ps"]]
+    for temp, figures in zip(temperature_ends, pfd_ends):
+        other = pfd_thresholds(figures)
+        label = f"{'m' if temp < 0 else ''}{abs(round(temp))}c"
+        for side in ("late", "early"):
+            print(f"wide_{side}_threshold_{label}_ps = {other[f'wide_{side}_threshold_ps']:.2f}")
+            thresholds.append(other[f"wide_{side}_threshold_ps"])
+        print(f"reset_pulse_{label}_ps = {other['reset_pulse_ps']:.2f}")
+    low, high = measure.threshold_span(thresholds)
+    print(f"wide_threshold_min_ps = {low:.2f}")
+    print(f"wide_threshold_max_ps = {high:.2f}")
     wrong = sum(not abs(result["div_ratio"] - (12 + ratio)) <= 0.01 for ratio, result in zip(RATIOS, dividers))
     print(f"div_test_mhz = {fastest / 1e6:.1f}")
     print(f"div_wrong_ratios = {wrong}")
@@ -349,7 +360,7 @@ def pfd_skews():
     return [*WIDE_SKEWS_NS, *(-skew for skew in WIDE_SKEWS_NS if skew)]
 
 
-def pfd_fields():
+def pfd_fields(temp=None):
     """The feedback source of the stepped pfd run: each skew for two reference cycles."""
     start, period, points = 5e-9, 1 / FREF, ["0 0"]
     skews = pfd_skews()
@@ -359,7 +370,8 @@ def pfd_fields():
             points += [f"{edge - 50e-12:.6g} 0", f"{edge + 50e-12:.6g} {{vdd}}",
                        f"{edge + period / 2 - 50e-12:.6g} {{vdd}}", f"{edge + period / 2 + 50e-12:.6g} 0"]
     stop = start + (2 * len(skews) + 1.5) * period
-    return {"fbsource": "vfb fbsrc 0 pwl " + " ".join(points), "count": len(skews), "stop": f"{stop:.6g}"}
+    return {"fbsource": "vfb fbsrc 0 pwl " + " ".join(points), "count": len(skews), "stop": f"{stop:.6g}",
+            "templine": "" if temp is None else f".temp {temp}"}
 
 
 def pfd_thresholds(figures):

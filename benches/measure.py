@@ -521,6 +521,19 @@ def flag_threshold(pairs):
     return threshold, monotonic
 
 
+def threshold_span(thresholds):
+    """(least, greatest) of flag thresholds; both nan where any one is nan, because a flag that
+    never switched cleanly has no threshold to compare."""
+    if isinstance(thresholds, (str, bytes)) or not thresholds:
+        raise ValueError("no thresholds")
+    values = []
+    for value in thresholds:
+        if isinstance(value, float) and math.isnan(value):
+            return math.nan, math.nan
+        values.append(_number(value, "threshold"))
+    return min(values), max(values)
+
+
 def search_band(frequencies, target):
     """The logic's band search: MSB first, a bit stays set while the band runs faster than the
     target, then the result and its slower neighbour are compared and the nearer wins.

@@ -72,9 +72,11 @@ First review
        a ``wide`` flag taken from pulse width stays high in lock at ss.
      - serious
      - Reset pulse 0.15 to 0.7 ns at every corner, ``wide`` from up XOR dn, static phase error
-       rebudgeted to 53 ps.
+       rebudgeted to 53 ps. The XOR pulse is timed by a poly RC whose node is sensed by an lvt
+       inverter, so the threshold does not follow one device's threshold voltage.
      - ``blocks`` prints ``reset_pulse_ps`` and the ``wide`` thresholds of a phase sweep from −2 to
-       2 ns at every corner.
+       2 ns at every corner and at its other temperature end. Rows ``wide_window_low`` and
+       ``wide_window_high`` hold both sides within 0.3 to 0.5 ns.
    * - 8
      - Only the crossover is set by ratios. The zero and pole follow R·C, and with a MOS C1 the
        filter peaked 2.04 dB at ff and 0.65× gain.

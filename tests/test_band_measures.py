@@ -107,6 +107,24 @@ def test_flag_threshold_both_orders():
         measure.flag_threshold([])
 
 
+def test_threshold_span_both_orders():
+    values = [330.0, 410.0, 450.0, 370.0]
+    assert measure.threshold_span(values) == (330.0, 450.0)
+    assert measure.threshold_span(list(reversed(values))) == (330.0, 450.0)
+
+
+def test_threshold_span_nan_anywhere():
+    for values in ([math.nan, 330.0, 450.0], [330.0, 450.0, math.nan]):
+        low, high = measure.threshold_span(values)
+        assert math.isnan(low) and math.isnan(high)
+
+
+def test_threshold_span_refuses_garbled_input():
+    for bad in ([], "330", [330.0, "wide"], [330.0, None]):
+        with pytest.raises(ValueError):
+            measure.threshold_span(bad)
+
+
 # band search
 
 def test_search_band_centres_on_the_target():

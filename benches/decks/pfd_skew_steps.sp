@@ -2,6 +2,7 @@
 .include "$HEADER"
 .include "$NETLIST"
 .include "$STANDARD"
+$TEMPLINE
 
 .param period=20n start=5n vhalf={vdd/2}
 .csparam vhalf={vhalf}
