@@ -27,11 +27,13 @@ crossings: netlists
 	python3 benches/crossings.py
 
 # block design checks at tt, outside CI: the pump's charge through each switch, its dc
-# mismatch under one sample, and one dc solution of bias and vtoi from three starts
+# mismatch under one sample, one dc solution of bias and vtoi from three starts, and vtoi's
+# start-up through its gate filter bypass
 checks: netlists
 	python3 benches/characterise.py deck benches/decks/cp_charge.sp VCTRL=0.85 MISMATCH=0
 	python3 benches/characterise.py deck benches/decks/cp_mismatch.sp MISMATCH=0
 	python3 benches/characterise.py deck benches/decks/bias_dc.sp
+	python3 benches/characterise.py deck benches/decks/vtoi_startup.sp
 
 RTL := $(sort $(wildcard rtl/*.sv))
 MODEL := model/parameters.sv $(RTL) $(addprefix model/,bias.sv ring.sv divider.sv pfd.sv pump_filter.sv monitor.sv laoquad_model.sv)

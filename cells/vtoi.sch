@@ -30,32 +30,32 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {2 units, l = 2u for flicker} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1 W=0.35 L=320 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 0 0 0 {name=R1 W=0.35 L=340 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {300k, rc 0.25 us filters the i0 reference} 940 -60 0 0 0.2 0.2 {}
+T {2.5 meg, 7 khz with c1 and mp10, far under the loop bandwidth} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l17 sig_type=std_logic lab=pgate}
 T {filter cap to the source rail} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP3 L=2 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP3 L=2 W=27 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l18 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l19 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l21 sig_type=std_logic lab=vdd}
-T {1 unit feeds the tail diode} 1540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2 L=2 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 units, 1.5 iref slews the tail gate filter at start-up} 1540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2 L=2 W=18 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l22 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l23 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {2 units, low overdrive for pair headroom} 1840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R2 W=0.35 L=320 model=res_high_po spiceprefix=X mult=1}
+T {6 units like mn3, low overdrive for pair headroom} 1840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2100 0 0 0 {name=R2 W=0.35 L=340 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l26 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l27 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {300k, rc filter on the tail gate} 2140 -60 0 0 0.2 0.2 {}
+T {2.5 meg, 7 khz with c2 and mn14 on the tail gate} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l29 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -184,3 +184,54 @@ C {devices/lab_pin.sym} 1800 750 0 0 {name=l108 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 1800 810 0 0 {name=l109 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {softens the turn-on of mn13, same poly as r3} 1840 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MP10 L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l112 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l114 sig_type=std_logic lab=vdd}
+T {gate cap under c1, 7.7 pf} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1040 0 0 {name=MN14 L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1010 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l116 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1040 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {lvt gate cap under c2, inverted at the tail gate} 340 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MN15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1010 0 0 {name=l119 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l120 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l121 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {shorts r1 while en is low and during start-up} 640 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MN16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1010 0 0 {name=l123 sig_type=std_logic lab=ntail}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l124 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l125 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 920 1040 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {shorts r2 likewise} 940 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 1040 0 0 {name=R5 W=0.35 L=300 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1010 0 0 {name=l127 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l128 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1180 1040 0 0 {name=l129 sig_type=std_logic lab=vss}
+T {2.2 meg timer from en} 1240 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1040 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1010 0 0 {name=l130 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1500 1070 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {1.8 pf, bypass ends near 2.5 us} 1540 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MN17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1010 0 0 {name=l132 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1780 1040 0 0 {name=l133 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1820 1070 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1040 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {empties the timer while en is low} 1840 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1040 0 0 {name=MP11 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1070 0 0 {name=l136 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 2080 1040 0 0 {name=l137 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 2120 1010 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 1040 0 0 {name=l139 sig_type=std_logic lab=vdd}
+T {long inverter, little current on the slow ramp, threshold near mid-rail} 2140 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MN18 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l140 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l141 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l143 sig_type=std_logic lab=vss}
+T {bypass off once the timer passes mid-rail} 40 1240 0 0 0.2 0.2 {}

@@ -272,9 +272,24 @@ Ring current noise from vtoi and the bias mirrors
     resistors R1 and R2 (high_po, 320 µm long), which reaches the mirror gates below the filters'
     corner, then the vpg mirror (MN7, MN8), the bias block's MN2 and MN4, and vtoi's MN4 and MP4.
     The flicker at 10 kHz comes mostly from the bias block's MN2 and vtoi's MN9 and MN2. vtoi gives
-    94 ps and the bias block 45 ps. Not fixed yet: the gate filters need a corner well below the
-    loop bandwidth with less resistance, the mirrors need more current at a lower gm/I, and vtoi's
-    tuning path needs a noise budget of its own.
+    94 ps and the bias block 45 ps. The gate filters need a corner well below the loop bandwidth,
+    and the mirrors after them need more current at a lower gm/I.
+
+    The gate filters were changed first. R1 and R2 are now 2.5 MΩ of xhigh_po, and each gate has a
+    MOS capacitor of about 8 pF under its 0.8 pF MIM (MP10 on pgate, the lvt MN14 on ngate), which
+    puts both corners near 7 kHz. The thermal noise of R1 and R2 above the corner falls as 1/(RC²),
+    and the noise of everything ahead of the filters (the bias block, MP2, MP3 and MN2) is filtered
+    with it. The time constant is now about 23 µs, so MN15 and MN16 short R1 and R2 while en is low
+    and for about 2 µs after it rises, timed by R5 and C6 from en. Gate filter R carries no DC
+    current, so the bypass changes no DC figure. In the first try MP3 still fed 0.5 iref into the
+    tail diode, which slewed the 9 pF tail gate too slowly: the bypass opened with ngate 50 mV low,
+    and vpg was still 57 mV off its DC value 12 µs after en (``vtoi_startup.sp``, tt). MP3 now feeds
+    1.5 iref into a diode six units wide. The start-up deck then gives vpg and vng within 0.5 mV of
+    their DC values 1.17, 1.59 and 0.91 µs after en at tt, ss and ff, with the bypass opening at
+    2.05, 2.88 and 1.46 µs and a step of at most 0.18 mV when it opens. The blocks bench at tt gave
+    45.2 ps at the gain end and 35.0 ps at every N (schematic, estimate), with vtoi at 44.5 ps and
+    the bias block at 5.2 ps. What is left of vtoi comes from the devices after the filters: the
+    white noise of MN7, MN8, MN4 and MP4 and the flicker of MN9 and MN4.
 
 Time step collapse on a band bit's buffer at ss
     The kicked transient at ss (``isf_ring.sp``, band 8, kicks spaced for 469.5 MHz) stopped at
