@@ -123,101 +123,101 @@ C {devices/lab_pin.sym} 1500 490 0 0 {name=l67 sig_type=std_logic lab=vrefb8}
 C {devices/lab_pin.sym} 1500 550 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {unit of the k = 9/19 divider} 1540 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 520 0 0 {name=R20 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 520 0 0 {name=R20 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 490 0 0 {name=l70 sig_type=std_logic lab=dtop}
 C {devices/lab_pin.sym} 1800 550 0 0 {name=l71 sig_type=std_logic lab=vmidt1}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=R21 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=R21 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 490 0 0 {name=l73 sig_type=std_logic lab=vmidt1}
 C {devices/lab_pin.sym} 2100 550 0 0 {name=l74 sig_type=std_logic lab=vmidt2}
 C {devices/lab_pin.sym} 2080 520 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 2140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R22 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 2140 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R22 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l76 sig_type=std_logic lab=vmidt2}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l77 sig_type=std_logic lab=vmidt3}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 40 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 780 0 0 {name=R23 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 40 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 780 0 0 {name=R23 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 750 0 0 {name=l79 sig_type=std_logic lab=vmidt3}
 C {devices/lab_pin.sym} 300 810 0 0 {name=l80 sig_type=std_logic lab=vmidt4}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 340 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 780 0 0 {name=R24 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 340 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 780 0 0 {name=R24 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 750 0 0 {name=l82 sig_type=std_logic lab=vmidt4}
 C {devices/lab_pin.sym} 600 810 0 0 {name=l83 sig_type=std_logic lab=vmidt5}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 640 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 780 0 0 {name=R25 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 640 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 780 0 0 {name=R25 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 750 0 0 {name=l85 sig_type=std_logic lab=vmidt5}
 C {devices/lab_pin.sym} 900 810 0 0 {name=l86 sig_type=std_logic lab=vmidt6}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 940 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R26 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 940 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R26 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l88 sig_type=std_logic lab=vmidt6}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l89 sig_type=std_logic lab=vmidt7}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1240 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 780 0 0 {name=R27 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1240 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 780 0 0 {name=R27 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 750 0 0 {name=l91 sig_type=std_logic lab=vmidt7}
 C {devices/lab_pin.sym} 1500 810 0 0 {name=l92 sig_type=std_logic lab=vmidt8}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1540 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R28 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1540 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R28 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 750 0 0 {name=l94 sig_type=std_logic lab=vmidt8}
 C {devices/lab_pin.sym} 1800 810 0 0 {name=l95 sig_type=std_logic lab=vmidt9}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1840 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 780 0 0 {name=R29 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1840 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 780 0 0 {name=R29 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 750 0 0 {name=l97 sig_type=std_logic lab=vmidt9}
 C {devices/lab_pin.sym} 2100 810 0 0 {name=l98 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 2080 780 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 2140 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R30 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 2140 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R30 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l100 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l101 sig_type=std_logic lab=vmidb1}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1040 0 0 {name=R31 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1040 0 0 {name=R31 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1010 0 0 {name=l103 sig_type=std_logic lab=vmidb1}
 C {devices/lab_pin.sym} 300 1070 0 0 {name=l104 sig_type=std_logic lab=vmidb2}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 340 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=R32 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 340 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=R32 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1010 0 0 {name=l106 sig_type=std_logic lab=vmidb2}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=l107 sig_type=std_logic lab=vmidb3}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 640 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=R33 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 640 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=R33 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1010 0 0 {name=l109 sig_type=std_logic lab=vmidb3}
 C {devices/lab_pin.sym} 900 1070 0 0 {name=l110 sig_type=std_logic lab=vmidb4}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 940 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R34 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 940 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R34 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1010 0 0 {name=l112 sig_type=std_logic lab=vmidb4}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l113 sig_type=std_logic lab=vmidb5}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1240 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1040 0 0 {name=R35 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1240 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1040 0 0 {name=R35 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l115 sig_type=std_logic lab=vmidb5}
 C {devices/lab_pin.sym} 1500 1070 0 0 {name=l116 sig_type=std_logic lab=vmidb6}
 C {devices/lab_pin.sym} 1480 1040 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1540 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R36 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1540 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R36 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1010 0 0 {name=l118 sig_type=std_logic lab=vmidb6}
 C {devices/lab_pin.sym} 1800 1070 0 0 {name=l119 sig_type=std_logic lab=vmidb7}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 1840 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1040 0 0 {name=R37 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 1840 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1040 0 0 {name=R37 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1010 0 0 {name=l121 sig_type=std_logic lab=vmidb7}
 C {devices/lab_pin.sym} 2100 1070 0 0 {name=l122 sig_type=std_logic lab=vmidb8}
 C {devices/lab_pin.sym} 2080 1040 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 2140 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R38 W=0.35 L=14.3 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 2140 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R38 W=1.41 L=14.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l124 sig_type=std_logic lab=vmidb8}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {vmid divider unit, a third of the reference unit for settling} 40 1240 0 0 0.2 0.2 {}
+T {vmid divider unit, 1.41 wide for a quarter of the thermal noise on vmid} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1270 0 0 {name=l127 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 300 1330 0 0 {name=l128 sig_type=std_logic lab=vss}
@@ -259,12 +259,12 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l151 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l153 sig_type=std_logic lab=vss}
 T {icp = 8 units = 20 ua} 40 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=MN4 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=MN4 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l154 sig_type=std_logic lab=iring}
 C {devices/lab_pin.sym} 280 1560 0 0 {name=l155 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 320 1590 0 0 {name=l156 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1560 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {vtoi reference, 4 units} 340 1500 0 0 0.2 0.2 {}
+T {vtoi reference, 16 units = 40 ua to slew its mirror gates} 340 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MN5 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l158 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 1560 0 0 {name=l159 sig_type=std_logic lab=nd}

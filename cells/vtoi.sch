@@ -24,113 +24,113 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {minimum inverter} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=2 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=4 W=72 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {2 units, l = 2u for flicker} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 0 0 0 {name=R1 W=0.35 L=340 model=res_xhigh_po spiceprefix=X mult=1}
+T {8 units, 40 ua; l = 4u for flicker and a lower gm/i} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {2.5 meg, 7 khz with c1 and mp10, far under the loop bandwidth} 940 -60 0 0 0.2 0.2 {}
+T {2.4 meg, near 2 khz with the mirror gates, far under the loop bandwidth} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l17 sig_type=std_logic lab=pgate}
 T {filter cap to the source rail} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP3 L=2 W=27 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP3 L=4 W=108 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l18 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l19 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l21 sig_type=std_logic lab=vdd}
-T {3 units, 1.5 iref slews the tail gate filter at start-up} 1540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2 L=2 W=18 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12 units, 1.5 iref slews the tail gate at start-up} 1540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2 L=8 W=72 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l22 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l23 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {6 units like mn3, low overdrive for pair headroom} 1840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2100 0 0 0 {name=R2 W=0.35 L=340 model=res_xhigh_po spiceprefix=X mult=1}
+T {24 units, half of mn3; l = 8u for a lower gm/i} 1840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R2 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l26 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l27 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {2.5 meg, 7 khz with c2 and mn14 on the tail gate} 2140 -60 0 0 0.2 0.2 {}
+T {2.4 meg, near 2 khz with the tail mirror gates} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l29 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {filter cap} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MN3 L=2 W=18 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MN3 L=8 W=144 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l31 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l32 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {1.5 iref, mn5 stays on at the bottom of the window} 340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MN4 L=2 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 iref, mn5 stays on at the bottom of the window} 340 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MN4 L=8 W=288 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l35 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l36 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {3 iref, mn6 stays on with mn13 at full current} 640 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 260 0 0 {name=MN5 L=0.9 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {6 iref, mn6 stays on with mn13 at full current} 640 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 260 0 0 {name=MN5 L=0.9 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l40 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l41 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {native follower keeps vctrl 0.4 v in range} 940 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 260 0 0 {name=MN6 L=0.9 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 260 0 0 {name=MN6 L=0.9 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l44 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l45 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {width in the ratio of the tails, no offset at vmid} 1240 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R3 W=1 L=138 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R3 W=8 L=138 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l47 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l48 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {rdeg, same poly as the filter r: gm/i0 = rbias/(rdeg k vdd)} 1540 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=2 W=108 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {rdeg, high_po like rbias: gm/i0 = rbias/(rdeg k vdd)} 1540 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=4 W=864 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l50 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l51 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 260 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {6 iref: 3 iref to mn6, 3 iref to the replicas} 1840 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MP5 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12 iref: 6 iref to mn6, 6 iref to the replicas} 1840 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MP5 L=1 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 290 0 0 {name=l54 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l56 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 2120 260 0 0 {name=l57 sig_type=std_logic lab=fold}
 T {bulk at source, gate at vss holds fold near 1.2 v} 2140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MN7 L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MN7 L=8 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l58 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l59 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {low overdrive so mn8 stays saturated at low vpg} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MN8 L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {l = 8u for a lower gm/i, wide so that xlow stays under fold at ss} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MN8 L=8 W=320 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l62 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l63 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {1.25 x mn7, the replicas carry 1.25 x the fold current} 340 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l66 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l67 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {header replica, 1/9 of a ring header: i0 = 9 x 40.4 ua} 640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {header replica at 320 ua, its current sets the ring's relative noise} 640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l70 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l71 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l73 sig_type=std_logic lab=vdd}
-T {matched to mp6} 940 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MN9 L=1 W=3.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twice mp6, for the footer replica's flicker} 940 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MN9 L=1 W=56.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l74 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l75 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {footer replica, 1/9 of a ring footer} 1240 460 0 0 0.2 0.2 {}
+T {footer replica, l matched to the ring footers} 1240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=MP8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 550 0 0 {name=l78 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l79 sig_type=std_logic lab=en}
@@ -173,29 +173,17 @@ C {devices/capa.sym} 1200 780 0 0 {name=C5 m=1 value=5f footprint=1206 device="c
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l102 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {wire estimate} 1240 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 780 0 0 {name=MN13 L=0.9 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 780 0 0 {name=MN13 L=0.9 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l105 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1520 810 0 0 {name=l106 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 1520 780 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {one finger of mn6 at vmid: convex term for the top of the window} 1540 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R4 W=1 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R4 W=8 L=125 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 750 0 0 {name=l108 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 1800 810 0 0 {name=l109 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {softens the turn-on of mn13, same poly as r3} 1840 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MP10 L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l112 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1040 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {gate cap under c1, 7.7 pf} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1040 0 0 {name=MN14 L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1010 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l116 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 320 1070 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 1040 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {lvt gate cap under c2, inverted at the tail gate} 340 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MN15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1010 0 0 {name=l119 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l120 sig_type=std_logic lab=bypass}
@@ -208,15 +196,15 @@ C {devices/lab_pin.sym} 880 1040 0 0 {name=l124 sig_type=std_logic lab=bypass}
 C {devices/lab_pin.sym} 920 1070 0 0 {name=l125 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 920 1040 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {shorts r2 likewise} 940 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 1040 0 0 {name=R5 W=0.35 L=300 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R5 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1010 0 0 {name=l127 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l128 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {2.2 meg timer from en} 1240 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1040 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {1.5 meg timer from en, high_po because xhigh_po has false dc solutions} 1240 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1040 0 0 {name=C6 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l130 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1500 1070 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {1.8 pf, bypass ends near 2.5 us} 1540 980 0 0 0.2 0.2 {}
+T {3.2 pf, bypass ends near 2.5 us} 1540 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MN17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1010 0 0 {name=l132 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l133 sig_type=std_logic lab=enb}

@@ -32,7 +32,7 @@ xhigh vdd vss en refs
 + v(xhigh.xvtoi.ngate)={vdd} v(xhigh.xvtoi.sa)={vdd} v(xhigh.xvtoi.sb)={vdd} v(xhigh.xvtoi.xs)={vdd} v(xhigh.xvtoi.fold)={vdd} v(xhigh.xvtoi.xlow)={vdd}
 + v(xhigh.icp)={vdd} v(xhigh.icpd)={vdd} v(xhigh.iring)={vdd} v(xhigh.vmid)={vdd} v(xhigh.vpg)={vdd} v(xhigh.vng)={vdd}
 
-* a fourth copy powered up from zero during the transient. The vtoi mirror filters settle in about 3 us
+* a fourth copy powered up from zero during the transient. The vtoi mirror filters are bypassed for about 2.5 us
 * from the ramp, so the copy is compared at 8 us.
 vramp vramp 0 pwl(0 0 100n {vdd})
 xdrvramp vramp vss vss vramp vramp enramp sky130_fd_sc_hd__buf_2

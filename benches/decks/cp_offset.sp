@@ -33,7 +33,7 @@ xdrv4 vss vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 
 * bias, with a replica of the vtoi current input on iring
 xbias vdd vss en icp iring vmid bias
-xload iring iring vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=18 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload iring iring vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=72 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 xpfd vdd vss ref fb rstn up upb dn dnb wide pfd

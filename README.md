@@ -80,11 +80,11 @@ design with `python3 benches/characterise.py BENCH --corner C` before that run.
 | ten cycles at N = 16 started in lock, tt (four-bit ring) | 16 ring cycles every fb period, 10 of 10 corrections right, 7.69 mW | `loop --corner tt`, whole transistor IP |
 | bandwidth, peaking over every band and N, tt (four-bit ring) | 0.83 to 1.55 MHz, 1.49 dB | `blocks --corner tt`, model |
 | cold start at the worst N, ff | lock in under 15 µs | `blocks --corner ff`, model |
-| jitter, 10 kHz to 25 MHz, estimate | 84 ps at every N, 119 ps at the 0.65× gain end, tt (unmet, row 12 ps) | `blocks --corner tt`, noise budget |
+| jitter, 10 kHz to 25 MHz, estimate | 11.9 ps at every N and 15.3 ps at the 0.65× gain end tt, 19.5 ps ss, 12.1 ps ff at the gain end (unmet, row 12 ps) | `signoff sim ... blocks --corner C`, noise budget, schematic |
 | logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | `python3 benches/logic.py` |
 
-The jitter estimate is dominated by vtoi and the bias block (`doc/phase_noise.rst`), so the row is on
-the pending list. The whole transistor settling run (`make loop`) was not run on this design.
+The jitter estimate is still led by the mirrors of vtoi after its gate filters (`doc/failures.rst`),
+so the row is on the pending list. The whole transistor settling run (`make loop`) was not run on this design.
 
 ![ring tuning curves](doc/tuning.png)
 
