@@ -294,19 +294,20 @@ Ring current noise from vtoi and the bias mirrors
 
     The mirrors after the filters then got eight times their current at the same ratios, with a
     lower gm/I where the headroom allows. The fold source MP4 carries 480 µA, the tails MN3 and MN4
-    120 and 240 µA, and MN5, MN6, MN13, R3 and R4 are scaled with them, so the DC ratios and Kvco/f
-    stay. MP2, MP3 and MP4 are 4 µm long, and MN2, MN3 and MN4 are 8 µm long, which leaves MN3
+    120 and 240 µA, and MN5, MN6, MN13, R3 and R4 are scaled with them, so the DC ratios stay.
+    MP2, MP3 and MP4 are 4 µm long, and MN2, MN3 and MN4 are 8 µm long, which leaves MN3
     240 mV of headroom at the bottom of the window at ff. The vpg diode MN7 and its copy MN8 are
     8 µm long and wide enough to keep xlow under the fold cascode MP5, which keeps 80 mV of
     headroom at the top of the window at ss. The header replica MP6 carries 320 µA, and the footer
     branch (MP7, MN9) twice that, because MN9 must keep the ring footers' 1 µm length and its
     flicker led the list. From their gate areas the mirrors now put about 30 pF on pgate and 25 pF
-    on ngate, so the MOS capacitors MP10 and MN14 were removed. The bias block's vtoi reference (its MN4) now gives
-    40 µA, so that these gates slew within the bypass time. R1, R2 and the timer's R5 are high_po
-    again, R1 and R2 at 2.4 MΩ each, which puts the corners at 2 to 3 kHz. The vmid divider of the
-    bias block is 1.41 µm wide, which quarters the thermal noise that reaches MN6's gate. The
-    tuning path got faster: from vctrl to a ring header's current the phase lag at 1 MHz fell from
-    9.5° to 5.9° at tt. vtoi now draws about 1.7 mA (3.0 mW at tt) against 0.17 mA before.
+    on ngate, so the MOS capacitors MP10 and MN14 were removed. The bias block's vtoi reference
+    (its MN4) now gives 40 µA, so that these gates slew within the bypass time. R1, R2 and the
+    timer's R5 are high_po again, R1 and R2 at 2.4 MΩ each, which puts the corners at 2 to 3 kHz.
+    The vmid divider of the bias block is 1.41 µm wide, which quarters the thermal noise that
+    reaches MN6's gate. The tuning path got faster: from vctrl to a ring header's current the phase
+    lag at 1 MHz fell from 9.5° to 5.9° at tt. vtoi now draws about 1.7 mA (3.0 mW at tt) against
+    0.17 mA before.
 
     ``vtoi_startup.sp`` gives vpg and vng within 0.5 mV of their DC values 1.24, 1.85 and 0.85 µs
     after en at tt, ss and ff, with the bypass opening at 2.46, 3.51 and 1.77 µs and a step of at
@@ -314,8 +315,10 @@ Ring current noise from vtoi and the bias mirrors
     and 11.85 ps at every N at tt, 19.54 and 15.31 ps at ss, and 12.07 and 9.24 ps at ff. At tt
     vtoi gives 13.9 ps, the ring's inverters 4.6 ps, the bias block 3.0 ps and the ring's starving
     devices 2.8 ps. The largest terms are still MN7, MN4, MN8 and MP4 (white) and MN9 (flicker).
-    At tt Kvco/f stays between 0.53 and 0.61 per volt, the drift is 0.80 %, the cold start takes
-    10.27 µs and the bias start-up 280 ns.
+    At tt the middle band at vmid runs 2.1 % slower than before (545.3 against 556.8 MHz), Kvco/f
+    lies between 0.53 and 0.61 per volt (0.48 to 0.59 before), the drift is 0.80 %, the cold start
+    takes 10.27 µs and the bias start-up 280 ns. The tuning bench at tt still covers 304 to
+    1321 MHz with 88 % overlap, and the bank bench at ss stays monotonic with steps of 1.6 to 7.1 %.
 
 xhigh_po makes no noise in ``.noise``
     The body of the kit's xhigh_po is a resistor whose value depends on its own voltage, and ngspice
