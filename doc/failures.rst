@@ -296,9 +296,10 @@ Ring current noise from vtoi and the bias mirrors
     lower gm/I where the headroom allows. The fold source MP4 carries 480 µA, the tails MN3 and MN4
     120 and 240 µA, and MN5, MN6, MN13, R3 and R4 are scaled with them, so the DC ratios stay.
     MP2, MP3 and MP4 are 4 µm long, and MN2, MN3 and MN4 are 8 µm long, which leaves MN3
-    240 mV of headroom at the bottom of the window at ff. The vpg diode MN7 and its copy MN8 are
-    8 µm long and wide enough to keep xlow under the fold cascode MP5, which keeps 80 mV of
-    headroom at the top of the window at ss. The header replica MP6 carries 320 µA, and the footer
+    240 mV of headroom at the bottom of the window at ff (operating points of bias and vtoi at
+    vctrl = 0.5, 0.85 and 1.2 V). The vpg diode MN7 and its copy MN8 are 8 µm long and wide enough
+    to keep xlow under the fold cascode MP5, which keeps 80 mV of headroom at the top of the window
+    at ss. The header replica MP6 carries 320 µA, and the footer
     branch (MP7, MN9) twice that, because MN9 must keep the ring footers' 1 µm length and its
     flicker led the list. From their gate areas the mirrors now put about 30 pF on pgate and 25 pF
     on ngate, so the MOS capacitors MP10 and MN14 were removed. The bias block's vtoi reference
@@ -306,8 +307,8 @@ Ring current noise from vtoi and the bias mirrors
     timer's R5 are high_po again, R1 and R2 at 2.4 MΩ each, which puts the corners at 2 to 3 kHz.
     The vmid divider of the bias block is 1.41 µm wide, which quarters the thermal noise that
     reaches MN6's gate. The tuning path got faster: from vctrl to a ring header's current the phase
-    lag at 1 MHz fell from 9.5° to 5.9° at tt. vtoi now draws about 1.7 mA (3.0 mW at tt) against
-    0.17 mA before.
+    lag at 1 MHz fell from 9.5° to 5.9° at tt (an AC run of bias and vtoi with four ring headers
+    and footers as the load). vtoi now draws about 1.7 mA (3.0 mW at tt) against 0.17 mA before.
 
     ``vtoi_startup.sp`` gives vpg and vng within 0.5 mV of their DC values 1.24, 1.85 and 0.85 µs
     after en at tt, ss and ff, with the bypass opening at 2.46, 3.51 and 1.77 µs and a step of at
