@@ -247,6 +247,7 @@ def blocks(arguments):
     fastest = curves[2][0]
     # the ring's start from its snapshot: the first phase-0 edge after release at time 0
     bench.ring_startup = bench.first_edge["gain_1"]
+    print(f"ring_startup_ns = {bench.ring_startup * 1e9:.3f}")
 
     # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
     others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
@@ -261,11 +262,11 @@ def blocks(arguments):
     # pump, filter, phase detector, divider, bias and preset
     jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
     jobs += [("benches/decks/lpf_ac.sp", "lpf_ac", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
-             ("benches/decks/cp_preset.sp", "cp_preset", {}),
+             ("benches/decks/vtoi_startup.sp", "vtoi_startup", {}), ("benches/decks/cp_preset.sp", "cp_preset", {}),
              ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
     results = bench.many(jobs)
-    pump, (lpf, bias, preset, pfd), dividers = results[:3], results[3:7], results[7:]
+    pump, (lpf, bias, vtoi, preset, pfd), dividers = results[:3], results[3:8], results[8:]
     icp = (pump[1]["iup_ua"] + pump[1]["idn_ua"]) / 2 * 1e-6
     print(f"pump_up_ua = {pump[1]['iup_ua']:.3f}")
     print(f"pump_down_ua = {pump[1]['idn_ua']:.3f}")
@@ -275,6 +276,8 @@ def blocks(arguments):
     print(f"lpf_c1_pf = {lpf['lpf_c1_pf']:.3f}")
     print(f"lpf_c2_pf = {lpf['lpf_c2_pf']:.3f}")
     print(f"bias_startup_ns = {bias['bias_startup_ns']:.2f}")
+    print(f"vtoi_settle_ns = {vtoi['vtoi_settle_ns']:.2f}")
+    print(f"vtoi_bypass_off_ns = {vtoi['bypass_off_ns']:.2f}")
     print(f"preset_settle_ns = {preset['preset_settle_ns']:.2f}")
     wide = pfd_thresholds(pfd)
     for name, value in wide.items():
@@ -309,6 +312,7 @@ def blocks(arguments):
 
     band_fields = {f"b{index}": value for index, value in enumerate(bits(MIDDLE_CODE))}
     middle_fit = measure.fit_tuning(points, [curve[MIDDLE_CODE] for curve in curves], vmid)
+    print(f"kvco2_band{MIDDLE_CODE}_per_v2 = {middle_fit[2]:.4f}")
     nominal = {"icp": icp, "r": r, "c1": c1, "c2": c2, "kvco_hz_per_v": middle_fit[1] * 14 * FREF, "n": 14}
     noise = noise_budget.estimate(context, band_fields, nominal, ring_hz=curves[1][MIDDLE_CODE],
                                   pump_on=wide["reset_pulse_ps"] * 1e-12)
@@ -319,7 +323,9 @@ def blocks(arguments):
     # cold start with the band search, from this run's figures; the bank is 1/f linear in the code
     table = measure.bank_table({code: curves[1][code] for code in ends}, max(CODES))
     drift_per_c = (drift[max(drift)] - drift[min(drift)]) / centre / (max(drift) - min(drift))
-    settling = {"ring_startup_s": bench.ring_startup, "bias_startup_s": bias["bias_startup_ns"] * 1e-9,
+    # the ring's current is ready once vtoi has settled behind the bias block
+    references = max(bias["bias_startup_ns"], vtoi["vtoi_settle_ns"]) * 1e-9
+    settling = {"ring_startup_s": bench.ring_startup, "bias_startup_s": references,
                 "preset_settle_s": preset["preset_settle_ns"] * 1e-9}
     parameters = model_parameters(context, vmid, table, middle_fit, pump[1], lpf, wide, settling, drift_per_c)
     cold = cold_starts(bench, parameters)

@@ -21,14 +21,17 @@ def crossing(corner):
     vmid = bench.vmid["start_fast"]
     print(f"{corner}: vmid_v = {vmid:.4f}")
     jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": f"{vctrl:.4f}"}) for vctrl in (WINDOW[0], vmid, WINDOW[1])]
-    jobs += [("benches/decks/bias_startup.sp", "bias_startup", {}), ("benches/decks/cp_preset.sp", "cp_preset", {}),
+    jobs += [("benches/decks/bias_startup.sp", "bias_startup", {}), ("benches/decks/vtoi_startup.sp", "vtoi_startup", {}),
+             ("benches/decks/cp_preset.sp", "cp_preset", {}),
              ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields()), ("benches/decks/lpf_ac.sp", "lpf_ac", {})]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fast_first[0]:.6g}", "ratio": ratio}) for ratio in (0, 4)]
     results = bench.many(jobs)
-    pump, (bias, preset, pfd, lpf), dividers = results[:3], results[3:7], results[7:]
+    pump, (bias, vtoi, preset, pfd, lpf), dividers = results[:3], results[3:8], results[8:]
     print(f"{corner}: pump_ua = {pump[1]['iup_ua']:.2f} {pump[1]['idn_ua']:.2f}")
     print(f"{corner}: pump_mismatch_pct = {max(abs(result['mismatch_pct']) for result in pump):.2f}")
     print(f"{corner}: bias_startup_ns = {bias['bias_startup_ns']:.1f}")
+    print(f"{corner}: vtoi_settle_ns = {vtoi['vtoi_settle_ns']:.1f}")
+    print(f"{corner}: vtoi_bypass_off_ns = {vtoi['bypass_off_ns']:.1f}")
     print(f"{corner}: preset_settle_ns = {preset['preset_settle_ns']:.1f}")
     for name, value in pfd_thresholds(pfd).items():
         print(f"{corner}: {name} = {value:.1f}")

@@ -9,11 +9,15 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from run import ModelAssertion, ModelError, compile_model, run_model  # noqa: E402
+
+import measure  # noqa: E402
+from characterise import model_parameters  # noqa: E402
 
 CORNERS_FILE = ROOT / "tests" / "cases" / "model_corners.json"
 FREF = 50e6
@@ -24,74 +28,23 @@ LOCK_TOLERANCE_PPM = 1000.0
 REF_CLEAR_LIMIT_NS = 200.0
 STATES = {"OFF": 0, "BIAS": 1, "PRESET": 2, "SEARCH": 3, "ACQUIRE": 4, "LOCK": 5, "FAIL": 6}
 
-BENCH = {
-    "fref_hz": FREF,
-    "pclk_hz": 100e6,
-    "reset_s": 50e-9,
-    "limit_s": 40e-6,
-    "hold_s": 1.5e-6,
-    "monitor_share": 0.5,
-}
-
 
 def corner_parameters(corner, path=CORNERS_FILE):
-    """The model's parameters at a corner, from the first loop's figures and the plan's bank.
-
-    The tuning curve is f = f_band (1 + k1 dv + k2 dv^2) with k1 the measured Kvco/f at vmid and
-    k2 set so that Kvco/f falls to its measured least at the top of the window. Band 0 (bank empty)
-    and the first loop's slowest band come from the range ends through that curve. The 5-bit bank
-    keeps f = f0 / (1 + a code) with the first loop's capacitance a code scaled by one factor at
-    every corner, chosen so that code 31 at vmid is the plan's slowest band at ff."""
-    data = json.loads(Path(path).read_text())
-    plan = data["plan"]
-    vmid = plan["vmid_v"]
-    top = plan["window_high_v"] - vmid
-    bottom = plan["window_low_v"] - vmid
-
-    def curve(figures):
-        k1, least = figures["kvco_per_v"], figures["kvco_least_per_v"]
-        k2 = (least * (1 + k1 * top) - k1) / (2 * top - least * top * top)
-        return k1, k2
-
-    def bank(figures):
-        k1, k2 = curve(figures)
-        fastest = figures["range_high_mhz"] * 1e6 / (1 + k1 * top + k2 * top * top)
-        slowest = figures["range_low_mhz"] * 1e6 / (1 + k1 * bottom + k2 * bottom * bottom)
-        return fastest, (fastest / slowest - 1) / 15
-
-    fastest_ff, step_ff = bank(data["corners"]["ff"])
-    scale = (fastest_ff / (plan["slowest_band_ff_mhz"] * 1e6) - 1) / 31 / step_ff
-
-    figures = data["corners"][corner]
-    k1, k2 = curve(figures)
-    fastest, step = bank(figures)
-    parameters = dict(BENCH)
-    parameters |= {f"band{code}_hz": fastest / (1 + step * scale * code) for code in range(32)}
-    parameters |= {
-        "kvco1_per_v": k1,
-        "kvco2_per_v2": k2,
-        "vdd_v": figures["vdd_v"],
-        "vmid_v": vmid,
-        "temp_c": figures["temp_c"],
-        "band_temp_c": figures["temp_c"],
-        # the sign of the drift was not recorded; the ring is taken to slow when hot
-        "drift_per_c": -figures["drift_pct"] / 100 / 165,
-        "ring_startup_s": figures["ring_startup_ns"] * 1e-9,
-        "bias_startup_s": figures["bias_startup_ns"] * 1e-9,
-        "preset_settle_s": figures["preset_settle_ns"] * 1e-9,
-        "icp_up_a": figures["icp_ua"] * 1e-6,
-        "icp_dn_a": figures["icp_ua"] * 1e-6,
-        "reset_pulse_s": figures["reset_pulse_ps"] * 1e-12,
-        "wide_late_s": figures["wide_late_ps"] * 1e-12,
-        "wide_early_s": figures["wide_early_ps"] * 1e-12,
-        "r_ohm": plan["r_ohm"],
-        "c1_f": plan["c1_f"],
-        "c2_f": plan["c2_f"],
-        # the pump is taken to stop at the ends of the plan's vctrl window
-        "pump_vmin_v": plan["window_low_v"],
-        "pump_vmax_v": plan["window_high_v"],
-    }
-    return parameters
+    """The model's parameters at a corner, built from that corner's blocks figures as the blocks
+    bench builds them: the bank from bands 0, 16 and 31 at vmid, the tuning curve of band 16."""
+    figures = json.loads(Path(path).read_text())["corners"][corner]
+    context = SimpleNamespace(vdd=figures["vdd_v"], temp=figures["temp_c"])
+    middle = figures["band16_mid_mhz"] * 1e6
+    table = measure.bank_table({0: figures["band0_mid_mhz"] * 1e6, 16: middle, 31: figures["band31_mid_mhz"] * 1e6}, 31)
+    fit = (middle, figures["kvco_over_f_band16_per_v"], figures["kvco2_band16_per_v2"])
+    pump = {"iup_ua": figures["pump_up_ua"], "idn_ua": figures["pump_down_ua"]}
+    lpf = {name: figures[name] for name in ("lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf")}
+    pfd = {name: figures[name] for name in ("reset_pulse_ps", "wide_late_threshold_ps", "wide_early_threshold_ps")}
+    settling = {"ring_startup_s": figures["ring_startup_ns"] * 1e-9,
+                "bias_startup_s": max(figures["bias_startup_ns"], figures["vtoi_settle_ns"]) * 1e-9,
+                "preset_settle_s": figures["preset_settle_ns"] * 1e-9}
+    drift_per_c = (figures["drift_125c_pct"] - figures["drift_m40c_pct"]) / 100 / 165
+    return model_parameters(context, figures["vmid_v"], table, fit, pump, lpf, pfd, settling, drift_per_c)
 
 
 def bands(parameters):
