@@ -110,33 +110,63 @@ def test_phase_step_starts_with_the_requested_error_of_either_sign(tmp_path):
 
 # corner parameters
 
-def test_corner_curve_meets_the_first_loop_figures():
-    for corner, high, least in (("tt", 1226e6, 0.375), ("ss", 994e6, 0.320), ("ff", 1602e6, 0.417)):
-        parameters = logic.corner_parameters(corner)
-        k1, k2 = parameters["kvco1_per_v"], parameters["kvco2_per_v2"]
-        top = 1.20 - parameters["vmid_v"]
-        gain = 1 + k1 * top + k2 * top * top
-        assert parameters["band0_hz"] * gain == pytest.approx(high, rel=1e-9)
-        assert (k1 + 2 * k2 * top) / gain == pytest.approx(least, rel=1e-9)
-        assert k2 < 0
+KNOWN = {
+    "vdd_v": 1.71, "temp_c": 125, "vmid_v": 0.81,
+    "band0_mid_mhz": 1000.0, "band16_mid_mhz": 1000 / 1.8, "band31_mid_mhz": 1000 / 2.55,
+    "kvco_over_f_band16_per_v": 0.55, "kvco2_band16_per_v2": -0.1,
+    "drift_m40c_pct": 2.0, "drift_125c_pct": -1.3,
+    "pump_up_ua": 19.0, "pump_down_ua": 19.5, "lpf_r_kohm": 12.0, "lpf_c1_pf": 90.0, "lpf_c2_pf": 2.5,
+    "reset_pulse_ps": 500.0, "wide_late_threshold_ps": 450.0, "wide_early_threshold_ps": 425.0,
+    "bias_startup_ns": 300.0, "vtoi_settle_ns": 1500.0, "preset_settle_ns": 250.0, "ring_startup_ns": 0.5,
+}
 
 
-def test_corner_bank_is_monotonic_with_small_steps_and_reaches_580_mhz_at_ff():
+def known_file(tmp_path, **changes):
+    path = tmp_path / "corners.json"
+    path.write_text(json.dumps({"source": "test", "corners": {"ss": KNOWN | changes}}))
+    return path
+
+
+def test_corner_parameters_from_known_figures(tmp_path):
+    parameters = logic.corner_parameters("ss", known_file(tmp_path))
+    # 1/f linear in the code: every band of the table lies on that line
+    for code in (0, 7, 16, 31):
+        assert parameters[f"band{code}_hz"] == pytest.approx(1e9 / (1 + 0.05 * code), rel=1e-9)
+    assert parameters["kvco1_per_v"] == 0.55 and parameters["kvco2_per_v2"] == -0.1
+    assert parameters["vmid_v"] == 0.81 and parameters["vdd_v"] == 1.71 and parameters["temp_c"] == 125
+    assert parameters["drift_per_c"] == pytest.approx(-2e-4)
+    assert parameters["icp_up_a"] == pytest.approx(19.0e-6) and parameters["icp_dn_a"] == pytest.approx(19.5e-6)
+    assert parameters["r_ohm"] == pytest.approx(12e3) and parameters["c1_f"] == pytest.approx(90e-12)
+    assert parameters["wide_late_s"] == pytest.approx(450e-12) and parameters["wide_early_s"] == pytest.approx(425e-12)
+    assert parameters["reset_pulse_s"] == pytest.approx(500e-12)
+
+
+def test_corner_references_take_the_later_of_bias_and_vtoi(tmp_path):
+    later_vtoi = logic.corner_parameters("ss", known_file(tmp_path))
+    assert later_vtoi["bias_startup_s"] == pytest.approx(1.5e-6)
+    later_bias = logic.corner_parameters("ss", known_file(tmp_path, bias_startup_ns=1600.0, vtoi_settle_ns=900.0))
+    assert later_bias["bias_startup_s"] == pytest.approx(1.6e-6)
+
+
+def test_corner_bank_is_monotonic_with_small_steps():
     for corner in ("tt", "ss", "ff"):
         bands = logic.bands(logic.corner_parameters(corner))
         steps = [faster / slower - 1 for faster, slower in zip(bands, bands[1:])]
         assert all(0 < step <= 0.10 for step in steps)
-    assert logic.bands(logic.corner_parameters("ff"))[31] == pytest.approx(580e6, rel=1e-9)
-    assert logic.corner_parameters("ss")["icp_up_a"] == pytest.approx(16e-6)
 
 
 def test_corner_file_with_a_missing_figure_fails(tmp_path):
-    data = json.loads(logic.CORNERS_FILE.read_text())
-    del data["corners"]["ff"]["range_high_mhz"]
+    figures = dict(KNOWN)
+    del figures["band31_mid_mhz"]
     path = tmp_path / "corners.json"
-    path.write_text(json.dumps(data))
+    path.write_text(json.dumps({"corners": {"ss": figures}}))
     with pytest.raises(KeyError):
-        logic.corner_parameters("tt", path)
+        logic.corner_parameters("ss", path)
+
+
+def test_corner_file_with_a_garbled_figure_fails(tmp_path):
+    with pytest.raises((TypeError, ValueError)):
+        logic.corner_parameters("ss", known_file(tmp_path, band16_mid_mhz="fast"))
 
 
 # judging the band
