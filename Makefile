@@ -33,7 +33,7 @@ checks: netlists
 	python3 benches/characterise.py deck benches/decks/cp_charge.sp VCTRL=0.85 MISMATCH=0
 	python3 benches/characterise.py deck benches/decks/cp_mismatch.sp MISMATCH=0
 	python3 benches/characterise.py deck benches/decks/bias_dc.sp
-	python3 benches/characterise.py deck benches/decks/vtoi_startup.sp
+	python3 benches/characterise.py deck benches/decks/vtoi_startup.sp TEMPLINE=
 
 RTL := $(sort $(wildcard rtl/*.sv))
 MODEL := model/parameters.sv $(RTL) $(addprefix model/,bias.sv ring.sv divider.sv pfd.sv pump_filter.sv monitor.sv laoquad_model.sv)

@@ -21,7 +21,7 @@ def crossing(corner):
     vmid = bench.vmid["start_fast"]
     print(f"{corner}: vmid_v = {vmid:.4f}")
     jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": f"{vctrl:.4f}"}) for vctrl in (WINDOW[0], vmid, WINDOW[1])]
-    jobs += [("benches/decks/bias_startup.sp", "bias_startup", {}), ("benches/decks/vtoi_startup.sp", "vtoi_startup", {}),
+    jobs += [("benches/decks/bias_startup.sp", "bias_startup", {}), ("benches/decks/vtoi_startup.sp", "vtoi_startup", {"templine": ""}),
              ("benches/decks/cp_preset.sp", "cp_preset", {}),
              ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields()), ("benches/decks/lpf_ac.sp", "lpf_ac", {})]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fast_first[0]:.6g}", "ratio": ratio}) for ratio in (0, 4)]

@@ -184,18 +184,18 @@ C {devices/lab_pin.sym} 1800 750 0 0 {name=l108 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 1800 810 0 0 {name=l109 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {softens the turn-on of mn13, same poly as r3} 1840 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MN15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 1040 0 0 {name=MN15 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1010 0 0 {name=l119 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 580 1040 0 0 {name=l120 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l120 sig_type=std_logic lab=shunt}
 C {devices/lab_pin.sym} 620 1070 0 0 {name=l121 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 620 1040 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {shorts r1 while en is low and during start-up} 640 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MN16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts r1 while en is low and during start-up, native for its low junction leakage at 125 c} 640 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 1040 0 0 {name=MN16 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 1010 0 0 {name=l123 sig_type=std_logic lab=ntail}
-C {devices/lab_pin.sym} 880 1040 0 0 {name=l124 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l124 sig_type=std_logic lab=shunt}
 C {devices/lab_pin.sym} 920 1070 0 0 {name=l125 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 920 1040 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {shorts r2 likewise} 940 980 0 0 0.2 0.2 {}
+T {shorts r2 likewise, native because a standard switch hardly conducts at ngate's 0.8 v at ss and -40 c} 940 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R5 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1010 0 0 {name=l127 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l128 sig_type=std_logic lab=timer}
@@ -223,3 +223,39 @@ C {devices/lab_pin.sym} -20 1300 0 0 {name=l141 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l142 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l143 sig_type=std_logic lab=vss}
 T {bypass off once the timer passes mid-rail} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MP12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l144 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l145 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l146 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l147 sig_type=std_logic lab=vdd}
+T {squares the slow bypass edge} 340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MN19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l148 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l149 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l151 sig_type=std_logic lab=vss}
+T {minimum inverter} 640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=MP13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1270 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l153 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 920 1330 0 0 {name=l154 sig_type=std_logic lab=shunt}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l155 sig_type=std_logic lab=vdd}
+T {drives both switches} 940 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MN20 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l156 sig_type=std_logic lab=shunt}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l157 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l159 sig_type=std_logic lab=vss}
+T {minimum inverter} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 1300 0 0 {name=MN21 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1270 0 0 {name=l160 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 1480 1300 0 0 {name=l161 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 1520 1330 0 0 {name=l162 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 1520 1300 0 0 {name=l163 sig_type=std_logic lab=vss}
+T {dummy, half of mn16: takes back its charge from ngate as it opens} 1540 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1800 1300 0 0 {name=MN22 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1270 0 0 {name=l164 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l165 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 1820 1330 0 0 {name=l166 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1820 1300 0 0 {name=l167 sig_type=std_logic lab=vss}
+T {dummy, half of mn15, for pgate} 1840 1240 0 0 0.2 0.2 {}

@@ -2,6 +2,7 @@ vtoi start-up from en with the bias, through the gate filters' bypass
 .include "$HEADER"
 .include "$NETLIST"
 .include "$STANDARD"
+$TEMPLINE
 * xmu below 0.5 damps the ringing of the kit's body-resistor nodes under trap
 .option method=trap xmu=0.45
 
