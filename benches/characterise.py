@@ -259,14 +259,21 @@ def blocks(arguments):
         print(f"drift_{'m' if temp < 0 else ''}{abs(round(temp))}c_pct = {100 * (drift[temp] / centre - 1):.2f}")
     print(f"drift_pct = {100 * max(abs(value / centre - 1) for value in drift.values()):.2f}")
 
-    # pump, filter, phase detector, divider, bias and preset
+    # pump, filter, phase detector, divider, bias and preset; the phase detector and vtoi's start-up
+    # also at the temperature ends that the corner does not run at
+    temperature_ends = [temp for temp in (min(TEMPERATURES), max(TEMPERATURES)) if abs(temp - context.temp) > 1]
     jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
     jobs += [("benches/decks/lpf_ac.sp", "lpf_ac", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
-             ("benches/decks/vtoi_startup.sp", "vtoi_startup", {}), ("benches/decks/cp_preset.sp", "cp_preset", {}),
+             ("benches/decks/vtoi_startup.sp", "vtoi_startup", {"templine": ""}), ("benches/decks/cp_preset.sp", "cp_preset", {}),
              ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
+    for temp in temperature_ends:
+        jobs += [("benches/decks/pfd_skew_steps.sp", f"pfd_skews_{temperature_label(temp)}", pfd_fields(temp)),
+                 ("benches/decks/vtoi_startup.sp", f"vtoi_startup_{temperature_label(temp)}", {"templine": f".temp {temp}"})]
     results = bench.many(jobs)
-    pump, (lpf, bias, vtoi, preset, pfd), dividers = results[:3], results[3:8], results[8:]
+    pump, (lpf, bias, vtoi, preset, pfd) = results[:3], results[3:8]
+    dividers, at_ends = results[8:8 + len(RATIOS)], results[8 + len(RATIOS):]
+    pfd_ends, vtoi_ends = at_ends[0::2], at_ends[1::2]
     icp = (pump[1]["iup_ua"] + pump[1]["idn_ua"]) / 2 * 1e-6
     print(f"pump_up_ua = {pump[1]['iup_ua']:.3f}")
     print(f"pump_down_ua = {pump[1]['idn_ua']:.3f}")
@@ -278,6 +285,10 @@ def blocks(arguments):
     print(f"bias_startup_ns = {bias['bias_startup_ns']:.2f}")
     print(f"vtoi_settle_ns = {vtoi['vtoi_settle_ns']:.2f}")
     print(f"vtoi_bypass_off_ns = {vtoi['bypass_off_ns']:.2f}")
+    for temp, figures in zip(temperature_ends, vtoi_ends):
+        print(f"vtoi_settle_{temperature_label(temp)}_ns = {figures['vtoi_settle_ns']:.2f}")
+        print(f"vtoi_bypass_off_{temperature_label(temp)}_ns = {figures['bypass_off_ns']:.2f}")
+    print(f"vtoi_settle_max_ns = {max(figures['vtoi_settle_ns'] for figures in [vtoi, *vtoi_ends]):.2f}")
     print(f"preset_settle_ns = {preset['preset_settle_ns']:.2f}")
     wide = pfd_thresholds(pfd)
     for name, value in wide.items():
@@ -285,7 +296,7 @@ def blocks(arguments):
     thresholds = [wide["wide_late_threshold_ps"], wide["wide_early_threshold_ps"]]
     for temp, figures in zip(temperature_ends, pfd_ends):
         other = pfd_thresholds(figures)
-        label = f"{'m' if temp < 0 else ''}{abs(round(temp))}c"
+        label = temperature_label(temp)
         for side in ("late", "early"):
             print(f"wide_{side}_threshold_{label}_ps = {other[f'wide_{side}_threshold_ps']:.2f}")
             thresholds.append(other[f"wide_{side}_threshold_ps"])
@@ -366,6 +377,10 @@ def temperature_reach(table, fit, vmid, drift_per_c, temp):
             found[f"reach_n{ratio}_{'hot' if used > 0 else 'cold'}_v"] = vctrl
     found["reach_ok"] = int(all(REACH[0] <= value <= REACH[1] for value in found.values()))
     return found
+
+
+def temperature_label(temp):
+    return f"{'m' if temp < 0 else ''}{abs(round(temp))}c"
 
 
 def pfd_skews():
