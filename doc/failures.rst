@@ -321,6 +321,103 @@ Ring current noise from vtoi and the bias mirrors
     takes 10.27 µs and the bias start-up 280 ns. The tuning bench at tt still covers 304 to
     1321 MHz with 88 % overlap, and the bank bench at ss stays monotonic with steps of 1.6 to 7.1 %.
 
+Slow tail gate in vtoi's start-up at ss and −40 °C
+    At ss and −40 °C with high passives (``vtoi_startup.sp``, crossing ss_cold) vpg was still 10 mV
+    from its final value 1.92 µs after en, when the first band-search count starts. The bypass
+    opened at 2.84 µs, and a residue of 1.5 to 3 mV then decayed with the gate filters' time
+    constant of about 80 µs. At ss_passives_low vpg and vng settled in 1.84 µs and ended 0.70 mV
+    from the DC solution at 12 µs. In a 20 µs copy of the deck at ss_cold (schematic), iref and
+    pgate had settled by 1.2 µs, while ngate lagged ntail by 11 mV at 1 µs and still by 2.5 mV at
+    3 µs. The bypass switch MN16 was a standard NMOS 1 µm wide, and with its gate at 1.71 V it
+    barely conducts at ngate's 0.79 V under the body effect of the cold slow corner. ngate charged
+    through it with a time constant near 0.5 µs, and ntail, which supplies that charge, settled
+    with it.
+
+    MN15 and MN16 are now native devices (nfet_03v3_nvt, 0.5 µm long, MN16 2 µm wide). An lvt
+    switch 4 µm wide settled as fast, but at 125 °C its junction and off-state leakage put 190 µV
+    across R2 and moved vpg by 0.23 mV at tt, which the loop would see as drift. The native switches
+    put 21 µV across R2 and 14 µV across R1 at tt and 125 °C, less than the standard switches did
+    (35 µV each). Their off resistance stays above 600 MΩ against the 2.4 MΩ of R1 and R2 (operating
+    points of the deck with en high, schematic). The lvt switch moved ngate by about 0.1 mV as it
+    opened, so half-size native dummies with source and drain on ngate (MN21) and pgate (MN22) take
+    the switches' charge back. Two minimum inverters after the slow bypass inverter (MP12 and MN19,
+    MP13 and MN20) drive the switches and the dummies with fast, opposite edges, because a dummy
+    driven from the slow bypass edge itself switched about 50 ns after the switch and left a 0.13 mV
+    spike on vpg.
+
+    ``vtoi_startup.sp`` gives the following at every corner and crossing (schematic). The step is the
+    largest distance of vpg or vng from their final value after the bypass opens, and the DC error
+    is the distance of that final value from the DC solution.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Settled (ns)
+         - Bypass opens (ns)
+         - Step (mV)
+         - DC error (mV)
+       * - tt
+         - 922
+         - 2456
+         - 0.009
+         - 0.008
+       * - tt at −40 °C
+         - 829
+         - 2274
+         - 0.020
+         - 0.005
+       * - tt at 125 °C
+         - 1071
+         - 2806
+         - 0.023
+         - 0.032
+       * - ss
+         - 1229
+         - 3511
+         - 0.016
+         - 0.035
+       * - ss at −40 °C (ss_cold)
+         - 999
+         - 2838
+         - 0.020
+         - 0.004
+       * - ff
+         - 701
+         - 1767
+         - 0.015
+         - 0.005
+       * - ff at 125 °C
+         - 943
+         - 2164
+         - 0.028
+         - 0.029
+       * - ss_passives_low
+         - 1164
+         - 2083
+         - 0.037
+         - 0.006
+       * - ff_hot_low_supply
+         - 1036
+         - 2145
+         - 0.034
+         - 0.025
+       * - ff_passives_high
+         - 761
+         - 2976
+         - 0.019
+         - 0.007
+
+    The blocks bench runs the deck also at each corner's other temperature ends and prints
+    ``vtoi_settle_max_ns``, which row ``reference_settle`` holds under 1920 ns. It gave 1071 ns at tt
+    and 1229 ns at ss (schematic). At tt the jitter estimate is 15.38 ps at the gain end and 11.90 ps
+    at every N, the middle band at vmid runs at 545.28 MHz, Kvco/f lies between 0.526 and 0.606 per
+    volt, the drift is 0.82 % and the cold start takes 10.59 µs. At ss the figures are 19.73 and
+    15.45 ps, 404.35 MHz, 0.446 to 0.662 per volt, 1.79 % and 11.43 µs. The same bench with the
+    previous vtoi gave 15.33 ps, 545.27 MHz, 0.527 to 0.606 per volt, 0.80 % and 10.61 µs at tt,
+    and 404.45 MHz with a drift of 1.80 % at ss, where it then stopped at the failing start-up at
+    −40 °C. The bands and the drift moved with the lower leakage of the native switches at 125 °C.
+
 xhigh_po makes no noise in ``.noise``
     The body of the kit's xhigh_po is a resistor whose value depends on its own voltage, and ngspice
     gives such an element no thermal noise, so only its two heads are counted. In a ``.noise`` run of
