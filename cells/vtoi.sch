@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 920 1010 0 0 {name=l123 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l124 sig_type=std_logic lab=shunt}
 C {devices/lab_pin.sym} 920 1070 0 0 {name=l125 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 920 1040 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {shorts r2 likewise, native because a standard switch hardly conducts at ngate's 0.8 v at ss and -40 c} 940 980 0 0 0.2 0.2 {}
+T {shorts r2 likewise, native and 2 um wide because a standard switch hardly conducts at ngate's 0.8 v at ss and -40 c} 940 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R5 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1010 0 0 {name=l127 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l128 sig_type=std_logic lab=timer}
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 1520 1270 0 0 {name=l160 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l161 sig_type=std_logic lab=bypassb}
 C {devices/lab_pin.sym} 1520 1330 0 0 {name=l162 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1520 1300 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {dummy, half of mn16: takes back its charge from ngate as it opens} 1540 1240 0 0 0.2 0.2 {}
+T {dummy, half of mn16, takes back its charge from ngate as it opens} 1540 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1800 1300 0 0 {name=MN22 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1270 0 0 {name=l164 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l165 sig_type=std_logic lab=bypassb}
