@@ -247,15 +247,3 @@ C {devices/lab_pin.sym} 1180 1300 0 0 {name=l157 sig_type=std_logic lab=bypassb}
 C {devices/lab_pin.sym} 1220 1330 0 0 {name=l158 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l159 sig_type=std_logic lab=vss}
 T {minimum inverter} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 1300 0 0 {name=MN21 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1270 0 0 {name=l160 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1480 1300 0 0 {name=l161 sig_type=std_logic lab=bypassb}
-C {devices/lab_pin.sym} 1520 1330 0 0 {name=l162 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1520 1300 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {dummy, half of mn16, takes back its charge from ngate as it opens} 1540 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1800 1300 0 0 {name=MN22 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1270 0 0 {name=l164 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1780 1300 0 0 {name=l165 sig_type=std_logic lab=bypassb}
-C {devices/lab_pin.sym} 1820 1330 0 0 {name=l166 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1820 1300 0 0 {name=l167 sig_type=std_logic lab=vss}
-T {dummy, half of mn15, for pgate} 1840 1240 0 0 0.2 0.2 {}

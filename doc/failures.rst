@@ -659,3 +659,15 @@ Lock window wide at ss and cold
          - 494
 
     ``wide`` stays low at zero skew and sets monotonically with skew in every run.
+
+Charge dummies with nan noise at ff
+    The half-size native dummies on ngate and pgate (source and drain on the gate node) stopped the
+    blocks bench at ff: the kit's nfet_03v3_nvt model gave their drain noise as nan at zero drain
+    voltage, and the noise budget refuses a raw file with a nan. The dummies were removed. The
+    step on vpg and vng when the bypass opens is now 0.20 to 0.26 mV, which the filters hold and
+    decay over tens of µs, against 0.04 mV with the dummies, and ``vtoi_startup.sp`` still finds
+    vpg and vng within 0.5 mV of their DC values by 1.19 µs at ss, the slowest case (tt 0.89 µs,
+    ff 0.68 µs, ss_cold 0.98 µs, ss_passives_low 1.13 µs, ff_hot_low_supply 1.00 µs,
+    ff_passives_high 0.74 µs, schematic). The shift of 0.26 mV is estimated to move the ring by a
+    few tenths of a percent at most, far below the search's 3 % count resolution; it was not
+    simulated on the ring.

@@ -25,11 +25,11 @@ resistor and current ratios and on fref, not on the band, N, VDD or the absolute
 | block | cell | contents |
 |---|---|---|
 | ring | `cells/ring.sch` | four pseudo-differential current-starved stages, assist inverters, 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
-| vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid) |
-| bias | `cells/bias.sch` | k·VDD/R reference with start-up and a zero-TC resistor, Icp, I0 and vmid |
+| vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid); I0's mirror gates filtered near 3 kHz and bypassed during start-up |
+| bias | `cells/bias.sch` | k·VDD/R reference with start-up, its resistor 63 % generic_po and 37 % high_po for a flat ring frequency over temperature; Icp, I0 and vmid (9/19 of VDD) |
 | cp | `cells/cp.sch` | current-steering pump with a replica amplifier and a preset path from vmid |
 | lpf | `cells/lpf.sch` | 11 kΩ poly resistor, 86 pF and 2.4 pF MIM capacitors |
-| pfd | `cells/pfd.sch` | tri-state PFD of kit flip-flops with a reset delay, `wide` flag from up XOR dn |
+| pfd | `cells/pfd.sch` | tri-state PFD of kit flip-flops with a reset delay, `wide` flag from the up/down pulse width against an RC sensed by an lvt inverter |
 | div | `cells/div.sch` | TSPC ÷2/3 prescaler, program and swallow counters, N = 12 to 16 |
 | pbuf | `cells/pbuf.sch` | phase buffer, main output into 100 fF and an auxiliary output |
 | divdummy, monload | `cells/divdummy.sch`, `cells/monload.sch` | the divider's input load and the monitor's future input load, on every auxiliary output |
@@ -103,7 +103,7 @@ on the four-bit ring (schematic, split settling run), before the bank grew to fi
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run signoff/laoquad.toml` |
 
-The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
+The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
 and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
