@@ -114,10 +114,12 @@ the PFD and the phase buffers are not in the budget.
 Results
 -------
 
-Every corner ran band 8 at vmid with the nominal loop (Icp 20 µA, Kvco 400 MHz/V at N = 14,
-R 11 kΩ, C1 86 pF, C2 2.4 pF) and a pump on-time of 0.5 ns, so only the oscillator's part follows the
-corner. The blocks bench passes the corner's own loop figures. The tt run was given the ring's
-frequency, and the ss and ff runs measured it in a short run of their own.
+The blocks bench runs the budget at each corner in the middle band (code 16) at vmid, with that
+corner's own pump current, filter, Kvco and reset pulse. The figures below come from
+``signoff sim signoff/laoquad.toml blocks --corner C`` on the schematic of the design as committed
+with this page, after vtoi's gate filters and mirror currents were changed for noise
+(``doc/failures.rst``, "Ring current noise from vtoi and the bias mirrors"). Every figure is an
+estimate.
 
 .. list-table:: Estimate by corner
    :header-rows: 1
@@ -127,41 +129,41 @@ frequency, and the ss and ff runs measured it in a short run of their own.
      - ss
      - ff
    * - ring frequency in the ISF runs (MHz)
-     - 636.7
-     - 469.2
-     - 926.1
+     - 544.6
+     - 403.4
+     - 752.5
    * - integrated jitter, every N from 12 to 16 (ps)
-     - 73.6
-     - 71.1
-     - 68.7
+     - 11.86
+     - 15.65
+     - 9.05
    * - integrated jitter at the gain end, ``jitter_ps`` (ps)
-     - 104.1
-     - 100.9
-     - 96.9
+     - 15.33
+     - 20.0
+     - 11.8
    * - L(1 MHz), ring, vtoi and bias, referred to 600 MHz (dBc/Hz)
-     - −78.4
-     - −79.0
-     - −78.7
+     - −93.0
+     - −91.2
+     - −94.8
    * - L(1 MHz), ring devices alone, referred to 600 MHz (dBc/Hz)
-     - −100.5
-     - −99.4
-     - −100.1
+     - −102.6
+     - −101.9
+     - −104.3
    * - 1/f³ corner of the oscillator (kHz)
-     - 31
-     - 18
-     - 53
+     - 2.2
+     - 1.3
+     - 3.6
    * - dF/dI of a header rail (MHz/µA)
-     - 0.201
-     - 0.198
-     - 0.202
+     - 0.103
+     - 0.103
+     - 0.090
    * - dF/dI of a footer rail (MHz/µA)
-     - −0.171
-     - −0.132
-     - −0.221
+     - −0.065
+     - −0.057
+     - −0.068
    * - CPU of the decks (s)
-     - 116
-     - 120
-     - 156
+     - 108
+     - 105
+     - 114
 
 .. list-table:: Jitter by source at the gain end (ps)
    :header-rows: 1
@@ -171,48 +173,49 @@ frequency, and the ss and ff runs measured it in a short run of their own.
      - ss
      - ff
    * - vtoi
-     - 93.8
-     - 89.9
-     - 87.7
-   * - bias
-     - 44.6
-     - 45.1
-     - 40.5
+     - 13.88
+     - 18.31
+     - 10.71
    * - ring inverters
-     - 5.4
-     - 6.8
-     - 5.9
+     - 4.57
+     - 5.41
+     - 3.38
+   * - bias
+     - 3.01
+     - 4.05
+     - 2.27
    * - ring starving devices
-     - 4.5
-     - 4.0
-     - 4.7
+     - 2.77
+     - 3.22
+     - 2.27
    * - filter resistor
-     - 1.9
-     - 2.2
-     - 1.7
+     - 1.97
+     - 2.58
+     - 1.55
    * - pump
-     - 1.2
-     - 1.2
-     - 1.2
+     - 1.02
+     - 1.49
+     - 0.75
    * - reference
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.19
+     - 0.18
+     - 0.20
 
-The sources add in power. The ring's current is a fixed multiple of the small currents in vtoi and
-the bias block, so their relative noise becomes the ring's relative frequency noise. At 1 MHz the
-largest terms are the thermal noise of vtoi's gate filter resistors R1 and R2, then the vpg mirror
-(MN7, MN8), the bias block's MN2 and MN4, and vtoi's MN4 and MP4. The flicker comes mostly from the
-bias block's MN2 and vtoi's MN9 and MN2. The ring's own devices stay near the −101 dBc/Hz budget.
+The sources add in power. The ring's current is a fixed multiple of the currents in vtoi and the
+bias block, so their relative noise becomes the ring's relative frequency noise. The gate filters
+(corner near 3 kHz) now remove the bias block's noise and their own resistors' above the loop
+bandwidth, and what is left of vtoi comes from the devices after the filters: the white noise of
+MN7, MN8, MN4 and MP4 and the flicker of MN9. The ring's own devices meet the −101 dBc/Hz budget at
+every corner. The row (12 ps) is met at ff and missed at tt and ss, and stays on the pending list.
 
-The ring's own figures carry the ISF's sampling. Two ff runs whose kicks landed at slightly
-different phases gave ring-inverter shares of 3.3 and 5.9 ps and ring-device L(1 MHz) of −102.1
-and −100.1 dBc/Hz, while the vtoi and bias shares moved by 3 %.
+The ring's own figures carry the ISF's sampling. Two ff runs of an earlier design whose kicks landed
+at slightly different phases gave ring-inverter shares of 3.3 and 5.9 ps, while the vtoi and bias
+shares moved by 3 %.
 
 .. image:: phase_noise.png
 
-The plot is drawn by ``python3 model/noise_budget.py --corner tt --ring-mhz 637 --plot
-doc/phase_noise.png``, from the table ``phase_noise.txt`` that the run leaves in its folder.
+The plot is drawn by ``noise_budget.plot`` from the table ``phase_noise.txt`` that the blocks run at
+tt leaves in its run folder.
 
 Interface
 ---------

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Phase noise and integrated jitter of the loop, an estimate (doc/phase_noise.rst).
 
-    python3 model/noise_budget.py --corner tt --ring-mhz 637 --plot doc/phase_noise.png
+    python3 model/noise_budget.py --corner tt --ring-mhz 545 --plot build/phase_noise.png
 """
 
 import argparse
@@ -655,8 +655,8 @@ def plot(table, png):
 def main():
     parser = argparse.ArgumentParser(description="phase noise and jitter estimate at one corner")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--band", type=int, default=8, help="band code of the ISF run")
-    parser.add_argument("--bits", type=int, default=4, help="band bits of the ring")
+    parser.add_argument("--band", type=int, default=16, help="band code of the ISF run")
+    parser.add_argument("--bits", type=int, default=5, help="band bits of the ring")
     parser.add_argument("--ring-mhz", type=float, help="the ring's frequency in the band at vmid, if known; it spaces the kicks")
     parser.add_argument("--icp", type=float, default=20e-6)
     parser.add_argument("--kvco", type=float, default=400e6, help="Hz/V at the ratio given")

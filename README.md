@@ -63,41 +63,63 @@ deck is too slow.
 Every figure here comes from the schematic (transistors with junction areas and estimated wire
 loads) or from the model, as its row says; nothing is drawn yet. The figures of record are those of
 the whole CI run (`.ci/run`, `signoff run signoff/laoquad.toml`), which prints every row at tt, ss
-and ff; its report is `build/signoff/laoquad/report.json`. The hand runs below were made on this
-design with `python3 benches/characterise.py BENCH --corner C` before that run.
+and ff into `build/signoff/laoquad/report.json`. The figures below are hand runs of single benches
+(`signoff sim signoff/laoquad.toml BENCH --corner C`) on the cells committed with this README,
+except where a row says otherwise.
 
-| figure | value | run, source |
-|---|---|---|
-| bands at vmid, code 0 / 31 | 1153 / 384 MHz tt, 940 / 289 MHz ss, 1432 / 529 MHz ff | ring design sweep, schematic |
-| largest band step at vmid | 7.1 % tt, 8.1 % ss, 5.9 % ff | ring design sweep, schematic |
-| bank steps at every carry, ss | monotonic, 1.6 to 6.9 %, weight error 2.7 % | `bank --corner ss`, schematic |
-| spacing error, worst of 20 samples | 8.37 ps (row 10 ps) | `signoff sim ... ring --corner tt`, schematic |
-| drift at band 8 and vmid, −40 to 125 °C | −2.1/+0.8 % tt, −3.9/+3.1 % ss, +2.0/−3.8 % ff | bias design runs, schematic |
-| pump offset, nominal over the window | −5.6 to 3.0 ps tt, −7.2 to 5.0 ps ss, −5.2 to 1.1 ps ff | `cp_offset.sp`, schematic |
-| pump offset under mismatch at ss, worst of 5 | 41.0 ps (row 80 ps) | `cp_offset.sp`, schematic |
-| split settling at ff, N = 12, 2 ns step | detector asserted 2.72 µs after the step, −3 ppm | `loop --corner ff`, behavioural ring with transistor pump, PFD, filter, vtoi, bias |
-| split settling at tt (four-bit ring) | detector asserted 2.66 µs, model 2.76 µs, model error 6.5 % | `loop --corner tt`, as above, and the model |
-| ten cycles at N = 16 started in lock, tt (four-bit ring) | 16 ring cycles every fb period, 10 of 10 corrections right, 7.69 mW | `loop --corner tt`, whole transistor IP |
-| bandwidth, peaking over every band and N, tt (four-bit ring) | 0.83 to 1.55 MHz, 1.49 dB | `blocks --corner tt`, model |
-| cold start at the worst N, ff | lock in under 15 µs | `blocks --corner ff`, model |
-| jitter, 10 kHz to 25 MHz, estimate | 11.9 ps at every N and 15.3 ps at the 0.65× gain end tt, 19.5 ps ss, 12.1 ps ff at the gain end (unmet, row 12 ps) | `signoff sim ... blocks --corner C`, noise budget, schematic |
-| logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | `python3 benches/logic.py` |
+| figure | tt | ss | ff | row | run, source |
+|---|---|---|---|---|---|
+| band 0 / 31 at vmid (MHz) | 1093 / 373 | 856 / 270 | 1409 / 530 | plan ≥ 830 at ss, ≤ 580 at ff | `blocks`, schematic |
+| range, lowest / highest over the bands (MHz) | 304 / 1321 | | | ≤ 600 / ≥ 800 | `tuning`, schematic |
+| band overlap, largest band step | 88.3 %, 5.9 % | | | ≥ 10 % | `tuning`, schematic |
+| reference spur | −73.2 dBc | | | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
+| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.53 to 0.61 | 0.45 to 0.66 | 0.49 to 0.64 | plan ≥ 0.50 | `blocks`, schematic |
+| drift at band 16 and vmid, −40 to 125 °C | 0.83 % | 1.80 % | 2.57 % | plan ≤ 4 % | `blocks`, schematic |
+| bandwidth over every band and N (MHz) | 1.21 to 1.41 | 0.93 to 1.42 | 1.23 to 1.60 | 0.7 to 2.5 | `blocks`, model |
+| peaking | 1.11 dB | 1.09 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
+| cold start to lock, worst N | 10.6 µs | 11.4 µs | 10.0 µs | ≤ 15 µs | `blocks`, model with the logic |
+| jitter, 10 kHz to 25 MHz, gain end | 15.3 ps | 20.0 ps | 11.8 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
+| `wide` thresholds at both temperature ends | 375 to 425 ps | 425 to 475 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
+| vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
+| split settling, N = 12, 2 ns step: detector asserted | 1.46 µs | 2.26 µs | 1.48 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi, bias |
+| the model on the same step: difference | 6.4 % | 7.9 % | 5.4 % | ≤ 20 % | `loop`, model against the split run |
+| static phase error (worst of offsets and settled error) | 5.6 ps | 47.9 ps (5 mismatch samples) | 8.1 ps | ≤ 80 ps | `loop`, schematic |
+| ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
+| power in lock at 800 MHz | 12.0 mW | 9.9 mW | 14.5 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
+| spacing error, worst of 20 samples | 8.37 ps | | | ≤ 10 ps | `ring`, schematic, run on an earlier vtoi |
+| logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | | | | `python3 benches/logic.py` |
 
-The jitter estimate is still led by the mirrors of vtoi after its gate filters (`doc/failures.rst`),
-so the row is on the pending list. The whole transistor settling run (`make loop`) was not run on this design.
+The `loop` runs at ss and ff were made on the cells before vtoi's start-up repair, which changes only
+the start-up path and not the DC solution that the loop starts from. Each bench prints its
+`cpu_minutes`. In these runs `tuning` took 10.3 CPU minutes at tt, `blocks` 7.6, 6.3 and 7.7, and
+`loop` 14.8, 13.8 and 15.2 at tt, ss and ff, within the caps of 12, 8 and 20.
+
+The last whole CI run on record, of an earlier commit (dd04bd3) on 8 cores, took 1955 s (32.6
+minutes) of wall time and 144 CPU minutes (8498 s user and 121 s system). It ended SIGNOFF FAIL,
+because `model_agreement` missed at ss (186 %, repaired since: `doc/failures.rst`, "Model and split
+settling disagreed at ss") beside the rows on the pending list.
+
+The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
+the row is on the pending list with its three attempts. vtoi now carries eight times its old
+current for noise, so the power at tt rose to 12.0 mW against the plan's 10 mW, and Kvco/f falls to
+0.45/V at ss at the window's end against the plan's 0.50/V; the bandwidth rows still hold. The
+crossings of supply, temperature and passives are in `doc/crossings.rst`.
+
+The whole transistor settling run (`make loop`) was started on this design at tt and stopped after
+about 90 CPU minutes without finishing, so it has no result here.
 
 ![ring tuning curves](doc/tuning.png)
 
 ![closed-loop settling](doc/lock.png)
 
-Both plots are drawn by `doc/plots.py` from the run folders of hand runs of `tuning` and `loop` at tt
-on the four-bit ring (schematic, split settling run), before the bank grew to five bits.
+Both plots are drawn by `doc/plots.py` from the run folders of the `tuning` and `loop` hand runs at
+tt in the table (schematic; the settling plot is the split run).
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 45 CPU minutes, outside CI |
+| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, over 90 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
@@ -117,7 +139,7 @@ and loop 20 CPU minutes a corner, and each bench prints its `cpu_minutes`.
 |---|---|---|
 | `tuning` | `benches/characterise.py tuning` | every band at the window's ends and at vmid from three stepped transients, range, overlap, band step, reference spur |
 | `bank` | `benches/characterise.py bank` | each bit's step at vmid, monotonic, in one transient |
-| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD, divider, bias and preset; the loop model, the noise budget and the model's cold start |
+| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset; the loop model, the noise budget and the model's cold start |
 | `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, offsets (under mismatch at ss), the model on the same step |
 | `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
 | `logic` | `benches/logic.py` | Icarus reset test and the self-checking cases around the model |
