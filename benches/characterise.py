@@ -3,11 +3,9 @@
 
 import argparse
 import math
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import measure
 from spice import ROOT, Context, SimulationError, vectors
@@ -255,9 +253,10 @@ def blocks(arguments):
     drift = {temp: run[MIDDLE_CODE] for temp, run in zip(others, drift_runs)}
     drift[context.temp] = curves[1][MIDDLE_CODE]
     centre = drift[min(drift, key=lambda temp: abs(temp - 27))]
-    for temp in sorted(drift):
-        print(f"drift_{'m' if temp < 0 else ''}{abs(round(temp))}c_pct = {100 * (drift[temp] / centre - 1):.2f}")
-    print(f"drift_pct = {100 * max(abs(value / centre - 1) for value in drift.values()):.2f}")
+    drift_pct = {temp: 100 * (drift[temp] / centre - 1) for temp in sorted(drift)}
+    for temp, value in drift_pct.items():
+        print(f"drift_{temperature_label(temp)}_pct = {value:.2f}")
+    print(f"drift_pct = {max(map(abs, drift_pct.values())):.2f}")
 
     # pump, filter, phase detector, divider, bias and preset; the phase detector and vtoi's start-up
     # also at the temperature ends that the corner does not run at
@@ -270,10 +269,12 @@ def blocks(arguments):
     for temp in temperature_ends:
         jobs += [("benches/decks/pfd_skew_steps.sp", f"pfd_skews_{temperature_label(temp)}", pfd_fields(temp)),
                  ("benches/decks/vtoi_startup.sp", f"vtoi_startup_{temperature_label(temp)}", {"templine": f".temp {temp}"})]
-    results = bench.many(jobs)
-    pump, (lpf, bias, vtoi, preset, pfd) = results[:3], results[3:8]
-    dividers, at_ends = results[8:8 + len(RATIOS)], results[8 + len(RATIOS):]
-    pfd_ends, vtoi_ends = at_ends[0::2], at_ends[1::2]
+    results = dict(zip((name for _, name, _ in jobs), bench.many(jobs)))
+    pump = [results[f"cp_v{vctrl:.2f}"] for vctrl in points]
+    lpf, bias, vtoi, preset, pfd = (results[name] for name in ("lpf_ac", "bias_startup", "vtoi_startup", "cp_preset", "pfd_skews"))
+    dividers = [results[f"div_r{ratio}"] for ratio in RATIOS]
+    pfd_ends = [results[f"pfd_skews_{temperature_label(temp)}"] for temp in temperature_ends]
+    vtoi_ends = [results[f"vtoi_startup_{temperature_label(temp)}"] for temp in temperature_ends]
     icp = (pump[1]["iup_ua"] + pump[1]["idn_ua"]) / 2 * 1e-6
     print(f"pump_up_ua = {pump[1]['iup_ua']:.3f}")
     print(f"pump_down_ua = {pump[1]['idn_ua']:.3f}")
@@ -333,11 +334,8 @@ def blocks(arguments):
 
     # cold start with the band search, from this run's figures; the bank is 1/f linear in the code
     table = measure.bank_table({code: curves[1][code] for code in ends}, max(CODES))
-    drift_per_c = (drift[max(drift)] - drift[min(drift)]) / centre / (max(drift) - min(drift))
-    # the ring's current is ready once vtoi has settled behind the bias block
-    references = max(bias["bias_startup_ns"], vtoi["vtoi_settle_ns"]) * 1e-9
-    settling = {"ring_startup_s": bench.ring_startup, "bias_startup_s": references,
-                "preset_settle_s": preset["preset_settle_ns"] * 1e-9}
+    settling = start_up(bench.ring_startup * 1e9, bias["bias_startup_ns"], vtoi["vtoi_settle_ns"], preset["preset_settle_ns"])
+    drift_per_c = drift_slope(drift_pct)
     parameters = model_parameters(context, vmid, table, middle_fit, pump[1], lpf, wide, settling, drift_per_c)
     cold = cold_starts(bench, parameters)
     for name, value in cold.items():
@@ -377,6 +375,21 @@ def temperature_reach(table, fit, vmid, drift_per_c, temp):
             found[f"reach_n{ratio}_{'hot' if used > 0 else 'cold'}_v"] = vctrl
     found["reach_ok"] = int(all(REACH[0] <= value <= REACH[1] for value in found.values()))
     return found
+
+
+def start_up(ring_ns, bias_ns, vtoi_ns, preset_ns):
+    """The model's start-up times in s from the blocks' figures in ns; the ring's current is
+    ready once vtoi has settled behind the bias block."""
+    return {"ring_startup_s": ring_ns * 1e-9, "bias_startup_s": max(bias_ns, vtoi_ns) * 1e-9,
+            "preset_settle_s": preset_ns * 1e-9}
+
+
+def drift_slope(drift_pct):
+    """Fractional frequency drift per degree between the temperature ends, from {temp: percent}."""
+    low, high = min(drift_pct), max(drift_pct)
+    if high - low < 1:
+        raise ValueError("drift needs two temperatures at least 1 degree apart")
+    return (drift_pct[high] - drift_pct[low]) / 100 / (high - low)
 
 
 def temperature_label(temp):
@@ -496,7 +509,7 @@ def transistor_settle(arguments):
     start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
     fields = control_fields(code, 0, vdd) | {"step": f"{1 / (50 * 12 * FREF):.3g}", "initial": f".ic {start_state}",
                                              "detectorlines": detector_lines(vdd)}
-    probes = "v(ref) v(xip.fb) v(xip.vctrl) v(lock)"
+    probes = "v(ref) v(xip.fb) v(vctrl) v(lock)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "settle", fields, "v(xip.fb)", SETTLE_PHASE_ERROR,
                               arguments.length * 1e-6, probes, release=1e-9)
     level = vdd / 2

@@ -4,7 +4,7 @@
 import sys
 
 import characterise
-from characterise import FREF, WINDOW, Bench, pfd_fields, pfd_thresholds, stepped
+from characterise import WINDOW, Bench, pfd_fields, pfd_thresholds, stepped
 from spice import CORNERS, SimulationError
 
 CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ff_passives_high", "ss_passives_low")

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from run import ModelAssertion, ModelError, compile_model, run_model  # noqa: E402
 
 import measure  # noqa: E402
-from characterise import model_parameters  # noqa: E402
+from characterise import drift_slope, model_parameters, start_up  # noqa: E402
 
 CORNERS_FILE = ROOT / "tests" / "cases" / "model_corners.json"
 FREF = 50e6
@@ -40,11 +40,10 @@ def corner_parameters(corner, path=CORNERS_FILE):
     pump = {"iup_ua": figures["pump_up_ua"], "idn_ua": figures["pump_down_ua"]}
     lpf = {name: figures[name] for name in ("lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf")}
     pfd = {name: figures[name] for name in ("reset_pulse_ps", "wide_late_threshold_ps", "wide_early_threshold_ps")}
-    settling = {"ring_startup_s": figures["ring_startup_ns"] * 1e-9,
-                "bias_startup_s": max(figures["bias_startup_ns"], figures["vtoi_settle_ns"]) * 1e-9,
-                "preset_settle_s": figures["preset_settle_ns"] * 1e-9}
-    drift_per_c = (figures["drift_125c_pct"] - figures["drift_m40c_pct"]) / 100 / 165
-    return model_parameters(context, figures["vmid_v"], table, fit, pump, lpf, pfd, settling, drift_per_c)
+    settling = start_up(figures["ring_startup_ns"], figures["bias_startup_ns"], figures["vtoi_settle_ns"],
+                        figures["preset_settle_ns"])
+    drift = drift_slope({-40: figures["drift_m40c_pct"], 125: figures["drift_125c_pct"]})
+    return model_parameters(context, figures["vmid_v"], table, fit, pump, lpf, pfd, settling, drift)
 
 
 def bands(parameters):

@@ -468,8 +468,8 @@ def settled_level(time, value, start):
     inside = time >= start
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"fewer than 2 samples after {start:g} s")
-    t, v = time[inside], value[inside]
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+    t = time[inside]
+    return float(np.trapezoid(value[inside], t) / (t[-1] - t[0]))
 
 
 def slot_frequencies(edges, starts, stops):

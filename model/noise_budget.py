@@ -385,7 +385,7 @@ def run_ring_noise(context, isf):
         weights.append(weight)
         commands += [f"alter vh_{node} dc={values[node]:.6f}" for node in held]
         commands += [f"alter vw_{node} dc={weight[node] * 1e-15:.6e}" for node in held]
-        commands += [f"noise v(out) vctrl dec 4 100 10g 1", f"setplot noise{2 * index + 1}", f"write noise_ring_{index}.raw"]
+        commands += ["noise v(out) vctrl dec 4 100 10g 1", f"setplot noise{2 * index + 1}", f"write noise_ring_{index}.raw"]
     for index in range(len(isf["points"])):
         (context.folder / f"noise_ring_{index}.raw").unlink(missing_ok=True)
     context.run("benches/decks/noise_ring.sp", "noise_ring", bands=isf["sources"], band_nodes=isf["nodes"], ring=isf["ring"],
