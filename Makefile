@@ -18,7 +18,7 @@ build/netlist/%.spice: cells/%.sch xschemrc
 build/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
-# the settling run on the whole transistor ip at tt, over 90 cpu minutes, outside CI
+# the settling run on the whole transistor ip at tt, about 115 cpu minutes, outside CI
 loop: netlists rtl
 	python3 benches/characterise.py settle --corner tt
 

@@ -34,7 +34,9 @@ WIDE_SKEWS_NS = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 2.0)
 SETTLE_PHASE_ERROR = 2e-9
 LOCK_TOLERANCE = 1e-3
 HOLD = 1e-6
-TAIL = 1.5e-6
+# the settled error's fit window: the tail follows the filter zero (R·C1 near 1 µs), and a fit
+# over less than about three of its time constants extrapolates it tens of ps away
+TAIL = 3e-6
 SETTLE_LENGTH = 5e-6
 OFFSET_SEEDS = 5
 LOCKED_OFFSET = 0.2e-9

@@ -230,8 +230,9 @@ found. Each repair went into the design or the benches, and the run that shows i
      - The whole transistor settling at tt would take about 40 CPU minutes once the detector must
        assert and hold.
      - serious
-     - Kept as ``make loop``, outside CI.
-     - ``make loop``, with its result in the README.
+     - Kept as ``make loop``, outside CI. It takes about 115 CPU minutes at tt, not 40.
+     - ``make loop`` at tt: lock asserted after 2.08 µs and held, 115.2 CPU minutes (schematic,
+       result in the README).
    * - 7
      - Three design decks drove the starving gates from ideal currents.
      - minor

@@ -671,3 +671,18 @@ Charge dummies with nan noise at ff
     ff_passives_high 0.74 µs, schematic). The shift of 0.26 mV is estimated to move the ring by a
     few tenths of a percent at most, far below the search's 3 % count resolution; it was not
     simulated on the ring.
+
+Settled phase error extrapolated 47 ps too far at ss
+    The CI run of e2c5e44 gave a static phase error of 58.5 ps at ss, from the split settling
+    run's tail fit, although the pump and PFD offset there is under 9 ps at nominal. The fit of
+    e = final + a·exp(−t/τ) took the last 1.5 µs of the 5 µs run, about 1.5 of the tail's time
+    constants (the filter zero, near 1 µs), and chose τ = 3.5 µs and a final value of −58 to −72 ps.
+    The same decks run to 12 µs by hand (split, schematic pump, PFD, filter, vtoi and bias with the
+    behavioural ring) settle to −10.4 ps at tt, −12.0 ps at ss and −6.6 ps at ff over their last
+    microsecond. The fit now takes the last 3 µs, which gives −9.6, −14.2 and −5.3 ps on the first
+    5 µs of those runs.
+
+Whole transistor settling run wrote no waveform
+    The first complete ``make loop`` run at tt simulated its 5 µs and then stopped at ``wrdata``
+    with "no such vector xip.vctrl": vctrl is a port of the IP, so the node is ``vctrl`` at the
+    top of the deck. The bench now probes ``v(vctrl)``, and the second run gave its result.

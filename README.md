@@ -63,16 +63,17 @@ deck is too slow.
 Every figure here comes from the schematic (transistors with junction areas and estimated wire
 loads) or from the model, as its row says; nothing is drawn yet. The figures of record are those of
 the whole CI run (`.ci/run`, `signoff run signoff/laoquad.toml`), which prints every row at tt, ss
-and ff into `build/signoff/laoquad/report.json`. The figures below are hand runs of single benches
-(`signoff sim signoff/laoquad.toml BENCH --corner C`) on the cells committed with this README,
-except where a row says otherwise.
+and ff into `build/signoff/laoquad/report.json`. The table gives the CI run of commit e2c5e44 on
+8 cores, whose cells, decks and benches are those of this README except for the settled error's fit
+window (below), unless a row names another run.
 
 | figure | tt | ss | ff | row | run, source |
 |---|---|---|---|---|---|
 | band 0 / 31 at vmid (MHz) | 1093 / 373 | 856 / 270 | 1409 / 530 | plan ≥ 830 at ss, ≤ 580 at ff | `blocks`, schematic |
-| range, lowest / highest over the bands (MHz) | 304 / 1321 | | | ≤ 600 / ≥ 800 | `tuning`, schematic |
-| band overlap, largest band step | 88.3 %, 5.9 % | | | ≥ 10 % | `tuning`, schematic |
-| reference spur | −73.2 dBc | | | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
+| range, lowest / highest over the bands (MHz) | 304 / 1321 | 223 / 1037 | 427 / 1687 | ≤ 600 / ≥ 800 | `tuning`, schematic |
+| band overlap, largest band step | 88.3 %, 5.9 % | 84.2 %, 7.1 % | 90.0 %, 5.4 % | ≥ 10 % | `tuning`, schematic |
+| bank step at a carry, monotonic | 5.9 %, yes | 7.1 %, yes | 5.4 %, yes | ≤ 10 % | `bank`, schematic |
+| reference spur | −73.2 dBc | −76.5 dBc | −69.5 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
 | Kvco/f across the window, bands 0, 16, 31 (/V) | 0.53 to 0.61 | 0.45 to 0.66 | 0.49 to 0.64 | plan ≥ 0.50 | `blocks`, schematic |
 | drift at band 16 and vmid, −40 to 125 °C | 0.83 % | 1.80 % | 2.57 % | plan ≤ 4 % | `blocks`, schematic |
 | bandwidth over every band and N (MHz) | 1.21 to 1.41 | 0.93 to 1.42 | 1.23 to 1.60 | 0.7 to 2.5 | `blocks`, model |
@@ -81,23 +82,28 @@ except where a row says otherwise.
 | jitter, 10 kHz to 25 MHz, gain end | 15.3 ps | 20.0 ps | 11.8 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 to 475 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
 | vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
-| split settling, N = 12, 2 ns step: detector asserted | 1.46 µs | 2.26 µs | 1.48 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi, bias |
+| split settling, N = 12, 2 ns step: detector asserted | 1.46 µs | 2.30 µs | 1.48 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 6.4 % | 7.9 % | 5.4 % | ≤ 20 % | `loop`, model against the split run |
-| static phase error (worst of offsets and settled error) | 5.6 ps | 47.9 ps (5 mismatch samples) | 8.1 ps | ≤ 80 ps | `loop`, schematic |
+| pump and PFD offset over the window, nominal | 5.6 ps | 8.6 ps | 3.3 ps | | `loop`, schematic |
+| offset under mismatch, worst of 5 samples | | 47.9 ps | | ≤ 50 ps (plan) | `loop`, schematic |
+| split settling, error over the last µs of a 12 µs run | −10.4 ps | −12.0 ps | −6.6 ps | | the `loop` split decks of e2c5e44 run to 12 µs by hand |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
 | power in lock at 800 MHz | 12.0 mW | 9.9 mW | 14.5 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
-| spacing error, worst of 20 samples | 8.37 ps | | | ≤ 10 ps | `ring`, schematic, run on an earlier vtoi |
-| logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | | | | `python3 benches/logic.py` |
+| spacing error, worst of 20 samples | 7.14 ps | | | ≤ 10 ps | `ring`, schematic |
+| logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 
-The `loop` runs at ss and ff were made on the cells before vtoi's start-up repair, which changes only
-the start-up path and not the DC solution that the loop starts from. Each bench prints its
-`cpu_minutes`. In these runs `tuning` took 10.3 CPU minutes at tt, `blocks` 7.6, 6.3 and 7.7, and
-`loop` 14.8, 13.8 and 15.2 at tt, ss and ff, within the caps of 12, 8 and 20.
+The static phase error row (≤ 80 ps, judged at ss) takes the worst of the offsets and the split
+run's settled error. In the e2c5e44 run it read 58.5 ps, because the settled error's tail fit took
+only the last 1.5 µs of the run and extrapolated 47 ps past where the run settles (−12.0 ps at ss in
+the 12 µs run); the fit now takes the last 3 µs (`doc/failures.rst`, "Settled phase error
+extrapolated 47 ps too far at ss"), so the row reads the 47.9 ps offset under mismatch.
 
-The last whole CI run on record, of an earlier commit (dd04bd3) on 8 cores, took 1955 s (32.6
-minutes) of wall time and 144 CPU minutes (8498 s user and 121 s system). It ended SIGNOFF FAIL,
-because `model_agreement` missed at ss (186 %, repaired since: `doc/failures.rst`, "Model and split
-settling disagreed at ss") beside the rows on the pending list.
+That CI run took 1911 s (31.8 minutes) of wall time and 134.7 CPU minutes (7973 s user and 111 s
+system), and ended SIGNOFF OPEN with every miss on the pending list. Each bench prints its
+`cpu_minutes`; in that run `tuning` took 10.4, 8.5 and 12.7 at tt, ss and ff, `bank` 0.7, 0.6 and
+1.0, `blocks` 8.3, 7.0 and 8.6, and `loop` 15.0, 15.9 and 16.4, against the plan's caps of 12, 8 and
+20. `tuning` at ff and `blocks` at tt and ff were over their caps by up to 0.7 CPU minutes with
+eight runs sharing the cores; `blocks` alone took 7.6 at tt in a hand run of this README's benches.
 
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
 the row is on the pending list with its three attempts. vtoi now carries eight times its old
@@ -105,21 +111,25 @@ current for noise, so the power at tt rose to 12.0 mW against the plan's 10 mW, 
 0.45/V at ss at the window's end against the plan's 0.50/V; the bandwidth rows still hold. The
 crossings of supply, temperature and passives are in `doc/crossings.rst`.
 
-The whole transistor settling run (`make loop`) was started on this design at tt and stopped after
-about 90 CPU minutes without finishing, so it has no result here.
+The whole transistor settling run (`make loop`: every analog block on transistors, the ring and
+divider included, with the logic's lock detector through `d_cosim`) was run once on the cells of
+this README at tt, N = 12 from the searched band 13 at vmid with a 2 ns phase step, for 5 µs. The
+detector asserted lock after 2.08 µs and held it to the end, with fb 4.9 ppm from N·fref; the phase
+error over its last microsecond averaged −18.2 ps (tail fit −12.0 ps), and the run took 115.2 CPU
+minutes on one core. The split run at tt in the table asserts at 1.46 µs on the same step.
 
 ![ring tuning curves](doc/tuning.png)
 
 ![closed-loop settling](doc/lock.png)
 
-Both plots are drawn by `doc/plots.py` from the run folders of the `tuning` and `loop` hand runs at
-tt in the table (schematic; the settling plot is the split run).
+Both plots are drawn by `doc/plots.py` from the run folders of hand runs of `tuning` and `loop` at tt
+(`signoff sim`) on the cells of this README (schematic; the settling plot is the split run).
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, over 90 CPU minutes, outside CI |
+| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
