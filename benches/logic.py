@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from run import ModelAssertion, ModelError, compile_model, run_model  # noqa: E402
 
 import measure  # noqa: E402
-from characterise import drift_slope, model_parameters, start_up  # noqa: E402
+from characterise import TEMPERATURES, drift_slope, model_parameters, start_up, temperature_label  # noqa: E402
 
 CORNERS_FILE = ROOT / "tests" / "cases" / "model_corners.json"
 FREF = 50e6
@@ -42,7 +42,8 @@ def corner_parameters(corner, path=CORNERS_FILE):
     pfd = {name: figures[name] for name in ("reset_pulse_ps", "wide_late_threshold_ps", "wide_early_threshold_ps")}
     settling = start_up(figures["ring_startup_ns"], figures["bias_startup_ns"], figures["vtoi_settle_ns"],
                         figures["preset_settle_ns"])
-    drift = drift_slope({-40: figures["drift_m40c_pct"], 125: figures["drift_125c_pct"]})
+    ends = (min(TEMPERATURES), max(TEMPERATURES))
+    drift = drift_slope({temp: figures[f"drift_{temperature_label(temp)}_pct"] for temp in ends})
     return model_parameters(context, figures["vmid_v"], table, fit, pump, lpf, pfd, settling, drift)
 
 
