@@ -96,7 +96,9 @@ The static phase error row (≤ 80 ps, judged at ss) takes the worst of the offs
 run's settled error. In the e2c5e44 run it read 58.5 ps, because the settled error's tail fit took
 only the last 1.5 µs of the run and extrapolated 47 ps past where the run settles (−12.0 ps at ss in
 the 12 µs run); the fit now takes the last 3 µs (`doc/failures.rst`, "Settled phase error
-extrapolated 47 ps too far at ss"), so the row reads the 47.9 ps offset under mismatch.
+extrapolated 47 ps too far at ss"). A hand run of `loop` at ss with the 3 µs fit (`signoff sim`,
+schematic) gave a settled error of −14.3 ps, so the row there reads the 47.9 ps offset under
+mismatch.
 
 That CI run took 1911 s (31.8 minutes) of wall time and 134.7 CPU minutes (7973 s user and 111 s
 system), and ended SIGNOFF OPEN with every miss on the pending list. Each bench prints its
@@ -104,6 +106,8 @@ system), and ended SIGNOFF OPEN with every miss on the pending list. Each bench 
 1.0, `blocks` 8.3, 7.0 and 8.6, and `loop` 15.0, 15.9 and 16.4, against the plan's caps of 12, 8 and
 20. `tuning` at ff and `blocks` at tt and ff were over their caps by up to 0.7 CPU minutes with
 eight runs sharing the cores; `blocks` alone took 7.6 at tt in a hand run of this README's benches.
+On a 2-core machine the same 134.7 CPU minutes would take about 70 minutes plus the build, inside
+CI's 120; that is an estimate from the 8-core run, not a run on 2 cores.
 
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
 the row is on the pending list with its three attempts. vtoi now carries eight times its old
