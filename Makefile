@@ -2,9 +2,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists loop crossings checks rtl model logic test clean
+.PHONY: all netlists layout loop crossings checks rtl model logic test clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: build/cells.spice
 
@@ -17,6 +17,27 @@ build/netlist/%.spice: cells/%.sch xschemrc
 
 build/cells.spice: $(NETLISTS)
 	cat $^ > $@
+
+# the drawn ring and bank, in gds for signoff
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds build/lvs/ring.spice
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p $(@D)
+	RING_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/ring.log 2>&1
+	@grep -q 'Generating output for cell ring' $(@D)/ring.log || { echo "magic wrote no ring"; tail -20 $(@D)/ring.log; exit 1; }
+
+# the ring's devices for lvs: its schematic without the wire estimates, which are ideal
+# capacitors that the drawn wires replace
+build/lvs/ring.spice: build/netlist/ring.spice
+	@mkdir -p $(@D)
+	grep -v -E '^C[12]0[0-7] ' $< > $@
+	@test $$(grep -c -E '^C[12]0[0-7] ' $<) -eq 16 || { echo "expected 16 wire estimates in $<"; rm -f $@; exit 1; }
+
+# the layout plot, with the klayout module of the kit's python
+doc/ring_layout.png: build/layout/ring.gds doc/layout_plot.py
+	$(PYTHON_EXE) doc/layout_plot.py $< $@
 
 # the settling run on the whole transistor ip at tt, about 115 cpu minutes, outside CI
 loop: netlists rtl
@@ -55,9 +76,10 @@ build/model/laoquad.vvp: $(MODEL)
 logic:
 	python3 benches/logic.py
 
-test: netlists rtl
+test: netlists layout rtl
 	python3 -m pytest -q tests
 	signoff run signoff/laoquad.toml
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build

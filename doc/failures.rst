@@ -686,3 +686,94 @@ Whole transistor settling run wrote no waveform
     The first complete ``make loop`` run at tt simulated its 5 µs and then stopped at ``wrdata``
     with "no such vector xip.vctrl": vctrl is a port of the IP, so the node is ``vctrl`` at the
     top of the deck. The bench now probes ``v(vctrl)``, and the second run gave its result.
+
+Wider starving devices lowered Kvco/f
+    To bring the empty band at vmid from 856 MHz to 880 MHz at ss, the four headers and four
+    footers of the ring were widened together by 15/14 (header W = 240 µm in fingers of 8 µm,
+    footer W = 72.85 µm, nf = 10). The band reached 911 MHz, but the least Kvco/f at ss fell from 0.447
+    to 0.406/V at the top of the window and the least bandwidth from 0.93 to 0.85 MHz (``blocks``,
+    schematic). The starving devices do not set the ring's current. At vmid at ss the header drops
+    0.18 V and the footer 0.14 V, both in triode, so the ring is limited mostly by its inverters,
+    and a wider starving pair leaves a smaller share of the drop under control. Moving the share to
+    the header restores Kvco/f but not the drift. A footer twice as wide with a header of 208 µm
+    (nf = 26) gave 918 MHz and 0.483/V, while band 16 at ss drifted by −4.9 % at −40 °C against
+    −1.8 % before, because the reference's resistor mix was centred for the old share. The
+    uniform scaling is kept. It leaves the drift at 1.9 % and the jitter estimate at ss at 19.6 ps
+    (20.0 ps before). The drawn header has the same width in 16 fingers of 15 µm.
+
+Phase outputs ran at 53 to 55 % duty
+    The ring nodes cross mid-supply at 49 to 51 % duty, but every loaded phase output ran high, and
+    most in band 0. The first stage of ``pbuf`` had its gate area in the NMOS (2.4/0.3 µm) and a
+    PMOS of 1.68/0.15 µm, so it tripped at 0.83, 0.82 and 0.85 V at tt, ss and ff (DC at the
+    corner's supply and temperature). The ring node itself is at 50 % duty at a threshold between
+    0.86 and 0.93 V, depending on corner and band. Node a therefore fell early and rose late through
+    the weak PMOS, which added 40 to 80 ps to every high time. The auxiliary output, one inverter
+    after node a, ran at up to 58 %.
+
+    MP1 is now 2.0 µm wide and MN1 is 1.8/0.4 µm, which puts the trip point at 0.87, 0.87 and
+    0.89 V. MN1 keeps its 0.72 µm² of gate because the rising output edges, which the spacing row
+    times, follow MN1's threshold mismatch more than MP1's. The first try, MP1 2.7/0.15 µm and MN1
+    1.7/0.3 µm with a second stage of 4.2/1.8 µm, held the duty within 50 ± 0.7 % but raised the
+    worst spacing error of the 20 samples from 7.14 to 8.61 ps. With the present sizes the nine
+    worst samples of that run, rerun one by one with their seeds, give at most 7.52 ps, and the
+    nominal spacing error is 0.88 ps (0.85 ps before). The input gate area rises from 0.97 to
+    1.02 µm² while the overlap width falls, so the empty band at vmid at ss stays at 852.6 MHz
+    (852.2 MHz before), and the supply current and the output edges are unchanged. The auxiliary
+    output now runs at 50.8 to 52.9 % in bands 0 and 31.
+
+    Outputs p0 to p7 over all 32 bands at vmid, from hand runs of the ``duty`` bench
+    (``signoff sim``). The schematic columns use the ring of commit 7703bee, and the last column the
+    extracted ring of a trial layout run at 1.5 times the present ring current, which was not kept:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Before, schematic (%)
+         - After, schematic (%)
+         - After, extracted ring (%)
+       * - tt
+         - 52.53 to 54.50
+         - 49.56 to 50.24
+         - 50.48 to 50.67
+       * - ss
+         - 52.22 to 54.63
+         - 49.10 to 49.75
+         - 50.46 to 50.65
+       * - ff
+         - 53.04 to 54.91
+         - 50.70 to 51.04
+         - 50.89 to 51.50
+
+Drawn ring too slow for 800 MHz at ss
+    The ring and its bank are drawn in ``layout/ring.tcl`` as eight slices, one for each node, on
+    a bus of node tracks that every node crosses in the same way, so that the nodes carry equal
+    wiring (the extracted loads of n0 to n7 agree within 0.3 fF). The ``ring_fmax`` row asks for
+    800 MHz with the bank empty at vmid on the extracted ring. Each figure below is from a hand run
+    of the ``ring`` bench of ``signoff/ring.toml`` (``signoff sim``, extracted layout with the
+    schematic vtoi, bias and phase buffers) at ss.
+
+    Attempt 1, the first drawing, had 24.5 µm slices and tracks at the minimum spacing. Each node
+    carried 79 fF of wiring, 42 fF of it to the two neighbouring tracks, and the ring ran at
+    473 MHz against 856 MHz for the schematic with its 4 fF wire estimate.
+
+    Attempt 2 set the track pitch to 1.4 µm (64 fF, 498 MHz), then narrowed the slices to 13.7 µm
+    by drawing each half header as 8 fingers of 15 µm and the bank in two rows, which shortened
+    the bus from 200 to 116 µm (50 fF, 543 MHz). Pitches of 2.1 and 2.8 µm gained nothing more,
+    because the longer crossings of the bus added what the wider spacing saved.
+
+    Attempt 3 raised the ring's current by 1.5 times, by narrowing vtoi's header replica (MP6 from
+    96 to 42 µm, with MP7 and MN9 scaled to keep the footer path's current). The ring reached
+    824 MHz at ss and drew 5.1 mW at tt, but its headers went into deep triode. Kvco/f fell to
+    0.16 to 0.38/V at ss (0.19 to 0.36/V at tt, 0.20 to 0.37/V at ff), so bandwidth_low (0.38,
+    0.49 and 0.58 MHz) and peaking (2.25, 2.33 and 2.59 dB) were missed at every corner, and band
+    31 at vmid at ff rose to 794 MHz, so 600 MHz fell out of the band plan there and the cold
+    start did not lock (``blocks`` with the ring's layout key, hand runs). It was not kept.
+
+    The cause is the load. Each node carries about 78 fF of devices and 50 fF of drawn wiring, 1.6
+    times the schematic's, and with that load the ring at ss is limited by its inverters near
+    830 MHz, so more header current buys speed only by giving up the control of the current. The
+    models configuration therefore still simulates the ring's schematic. A ring for the drawn load
+    needs inverters whose own limit lies well above 800 MHz at ss, a bank scaled to the larger
+    node capacitance so that band 31 stays under 580 MHz at ff, and a pump current raised for
+    whatever Kvco/f that ring has. The row stays pending with the drawn ring's present figures.
