@@ -257,7 +257,8 @@ Review of the revision after the first loop
      - serious
      - Ring inverters widened at minimum length, starving devices scaled with the node
        capacitance.
-     - ``tuning`` (code 0 at vmid at ss) and ``ring`` (20 mismatch samples).
+     - ``tuning`` (code 0 at vmid at ss) and ``ring`` (20 mismatch samples). On the drawn ring,
+       ``ring_fmax`` of ``signoff/ring.toml`` is not met yet (543 MHz at ss, pending).
    * - 12
      - Holding only n0 and n4 let the two holds fight through the shared rail, and the ring once
        latched.

@@ -24,14 +24,14 @@ resistor and current ratios and on fref, not on the band, N, VDD or the absolute
 
 | block | cell | contents |
 |---|---|---|
-| ring | `cells/ring.sch` | four pseudo-differential current-starved stages, assist inverters, 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
+| ring | `cells/ring.sch`, drawn in `layout/ring.tcl` | four pseudo-differential current-starved stages, assist inverters, 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
 | vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid); I0's mirror gates filtered near 3 kHz and bypassed during start-up |
 | bias | `cells/bias.sch` | k·VDD/R reference with start-up, its resistor 63 % generic_po and 37 % high_po for a flat ring frequency over temperature; Icp, I0 and vmid (9/19 of VDD) |
 | cp | `cells/cp.sch` | current-steering pump with a replica amplifier and a preset path from vmid |
 | lpf | `cells/lpf.sch` | 11 kΩ poly resistor, 86 pF and 2.4 pF MIM capacitors |
 | pfd | `cells/pfd.sch` | tri-state PFD of kit flip-flops with a reset delay, `wide` flag from the up/down pulse width against an RC sensed by an lvt inverter |
 | div | `cells/div.sch` | TSPC ÷2/3 prescaler, program and swallow counters, N = 12 to 16 |
-| pbuf | `cells/pbuf.sch` | phase buffer, main output into 100 fF and an auxiliary output |
+| pbuf | `cells/pbuf.sch` | phase buffer, its first stage tripping at the ring's mid-swing, main output into 100 fF and an auxiliary output |
 | divdummy, monload | `cells/divdummy.sch`, `cells/monload.sch` | the divider's input load and the monitor's future input load, on every auxiliary output |
 
 The whole analog IP is the subcircuit `laoquad` in `spice/laoquad.sp`.
@@ -60,86 +60,117 @@ deck is too slow.
 
 ## Results
 
-Every figure here comes from the schematic (transistors with junction areas and estimated wire
-loads) or from the model, as its row says; nothing is drawn yet. The figures of record are those of
-the whole CI run (`.ci/run`, `signoff run signoff/laoquad.toml`), which prints every row at tt, ss
-and ff into `build/signoff/laoquad/report.json`. The table gives the CI run of commit e2c5e44 on
-8 cores, whose cells, decks and benches are those of this README except for the settled error's fit
-window (below), unless a row names another run.
+The figures of record are those of the whole CI run (`.ci/run`, which runs `signoff run` on
+`signoff/laoquad.toml` and `signoff/ring.toml`) and print every row at tt, ss and ff into
+`build/signoff/*/report.json`. The table gives the CI run of commit d965bbe on 8 cores, whose cells,
+decks and benches are those of this README, unless a row names another run. The loop's figures come
+from the schematic (transistors with junction areas and estimated wire loads) or from the model, as
+each row says. The ring is drawn, but its layout is not yet in the loop (below), so the models
+configuration still simulates the ring's schematic.
 
 | figure | tt | ss | ff | row | run, source |
 |---|---|---|---|---|---|
-| band 0 / 31 at vmid (MHz) | 1093 / 373 | 856 / 270 | 1409 / 530 | plan ≥ 830 at ss, ≤ 580 at ff | `blocks`, schematic |
-| range, lowest / highest over the bands (MHz) | 304 / 1321 | 223 / 1037 | 427 / 1687 | ≤ 600 / ≥ 800 | `tuning`, schematic |
-| band overlap, largest band step | 88.3 %, 5.9 % | 84.2 %, 7.1 % | 90.0 %, 5.4 % | ≥ 10 % | `tuning`, schematic |
-| bank step at a carry, monotonic | 5.9 %, yes | 7.1 %, yes | 5.4 %, yes | ≤ 10 % | `bank`, schematic |
-| reference spur | −73.2 dBc | −76.5 dBc | −69.5 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
-| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.53 to 0.61 | 0.45 to 0.66 | 0.49 to 0.64 | plan ≥ 0.50 | `blocks`, schematic |
-| drift at band 16 and vmid, −40 to 125 °C | 0.83 % | 1.80 % | 2.57 % | plan ≤ 4 % | `blocks`, schematic |
-| bandwidth over every band and N (MHz) | 1.21 to 1.41 | 0.93 to 1.42 | 1.23 to 1.60 | 0.7 to 2.5 | `blocks`, model |
-| peaking | 1.11 dB | 1.09 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
-| cold start to lock, worst N | 10.6 µs | 11.4 µs | 10.0 µs | ≤ 15 µs | `blocks`, model with the logic |
-| jitter, 10 kHz to 25 MHz, gain end | 15.3 ps | 20.0 ps | 11.8 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
+| band 0 / 31 at vmid (MHz) | 1166 / 396 | 913 / 286 | 1501 / 563 | plan ≥ 880 at ss, ≤ 580 at ff | `blocks`, schematic |
+| range, lowest / highest over the bands (MHz) | 324 / 1391 | 238 / 1089 | 454 / 1779 | ≤ 600 / ≥ 800 | `tuning`, schematic |
+| band overlap, largest band step | 88.3 %, 5.9 % | 83.1 %, 7.0 % | 91.1 %, 5.4 % | ≥ 10 % | `tuning`, schematic |
+| bank step at a carry, monotonic | 5.9 %, yes | 7.0 %, yes | 5.3 %, yes | ≤ 10 % | `bank`, schematic |
+| reference spur | −73.4 dBc | −76.9 dBc | −69.6 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
+| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.48 to 0.59 | 0.41 to 0.66 | 0.49 to 0.63 | plan ≥ 0.50 | `blocks`, schematic |
+| drift at band 16 and vmid, −40 to 125 °C | 1.01 % | 1.82 % | 2.78 % | plan ≤ 4 % | `blocks`, schematic |
+| bandwidth over every band and N (MHz) | 1.11 to 1.37 | 0.85 to 1.42 | 1.23 to 1.56 | 0.7 to 2.5 | `blocks`, model |
+| peaking | 1.19 dB | 1.17 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
+| cold start to lock, worst N | 10.6 µs | 10.9 µs | 10.0 µs | ≤ 15 µs | `blocks`, model with the logic |
+| jitter, 10 kHz to 25 MHz, gain end | 14.3 ps | 17.0 ps | 11.9 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 to 475 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
 | vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
-| split settling, N = 12, 2 ns step: detector asserted | 1.46 µs | 2.30 µs | 1.48 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
-| the model on the same step: difference | 6.4 % | 7.9 % | 5.4 % | ≤ 20 % | `loop`, model against the split run |
+| split settling, N = 12, 2 ns step: detector asserted | 1.52 µs | 3.14 µs | 1.84 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
+| the model on the same step: difference | 6.4 % | 7.9 % | 5.5 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 5.6 ps | 8.6 ps | 3.3 ps | | `loop`, schematic |
-| offset under mismatch, worst of 5 samples | | 47.9 ps | | ≤ 50 ps (plan) | `loop`, schematic |
-| split settling, error over the last µs of a 12 µs run | −10.4 ps | −12.0 ps | −6.6 ps | | the `loop` split decks of e2c5e44 run to 12 µs by hand |
+| static phase error: offset under mismatch, worst of 5 samples | | 47.9 ps | | ≤ 80 ps | `loop`, schematic |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
-| power in lock at 800 MHz | 12.0 mW | 9.9 mW | 14.5 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
-| spacing error, worst of 20 samples | 7.14 ps | | | ≤ 10 ps | `ring`, schematic |
+| power in lock at 800 MHz | 12.0 mW | 10.0 mW | 14.8 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
+| spacing error, worst of 20 samples | 6.96 ps | | | ≤ 10 ps | `ring`, schematic |
+| duty of p0 to p7, every band at vmid | 49.5 to 50.2 % | 49.1 to 49.8 % | 50.6 to 51.0 % | 50 ± 2 % | `duty`, schematic |
 | logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 
 The static phase error row (≤ 80 ps, judged at ss) takes the worst of the offsets and the split
-run's settled error. In the e2c5e44 run it read 58.5 ps, because the settled error's tail fit took
-only the last 1.5 µs of the run and extrapolated 47 ps past where the run settles (−12.0 ps at ss in
-the 12 µs run); the fit now takes the last 3 µs (`doc/failures.rst`, "Settled phase error
-extrapolated 47 ps too far at ss"). A hand run of `loop` at ss with the 3 µs fit (`signoff sim`,
-schematic) gave a settled error of −14.3 ps, so the row there reads the 47.9 ps offset under
-mismatch.
+run's settled error. In the d965bbe run the split run at ss settled at −30.8 ps, so the row reads the
+47.9 ps offset under mismatch. On the cells of commit 7703bee (before the starving devices were
+widened and the buffer's first stage resized) the same split decks, run by hand to 12 µs, settled
+at −10.4, −12.0 and −6.6 ps at tt, ss and ff.
 
-That CI run took 1911 s (31.8 minutes) of wall time and 134.7 CPU minutes (7973 s user and 111 s
-system), and ended SIGNOFF OPEN with every miss on the pending list. Each bench prints its
-`cpu_minutes`; in that run `tuning` took 10.4, 8.5 and 12.7 at tt, ss and ff, `bank` 0.7, 0.6 and
-1.0, `blocks` 8.3, 7.0 and 8.6, and `loop` 15.0, 15.9 and 16.4, against the plan's caps of 12, 8 and
-20. `tuning` at ff and `blocks` at tt and ff were over their caps by up to 0.7 CPU minutes with
-eight runs sharing the cores; `blocks` alone took 7.6 at tt in a hand run of this README's benches.
-On a 2-core machine the same 134.7 CPU minutes would take about 70 minutes plus the build, inside
-CI's 120; that is an estimate from the 8-core run, not a run on 2 cores.
+That CI run took 1605 s (26.7 minutes) of wall time and 119 CPU minutes (7033 s user and 108 s
+system), and ended SIGNOFF OPEN on both configurations with every miss on the pending list. Each
+bench prints its `cpu_minutes`; in that run `tuning` took 9.9, 8.3 and 11.8 at tt, ss and ff,
+`bank` 0.7, 0.5 and 0.9, `blocks` 7.4, 6.3 and 7.7, and `loop` 10.6, 12.0 and 11.8, inside the
+plan's caps of 12, 8 and 20. `signoff run signoff/ring.toml` took about 1.3 CPU minutes. On a 2-core
+machine the same CPU would take about 60 minutes plus the build, inside CI's 120; that is an
+estimate from the 8-core run, not a run on 2 cores.
 
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
-the row is on the pending list with its three attempts. vtoi now carries eight times its old
-current for noise, so the power at tt rose to 12.0 mW against the plan's 10 mW, and Kvco/f falls to
-0.45/V at ss at the window's end against the plan's 0.50/V; the bandwidth rows still hold. The
-crossings of supply, temperature and passives are in `doc/crossings.rst`.
+the row is on the pending list with its three attempts. vtoi carries eight times its old current for
+noise, so the power at tt is 12.0 mW against the plan's 10 mW. The headers and footers of the ring
+were widened by 15/14 to keep the empty band at vmid above 880 MHz at ss, which took Kvco/f at ss to
+0.41/V at the window's end against the plan's 0.50/V; the bandwidth rows still hold. The crossings of
+supply, temperature and passives are in `doc/crossings.rst`; they were run on the cells of an earlier
+commit and were not run again.
 
 The whole transistor settling run (`make loop`: every analog block on transistors, the ring and
-divider included, with the logic's lock detector through `d_cosim`) was run once on the cells of
-this README at tt, N = 12 from the searched band 13 at vmid with a 2 ns phase step, for 5 µs. The
+divider included, with the logic's lock detector through `d_cosim`) was run once, on the cells of
+commit 7703bee at tt, N = 12 from the searched band 13 at vmid with a 2 ns phase step, for 5 µs. The
 detector asserted lock after 2.08 µs and held it to the end, with fb 4.9 ppm from N·fref; the phase
 error over its last microsecond averaged −18.2 ps (tail fit −12.0 ps), and the run took 115.2 CPU
-minutes on one core. The split run at tt in the table asserts at 1.46 µs on the same step.
+minutes on one core. It was not run again on the present cells.
+
+### The drawn ring
+
+The ring and its bank are drawn as one flat cell by `layout/ring.tcl`, a Magic script run by
+`make layout`. Each ring node has a slice of 13.7 µm: the header halves of its stage above a bus of
+ten tracks (the eight nodes with `en` and `enb` at its edges, 1.4 µm apart), the inverters, assist
+inverters and start switches on both sides of the bus, the footer halves, the vss rail, the bank's
+switches under it and its capacitors in two rows. Every node leaves its slice and enters the two
+slices that it drives by wires that cross the whole bus, so the eight nodes carry equal wiring. The
+enable devices sit at the left end.
+
+| figure | tt | ss | ff | limit | run, source |
+|---|---|---|---|---|---|
+| area | 8968 µm² (116 × 77 µm) | | | | `signoff run signoff/ring.toml`, layout |
+| DRC (KLayout deck and Magic's full rules), LVS | pass | | | zero errors, match | same |
+| wiring on each node, n0 to n7 | 50.4 to 50.5 fF | | | | `signoff extract signoff/ring.toml`, capacitance only |
+| frequency with the bank empty at vmid, eight loaded buffers | 690 MHz | 543 MHz | 895 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml`, extracted layout |
+
+The drawn ring is too slow. Its wires add about 50 fF to each node's 78 fF of devices, and with that
+load the ring at ss is limited by its inverters near 830 MHz, so that more header current gives speed
+only by giving up the control of the current (`doc/failures.rst`, "Drawn ring too slow for 800 MHz
+at ss", with its three attempts). The layout is therefore not yet in the models configuration, and
+the loop's rows, `phase_spacing` and `static_phase_error` still come from the schematic with its
+estimated wire loads. Both are on the pending list.
+
+![ring layout](doc/ring_layout.png)
+
+The layout plot is drawn from `build/layout/ring.gds` by `doc/layout_plot.py`
+(`make doc/ring_layout.png`).
 
 ![ring tuning curves](doc/tuning.png)
 
 ![closed-loop settling](doc/lock.png)
 
-Both plots are drawn by `doc/plots.py` from the run folders of hand runs of `tuning` and `loop` at tt
-(`signoff sim`) on the cells of this README (schematic; the settling plot is the split run).
+Both plots are drawn by `doc/plots.py` from the run folders of `tuning` and `loop` at tt in the CI run
+of commit d965bbe (schematic; the settling plot is the split run).
 
 ## Using it
 
 | command | what it does |
 |---|---|
+| `make layout` | draws the ring and its bank with Magic into `build/layout/ring.gds`, and writes the ring's devices for LVS |
+| `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
 | `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
-| `make test` | builds everything from source, runs the project's own tests, then `signoff run signoff/laoquad.toml` |
+| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on `signoff/laoquad.toml` and `signoff/ring.toml` |
 
-The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
+The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
 and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
@@ -156,7 +187,10 @@ and loop 20 CPU minutes a corner, and each bench prints its `cpu_minutes`.
 | `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset; the loop model, the noise budget and the model's cold start |
 | `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, offsets (under mismatch at ss), the model on the same step |
 | `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
+| `duty` | `benches/duty.sp` | duty of the eight loaded phase outputs in every band at vmid, one stepped transient |
+| `ring` of `signoff/ring.toml` | `benches/ring_fmax.sp` | the drawn ring's frequency with the bank empty at vmid, through the schematic vtoi and bias, into eight loaded phase buffers (extracted layout) |
 | `logic` | `benches/logic.py` | Icarus reset test and the self-checking cases around the model |
 
-Three faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
-mirror slip that halves Icp (bandwidth_low) and a bank switch slip (bank_monotonic).
+Four faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
+mirror slip that halves Icp (bandwidth_low), a bank switch slip (bank_monotonic) and a missing via in
+the drawn ring, which LVS must find (`signoff/ring.toml`).
