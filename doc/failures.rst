@@ -748,8 +748,8 @@ Phase outputs ran at 53 to 55 % duty
 Drawn ring too slow for 800 MHz at ss
     The ring and its bank are drawn in ``layout/ring.tcl`` as eight slices, one for each node, on
     a bus of node tracks that every node crosses in the same way, so that the nodes carry equal
-    wiring (the extracted wiring of n0 to n7 lies between 50.4 and 50.5 fF). The ``ring_fmax`` row asks for
-    800 MHz with the bank empty at vmid on the extracted ring. Each figure below is from a hand run
+    wiring (the extracted wiring of n0 to n7 lies between 50.4 and 50.5 fF). The ``ring_fmax``
+    row asks for 800 MHz with the bank empty at vmid on the extracted ring. Each figure below is from a hand run
     of the ``ring`` bench of ``signoff/ring.toml`` (``signoff sim``, extracted layout with the
     schematic vtoi, bias and phase buffers) at ss.
 
