@@ -2,9 +2,18 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout loop crossings checks rtl model logic test clean
+.PHONY: all setup netlists layout lock loop crossings checks rtl model logic test clean
 
 all: netlists layout rtl
+
+# the tools on PATH, and the python packages that the benches import, installed where missing
+TOOLS := ngspice xschem magic iverilog vvp verilator yosys signoff
+PYTHON_PACKAGES := numpy matplotlib pytest
+
+setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A kit under PDK_ROOT"; exit 1; }
+	@python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
 netlists: build/cells.spice
 
@@ -39,8 +48,13 @@ build/lvs/ring.spice: build/netlist/ring.spice
 doc/ring_layout.png: build/layout/ring.gds doc/layout_plot.py
 	$(PYTHON_EXE) doc/layout_plot.py $< $@
 
+# the split settling run at tt with the logic's lock detector, its lock transient drawn in
+# build/dev/lock-tt/lock.png, a few minutes on two cores
+lock: setup netlists rtl
+	python3 benches/characterise.py lock --corner tt
+
 # the settling run on the whole transistor ip at tt, about 115 cpu minutes, outside CI
-loop: netlists rtl
+loop: setup netlists rtl
 	python3 benches/characterise.py settle --corner tt
 
 # each block's shortest bench at the crossings, once, outside CI
@@ -76,7 +90,7 @@ build/model/laoquad.vvp: $(MODEL)
 logic:
 	python3 benches/logic.py
 
-test: netlists layout rtl
+test: setup netlists layout rtl
 	python3 -m pytest -q tests
 	signoff run signoff/laoquad.toml
 	signoff run signoff/ring.toml

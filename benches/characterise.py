@@ -431,12 +431,9 @@ def pfd_thresholds(figures):
 
 # loop
 
-def loop(arguments):
-    bench = Bench("loop", arguments.corner, 2)
-    context = bench.context
-    started = cpu_minutes()
-
-    # band search at vmid, as the logic makes it, from one run through every band
+def searched_bands(bench):
+    """The bands for N = 12 and 16 from one stepped run through every band at vmid, as the logic
+    searches them, and their tuning fits from the window's ends."""
     centre, = stepped(bench, [("search", None, sorted(CODES, reverse=True), None)])
     vmid = bench.vmid["search"]
     low_code = measure.search_band(centre, 12 * FREF)
@@ -445,6 +442,16 @@ def loop(arguments):
     ends = stepped(bench, [("fit_low", WINDOW[0], pair, None), ("fit_high", WINDOW[1], pair, None)])
     fits = {code: measure.fit_tuning([WINDOW[0], vmid, WINDOW[1]], [ends[0][code], centre[code], ends[1][code]], vmid)
             for code in (low_code, high_code)}
+    return centre, vmid, low_code, high_code, fits
+
+
+def loop(arguments):
+    bench = Bench("loop", arguments.corner, 2)
+    context = bench.context
+    started = cpu_minutes()
+
+    # band search at vmid
+    centre, vmid, low_code, high_code, fits = searched_bands(bench)
     v16 = measure.vctrl_for(fits[high_code], vmid, 16 * FREF)
     print(f"vmid_v = {vmid:.4f}")
     print(f"band_n12 = {low_code}")
@@ -498,6 +505,24 @@ def loop(arguments):
     print("settling from the behavioural ring and divider with transistor pump, filter, pfd, vtoi and bias; "
           "ten cycles and power from the whole transistor ip")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def quick_lock(arguments):
+    """The split settling run alone, N = 12 from the searched band at vmid, with its lock
+    transient drawn (make lock)."""
+    bench = Bench("lock", arguments.corner, 2)
+    _, vmid, low_code, _, fits = searched_bands(bench)
+    settle = settle_run(bench, fits[low_code], vmid)
+    print(f"band_n12 = {low_code}")
+    for name, value in settle.items():
+        print(f"{name} = {value:.6g}")
+    print(f"settling from the behavioural ring and divider with transistor pump, filter, pfd, vtoi and bias, "
+          f"corner {bench.context.corner}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plots
+    drawn = plots.lock(bench.context.folder, bench.context.folder / "lock.png")
+    print(f"lock transient drawn in {drawn}")
 
 
 def transistor_settle(arguments):
@@ -665,6 +690,9 @@ def main():
         one = commands.add_parser(name)
         one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"], help="hand runs only; signoff sets the corner")
         one.set_defaults(run=run)
+    one = commands.add_parser("lock", help="the split settling run alone, with its lock transient drawn")
+    one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    one.set_defaults(run=quick_lock)
     one = commands.add_parser("settle", help="the settling run on the whole transistor ip, outside CI")
     one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     one.add_argument("--length", type=float, default=5.0, help="run length after the step, in us")

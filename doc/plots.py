@@ -47,7 +47,7 @@ def tuning(folder):
     figure.savefig(HERE / "tuning.png")
 
 
-def lock(folder):
+def lock(folder, path=HERE / "lock.png"):
     wave = spice.vectors(Path(folder) / "settle.txt")
     time, fb = wave["time"], wave["v(fb)"]
     level = max(fb) / 2
@@ -65,7 +65,8 @@ def lock(folder):
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time from the step (µs)")
     figure.tight_layout()
-    figure.savefig(HERE / "lock.png")
+    figure.savefig(path)
+    return path
 
 
 if __name__ == "__main__":

@@ -12,6 +12,25 @@ pump current come from one k·VDD/R reference and gm from a degeneration resisto
 poly. Kvco/f = gm/I0 is then the same in every band, and the crossover Icp·R·Kvco/N depends on
 resistor and current ratios and on fref, not on the band, N, VDD or the absolute R and C.
 
+## Quick start
+
+```
+make lock
+make test
+```
+
+Both commands first check that the tools and the SKY130 kit are present and install the Python
+packages that are missing (`make setup`), then netlist the cells and build the logic. `make lock`
+runs the loop at tt as the split settling run: a band search on the transistor ring at vmid, then
+N = 12 from the searched band with a 2 ns phase step, the behavioural ring and divider with the
+transistor pump, PFD, filter, vtoi and bias, and the logic's lock detector through `d_cosim`. It
+prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.png`. On the cells
+of commit 5b4891f it chose band 15, the detector asserted lock 1.52 µs after the step and the phase
+error settled at −12.2 ps, in 11.4 CPU minutes (14.5 minutes of wall time, the band search and the
+settling run one after the other). `make test` is the whole of CI: the project's tests, then
+`signoff run` on both configurations, about 27 minutes on 8 cores. `make loop` is the same settling
+on the whole transistor IP, about 115 CPU minutes.
+
 ## Block diagram
 
 ```
@@ -162,6 +181,7 @@ of commit d965bbe (schematic; the settling plot is the split run).
 
 | command | what it does |
 |---|---|
+| `make lock` | the split settling run at tt with the logic's lock detector, its lock transient drawn in `build/dev/lock-tt/lock.png` |
 | `make layout` | draws the ring and its bank with Magic into `build/layout/ring.gds`, and writes the ring's devices for LVS |
 | `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
 | `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
