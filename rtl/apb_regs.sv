@@ -26,12 +26,16 @@ module apb_regs (
     // status from the reference and fb domains
     input  logic       seq_locked,
     input  logic       ref_missing,
+    input  logic       ref_timeout,
+    input  logic       ref_present,
     input  logic       lol_toggle,
     input  logic       search_done,
     input  logic       cal_failed,
     input  logic       mon_busy,
     input  logic [4:0] band_result,
-    input  logic [7:0] mon_result
+    input  logic [7:0] mon_result,
+
+    output logic       locked
 );
 
   localparam logic [2:0] CTRL = 3'h0;
@@ -43,10 +47,10 @@ module apb_regs (
   localparam logic [2:0] RATIO_CODES = 3'd5;
 
   logic write;
-  logic locked_seen;
   logic seq_locked_seen;
   logic missing_seen;
   logic missing_last;
+  logic timeout_last;
   logic lol_seen;
   logic lol_last;
   logic search_done_seen;
@@ -72,8 +76,12 @@ module apb_regs (
       .q({seq_locked_seen, missing_seen, lol_seen, search_done_seen, cal_failed_seen, mon_busy_seen})
   );
 
-  // each half of the lock output crosses on its own, so that no gate output is synchronised
-  assign locked_seen = seq_locked_seen && !missing_seen;
+  // lock is one flop on pclk, fed by synchronised inputs, so that a stopped reference or a
+  // stopped fb still clears it
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) locked <= 1'b0;
+    else locked <= seq_locked_seen && !missing_seen && ref_present;
+  end
 
   stable_capture #(
       .WIDTH(13)
@@ -122,19 +130,21 @@ module apb_regs (
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
       missing_last <= 1'b0;
+      timeout_last <= 1'b0;
       lol_last <= 1'b0;
       loss_of_lock <= 1'b0;
       ref_lost <= 1'b0;
       bad_ratio <= 1'b0;
     end else begin
       missing_last <= missing_seen;
+      timeout_last <= ref_timeout;
       lol_last <= lol_seen;
 
       if ((lol_seen != lol_last) || (missing_seen && !missing_last && seq_locked_seen))
         loss_of_lock <= 1'b1;
       else if (write && paddr == STATUS && pwdata[1]) loss_of_lock <= 1'b0;
 
-      if (missing_seen && !missing_last) ref_lost <= 1'b1;
+      if ((missing_seen && !missing_last) || (ref_timeout && !timeout_last)) ref_lost <= 1'b1;
       else if (write && paddr == STATUS && pwdata[2]) ref_lost <= 1'b0;
 
       if (write && paddr == CTRL && pwdata[4:2] >= RATIO_CODES) bad_ratio <= 1'b1;
@@ -151,14 +161,14 @@ module apb_regs (
         BAND: prdata = {band_force, 2'b00, band_force ? band_override : band_shown};
         STATUS:
         prdata = {
-          1'b0,
+          ref_present,
           mon_busy_seen,
           bad_ratio,
           cal_failed_seen,
           search_done_seen,
           ref_lost,
           loss_of_lock,
-          locked_seen
+          locked
         };
         MONCTRL: prdata = {mon_sb, mon_sa, mon_mode, 1'b0};
         MONRESULT: prdata = result_shown;

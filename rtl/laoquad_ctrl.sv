@@ -68,6 +68,8 @@ module laoquad_ctrl (
   logic [3:0] ref_gray;
   logic ref_missing;
   logic missing_seen;
+  logic ref_timeout;
+  logic ref_present;
 
   logic seq_locked;
   logic search_done;
@@ -122,12 +124,15 @@ module laoquad_ctrl (
       .mon_sb(mon_sb_bus),
       .seq_locked(seq_locked),
       .ref_missing(ref_missing),
+      .ref_timeout(ref_timeout),
+      .ref_present(ref_present),
       .lol_toggle(lol_toggle),
       .search_done(search_done),
       .cal_failed(cal_failed),
       .mon_busy(mon_busy),
       .band_result(band_result),
-      .mon_result(mon_result)
+      .mon_result(mon_result),
+      .locked(locked)
   );
 
   // control fields into the reference domain
@@ -198,11 +203,26 @@ module laoquad_ctrl (
     end
   end
 
-  ref_watch watch (
-      .fb(fb),
+  /* verilator lint_off PINCONNECTEMPTY */
+  ref_watch fb_watch (
+      .clk(fb),
       .rst_n(fb_rst_n),
       .ref_gray(ref_gray),
-      .missing(ref_missing)
+      .missing(ref_missing),
+      .present()
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  // fb is held while the ring is off, so the bus clock also watches the reference, from reset
+  ref_watch #(
+      .IDLE_CYCLES(16),
+      .ARMED(1'b1)
+  ) bus_watch (
+      .clk(pclk),
+      .rst_n(bus_rst_n),
+      .ref_gray(ref_gray),
+      .missing(ref_timeout),
+      .present(ref_present)
   );
 
   sync2 #(
@@ -257,8 +277,5 @@ module laoquad_ctrl (
       .busy(mon_busy),
       .result(mon_result)
   );
-
-  // a missing reference clears lock at once, without waiting for the reference domain
-  assign locked = seq_locked && !ref_missing;
 
 endmodule

@@ -41,22 +41,42 @@ module sequencer (
   localparam logic [9:0] COUNT_CYCLES = 10'd32;
   localparam logic [9:0] ACQUIRE_CYCLES = 10'd512;
   localparam logic [7:0] TARGET = 8'd32;
-  localparam logic [7:0] COUNT_LOW = 8'd26;
-  localparam logic [7:0] COUNT_HIGH = 8'd38;
+
+  // counts kept for the final comparison are on the 64-cycle scale
+  localparam logic [8:0] TARGET_LONG = 9'd64;
+  localparam logic [8:0] COUNT_LOW = 9'd52;
+  localparam logic [8:0] COUNT_HIGH = 9'd76;
+
+  localparam logic [2:0] LAST_BIT = 3'd4;
+  localparam logic [2:0] ZERO_STEP = 3'd5;
+  localparam logic [2:0] DECIDE = 3'd6;
 
   logic [9:0] timer;
-  logic [7:0] count_start;
+  logic [7:0] fb_last;
+  logic [7:0] fb_step;
+  logic [8:0] count_sum;
   logic [7:0] count;
+  logic [7:0] count_now;
+  logic count_clear;
+  logic long_count;
+  logic window_end;
+  logic near_target;
+  logic [8:0] scaled;
   logic [2:0] step;
   logic [4:0] code;
   logic [4:0] trial;
-  logic [7:0] count_this;
-  logic [7:0] count_slower;
+  logic [8:0] count_kept;
+  logic [8:0] count_dropped;
   logic restarting;
   logic restarted;
   logic retried;
   logic [2:0] ratio_request;
+  logic force_request;
+  logic [4:0] override_request;
+  logic forced;
+  logic [4:0] forced_band;
   logic ratio_write;
+  logic band_write;
   logic detect_run;
   logic detect_locked;
   logic detect_last;
@@ -64,48 +84,69 @@ module sequencer (
   logic lock_event;
   logic slower_wins;
   logic [4:0] winner;
-  logic [7:0] winner_count;
+  logic [8:0] winner_count;
 
-  assign count = fb_count - count_start;
+  // fb counts accumulate the per-cycle step and saturate, so a fast fb never wraps into range
+  assign fb_step = fb_count - fb_last;
+  assign count_sum = {1'b0, count} + {1'b0, fb_step};
+  assign count_now = count_sum[8] ? 8'hff : count_sum[7:0];
+  assign count_clear = timer == SETTLE_CYCLES;
+  assign window_end = timer == SETTLE_CYCLES + (long_count ? 2 * COUNT_CYCLES : COUNT_CYCLES);
+  assign near_target = count_now >= TARGET - 1'b1 && count_now <= TARGET + 1'b1;
+  assign scaled = long_count ? {1'b0, count_now} : {count_now, 1'b0};
+
   assign ratio_write = ratio_code != ratio_request;
+  assign band_write = band_force != force_request || (band_force && band_override != override_request);
   assign lock_event = locked && ((detect_last && !detect_locked) || (ref_missing && !missing_last));
-  assign slower_wins = code != 5'd31 && distance(count_slower) < distance(count_this);
+  assign slower_wins = code != 5'd31 && distance(count_dropped) < distance(count_kept);
   assign winner = slower_wins ? code + 1'b1 : code;
-  assign winner_count = slower_wins ? count_slower : count_this;
+  assign winner_count = slower_wins ? count_dropped : count_kept;
 
-  function automatic logic [7:0] distance(input logic [7:0] value);
-    return value > TARGET ? value - TARGET : TARGET - value;
+  function automatic logic [8:0] distance(input logic [8:0] value);
+    return value > TARGET_LONG ? value - TARGET_LONG : TARGET_LONG - value;
   endfunction
 
+  // the detector's reset is the detect_run flop alone, so no gate can glitch it
   lock_detect detector (
       .clk(clk),
-      .rst_n(rst_n && detect_run),
+      .rst_n(detect_run),
       .wide(wide),
       .locked(detect_locked)
   );
 
-  // trial band: the bits kept so far and the bit under test, then c and c + 1
+  // trial band: the bits kept so far and the bit under test
   always_comb begin
-    case (step)
-      3'd0, 3'd1, 3'd2, 3'd3, 3'd4: trial = code | (5'b10000 >> step);
-      3'd5: trial = code;
-      default: trial = code + 1'b1;
-    endcase
+    if (step <= LAST_BIT) trial = code | (5'b10000 >> step);
+    else trial = code;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fb_last <= '0;
+      count <= '0;
+    end else begin
+      fb_last <= fb_count;
+      count <= count_clear ? '0 : count_now;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= OFF;
       timer <= '0;
-      count_start <= '0;
+      long_count <= 1'b0;
       step <= '0;
       code <= '0;
-      count_this <= '0;
-      count_slower <= '0;
+      count_kept <= '0;
+      count_dropped <= '0;
       restarting <= 1'b0;
       restarted <= 1'b0;
       retried <= 1'b0;
       ratio_request <= '0;
+      force_request <= 1'b0;
+      override_request <= '0;
+      forced <= 1'b0;
+      forced_band <= '0;
       detect_run <= 1'b0;
       detect_last <= 1'b0;
       missing_last <= 1'b0;
@@ -119,6 +160,12 @@ module sequencer (
       detect_last <= detect_locked;
       missing_last <= ref_missing;
       ratio_request <= ratio_code;
+      force_request <= band_force;
+      override_request <= band_override;
+      if (state == PRESET) begin
+        forced <= force_request;
+        forced_band <= override_request;
+      end
 
       if (!enable) begin
         state <= OFF;
@@ -128,14 +175,22 @@ module sequencer (
         retried <= 1'b0;
         detect_run <= 1'b0;
         locked <= 1'b0;
-      end else if (ratio_write && state != OFF && state != BIAS && state != FAIL) begin
-        // new ratio: back to PRESET, with no loss of lock
+      end else if ((ratio_write || band_write) && state != OFF && state != BIAS && state != FAIL) begin
+        // new ratio or band: back to PRESET, with no loss of lock
         state <= PRESET;
         timer <= '0;
+        long_count <= 1'b0;
         restarting <= 1'b0;
         retried <= 1'b0;
         detect_run <= 1'b0;
         locked <= 1'b0;
+        search_done <= 1'b0;
+      end else if (ref_missing && (state == PRESET || state == SEARCH || state == ACQUIRE)) begin
+        // a reference gap spoils the count in progress, so PRESET starts again once it is back
+        state <= PRESET;
+        timer <= '0;
+        long_count <= 1'b0;
+        detect_run <= 1'b0;
         search_done <= 1'b0;
       end else begin
         case (state)
@@ -158,32 +213,29 @@ module sequencer (
               restarting <= 1'b0;
               timer <= '0;
             end
-          end else begin
-            if (timer == SETTLE_CYCLES) count_start <= fb_count;
-            if (timer == PRESET_CYCLES - 1'b1) begin
-              timer <= '0;
-              if (count == 0) begin
-                // a latched ring gets one restart before the part is failed
-                if (restarted) begin
-                  state <= FAIL;
-                  cal_failed <= 1'b1;
-                end else begin
-                  restarted <= 1'b1;
-                  restarting <= 1'b1;
-                end
-              end else if (band_force) begin
-                state <= ACQUIRE;
-                detect_run <= 1'b1;
+          end else if (timer == PRESET_CYCLES - 1'b1) begin
+            timer <= '0;
+            if (count_now == 0) begin
+              // a latched ring gets one restart before the part is failed
+              if (restarted) begin
+                state <= FAIL;
+                cal_failed <= 1'b1;
               end else begin
-                state <= SEARCH;
-                step <= '0;
-                code <= '0;
+                restarted <= 1'b1;
+                restarting <= 1'b1;
               end
+            end else if (forced) begin
+              state <= ACQUIRE;
+              detect_run <= 1'b1;
+            end else begin
+              state <= SEARCH;
+              step <= '0;
+              code <= '0;
             end
           end
 
           SEARCH:
-          if (step == 3'd7) begin
+          if (step == DECIDE) begin
             timer <= '0;
             step <= '0;
             band_result <= winner;
@@ -195,19 +247,26 @@ module sequencer (
               state <= ACQUIRE;
               detect_run <= 1'b1;
             end
-          end else begin
-            if (timer == SETTLE_CYCLES) count_start <= fb_count;
-            if (timer == SETTLE_CYCLES + COUNT_CYCLES) begin
+          end else if (window_end) begin
+            if (!long_count && near_target) begin
+              // within one count of the target, the same count runs on to 64 cycles
+              long_count <= 1'b1;
+            end else begin
               timer <= '0;
-              step <= step + 1'b1;
-              if (step < 3'd5) begin
+              long_count <= 1'b0;
+              if (step == ZERO_STEP) begin
+                count_kept <= scaled;
+                step <= DECIDE;
+              end else if (scaled > TARGET_LONG) begin
                 // above the target the band is too fast, so its capacitor bit stays set
-                if (count > TARGET) code <= trial;
-              end else if (step == 3'd5) begin
-                count_this <= count;
-                if (code == 5'd31) step <= 3'd7;
+                code <= trial;
+                count_kept <= scaled;
+                step <= step == LAST_BIT ? DECIDE : step + 1'b1;
               end else begin
-                count_slower <= count;
+                count_dropped <= scaled;
+                // band 0 is never a trial, so it is counted when no bit was kept
+                if (step != LAST_BIT) step <= step + 1'b1;
+                else step <= code == 0 ? ZERO_STEP : DECIDE;
               end
             end
           end
@@ -273,7 +332,7 @@ module sequencer (
       rstn <= (state == PRESET && !restarting) || state == SEARCH || state == ACQUIRE || state == LOCK;
       preset <= state == PRESET || state == SEARCH;
       if (state == SEARCH) band <= trial;
-      else if (band_force) band <= band_override;
+      else if (forced) band <= forced_band;
       else band <= band_result;
       if (state == PRESET) ratio <= ratio_request;
     end
