@@ -24,6 +24,7 @@ FREF = 50e6
 TARGET_COUNT = 32
 COUNT_LIMITS = (26, 38)
 COLD_START_LIMIT_US = 15.0
+COLD_START_BUDGET_SS_US = 13.5
 LOCK_TOLERANCE_PPM = 1000.0
 REF_CLEAR_LIMIT_NS = 200.0
 STATES = {"OFF": 0, "BIAS": 1, "PRESET": 2, "SEARCH": 3, "ACQUIRE": 4, "LOCK": 5, "FAIL": 6}
@@ -73,6 +74,13 @@ def best_band(parameters, ratio_code):
     return min(range(32), key=lambda code: abs(bands(parameters)[code] / target - 1))
 
 
+def band_distance_misses(parameters, ratio_code, chosen):
+    best = best_band(parameters, ratio_code)
+    if abs(int(chosen) - best) > 1:
+        return [f"band {int(chosen)}, more than one band from the best {best}"]
+    return []
+
+
 def expect(found, **wanted):
     """Misses of figures that must equal the given values."""
     return [f"{name} = {found[name]:g}, expected {value}" for name, value in wanted.items()
@@ -96,8 +104,9 @@ def cold(corner, ratio_code):
         misses = locked_misses(found, parameters, ratio_code)
         misses += band_misses(parameters, ratio_code, found["band"])
         misses += expect(found, search_done=1, preset_entries=1, loss_of_lock=0, reference_lost=0)
-        if found["lock_time_us"] > COLD_START_LIMIT_US:
-            misses.append(f"lock took {found['lock_time_us']:g} us")
+        limit = COLD_START_BUDGET_SS_US if corner == "ss" else COLD_START_LIMIT_US
+        if found["lock_time_us"] > limit:
+            misses.append(f"lock took {found['lock_time_us']:g} us, over {limit:g} us")
         return misses
     return (f"cold_{corner}_n{12 + ratio_code}", corner, "cold_start",
             {"ratio_code": ratio_code, "auto_relock": 0}, judge)
@@ -115,15 +124,18 @@ def out_of_reach():
             judge)
 
 
-def ratio_write(state, delay, old, new):
+def ratio_write(state, delay, old, new, corner="tt"):
     def judge(found, parameters):
         misses = locked_misses(found, parameters, new)
         misses += band_misses(parameters, new, found["band"])
+        misses += band_distance_misses(parameters, new, found["band"])
         misses += expect(found, loss_of_lock=0, write_state_seen=STATES[state],
                          preset_entries=1 if state in ("BIAS", "PRESET") else 2)
         return misses
     suffix = "_early" if state == "BIAS" and delay == 0 else ""
-    return (f"ratio_in_{state.lower()}{suffix}", "tt", "ratio_write",
+    if corner != "tt":
+        suffix += f"_{corner}_n{12 + old}_to_n{12 + new}"
+    return (f"ratio_in_{state.lower()}{suffix}", corner, "ratio_write",
             {"ratio_code": old, "new_ratio_code": new, "write_state": STATES[state],
              "write_delay_cycles": delay}, judge)
 
@@ -241,16 +253,153 @@ def phase_step():
             judge)
 
 
+def absent_reference(case):
+    # the part cannot leave OFF without a reference, so STATUS must say why
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, 2)
+        misses += expect(found, absent_state=STATES["OFF"], absent_reference_present=0, absent_reference_lost=1,
+                         reference_present=1, preset_entries=2 if case == "reset_after_stop" else 1)
+        return misses
+    name = "reference_absent_at_enable" if case == "absent_reference" else "reference_stopped_then_reset"
+    return (name, "tt", case, {"ratio_code": 2, "absent_s": 2e-6}, judge)
+
+
+def band_write():
+    forced = 31
+
+    # band 31 cannot reach N = 14, so both acquisitions must time out into FAIL
+    def judge(found, parameters):
+        return expect(found, write_state_seen=STATES["LOCK"], band_changes_outside_preset=0, band=forced,
+                      band_register=forced, state=STATES["FAIL"], calibration_failed=1, locked=0,
+                      status_locked=0, loss_of_lock=0, preset_entries=3, search_runs=1, acquire_runs=3,
+                      checks_failed=0)
+    return ("band_31_forced_in_lock", "tt", "band_write",
+            {"ratio_code": 2, "forced_band": forced, "limit_s": 60e-6}, judge)
+
+
+def reference_gap(gap):
+    def judge(found, parameters):
+        misses = locked_misses(found, parameters, 2)
+        misses += band_misses(parameters, 2, found["band"])
+        misses += band_distance_misses(parameters, 2, found["band"])
+        misses += expect(found, gap_state_seen=STATES["SEARCH"], preset_entries=2, search_runs=2,
+                         reference_lost=1, loss_of_lock=0)
+        return misses
+    return (f"reference_gap_{gap * 1e6:g}us_in_search", "tt", "reference_gap",
+            {"ratio_code": 2, "gap_s": gap, "gap_delay_cycles": 20}, judge)
+
+
 def cases():
     listed = [cold(corner, code) for corner in ("tt", "ss", "ff") for code in (0, 2, 4)]
     listed.append(out_of_reach())
     listed += [ratio_write("BIAS", 0, 0, 4), ratio_write("BIAS", 40, 4, 0), ratio_write("PRESET", 10, 0, 4),
                ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0),
-               ratio_outside("OFF", 0, 3), ratio_outside("FAIL", 1, 4)]
+               ratio_write("LOCK", 10, 4, 0, "ff"), ratio_outside("OFF", 0, 3), ratio_outside("FAIL", 1, 4)]
     listed += [acquire(1), acquire(2), lose_lock(1), lose_lock(0), stop_reference(), refuse_ratio(6),
                force_band(), latched(1), latched(2), monitor(), temperature(-40, 125), temperature(125, -40),
-               phase_step()]
+               phase_step(), absent_reference("absent_reference"), absent_reference("reset_after_stop"), band_write(),
+               reference_gap(1e-6), reference_gap(6e-6)]
     return listed
+
+
+# band search alone, with adversarial counts
+
+def search_tables(path=CORNERS_FILE):
+    """(name, parameters, ratio code) of every corner in the corner file at every N."""
+    corners = json.loads(Path(path).read_text())["corners"]
+    return [(f"search_{corner}_n{12 + code}", corner_parameters(corner, path), code)
+            for corner in corners for code in range(5)]
+
+
+def search_sweep(folder, tables):
+    """Runs the sequencer alone on each table's band counts with every pattern of counts read one
+    low and one high, and returns the misses of each table."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for _, parameters, code in tables:
+        counts = [TARGET_COUNT * frequency / ((12 + code) * FREF) for frequency in bands(parameters)]
+        lines.append(" ".join(f"{count:.6f}" for count in counts))
+    (folder / "tables.txt").write_text("\n".join(lines) + "\n")
+    target = folder / "search.vvp"
+    sources = [ROOT / "tests" / "logic" / "search_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise ModelError(f"search sweep did not compile: {(built.stdout + built.stderr)[:2000]}")
+    done = subprocess.run(["vvp", "-n", str(target), f"+tables={folder / 'tables.txt'}"],
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / "search.log").write_text(text)
+    if done.returncode != 0 or f"tables = {len(tables)}" not in text:
+        raise ModelError(f"search sweep failed (exit {done.returncode}): {text[-2000:]}")
+    runs = [tuple(int(word) for word in line.split()[1:]) for line in text.splitlines() if line.startswith("search ")]
+    results = {}
+    for index, (name, parameters, code) in enumerate(tables):
+        best = best_band(parameters, code)
+        count = TARGET_COUNT * bands(parameters)[best] / ((12 + code) * FREF)
+        reachable = COUNT_LIMITS[0] + 1 <= count <= COUNT_LIMITS[1] - 1
+        wrong = []
+        patterns = 0
+        for table, pattern, chosen, failed, cycles in runs:
+            if table != index:
+                continue
+            patterns += 1
+            if abs(chosen - best) > 1 or (failed and reachable):
+                wrong.append(f"pattern {pattern:07b} gave band {chosen}{' and FAIL' if failed else ''}")
+        if patterns == 0:
+            raise ModelError(f"search sweep printed no run of {name}")
+        misses = []
+        if wrong:
+            misses.append(f"{len(wrong)} of {patterns} patterns more than one band from the best {best} "
+                          f"or failed: {'; '.join(wrong[:3])}")
+        results[name] = (misses, patterns)
+    return results
+
+
+# lock output and lock detector reset, from the synthesised netlist
+
+def flop_driven(folder):
+    """Misses where the lock output, or the asynchronous reset of a lock detector flop, is driven
+    by anything but a flop output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "netlist.json"
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    script = f"read_slang {sources}; synth -flatten -top laoquad_ctrl; write_json {netlist}"
+    try:
+        done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-p", script],
+                              capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise ModelError(f"yosys not found: {error}") from None
+    if done.returncode != 0 or not netlist.exists():
+        raise ModelError(f"yosys failed: {(done.stdout + done.stderr)[-2000:]}")
+    top = json.loads(netlist.read_text())["modules"]["laoquad_ctrl"]
+    names, drivers = {}, {}
+    for name, net in top["netnames"].items():
+        for bit in net["bits"]:
+            names.setdefault(bit, []).append(name)
+    for name, cell in top["cells"].items():
+        for port, bits in cell["connections"].items():
+            if cell["port_directions"].get(port) == "output":
+                drivers.update({bit: (cell["type"], port) for bit in bits})
+
+    def from_flop(bit):
+        kind, port = drivers.get(bit, ("input", ""))
+        return "DFF" in kind and port == "Q", kind
+
+    misses = []
+    flop, kind = from_flop(top["ports"]["locked"]["bits"][0])
+    if not flop:
+        misses.append(f"locked is driven by {kind}, not by a flop")
+    detector = [cell for cell in top["cells"].values() if "DFF" in cell["type"]
+                and any(name.startswith("control.detector.") for name in names.get(cell["connections"]["Q"][0], []))]
+    if not detector:
+        misses.append("no lock detector flop found in the netlist")
+    for cell in detector:
+        flop, kind = from_flop(cell["connections"].get("R", [None])[0])
+        if not flop:
+            misses.append(f"a lock detector flop has its reset driven by {kind}, not by a flop")
+            break
+    return misses
 
 
 # reset test
@@ -283,9 +432,25 @@ def main():
     unknown = reset_test(folder / "reset")
     print(f"unknown_outputs = {unknown}")
 
+    failures, count, misses = 0, 0, []
+    tables = [table for table in search_tables() if not arguments.only or arguments.only in table[0]]
+    if tables:
+        for name, (problems, patterns) in search_sweep(folder / "search", tables).items():
+            count += 1
+            failures += len(problems)
+            print(f"case {name}: {'pass' if not problems else 'MISS'} ({patterns} patterns)", file=sys.stderr)
+            misses += [f"{name}: {problem}" for problem in problems]
+
+    name = "single_flop_lock_and_detector_reset"
+    if not arguments.only or arguments.only in name:
+        problems = flop_driven(folder / "flops")
+        count += 1
+        failures += len(problems)
+        print(f"case {name}: {'pass' if not problems else 'MISS'}", file=sys.stderr)
+        misses += [f"{name}: {problem}" for problem in problems]
+
     compiled = compile_model(folder / "model")
     corners = {corner: corner_parameters(corner) for corner in ("tt", "ss", "ff")}
-    failures, count, misses = 0, 0, []
     for name, corner, case, settings, judge in cases():
         if arguments.only and arguments.only not in name:
             continue

@@ -328,6 +328,7 @@ module laoquad_model;
     $display("search_done = %0d", status[3]);
     $display("calibration_failed = %0d", status[4]);
     $display("bad_ratio = %0d", status[5]);
+    $display("reference_present = %0d", status[7]);
     $display("preset_entries = %0d", preset_entries);
     $display("search_runs = %0d", search_runs);
     $display("acquire_runs = %0d", acquire_runs);
@@ -504,6 +505,87 @@ module laoquad_model;
     stuck = 1'b0;
   endtask
 
+  // the reference is absent when enable is written, and arrives later
+  task automatic absent_reference();
+    real limit;
+    logic [7:0] status;
+    limit = ns(need("limit_s"));
+    start(need_int("ratio_code"), 0);
+    #(ns(need("absent_s")));
+    bus_read(STATUS, status);
+    $display("absent_state = %0d", dut.control.state);
+    $display("absent_reference_present = %0d", status[7]);
+    $display("absent_reference_lost = %0d", status[2]);
+    reference_on = 1'b1;
+    enable_time = $realtime;
+    wait_lock(limit);
+    if (locked) #(ns(need("hold_s")));
+  endtask
+
+  // the reference stops in lock and the part is then reset; it is enabled again while the
+  // reference is still absent
+  task automatic reset_after_stop();
+    real limit;
+    logic [7:0] status;
+    limit = ns(need("limit_s"));
+    start(need_int("ratio_code"), 0);
+    wait_lock(limit);
+    #(ns(need("hold_s")));
+    @(negedge clk_ref);
+    reference_on = 1'b0;
+    #(500.0);
+    rst_n = 1'b0;
+    #(ns(need("reset_s")));
+    rst_n = 1'b1;
+    #(ns(need("reset_s")));
+    lock_time = -1.0;
+    start(need_int("ratio_code"), 0);
+    #(ns(need("absent_s")));
+    bus_read(STATUS, status);
+    $display("absent_state = %0d", dut.control.state);
+    $display("absent_reference_present = %0d", status[7]);
+    $display("absent_reference_lost = %0d", status[2]);
+    reference_on = 1'b1;
+    enable_time = $realtime;
+    wait_lock(limit);
+    if (locked) #(ns(need("hold_s")));
+  endtask
+
+  // a band forced while locked must not reach the ring outside PRESET
+  int band_changes_outside_preset = 0;
+
+  always @(band)
+    if (en_ring && dut.control.state != PRESET && dut.control.state != SEARCH) band_changes_outside_preset++;
+
+  task automatic band_write();
+    real limit;
+    limit = ns(need("limit_s"));
+    start(need_int("ratio_code"), 0);
+    wait_lock(limit);
+    #(ns(need("hold_s")));
+    $display("write_state_seen = %0d", dut.control.state);
+    band_changes_outside_preset = 0;
+    bus_write(BAND, {1'b1, 2'b00, 5'(need_int("forced_band"))});
+    while ($realtime < limit && dut.control.state != FAIL) #(10.0);
+    $display("band_changes_outside_preset = %0d", band_changes_outside_preset);
+  endtask
+
+  // the reference pauses while the band is searched
+  task automatic reference_gap();
+    real limit;
+    limit = ns(need("limit_s"));
+    start(need_int("ratio_code"), 0);
+    wait_until(limit, SEARCH);
+    cycles(need_int("gap_delay_cycles"));
+    $display("gap_state_seen = %0d", dut.control.state);
+    @(negedge clk_ref);
+    reference_on = 1'b0;
+    #(ns(need("gap_s")) - ref_period / 2.0);
+    reference_on = 1'b1;
+    wait_lock(limit);
+    if (locked) #(ns(need("hold_s")));
+  endtask
+
   // the die heats or cools in steps while the loop holds lock
   task automatic ramp_temperature();
     real limit;
@@ -642,7 +724,7 @@ module laoquad_model;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "missing parameter case");
     #(ns(need("reset_s")));
     rst_n = 1'b1;
-    if (name != "phase_step") reference_on = 1'b1;
+    if (name != "phase_step" && name != "absent_reference") reference_on = 1'b1;
     #(ns(need("reset_s")));
 
     if (name == "cold_start") cold_start();
@@ -654,6 +736,10 @@ module laoquad_model;
     else if (name == "refuse_ratio") refuse_ratio();
     else if (name == "force_band") force_band();
     else if (name == "latched_ring") latched_ring();
+    else if (name == "absent_reference") absent_reference();
+    else if (name == "reset_after_stop") reset_after_stop();
+    else if (name == "band_write") band_write();
+    else if (name == "reference_gap") reference_gap();
     else if (name == "monitor") measure_monitor();
     else if (name == "temperature_ramp") ramp_temperature();
     else if (name == "phase_step") phase_step();

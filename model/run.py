@@ -15,7 +15,9 @@ REPORT = (
     "locked", "lock_time_us", "band", "band_register", "ratio", "state", "status", "status_locked",
     "loss_of_lock", "reference_lost", "search_done", "calibration_failed", "bad_ratio",
     "preset_entries", "search_runs", "acquire_runs", "ring_restarts", "frequency_error_ppm", "vctrl_v",
+    "reference_present",
 )
+ABSENT = ("absent_state", "absent_reference_present", "absent_reference_lost")
 FIGURES = {
     "cold_start": REPORT,
     "ratio_write": REPORT + ("write_state_seen",),
@@ -27,6 +29,10 @@ FIGURES = {
     "refuse_ratio": REPORT,
     "force_band": REPORT,
     "latched_ring": REPORT,
+    "absent_reference": REPORT + ABSENT,
+    "reset_after_stop": REPORT + ABSENT,
+    "band_write": REPORT + ("write_state_seen", "band_changes_outside_preset"),
+    "reference_gap": REPORT + ("gap_state_seen",),
     "monitor": REPORT + ("monitor_result", "monitor_phases"),
     "temperature_ramp": REPORT + ("vctrl_lowest_v", "vctrl_highest_v", "temperature_c"),
     "phase_step": (

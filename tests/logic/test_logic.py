@@ -191,6 +191,25 @@ def test_band_misses_accept_the_best_and_refuse_a_band_two_steps_away():
     assert logic.band_misses(bands, 2, 40)
 
 
+def test_band_distance_misses_allow_one_band_either_side():
+    bands = table([700e6 * 1.03 ** (16.5 - code) for code in range(32)])
+    best = logic.best_band(bands, 2)
+    assert all(logic.band_distance_misses(bands, 2, code) == [] for code in (best - 1, best, best + 1))
+    assert logic.band_distance_misses(bands, 2, best + 2)
+    assert logic.band_distance_misses(bands, 2, best - 2)
+
+
+def test_search_tables_follow_the_corner_file(tmp_path):
+    names = [name for name, _, _ in logic.search_tables(known_file(tmp_path))]
+    assert names == [f"search_ss_n{ratio}" for ratio in range(12, 17)]
+
+
+def test_search_sweep_ends_within_one_band_on_a_known_bank(tmp_path):
+    tables = logic.search_tables(known_file(tmp_path))[:1]
+    results = logic.search_sweep(tmp_path / "search", tables)
+    assert results == {"search_ss_n12": ([], 128)}
+
+
 def test_expect_lists_each_unequal_figure():
     found = {"locked": 1.0, "state": 6.0}
     assert logic.expect(found, locked=1, state=5) == ["state = 6, expected 5"]
