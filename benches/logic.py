@@ -290,7 +290,8 @@ def reference_gap(gap):
 
 
 def cases():
-    listed = [cold(corner, code) for corner in ("tt", "ss", "ff") for code in (0, 2, 4)]
+    # every N at ss, where the cold start has its own budget
+    listed = [cold(corner, code) for corner in ("tt", "ss", "ff") for code in (range(5) if corner == "ss" else (0, 2, 4))]
     listed.append(out_of_reach())
     listed += [ratio_write("BIAS", 0, 0, 4), ratio_write("BIAS", 40, 4, 0), ratio_write("PRESET", 10, 0, 4),
                ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0),

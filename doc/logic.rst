@@ -6,10 +6,11 @@ The control logic is the synthesisable SystemVerilog in ``rtl/``, one module a f
 watches lock and the reference, runs the duty and spacing monitor, and holds the registers.
 
 Three clocks are used. The sequencer, band search, lock detector and monitor run on ``clk_ref``
-(50 MHz). The fb counter and the missing-reference watch run on ``fb``. The register block runs on
-``pclk`` (up to 100 MHz). One asynchronous active-low reset, ``rst_n``, is asserted at once in every
-domain and released through a two-flop reset synchroniser clocked by that domain. The fb domain is
-also held in reset while ``en_ring`` is low.
+(50 MHz). The fb counter and one missing-reference watch run on ``fb``. The register block, the
+lock output and a second missing-reference watch run on ``pclk`` (up to 100 MHz), which must keep
+running while the part is in use. One asynchronous active-low reset, ``rst_n``, is asserted at
+once in every domain and released through a two-flop reset synchroniser clocked by that domain.
+The fb domain is also held in reset while ``en_ring`` is low.
 
 Modules
 -------
@@ -35,13 +36,13 @@ Modules
      - 8-step successive approximation on the monitor's ladder code
    * - ``apb_regs``
      - pclk
-     - APB3 registers, sticky flags, status synchronisers
+     - APB3 registers, sticky flags, status synchronisers, lock output
    * - ``fb_counter``
      - fb
      - 8-bit free-running count of fb, registered in Gray code
    * - ``ref_watch``
-     - fb
-     - missing-reference detector
+     - fb, pclk
+     - missing-reference watch, one instance in each domain
    * - ``sync2``, ``stable_capture``, ``toggle_sync``, ``reset_sync``
      - any
      - two-flop synchroniser, multi-bit field crossing, event crossing, reset release
@@ -137,7 +138,7 @@ Ports
    * - ``locked``
      - out
      - 1
-     - lock, cleared at once by a missing reference
+     - lock, a flop on ``pclk``, cleared by a missing reference without the reference domain
 
 Every output to the analog IP is a flop output and is known from the moment ``rst_n`` is asserted.
 
@@ -174,7 +175,7 @@ The registers are 8 bits wide. Reserved bits read 0.
      - 0x1
      - 4:0
      - RW
-     - reads the band in use (the search result, or the override while force is set), writes the override
+     - reads the search result, or the override while force is set, and writes the override
    * -
      -
      - 7
@@ -184,7 +185,7 @@ The registers are 8 bits wide. Reserved bits read 0.
      - 0x2
      - 0
      - RO
-     - locked
+     - locked, the value of the ``locked`` output
    * -
      -
      - 1
@@ -194,7 +195,7 @@ The registers are 8 bits wide. Reserved bits read 0.
      -
      - 2
      - W1C
-     - reference lost, sticky
+     - reference lost, sticky, set by either missing-reference watch
    * -
      -
      - 3
@@ -215,6 +216,11 @@ The registers are 8 bits wide. Reserved bits read 0.
      - 6
      - RO
      - monitor busy
+   * -
+     -
+     - 7
+     - RO
+     - reference present, live from the ``pclk`` watch
    * - MONCTRL
      - 0x3
      - 0
@@ -257,13 +263,14 @@ States
      - ``en_bias``
      - after 64 cycles: PRESET
    * - PRESET
-     - ``en_bias``, ``en_ring``, ``rstn``, ``preset``; ratio taken from CTRL
+     - ``en_bias``, ``en_ring``, ``rstn``, ``preset``; ratio taken from CTRL, force and override
+       from BAND
      - after 32 cycles with a nonzero fb count: SEARCH, or ACQUIRE when the band is forced. A zero
        count restarts the ring once (``en_ring`` and ``rstn`` low for 4 cycles, then 32 cycles
        again). A second zero count: FAIL.
    * - SEARCH
      - as PRESET, band under trial
-     - after 7 counts: ACQUIRE, or FAIL when the winning count lies outside 26 to 38
+     - after 5 or 6 counts: ACQUIRE, or FAIL when the winning count lies outside 26 to 38
    * - ACQUIRE
      - ``en_bias``, ``en_ring``, ``rstn``
      - lock detected: LOCK. After 512 cycles the first time-out returns to PRESET and the second
@@ -277,32 +284,56 @@ States
      - enable cleared: OFF
 
 Clearing enable returns every state to OFF. A new ratio code written in PRESET, SEARCH, ACQUIRE or
-LOCK restarts PRESET, clears the retry count and does not set loss of lock. A write in BIAS is kept
-and latched when PRESET begins. A CTRL write that leaves the ratio code unchanged is not a ratio
-write. The retry and restart counts are cleared in OFF, and the retry count also on reaching LOCK.
+LOCK restarts PRESET, clears the retry count and does not set loss of lock. A BAND write that
+changes force, or the override while force is set, is treated in the same way, so the band and
+the ratio reach the analog IP only in PRESET. A write in BIAS is kept and latched when PRESET
+begins. A write that leaves the ratio and band fields unchanged does not restart PRESET. The retry
+and restart counts are cleared in OFF, and the retry count also on reaching LOCK.
+
+A missing reference seen in PRESET, SEARCH or ACQUIRE restarts PRESET, whose timer stays at zero
+until the fb watch has seen the reference again, so no count that spans a gap is used. The retry
+count is kept. A missing reference in LOCK is a loss of lock.
 
 Band search
 -----------
 
 Each trial sets the band, waits 2 cycles and counts fb over the next 32 reference cycles. The count
-is the difference of two samples of the Gray count taken 32 cycles apart, so the synchroniser's
-delay cancels. The bits are tried from the MSB. A count above 32 means that the band is too fast,
-so the bit stays set. The result c and then c + 1 are counted again, and the count nearer 32 wins
-(c on a tie, and c alone when c is 31). The search takes 7 counts of 35 cycles, 4.9 µs.
+adds up the change of the synchronised Gray count in every cycle and saturates at 255, so the
+synchroniser's delay cancels and a fast fb cannot wrap into the accepted range. A count of 31 to
+33 runs on to 64 cycles, because one 32-cycle count (3.1 %) is coarser than the smallest band
+step (about 2 % at ff). Counts are kept on the 64-cycle scale (a 32-cycle count doubled).
+
+The bits are tried from the MSB. A count above the target (32, or 64 over 64 cycles) means that
+the band is too fast, so the bit stays set. At the end, c is the last band kept and c + 1 the last
+band dropped, and both counts are already known, so they are compared without counting again.
+The count nearer the target wins (c on a tie, and c alone when c is 31). When no bit was kept,
+band 0 is counted once more as c. The winner must lie inside 26 to 38 (52 to 76 on the 64-cycle
+scale), otherwise the part goes to FAIL.
+
+With every count read up to one fb period low or high, the search must end within one band of
+the band nearest the target, and the logic bench checks this on every corner's band table. A
+search takes 5 or 6 counts of 35 or 67 cycles and one cycle to decide.
 
 Lock and loss of lock
 ---------------------
 
 The lock detector counts cycles of the synchronised ``wide``. In LOCK, 8 consecutive high cycles
-drop lock and set loss of lock. A restarted count from PRESET is not a loss of lock.
+drop lock and set loss of lock. A restarted count from PRESET is not a loss of lock. The
+detector's asynchronous reset is the sequencer's ``detect_run`` flop alone.
 
-The missing-reference watch is clocked by ``fb``. The reference domain keeps a 4-bit Gray count
-that advances on the falling edge of ``clk_ref``, and the watch samples it through two flops. When
-the sample has not changed for 4 fb cycles, ``missing`` is set. It clears ``locked`` at once, sets
-reference lost and, if the sequencer held lock, loss of lock. When the reference returns, the
-sequencer sees ``missing`` and treats it as a loss of lock. The watch is armed by the first
-reference edge it sees after its reset. In the model at tt, lock cleared 153 ns after the last
-reference edge.
+The reference domain keeps a 4-bit Gray count that advances on the falling edge of ``clk_ref``.
+Two watches sample it through two flops. The fb watch sets ``missing`` when the sample has not
+changed for 4 fb cycles. It is armed by the first change after its reset, because the fb domain
+is held in reset while the ring is off. The ``pclk`` watch is armed from reset and times out after
+16 ``pclk`` cycles, so it also sees a reference that is absent at enable or after a reset, when
+fb is held. Each watch clears its flag only after 4 changes, so the reference domain, whose
+synchronisers restart with the reference, always sees ``missing`` before its first count.
+
+``locked`` is one flop on ``pclk`` that takes the synchronised sequencer lock when neither watch
+reports a missing reference. Either watch sets reference lost, and the fb watch sets loss of lock
+when the sequencer held lock. With no reference at all, the sequencer stays in OFF and STATUS
+reads reference present low and reference lost high. In the model at tt, lock cleared 175 ns
+after the last reference edge.
 
 Monitor
 -------
@@ -401,17 +432,38 @@ nearer fb edge less the reference edge in s, read back by ``phase_errors``) and 
 the temperature to ``temp_end_c`` in ``ramp_steps`` equal steps over ``ramp_s`` and prints the
 lowest and highest vctrl seen (``vctrl_lowest_v``, ``vctrl_highest_v``).
 
+``absent_reference`` writes enable with the reference off, reads STATUS after ``absent_s`` and
+prints ``absent_state``, ``absent_reference_present`` and ``absent_reference_lost``, then starts
+the reference and waits for lock. ``reset_after_stop`` locks, stops the reference, pulses
+``rst_n``, enables again and prints the same figures before it restarts the reference.
+``band_write`` locks and then writes ``forced_band`` with force set, waits for FAIL or
+``limit_s`` and prints ``band_changes_outside_preset`` (changes of ``band`` with the ring on in a
+state other than PRESET and SEARCH). ``reference_gap`` stops the reference ``gap_delay_cycles``
+after SEARCH begins, restarts it ``gap_s`` later and waits for lock.
+
 Verification
 ------------
 
 ``benches/logic.py`` is a command bench with no corners. It runs the reset test
 (``tests/logic/reset_tb.sv``, Icarus), which counts output bits left unknown while ``rst_n`` is
-asserted and after its release with fb never clocked, then every case of the model listed below. It
-prints ``unknown_outputs``, ``failures`` (the misses over all cases), ``cases`` and
-``cpu_minutes``, lists each miss on stderr, and exits non-zero when a tool, a compile or a run
-fails or a figure is missing. The corners' parameters are derived in ``corner_parameters`` from
-``tests/cases/model_corners.json``, which holds the first loop's block figures at tt, ss and ff
-and the plan's 5-bit bank and filter.
+asserted and after its release with fb never clocked. It then runs the band search sweep, the
+netlist check and every case of the model listed below. It prints ``unknown_outputs``,
+``failures`` (the misses over all cases), ``cases`` and ``cpu_minutes``, lists each miss on
+stderr, and exits non-zero when a tool, a compile or a run fails or a figure is missing. The
+corners' parameters are derived in ``corner_parameters`` from ``tests/cases/model_corners.json``,
+which holds figures of blocks runs at each corner (its source line names the runs).
+
+The band search sweep (``tests/logic/search_tb.sv``) runs the sequencer alone. For every corner in
+the corner file and every N from 12 to 16, it takes each band's true 32-cycle count at vmid from
+that corner's table and feeds the sequencer an fb count that reads every window either one low
+(the next integer below the true count) or one high (the next integer above). Every one of the 128
+patterns of low and high over the search's windows is run. A table misses when any pattern ends
+more than one band from the band nearest the target, or in FAIL while that band counts inside 27
+to 37. The tables are read from the corner file at each run, so the sweep follows the file when it
+is regenerated.
+
+The netlist check synthesises the logic with Yosys and requires that the ``locked`` output and
+the asynchronous reset of every lock detector flop are each driven by a flop output.
 
 .. list-table::
    :header-rows: 1
@@ -420,15 +472,25 @@ and the plan's 5-bit bank and filter.
    * - Case
      - Corner
      - Checked
-   * - ``cold_{tt,ss,ff}_n{12,14,16}``
+   * - ``search_{corner}_n{12..16}``
      - each
-     - lock, band within one count of the nearest, lock time ≤ 15 µs, fb within 0.1 %
+     - band search sweep: within one band of the nearest for every pattern of low and high counts
+   * - ``single_flop_lock_and_detector_reset``
+     - none
+     - netlist check of ``locked`` and the lock detector's reset
+   * - ``cold_{tt,ff}_n{12,14,16}``, ``cold_ss_n{12..16}``
+     - each
+     - lock, band within one count of the nearest, lock time ≤ 15 µs (≤ 13.5 µs at ss), fb
+       within 0.1 %
    * - ``fail_out_of_reach_n16``
      - tt
      - every band at 0.55 of its frequency: FAIL from the search itself
    * - ``ratio_in_{bias_early,bias,preset,search,acquire,lock}``
      - tt
      - a new ratio in each state: lock at the new N with its own band, no loss of lock
+   * - ``ratio_in_lock_ff_n16_to_n12``
+     - ff
+     - N changed from 16 to 12 in lock: as above, and the band within one band of the nearest
    * - ``ratio_in_{off,fail}``
      - tt
      - a new ratio while disabled or in FAIL: no start, then lock at the new N after a new enable
@@ -460,6 +522,21 @@ and the plan's 5-bit bank and filter.
    * - ``phase_step_2ns``
      - tt
      - lock detector asserted within 4 µs, final phase error ≤ 300 ps
+   * - ``reference_absent_at_enable``
+     - tt
+     - enable with no reference: OFF with reference present low and reference lost set, then
+       lock once the reference starts
+   * - ``reference_stopped_then_reset``
+     - tt
+     - reference stopped in lock, reset, enabled again: the same STATUS, then lock
+   * - ``band_31_forced_in_lock``
+     - tt
+     - band 31 forced in lock at N = 14, auto relock off: no band change outside PRESET, no loss
+       of lock, two acquisitions from PRESET, then FAIL
+   * - ``reference_gap_{1,6}us_in_search``
+     - tt
+     - reference stopped for 1 or 6 µs in the first trial: back to PRESET, a second search, lock
+       within one band of the nearest
 
 The deliberate test bug ``tests/faults/band_search_sign.patch`` keeps a trial bit for a count
 below 32. The bench must report ``failures`` above 0 with it applied.
@@ -467,33 +544,41 @@ below 32. The bench must report ``failures`` above 0 with it applied.
 Results
 -------
 
-From ``python3 benches/logic.py`` with the parameters above (the first loop's figures, schematic):
-``unknown_outputs = 0``, ``failures = 0``, ``cases = 31``, 0.23 CPU minutes. With the band-search
-fault applied to a copy of the tree, 192 failures, and 28 of the 31 cases missed.
+From ``python3 benches/logic.py`` with the corner file as committed (blocks runs, schematic):
+``unknown_outputs = 0``, ``failures = 0``, ``cases = 55``, 0.57 CPU minutes. With the band-search
+fault applied to a copy of the tree, 267 failures, and 51 of the 55 cases missed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14
+   :widths: 16 14 14 14 14 14
 
    * - Cold start
      - N = 12
+     - N = 13
      - N = 14
+     - N = 15
      - N = 16
    * - tt
-     - 9.47 µs, band 13
-     - 9.77 µs, band 9
-     - 10.73 µs, band 5
+     - 9.45 µs, band 13
+     -
+     - 8.47 µs, band 9
+     -
+     - 9.35 µs, band 6
    * - ss
-     - 9.91 µs, band 6
-     - 10.57 µs, band 3
-     - 10.93 µs, band 1
+     - 9.43 µs, band 6
+     - 11.31 µs, band 4
+     - 9.37 µs, band 3
+     - 7.91 µs, band 2
+     - 9.31 µs, band 1
    * - ff
-     - 8.63 µs, band 29
-     - 10.21 µs, band 21
-     - 10.57 µs, band 16
+     - 9.13 µs, band 25
+     -
+     - 9.19 µs, band 19
+     -
+     - 8.31 µs, band 14
 
-The 2 ns phase step at tt (N = 12, band 13, vctrl 0.85 V) asserted the lock detector 3.16 µs after
-the first reference edge, and fb was 18.6 ps early at 4 µs. Its phase error stayed inside 0.3 ns
-from 2.04 µs after the step, where the first loop's transistor run at tt took 1.84 µs. In the temperature ramps at ff
-(N = 12, first-loop drift of 9.5 %), vctrl moved from 0.843 to 1.047 V heating from −40 to 125 °C
-(band 29) and from 0.840 to 0.661 V cooling (band 24), with lock held.
+The 2 ns phase step at tt (N = 12, band 13, vctrl 0.85 V) asserted the lock detector 2.52 µs after
+the first reference edge, and fb was 11.0 ps early at 4 µs. Its phase error stayed inside 0.3 ns
+from 1.48 µs after the step, where the first loop's transistor run at tt took 1.84 µs. In the
+temperature ramps at ff (N = 12), vctrl stayed between 0.886 and 0.949 V heating from −40 to 125 °C
+(band 25) and between 0.809 and 0.873 V cooling (band 23), with lock held.
