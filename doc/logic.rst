@@ -74,7 +74,7 @@ Ports
    * - ``pclk``
      - in
      - 1
-     - bus clock
+     - bus clock, 6.25 to 100 MHz
    * - ``psel``, ``penable``, ``pwrite``
      - in
      - 1
@@ -291,8 +291,8 @@ begins. A write that leaves the ratio and band fields unchanged does not restart
 and restart counts are cleared in OFF, and the retry count also on reaching LOCK.
 
 A missing reference seen in PRESET, SEARCH or ACQUIRE restarts PRESET, whose timer stays at zero
-until the fb watch has seen the reference again, so no count that spans a gap is used. The retry
-count is kept. A missing reference in LOCK is a loss of lock.
+until the fb watch has seen the reference again, so no count that spans a gap of 4 fb cycles or
+more is used. The retry count is kept. A missing reference in LOCK is a loss of lock.
 
 Band search
 -----------
@@ -326,11 +326,13 @@ Two watches sample it through two flops. The fb watch sets ``missing`` when the 
 changed for 4 fb cycles. It is armed by the first change after its reset, because the fb domain
 is held in reset while the ring is off. The ``pclk`` watch is armed from reset and times out after
 16 ``pclk`` cycles, so it also sees a reference that is absent at enable or after a reset, when
-fb is held. Each watch clears its flag only after 4 changes, so the reference domain, whose
+fb is held. Its 4-bit count wraps every 16 reference cycles, so ``pclk`` must run above fref / 8
+for the count never to alias. Each watch clears its flag only after 4 changes, so the reference domain, whose
 synchronisers restart with the reference, always sees ``missing`` before its first count.
 
 ``locked`` is one flop on ``pclk`` that takes the synchronised sequencer lock when neither watch
-reports a missing reference. Either watch sets reference lost, and the fb watch sets loss of lock
+reports a missing reference, so it follows them within three ``pclk`` cycles and still clears when
+either the reference or fb stops. Either watch sets reference lost, and the fb watch sets loss of lock
 when the sequencer held lock. With no reference at all, the sequencer stays in OFF and STATUS
 reads reference present low and reference lost high. In the model at tt, lock cleared 175 ns
 after the last reference edge.
