@@ -117,7 +117,7 @@ def run_model(folder, parameters, case, compiled=None):
     on the command line. The phase step writes its phase error to folder/phase_error.txt."""
     if case not in FIGURES:
         raise ModelError(f"unknown case {case}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = (Path(compiled) if compiled else compile_model(folder)).resolve()
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
