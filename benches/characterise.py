@@ -500,6 +500,33 @@ def loop(arguments):
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
+# static phase offset under mismatch
+
+HOLDS = ("low", "mid", "high")
+
+
+def offset(arguments):
+    """PFD and pump offset with vctrl held at the window's ends and at vmid, in one run so that
+    one mismatch sample serves all three; signoff draws the sample, a hand run takes --seed."""
+    bench = Bench("offset", arguments.corner, 1)
+    seed = arguments.seed
+    fields = {"skew": "50p", "low": WINDOW[0], "high": WINDOW[1]}
+    if seed:
+        fields["header"] = bench.context.seeded_header(seed)
+    found = bench.run("benches/decks/offset.sp", f"offset_s{seed}" if seed else "offset", **fields)
+
+    offsets = []
+    for hold in HOLDS:
+        points = [found[f"{name}_{hold}"] for name in ("early_skew_ps", "early_charge_fc", "late_skew_ps", "late_charge_fc")]
+        offset_ps, gain = measure.pump_offset(*points)
+        offsets.append(offset_ps)
+        print(f"hold_{hold}_v = {found[f'hold_v_{hold}']:.4f}")
+        print(f"offset_{hold}_ps = {offset_ps:.2f}")
+        print(f"pump_gain_{hold}_ua = {gain * 1e3:.3f}")
+    print(f"static_phase_error_ps = {abs(measure.worst_offset(offsets)):.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
+
+
 def transistor_settle(arguments):
     """The settling run on the whole transistor ip (make loop, outside CI): N = 12 from the searched
     band at vmid with a 2 ns phase step, the lock detector of the logic acting, until it has
@@ -665,6 +692,10 @@ def main():
         one = commands.add_parser(name)
         one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"], help="hand runs only; signoff sets the corner")
         one.set_defaults(run=run)
+    one = commands.add_parser("offset")
+    one.add_argument("--corner", default="ss", choices=["tt", "ss", "ff"], help="hand runs only; signoff sets the corner")
+    one.add_argument("--seed", type=int, default=0, help="hand runs only: draw this mismatch sample (0 is nominal)")
+    one.set_defaults(run=offset)
     one = commands.add_parser("settle", help="the settling run on the whole transistor ip, outside CI")
     one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     one.add_argument("--length", type=float, default=5.0, help="run length after the step, in us")

@@ -648,3 +648,27 @@ def bank_table(frequencies, top):
     if slope <= 0:
         raise ValueError("the bank does not slow the ring")
     return {code: float(1 / (intercept + slope * code)) for code in range(int(top) + 1)}
+
+
+def pump_offset(early_skew, early_charge, late_skew, late_charge):
+    """Skew of fb against ref at which the pump's charge per cycle is zero, on the straight line
+    through an early and a late point (skews in ps, fb late positive; charges in fC into vctrl).
+    Returns (offset in ps, gain in fC/ps). A charge that does not rise with the skew raises."""
+    early_skew = _number(early_skew, "early skew")
+    early_charge = _number(early_charge, "early charge")
+    late_skew = _number(late_skew, "late skew")
+    late_charge = _number(late_charge, "late charge")
+    if late_skew <= early_skew:
+        raise ValueError(f"the late skew ({late_skew} ps) is not later than the early one ({early_skew} ps)")
+    gain = (late_charge - early_charge) / (late_skew - early_skew)
+    if gain <= 0:
+        raise ValueError("the pump's charge does not rise with the skew")
+    return early_skew - early_charge / gain, gain
+
+
+def worst_offset(offsets):
+    """Largest magnitude among the offsets, keeping its sign."""
+    if isinstance(offsets, (str, bytes, dict)) or not offsets:
+        raise ValueError("no offsets")
+    values = [_number(value, "offset") for value in offsets]
+    return max(values, key=abs)

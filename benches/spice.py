@@ -61,21 +61,28 @@ class Context:
         self.folder = ROOT / "build" / "dev" / f"{name}-{self.corner}"
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        self.passives = passives
         self.header = self.folder / "header.spice"
-        # the kit pairs its passive corners with typical devices only, so they are swapped in here
-        lines = list(_section(KIT / "libs.tech/combined/sky130.lib.spice", process))
-        if passives != "typical":
-            lines = [line.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
-                     .replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}") for line in lines]
-        lines += [f".temp {self.temp}", f".param vdd={self.vdd}"]
-        self.header.write_text("\n".join(lines) + "\n")
+        self.header.write_text(self._models(process))
         self.netlist = self.folder / "cells.spice"
         self.netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice"))))
 
+    def _models(self, section):
+        # the kit pairs its passive corners with typical devices only, so they are swapped in here
+        lines = list(_section(KIT / "libs.tech/combined/sky130.lib.spice", section))
+        if self.passives != "typical":
+            lines = [line.replace("res_nom", f"res_{self.passives}").replace("cap_nom", f"cap_{self.passives}")
+                     .replace("res_typical__cap_typical", f"res_{self.passives}__cap_{self.passives}") for line in lines]
+        lines += [f".temp {self.temp}", f".param vdd={self.vdd}"]
+        return "\n".join(lines) + "\n"
+
     def seeded_header(self, seed):
-        """The corner's header drawing mismatch sample `seed`: ngspice keeps the first seed it reads."""
+        """Hand runs: the corner's header with the kit's mismatch section, drawing sample `seed`
+        (ngspice keeps the first seed it reads). Under signoff the header is already a sample's."""
+        if "SIGNOFF_HEADER" in os.environ:
+            raise SimulationError("signoff draws the samples; a bench run by signoff takes no seed of its own")
         path = self.folder / f"header_seed{seed}.spice"
-        path.write_text(f".option seed={seed}\n" + self.header.read_text())
+        path.write_text(f".option seed={seed}\n" + self._models(f"{self.process}_mm"))
         return path
 
     def render(self, template, **values):
