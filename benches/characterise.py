@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning, block characterisation and the closed loop (signoff benches tuning, blocks, loop and bank)."""
+"""Tuning, block characterisation, the closed loop and the offset under mismatch (signoff benches tuning, bank, blocks, loop and offset)."""
 
 import argparse
 import math
@@ -38,7 +38,6 @@ HOLD = 1e-6
 # over less than about three of its time constants extrapolates it tens of ps away
 TAIL = 3e-6
 SETTLE_LENGTH = 5e-6
-OFFSET_SEEDS = 5
 LOCKED_OFFSET = 0.2e-9
 LOCKED_CYCLES = 10
 
@@ -470,20 +469,15 @@ def loop(arguments):
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
     print(f"locked_run_cpu_minutes = {cpu_minutes() - started:.2f}")
 
-    # pump and pfd offset over the window, nominal everywhere, under mismatch where the row applies
-    seeds = range(OFFSET_SEEDS + 1) if context.process == "ss" else range(1)
-    jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}_s{seed}",
-             {"vctrl": vctrl, "skew": "50p", "mismatch": int(seed > 0)} | ({"header": context.seeded_header(seed)} if seed else {}))
-            for vctrl in (WINDOW[0], vmid, WINDOW[1]) for seed in seeds]
-    offsets = [result["offset_ps"] for result in bench.many(jobs)]
-    nominal = offsets[::len(seeds)]
+    # pump and pfd offset over the window, nominal; the offset bench takes the mismatch samples
+    jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}", {"vctrl": vctrl, "skew": "50p"})
+            for vctrl in (WINDOW[0], vmid, WINDOW[1])]
+    nominal = [result["offset_ps"] for result in bench.many(jobs)]
     print(f"pump_offset_low_ps = {nominal[0]:.2f}")
     print(f"pump_offset_mid_ps = {nominal[1]:.2f}")
     print(f"pump_offset_high_ps = {nominal[2]:.2f}")
     print(f"pump_offset_nominal_ps = {max(map(abs, nominal)):.2f}")
-    if len(seeds) > 1:
-        print(f"pump_offset_mismatch_ps = {max(map(abs, offsets)):.2f}")
-    print(f"static_phase_error_ps = {max(max(map(abs, offsets)), abs(settle['settled_phase_error_ps'])):.2f}")
+    print(f"static_phase_error_ps = {max(max(map(abs, nominal)), abs(settle['settled_phase_error_ps'])):.2f}")
 
     # the model on the same step, from this run's own pump, filter and phase detector
     pump, lpf, pfd = bench.many([("benches/decks/cp_currents.sp", "cp_vmid", {"vctrl": f"{vmid:.4f}"}),

@@ -3,9 +3,6 @@ pfd and pump static phase offset with vctrl held at $VCTRL, fb skewed by -$SKEW,
 .include "$NETLIST"
 .include "$STANDARD"
 
-* mismatch sample, drawn by the kit's continuous models from the header's seed
-.param mc_mm_switch=$MISMATCH
-
 .param skew=$SKEW period=20n start=5n cycles=2 settle=1 vhalf={vdd/2}
 .param segment={cycles*period}
 .csparam period={period} cycles={cycles} settle={settle} segment={segment} vhalf={vhalf}
