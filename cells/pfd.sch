@@ -14,18 +14,6 @@ C {devices/opin.sym} -600 -220 0 0 {name=p7 lab=upb}
 C {devices/opin.sym} -600 -190 0 0 {name=p8 lab=dn}
 C {devices/opin.sym} -600 -160 0 0 {name=p9 lab=dnb}
 C {devices/opin.sym} -600 -130 0 0 {name=p10 lab=wide}
-C {sky130_stdcells/dfrtp_1.sym} 200 150 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 110 130 0 0 {name=l1 lab=ref}
-C {devices/lab_pin.sym} 110 150 0 0 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 110 170 0 0 {name=l3 lab=rb}
-C {devices/lab_pin.sym} 290 130 0 0 {name=l4 lab=qu}
-T {up flop, d tied high} 140 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 700 150 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 610 130 0 0 {name=l5 lab=fb}
-C {devices/lab_pin.sym} 610 150 0 0 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 610 170 0 0 {name=l7 lab=rb}
-C {devices/lab_pin.sym} 790 130 0 0 {name=l8 lab=qd}
-T {down flop, d tied high} 640 190 0 0 0.2 0.2 {}
 C {sky130_stdcells/a21boi_1.sym} 1200 150 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1120 110 0 0 {name=l9 lab=qu}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l10 lab=qd}
@@ -37,97 +25,97 @@ C {devices/lab_pin.sym} 1500 -30 0 0 {name=l13 lab=rbq}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l14 lab=rb}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l15 lab=vss}
 T {7.1k poly rc stretches the reset pulse, holds at ff} 1530 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPU1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPU1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l17 lab=qu}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l18 lab=qun}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l19 lab=vdd}
 T {first of two inversions} 2040 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNU1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNU1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l20 lab=qun}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l21 lab=qu}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l23 lab=vss}
 T {first of two inversions} 2540 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPU2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPU2 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l25 lab=qun}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l26 lab=up}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l27 lab=vdd}
 T {drives the pump switch gate} 3040 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MNU2 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MNU2 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 0 {name=l28 lab=up}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l29 lab=qun}
 C {devices/lab_pin.sym} 3520 30 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 3520 0 0 0 {name=l31 lab=vss}
 T {drives the pump switch gate} 3540 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNU3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNU3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l32 lab=qut}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l34 lab=qu}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l35 lab=vss}
 T {always-on gate matches one inversion} 40 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPU3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPU3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l36 lab=qu}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l38 lab=qut}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l39 lab=vdd}
 T {always-on gate matches one inversion} 540 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MPU4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MPU4 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 470 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l41 lab=qut}
 C {devices/lab_pin.sym} 1020 530 0 0 {name=l42 lab=upb}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l43 lab=vdd}
 T {drives the pump switch gate} 1040 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MNU4 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MNU4 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=l44 lab=upb}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l45 lab=qut}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l47 lab=vss}
 T {drives the pump switch gate} 1540 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MPD1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MPD1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l49 lab=qd}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l50 lab=qdn}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l51 lab=vdd}
 T {first of two inversions} 2040 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=MND1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 470 0 0 {name=l52 lab=qdn}
 C {devices/lab_pin.sym} 2480 500 0 0 {name=l53 lab=qd}
 C {devices/lab_pin.sym} 2520 530 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 2520 500 0 0 {name=l55 lab=vss}
 T {first of two inversions} 2540 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 500 0 0 {name=MPD2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 500 0 0 {name=MPD2 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 470 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 2980 500 0 0 {name=l57 lab=qdn}
 C {devices/lab_pin.sym} 3020 530 0 0 {name=l58 lab=dn}
 C {devices/lab_pin.sym} 3020 500 0 0 {name=l59 lab=vdd}
 T {drives the pump switch gate} 3040 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 500 0 0 {name=MND2 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 500 0 0 {name=MND2 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 470 0 0 {name=l60 lab=dn}
 C {devices/lab_pin.sym} 3480 500 0 0 {name=l61 lab=qdn}
 C {devices/lab_pin.sym} 3520 530 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3520 500 0 0 {name=l63 lab=vss}
 T {drives the pump switch gate} 3540 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MND3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MND3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l64 lab=qdt}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l66 lab=qd}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l67 lab=vss}
 T {always-on gate matches one inversion} 40 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MPD3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MPD3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l68 lab=qd}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l70 lab=qdt}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l71 lab=vdd}
 T {always-on gate matches one inversion} 540 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MPD4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MPD4 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l73 lab=qdt}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l74 lab=dnb}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l75 lab=vdd}
 T {drives the pump switch gate} 1040 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MND4 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MND4 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l76 lab=dnb}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l77 lab=qdt}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l78 lab=vss}
@@ -274,3 +262,255 @@ C {devices/capa.sym} 500 3000 0 0 {name=C25 value=1f}
 C {devices/lab_pin.sym} 500 2970 0 0 {name=l155 lab=fbdummy}
 C {devices/lab_pin.sym} 500 3030 0 0 {name=l156 lab=vss}
 T {wire estimate} 520 3000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=MFU1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3470 0 0 {name=l300 lab=mbu}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l301 lab=ckbu}
+C {devices/lab_pin.sym} 20 3530 0 0 {name=l302 lab=xau}
+C {devices/lab_pin.sym} 20 3500 0 0 {name=l303 lab=vss}
+T {master sets while the clock is low, off the timing path} 40 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=MFU2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3470 0 0 {name=l304 lab=mbu}
+C {devices/lab_pin.sym} 480 3500 0 0 {name=l305 lab=mu}
+C {devices/lab_pin.sym} 520 3530 0 0 {name=l306 lab=xbu}
+C {devices/lab_pin.sym} 520 3500 0 0 {name=l307 lab=vss}
+T {master holds while the clock is high} 540 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=MFU3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3470 0 0 {name=l308 lab=xbu}
+C {devices/lab_pin.sym} 980 3500 0 0 {name=l309 lab=ref}
+C {devices/lab_pin.sym} 1020 3530 0 0 {name=l310 lab=xau}
+C {devices/lab_pin.sym} 1020 3500 0 0 {name=l311 lab=vss}
+T {master holds while the clock is high} 1040 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3500 0 0 {name=MFU4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3470 0 0 {name=l312 lab=xau}
+C {devices/lab_pin.sym} 1480 3500 0 0 {name=l313 lab=rb}
+C {devices/lab_pin.sym} 1520 3530 0 0 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 1520 3500 0 0 {name=l315 lab=vss}
+T {reset opens the master pull-down} 1540 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3500 0 0 {name=MFU5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 3470 0 0 {name=l316 lab=mbu}
+C {devices/lab_pin.sym} 1980 3500 0 0 {name=l317 lab=rb}
+C {devices/lab_pin.sym} 2020 3530 0 0 {name=l318 lab=vdd}
+C {devices/lab_pin.sym} 2020 3500 0 0 {name=l319 lab=vdd}
+T {reset clears the master} 2040 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 3500 0 0 {name=MFU6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 3470 0 0 {name=l320 lab=xcu}
+C {devices/lab_pin.sym} 2480 3500 0 0 {name=l321 lab=mu}
+C {devices/lab_pin.sym} 2520 3530 0 0 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 2520 3500 0 0 {name=l323 lab=vdd}
+T {master keeper, weak} 2540 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3500 0 0 {name=MFU7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 3470 0 0 {name=l324 lab=mbu}
+C {devices/lab_pin.sym} 2980 3500 0 0 {name=l325 lab=ckbu}
+C {devices/lab_pin.sym} 3020 3530 0 0 {name=l326 lab=xcu}
+C {devices/lab_pin.sym} 3020 3500 0 0 {name=l327 lab=vdd}
+T {master keeper, weak} 3040 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 3500 0 0 {name=MFU8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 3470 0 0 {name=l328 lab=mu}
+C {devices/lab_pin.sym} 3480 3500 0 0 {name=l329 lab=mbu}
+C {devices/lab_pin.sym} 3520 3530 0 0 {name=l330 lab=vdd}
+C {devices/lab_pin.sym} 3520 3500 0 0 {name=l331 lab=vdd}
+T {master output, settles within the low half} 3540 3490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4000 0 0 {name=MFU9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3970 0 0 {name=l332 lab=mu}
+C {devices/lab_pin.sym} -20 4000 0 0 {name=l333 lab=mbu}
+C {devices/lab_pin.sym} 20 4030 0 0 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 20 4000 0 0 {name=l335 lab=vss}
+T {master output, settles within the low half} 40 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4000 0 0 {name=MFU10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3970 0 0 {name=l336 lab=ckbu}
+C {devices/lab_pin.sym} 480 4000 0 0 {name=l337 lab=ref}
+C {devices/lab_pin.sym} 520 4030 0 0 {name=l338 lab=vdd}
+C {devices/lab_pin.sym} 520 4000 0 0 {name=l339 lab=vdd}
+T {clock inverse for the master only} 540 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4000 0 0 {name=MFU11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3970 0 0 {name=l340 lab=ckbu}
+C {devices/lab_pin.sym} 980 4000 0 0 {name=l341 lab=ref}
+C {devices/lab_pin.sym} 1020 4030 0 0 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 1020 4000 0 0 {name=l343 lab=vss}
+T {clock inverse for the master only} 1040 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4000 0 0 {name=MSU1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3970 0 0 {name=l344 lab=qbu}
+C {devices/lab_pin.sym} 1480 4000 0 0 {name=l345 lab=ref}
+C {devices/lab_pin.sym} 1520 4030 0 0 {name=l346 lab=yau}
+C {devices/lab_pin.sym} 1520 4000 0 0 {name=l347 lab=vss}
+T {clock edge sets q, w = 2u for matching} 1540 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4000 0 0 {name=MSU2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 3970 0 0 {name=l348 lab=yau}
+C {devices/lab_pin.sym} 1980 4000 0 0 {name=l349 lab=mu}
+C {devices/lab_pin.sym} 2020 4030 0 0 {name=l350 lab=ybu}
+C {devices/lab_pin.sym} 2020 4000 0 0 {name=l351 lab=vss}
+T {in the set path, w = 2u for matching} 2040 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 4000 0 0 {name=MSU3 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 3970 0 0 {name=l352 lab=qbu}
+C {devices/lab_pin.sym} 2480 4000 0 0 {name=l353 lab=qu}
+C {devices/lab_pin.sym} 2520 4030 0 0 {name=l354 lab=ybu}
+C {devices/lab_pin.sym} 2520 4000 0 0 {name=l355 lab=vss}
+T {holds q high, off the timing path} 2540 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 4000 0 0 {name=MSU4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 3970 0 0 {name=l356 lab=ybu}
+C {devices/lab_pin.sym} 2980 4000 0 0 {name=l357 lab=rb}
+C {devices/lab_pin.sym} 3020 4030 0 0 {name=l358 lab=vss}
+C {devices/lab_pin.sym} 3020 4000 0 0 {name=l359 lab=vss}
+T {in the set path, w = 2u for matching} 3040 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 4000 0 0 {name=MSU5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 3970 0 0 {name=l360 lab=qbu}
+C {devices/lab_pin.sym} 3480 4000 0 0 {name=l361 lab=rb}
+C {devices/lab_pin.sym} 3520 4030 0 0 {name=l362 lab=vdd}
+C {devices/lab_pin.sym} 3520 4000 0 0 {name=l363 lab=vdd}
+T {reset edge clears q, w = 2u for matching} 3540 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4500 0 0 {name=MSU6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4470 0 0 {name=l364 lab=ycu}
+C {devices/lab_pin.sym} -20 4500 0 0 {name=l365 lab=ref}
+C {devices/lab_pin.sym} 20 4530 0 0 {name=l366 lab=vdd}
+C {devices/lab_pin.sym} 20 4500 0 0 {name=l367 lab=vdd}
+T {holds q low, gives way at the clock edge} 40 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4500 0 0 {name=MSU7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4470 0 0 {name=l368 lab=ycu}
+C {devices/lab_pin.sym} 480 4500 0 0 {name=l369 lab=mu}
+C {devices/lab_pin.sym} 520 4530 0 0 {name=l370 lab=vdd}
+C {devices/lab_pin.sym} 520 4500 0 0 {name=l371 lab=vdd}
+T {holds q low after reset with the clock high} 540 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4500 0 0 {name=MSU8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4470 0 0 {name=l372 lab=qbu}
+C {devices/lab_pin.sym} 980 4500 0 0 {name=l373 lab=qu}
+C {devices/lab_pin.sym} 1020 4530 0 0 {name=l374 lab=ycu}
+C {devices/lab_pin.sym} 1020 4500 0 0 {name=l375 lab=vdd}
+T {holds q low} 1040 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 4500 0 0 {name=MSU9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 4470 0 0 {name=l376 lab=qu}
+C {devices/lab_pin.sym} 1480 4500 0 0 {name=l377 lab=qbu}
+C {devices/lab_pin.sym} 1520 4530 0 0 {name=l378 lab=vdd}
+C {devices/lab_pin.sym} 1520 4500 0 0 {name=l379 lab=vdd}
+T {output, twice the n width for equal edges} 1540 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4500 0 0 {name=MSU10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 4470 0 0 {name=l380 lab=qu}
+C {devices/lab_pin.sym} 1980 4500 0 0 {name=l381 lab=qbu}
+C {devices/lab_pin.sym} 2020 4530 0 0 {name=l382 lab=vss}
+C {devices/lab_pin.sym} 2020 4500 0 0 {name=l383 lab=vss}
+T {output, w = 2u for matching} 2040 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5000 0 0 {name=MFD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4970 0 0 {name=l384 lab=mbd}
+C {devices/lab_pin.sym} -20 5000 0 0 {name=l385 lab=ckbd}
+C {devices/lab_pin.sym} 20 5030 0 0 {name=l386 lab=xad}
+C {devices/lab_pin.sym} 20 5000 0 0 {name=l387 lab=vss}
+T {master sets while the clock is low, off the timing path} 40 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 5000 0 0 {name=MFD2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4970 0 0 {name=l388 lab=mbd}
+C {devices/lab_pin.sym} 480 5000 0 0 {name=l389 lab=md}
+C {devices/lab_pin.sym} 520 5030 0 0 {name=l390 lab=xbd}
+C {devices/lab_pin.sym} 520 5000 0 0 {name=l391 lab=vss}
+T {master holds while the clock is high} 540 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 5000 0 0 {name=MFD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4970 0 0 {name=l392 lab=xbd}
+C {devices/lab_pin.sym} 980 5000 0 0 {name=l393 lab=fb}
+C {devices/lab_pin.sym} 1020 5030 0 0 {name=l394 lab=xad}
+C {devices/lab_pin.sym} 1020 5000 0 0 {name=l395 lab=vss}
+T {master holds while the clock is high} 1040 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 5000 0 0 {name=MFD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 4970 0 0 {name=l396 lab=xad}
+C {devices/lab_pin.sym} 1480 5000 0 0 {name=l397 lab=rb}
+C {devices/lab_pin.sym} 1520 5030 0 0 {name=l398 lab=vss}
+C {devices/lab_pin.sym} 1520 5000 0 0 {name=l399 lab=vss}
+T {reset opens the master pull-down} 1540 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 5000 0 0 {name=MFD5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 4970 0 0 {name=l400 lab=mbd}
+C {devices/lab_pin.sym} 1980 5000 0 0 {name=l401 lab=rb}
+C {devices/lab_pin.sym} 2020 5030 0 0 {name=l402 lab=vdd}
+C {devices/lab_pin.sym} 2020 5000 0 0 {name=l403 lab=vdd}
+T {reset clears the master} 2040 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 5000 0 0 {name=MFD6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 4970 0 0 {name=l404 lab=xcd}
+C {devices/lab_pin.sym} 2480 5000 0 0 {name=l405 lab=md}
+C {devices/lab_pin.sym} 2520 5030 0 0 {name=l406 lab=vdd}
+C {devices/lab_pin.sym} 2520 5000 0 0 {name=l407 lab=vdd}
+T {master keeper, weak} 2540 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 5000 0 0 {name=MFD7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 4970 0 0 {name=l408 lab=mbd}
+C {devices/lab_pin.sym} 2980 5000 0 0 {name=l409 lab=ckbd}
+C {devices/lab_pin.sym} 3020 5030 0 0 {name=l410 lab=xcd}
+C {devices/lab_pin.sym} 3020 5000 0 0 {name=l411 lab=vdd}
+T {master keeper, weak} 3040 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 5000 0 0 {name=MFD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 4970 0 0 {name=l412 lab=md}
+C {devices/lab_pin.sym} 3480 5000 0 0 {name=l413 lab=mbd}
+C {devices/lab_pin.sym} 3520 5030 0 0 {name=l414 lab=vdd}
+C {devices/lab_pin.sym} 3520 5000 0 0 {name=l415 lab=vdd}
+T {master output, settles within the low half} 3540 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5500 0 0 {name=MFD9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5470 0 0 {name=l416 lab=md}
+C {devices/lab_pin.sym} -20 5500 0 0 {name=l417 lab=mbd}
+C {devices/lab_pin.sym} 20 5530 0 0 {name=l418 lab=vss}
+C {devices/lab_pin.sym} 20 5500 0 0 {name=l419 lab=vss}
+T {master output, settles within the low half} 40 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 5500 0 0 {name=MFD10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 5470 0 0 {name=l420 lab=ckbd}
+C {devices/lab_pin.sym} 480 5500 0 0 {name=l421 lab=fb}
+C {devices/lab_pin.sym} 520 5530 0 0 {name=l422 lab=vdd}
+C {devices/lab_pin.sym} 520 5500 0 0 {name=l423 lab=vdd}
+T {clock inverse for the master only} 540 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 5500 0 0 {name=MFD11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 5470 0 0 {name=l424 lab=ckbd}
+C {devices/lab_pin.sym} 980 5500 0 0 {name=l425 lab=fb}
+C {devices/lab_pin.sym} 1020 5530 0 0 {name=l426 lab=vss}
+C {devices/lab_pin.sym} 1020 5500 0 0 {name=l427 lab=vss}
+T {clock inverse for the master only} 1040 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 5500 0 0 {name=MSD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 5470 0 0 {name=l428 lab=qbd}
+C {devices/lab_pin.sym} 1480 5500 0 0 {name=l429 lab=fb}
+C {devices/lab_pin.sym} 1520 5530 0 0 {name=l430 lab=yad}
+C {devices/lab_pin.sym} 1520 5500 0 0 {name=l431 lab=vss}
+T {clock edge sets q, w = 2u for matching} 1540 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 5500 0 0 {name=MSD2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 5470 0 0 {name=l432 lab=yad}
+C {devices/lab_pin.sym} 1980 5500 0 0 {name=l433 lab=md}
+C {devices/lab_pin.sym} 2020 5530 0 0 {name=l434 lab=ybd}
+C {devices/lab_pin.sym} 2020 5500 0 0 {name=l435 lab=vss}
+T {in the set path, w = 2u for matching} 2040 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 5500 0 0 {name=MSD3 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 5470 0 0 {name=l436 lab=qbd}
+C {devices/lab_pin.sym} 2480 5500 0 0 {name=l437 lab=qd}
+C {devices/lab_pin.sym} 2520 5530 0 0 {name=l438 lab=ybd}
+C {devices/lab_pin.sym} 2520 5500 0 0 {name=l439 lab=vss}
+T {holds q high, off the timing path} 2540 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 5500 0 0 {name=MSD4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 5470 0 0 {name=l440 lab=ybd}
+C {devices/lab_pin.sym} 2980 5500 0 0 {name=l441 lab=rb}
+C {devices/lab_pin.sym} 3020 5530 0 0 {name=l442 lab=vss}
+C {devices/lab_pin.sym} 3020 5500 0 0 {name=l443 lab=vss}
+T {in the set path, w = 2u for matching} 3040 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 5500 0 0 {name=MSD5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 5470 0 0 {name=l444 lab=qbd}
+C {devices/lab_pin.sym} 3480 5500 0 0 {name=l445 lab=rb}
+C {devices/lab_pin.sym} 3520 5530 0 0 {name=l446 lab=vdd}
+C {devices/lab_pin.sym} 3520 5500 0 0 {name=l447 lab=vdd}
+T {reset edge clears q, w = 2u for matching} 3540 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6000 0 0 {name=MSD6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5970 0 0 {name=l448 lab=ycd}
+C {devices/lab_pin.sym} -20 6000 0 0 {name=l449 lab=fb}
+C {devices/lab_pin.sym} 20 6030 0 0 {name=l450 lab=vdd}
+C {devices/lab_pin.sym} 20 6000 0 0 {name=l451 lab=vdd}
+T {holds q low, gives way at the clock edge} 40 5990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 6000 0 0 {name=MSD7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 5970 0 0 {name=l452 lab=ycd}
+C {devices/lab_pin.sym} 480 6000 0 0 {name=l453 lab=md}
+C {devices/lab_pin.sym} 520 6030 0 0 {name=l454 lab=vdd}
+C {devices/lab_pin.sym} 520 6000 0 0 {name=l455 lab=vdd}
+T {holds q low after reset with the clock high} 540 5990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 6000 0 0 {name=MSD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 5970 0 0 {name=l456 lab=qbd}
+C {devices/lab_pin.sym} 980 6000 0 0 {name=l457 lab=qd}
+C {devices/lab_pin.sym} 1020 6030 0 0 {name=l458 lab=ycd}
+C {devices/lab_pin.sym} 1020 6000 0 0 {name=l459 lab=vdd}
+T {holds q low} 1040 5990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 6000 0 0 {name=MSD9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 5970 0 0 {name=l460 lab=qd}
+C {devices/lab_pin.sym} 1480 6000 0 0 {name=l461 lab=qbd}
+C {devices/lab_pin.sym} 1520 6030 0 0 {name=l462 lab=vdd}
+C {devices/lab_pin.sym} 1520 6000 0 0 {name=l463 lab=vdd}
+T {output, twice the n width for equal edges} 1540 5990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 6000 0 0 {name=MSD10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 5970 0 0 {name=l464 lab=qd}
+C {devices/lab_pin.sym} 1980 6000 0 0 {name=l465 lab=qbd}
+C {devices/lab_pin.sym} 2020 6030 0 0 {name=l466 lab=vss}
+C {devices/lab_pin.sym} 2020 6000 0 0 {name=l467 lab=vss}
+T {output, w = 2u for matching} 2040 5990 0 0 0.2 0.2 {}
