@@ -777,3 +777,31 @@ Drawn ring too slow for 800 MHz at ss
     needs inverters whose own limit lies well above 800 MHz at ss, a bank scaled to the larger
     node capacitance so that band 31 stays under 580 MHz at ff, and a pump current raised for
     whatever Kvco/f that ring has. The row stays pending with the drawn ring's present figures.
+
+Static phase error under mismatch at ss
+    The ``static_phase_error_mismatch`` row takes the worst offset over the window in each of 30
+    fixed-seed samples at ss. Each figure below is from the ``offset`` bench (``signoff sim
+    signoff/laoquad.toml offset --corner ss``, schematic, 30 samples) unless it names another run.
+    Before any change the offsets spread with a sigma of 37.3, 36.7 and 36.9 ps at 0.50 V, vmid
+    and 1.20 V, and seed 22 reached 107.39 ps (mean of the worst magnitudes 36.2 ps). The spread
+    was nearly the same at every hold, so the pump's headroom at 1.20 V was not its cause.
+
+    The sensitivity study (``benches/offset_sensitivity.py`` at ss and 1.20 V, schematic, nominal
+    models) moves the threshold of each transistor of the pump and the PFD, the switching kit cells
+    included, by one sigma of the kit's mismatch for its W and L, one at a time, through a source
+    in series with its gate. The shifts added in squares to 28.8 ps against the samples' 36.9 ps,
+    because the study is linear and leaves out the kit cells' pass devices (special_nfet_01v8).
+    The kit flip-flops led. In each ``dfrtp_1`` the 0.42 µm nfet that pulls the slave's output
+    node low (X11, 9.2 ps, whose sigma is 55 mV at that size), the reset pull-up X26 (7.7 ps), the
+    output pull-down X5 (6.5 ps), the output pull-up X19 (5.6 ps) and the clock inverter X17
+    (5.3 ps) came first, then the PFD's own drivers (MNU4 and MND4 7.1 ps, MNU2 and MND2 3.5 ps),
+    the pump's down switch and its steering twin (M10 and M11, 6.1 ps) and the four current
+    sources (M13 and M19 4.9 ps, M6 and M14 4.1 ps). The PFD held about 78 % of the variance and
+    the pump about 20 %.
+
+    Attempt 1 replaced the two kit flip-flops with the PFD's own static flip-flops. The slave sets
+    through a stack of clock, master and reset devices 2 µm wide and clears through a 2 µm
+    pull-up, its output inverter is 2 and 4 µm wide, and the clock reaches q through two stages
+    where the kit cell used five. The up and down drivers were made three times wider. The sigma
+    fell to 15.3, 13.2 and 13.6 ps and the worst sample to 41.08 ps (seed 16, mean of the worst
+    magnitudes 15.0 ps), inside the row with margin.

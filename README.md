@@ -29,7 +29,7 @@ resistor and current ratios and on fref, not on the band, N, VDD or the absolute
 | bias | `cells/bias.sch` | k·VDD/R reference with start-up, its resistor 63 % generic_po and 37 % high_po for a flat ring frequency over temperature; Icp, I0 and vmid (9/19 of VDD) |
 | cp | `cells/cp.sch` | current-steering pump with a replica amplifier and a preset path from vmid |
 | lpf | `cells/lpf.sch` | 11 kΩ poly resistor, 86 pF and 2.4 pF MIM capacitors |
-| pfd | `cells/pfd.sch` | tri-state PFD of kit flip-flops with a reset delay, `wide` flag from the up/down pulse width against an RC sensed by an lvt inverter |
+| pfd | `cells/pfd.sch` | tri-state PFD of its own static flip-flops with a reset delay, `wide` flag from the up/down pulse width against an RC sensed by an lvt inverter |
 | div | `cells/div.sch` | TSPC ÷2/3 prescaler, program and swallow counters, N = 12 to 16 |
 | pbuf | `cells/pbuf.sch` | phase buffer, its first stage tripping at the ring's mid-swing, main output into 100 fF and an auxiliary output |
 | divdummy, monload | `cells/divdummy.sch`, `cells/monload.sch` | the divider's input load and the monitor's future input load, on every auxiliary output |
@@ -86,16 +86,17 @@ configuration still simulates the ring's schematic.
 | split settling, N = 12, 2 ns step: detector asserted | 1.52 µs | 3.14 µs | 1.84 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 6.4 % | 7.9 % | 5.5 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 5.6 ps | 8.6 ps | 3.3 ps | | `loop`, schematic |
-| static phase error: offset under mismatch, worst of 5 samples | | 47.9 ps | | ≤ 80 ps | `loop`, schematic |
+| static phase error under mismatch, worst of 30 samples | | 41.08 ps | | ≤ 80 ps | `offset` at ss by hand (`signoff sim`, 30 samples), schematic |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
 | power in lock at 800 MHz | 12.0 mW | 10.0 mW | 14.8 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
 | spacing error, worst of 20 samples | 6.96 ps | | | ≤ 10 ps | `ring`, schematic |
 | duty of p0 to p7, every band at vmid | 49.5 to 50.2 % | 49.1 to 49.8 % | 50.6 to 51.0 % | 50 ± 2 % | `duty`, schematic |
 | logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 
-The static phase error row (≤ 80 ps, judged at ss) takes the worst of the offsets and the split
-run's settled error. In the d965bbe run the split run at ss settled at −30.8 ps, so the row reads the
-47.9 ps offset under mismatch. On the cells of commit 7703bee (before the starving devices were
+The static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the
+split run's settled error. In the d965bbe run the split run at ss settled at −30.8 ps. The offset
+under mismatch has its own row on 30 samples from the `offset` bench, whose spread and its causes
+are in `doc/failures.rst` (section Static phase error under mismatch at ss). On the cells of commit 7703bee (before the starving devices were
 widened and the buffer's first stage resized) the same split decks, run by hand to 12 µs, settled
 at −10.4, −12.0 and −6.6 ps at tt, ss and ff.
 
@@ -167,6 +168,7 @@ of commit d965bbe (schematic; the settling plot is the split run).
 | `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
+| `python3 benches/offset_sensitivity.py` | each pump and PFD device's threshold moved by the kit's sigma in turn, the offset's shift for each, outside CI |
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on `signoff/laoquad.toml` and `signoff/ring.toml` |
 
@@ -185,7 +187,8 @@ and loop 20 CPU minutes a corner, and each bench prints its `cpu_minutes`.
 | `tuning` | `benches/characterise.py tuning` | every band at the window's ends and at vmid from three stepped transients, range, overlap, band step, reference spur |
 | `bank` | `benches/characterise.py bank` | each bit's step at vmid, monotonic, in one transient |
 | `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset; the loop model, the noise budget and the model's cold start |
-| `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, offsets (under mismatch at ss), the model on the same step |
+| `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, nominal offsets, the model on the same step |
+| `offset` | `benches/characterise.py offset` | PFD and pump offset with vctrl held at 0.50 V, vmid and 1.20 V in one run, 30 mismatch samples at ss |
 | `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
 | `duty` | `benches/duty.sp` | duty of the eight loaded phase outputs in every band at vmid, one stepped transient |
 | `ring` of `signoff/ring.toml` | `benches/ring_fmax.sp` | the drawn ring's frequency with the bank empty at vmid, through the schematic vtoi and bias, into eight loaded phase buffers (extracted layout) |
