@@ -805,3 +805,12 @@ Static phase error under mismatch at ss
     where the kit cell used five. The up and down drivers were made three times wider. The sigma
     fell to 15.3, 13.2 and 13.6 ps and the worst sample to 41.08 ps (seed 16, mean of the worst
     magnitudes 15.0 ps), inside the row with margin.
+
+    The PFD's other figures held (``signoff sim signoff/laoquad.toml blocks`` at ss, tt and ff,
+    schematic and model). The reset pulse is 571 and 544 ps at ss (125 and −40 °C), 447, 429 and
+    471 ps at tt (27, −40 and 125 °C), and 350 and 392 ps at ff (−40 and 125 °C). The ``wide``
+    thresholds are 425, 375 to 425 and 325 to 375 ps, the bandwidth 0.85 to 1.42, 1.11 to 1.37
+    and 1.23 to 1.56 MHz, and the peaking 1.17, 1.19 and 1.38 dB, as before the change. The pump
+    was not changed. Its up and down currents differ by 0.04 % at ss, it leaks 0.28 nA at ss
+    (125 °C), and preset settles in 279 ns there. The nominal offset over the window is at most
+    5.0, 3.5 and 3.1 ps at ss, tt and ff (``offset`` by hand, nominal models).
