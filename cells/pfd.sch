@@ -30,97 +30,97 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l17 lab=qu}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l18 lab=qun}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l19 lab=vdd}
-T {first of two inversions} 2040 -10 0 0 0.2 0.2 {}
+T {first of two inversions, wide for timing match} 2040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNU1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l20 lab=qun}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l21 lab=qu}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l23 lab=vss}
-T {first of two inversions} 2540 -10 0 0 0.2 0.2 {}
+T {first of two inversions, wide for timing match} 2540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPU2 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l25 lab=qun}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l26 lab=up}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l27 lab=vdd}
-T {drives the pump switch gate} 3040 -10 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 3040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MNU2 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 0 {name=l28 lab=up}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l29 lab=qun}
 C {devices/lab_pin.sym} 3520 30 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 3520 0 0 0 {name=l31 lab=vss}
-T {drives the pump switch gate} 3540 -10 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 3540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNU3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l32 lab=qut}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l34 lab=qu}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l35 lab=vss}
-T {always-on gate matches one inversion} 40 490 0 0 0.2 0.2 {}
+T {always-on gate matches one inversion, wide for timing match} 40 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPU3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l36 lab=qu}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l38 lab=qut}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l39 lab=vdd}
-T {always-on gate matches one inversion} 540 490 0 0 0.2 0.2 {}
+T {always-on gate matches one inversion, wide for timing match} 540 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MPU4 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 470 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l41 lab=qut}
 C {devices/lab_pin.sym} 1020 530 0 0 {name=l42 lab=upb}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l43 lab=vdd}
-T {drives the pump switch gate} 1040 490 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 1040 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MNU4 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=l44 lab=upb}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l45 lab=qut}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l47 lab=vss}
-T {drives the pump switch gate} 1540 490 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 1540 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MPD1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l49 lab=qd}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l50 lab=qdn}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l51 lab=vdd}
-T {first of two inversions} 2040 490 0 0 0.2 0.2 {}
+T {first of two inversions, wide for timing match} 2040 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=MND1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 470 0 0 {name=l52 lab=qdn}
 C {devices/lab_pin.sym} 2480 500 0 0 {name=l53 lab=qd}
 C {devices/lab_pin.sym} 2520 530 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 2520 500 0 0 {name=l55 lab=vss}
-T {first of two inversions} 2540 490 0 0 0.2 0.2 {}
+T {first of two inversions, wide for timing match} 2540 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 500 0 0 {name=MPD2 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 470 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 2980 500 0 0 {name=l57 lab=qdn}
 C {devices/lab_pin.sym} 3020 530 0 0 {name=l58 lab=dn}
 C {devices/lab_pin.sym} 3020 500 0 0 {name=l59 lab=vdd}
-T {drives the pump switch gate} 3040 490 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 3040 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 500 0 0 {name=MND2 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 470 0 0 {name=l60 lab=dn}
 C {devices/lab_pin.sym} 3480 500 0 0 {name=l61 lab=qdn}
 C {devices/lab_pin.sym} 3520 530 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3520 500 0 0 {name=l63 lab=vss}
-T {drives the pump switch gate} 3540 490 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 3540 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MND3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l64 lab=qdt}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l66 lab=qd}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l67 lab=vss}
-T {always-on gate matches one inversion} 40 990 0 0 0.2 0.2 {}
+T {always-on gate matches one inversion, wide for timing match} 40 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MPD3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l68 lab=qd}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l70 lab=qdt}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l71 lab=vdd}
-T {always-on gate matches one inversion} 540 990 0 0 0.2 0.2 {}
+T {always-on gate matches one inversion, wide for timing match} 540 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MPD4 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l73 lab=qdt}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l74 lab=dnb}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l75 lab=vdd}
-T {drives the pump switch gate} 1040 990 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 1040 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MND4 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l76 lab=dnb}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l77 lab=qdt}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l79 lab=vss}
-T {drives the pump switch gate} 1540 990 0 0 0.2 0.2 {}
+T {drives the pump switch gate, wide for timing match} 1540 990 0 0 0.2 0.2 {}
 C {sky130_stdcells/xnor2_1.sym} 2200 1150 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2140 1130 0 0 {name=l80 lab=qd}
 C {devices/lab_pin.sym} 2140 1170 0 0 {name=l81 lab=qu}
