@@ -804,11 +804,12 @@ Static phase error under mismatch at ss
     pull-up, its output inverter is 2 and 4 µm wide, and the clock reaches q through two stages
     where the kit cell used five. The up and down drivers were made three times wider. The sigma
     fell to 15.3, 13.2 and 13.6 ps and the worst sample to 41.08 ps (seed 16, mean of the worst
-    magnitudes 15.0 ps), inside the row with margin. The study repeated on the new PFD (110 of its
-    161 devices, stopped early for CPU) now puts the pump first: M10 and M11 (6.7 ps), M13 and M19
-    (6.1 ps), M6 and M14 (5.3 ps), then the dummy amplifier's input pair MA1 and MA2 (1.4 ps) and
-    the PFD's MNU4 (1.3 ps). The pump's shifts grew with the longer reset pulse (571 ps at ss), so
-    these devices are the next to enlarge if the row tightens.
+    magnitudes 15.0 ps), inside the row with margin. The study repeated on the new PFD (sum of
+    squares 17.3 ps) now puts the pump first, with about 73 % of the variance: M10 and M11
+    (6.7 ps), M13 and M19 (6.1 ps) and M6 and M14 (5.3 ps). The slave's reset pull-ups MSU5 and
+    MSD5 follow (4.3 ps), then the slave's clock devices and output pull-downs (1.6 to 1.9 ps). The
+    pump's shifts grew with the longer reset pulse (571 ps at ss), so these devices are the next
+    to enlarge if the row tightens.
 
     The PFD's other figures held (``signoff sim signoff/laoquad.toml blocks`` at ss, tt and ff,
     schematic and model). The reset pulse is 571 and 544 ps at ss (125 and −40 °C), 447, 429 and
