@@ -818,4 +818,7 @@ Static phase error under mismatch at ss
     and 1.23 to 1.56 MHz, and the peaking 1.17, 1.19 and 1.38 dB, as before the change. The pump
     was not changed. Its up and down currents differ by 0.04 % at ss, it leaks 0.28 nA at ss
     (125 °C), and preset settles in 279 ns there. The nominal offset over the window is at most
-    5.0, 3.5 and 3.1 ps at ss, tt and ff (``offset`` by hand, nominal models).
+    5.0, 3.5 and 3.1 ps at ss, tt and ff (``offset`` by hand, nominal models). The loop bench at ss
+    (``characterise.py loop --corner ss`` by hand, schematic) locked, with the detector asserted
+    at 3.20 µs, a settled error of −23.4 ps, a static phase error of 23.39 ps and the model 9.1 %
+    from the split run.
