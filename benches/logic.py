@@ -20,6 +20,8 @@ import measure  # noqa: E402
 from characterise import TEMPERATURES, drift_slope, model_parameters, start_up, temperature_label  # noqa: E402
 
 CORNERS_FILE = ROOT / "tests" / "cases" / "model_corners.json"
+# the older ff table on which the band search once ended two bands off, kept as a fixed case
+REVIEW_FILE = ROOT / "tests" / "cases" / "review_corners.json"
 FREF = 50e6
 TARGET_COUNT = 32
 COUNT_LIMITS = (26, 38)
@@ -295,7 +297,8 @@ def cases():
     listed.append(out_of_reach())
     listed += [ratio_write("BIAS", 0, 0, 4), ratio_write("BIAS", 40, 4, 0), ratio_write("PRESET", 10, 0, 4),
                ratio_write("SEARCH", 100, 4, 1), ratio_write("ACQUIRE", 20, 1, 3), ratio_write("LOCK", 10, 3, 0),
-               ratio_write("LOCK", 10, 4, 0, "ff"), ratio_outside("OFF", 0, 3), ratio_outside("FAIL", 1, 4)]
+               ratio_write("LOCK", 10, 4, 0, "ff"),
+               ratio_write("LOCK", 10, 4, 0, "review_ff"), ratio_outside("OFF", 0, 3), ratio_outside("FAIL", 1, 4)]
     listed += [acquire(1), acquire(2), lose_lock(1), lose_lock(0), stop_reference(), refuse_ratio(6),
                force_band(), latched(1), latched(2), monitor(), temperature(-40, 125), temperature(125, -40),
                phase_step(), absent_reference("absent_reference"), absent_reference("reset_after_stop"), band_write(),
@@ -452,6 +455,7 @@ def main():
 
     compiled = compile_model(folder / "model")
     corners = {corner: corner_parameters(corner) for corner in ("tt", "ss", "ff")}
+    corners["review_ff"] = corner_parameters("ff", REVIEW_FILE)
     for name, corner, case, settings, judge in cases():
         if arguments.only and arguments.only not in name:
             continue

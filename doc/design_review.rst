@@ -285,3 +285,127 @@ Review of the revision after the first loop
      - One transient a window level, offsets under mismatch at ss only, a short bank bench for
        the bank fault.
      - Every bench prints ``cpu_minutes``. The README gives CI's minutes and CPU total.
+
+Review of the landed corners and of the revision after the drawn ring
+----------------------------------------------------------------------
+
+The landed logic, model and corners were read against the specification and the plan, with the
+whole CI rerun, the drawn ring's extraction summed net by net and the logic run against cases that
+it was never tuned on. Findings 16 to 20, 22 and 26 are repaired in the logic and the PFD. Each new
+logic case was run on the landed logic of commit 5b4891f and on the repaired logic, both with the
+corner tables regenerated from the present cells. On the landed logic 11 of the bench's 56 cases
+missed (24 failures), and the 31 older cases passed. On the repaired logic all 56 pass.
+Findings 21, 23 to 25, 27 and 28 belong to the ring's redrawing, which has not been done yet, so no
+run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 16
+     - At ff, with the ratio changed from 16 to 12 while locked, trial 24 (true count 32.84) read 32
+       and its bit was dropped, and band 23 won the final comparison against 24: 5.1 % off, where
+       band 25 was best. One band step there (about 2.3 %) is smaller than one 32-cycle count.
+     - serious
+     - A 32-cycle count of 31 to 33 is continued to 64 cycles. The final comparison uses the counts
+       already taken for the result and its slower neighbour, so a search takes 5 or 6 counts
+       instead of 7.
+     - Logic bench: ``search_tt_n12`` to ``search_ff_n16`` (each corner's band table from
+       ``tests/cases/model_corners.json``, 128 patterns of counts read one low or one high, the
+       result within one band of the best), and the ratio change in lock on the present ff table
+       and on the ff table of the review (``ratio_in_lock_review_ff_n16_to_n12``, kept fixed in
+       ``tests/cases/review_corners.json``). On the landed logic ``search_tt_n13`` and
+       ``search_ff_n12``, ``_n13`` and ``_n15`` ended two bands off, and the review's case ended
+       on band 23, 5.1 % off. The ratio change on the present ff table passes on both.
+   * - 17
+     - With the reference absent at enable, or stopped and then reset, STATUS read 0x00 and the
+       part sat in OFF, because the missing-reference watch ran on fb.
+     - serious
+     - A second watch on pclk. STATUS bit 7 is a live reference-present bit, and either watch sets
+       the sticky reference lost.
+     - Logic bench: ``reference_absent_at_enable`` and ``reference_stopped_then_reset``, both
+       failing on the landed logic.
+   * - 18
+     - A BAND write while locked, auto relock off, switched the band at once, and the part stayed in
+       LOCK unlocked, 34 % off.
+     - serious
+     - A BAND write that changes force, or the override while force is set, returns to PRESET,
+       where the forced band is latched.
+     - Logic bench: ``band_31_forced_in_lock`` (two acquisitions from PRESET, then FAIL). The
+       landed logic changed the band outside PRESET and never reached FAIL.
+   * - 19
+     - A 1 µs reference gap during SEARCH counted 64 in one trial and sent the part to FAIL, and
+       the 8-bit count difference wrapped.
+     - serious
+     - A missing reference in PRESET, SEARCH or ACQUIRE returns to PRESET, and counts saturate at
+       255.
+     - Logic bench: ``reference_gap_1us_in_search`` (band 9, the best) and
+       ``reference_gap_6us_in_search``. On the landed logic the 1 µs gap ended on band 16,
+       16.9 % off, with no error, and the 6 µs gap never returned to PRESET.
+   * - 20
+     - The lock detector's reset was gated by logic, and ``locked`` was an AND of flops of two
+       clock domains.
+     - moderate
+     - The detector's reset is the ``detect_run`` flop, and ``locked`` is one flop on pclk fed by
+       synchronised inputs.
+     - Logic bench: ``single_flop_lock_and_detector_reset`` reads the Yosys netlist, and fails on
+       the landed logic (an ANDNOT gate drives ``locked``). Verilator lint and the reset test.
+   * - 21
+     - The ring is not held while en_ring is low, and every bench starts it from ``.ic``.
+     - blocking
+     - In the plan: vtoi's output stage switched off by en_ring, benches released from the DC hold.
+     - Not covered yet. The ring's redrawing has not been done.
+   * - 22
+     - The static phase error row passed on five mismatch samples. At ss and 1.20 V, 25 seeds gave
+       a sigma of 38.4 ps and one sample 107.5 ps.
+     - blocking
+     - A sensitivity study found that the PFD's two kit flip-flops held about 78 % of the
+       variance. They were replaced by the PFD's own static flip-flops with 2 µm devices in the
+       set and reset paths, and the up and down drivers were made three times wider. The pump was
+       left as it was (``doc/failures.rst``, "Static phase error under mismatch at ss").
+     - ``static_phase_error_mismatch``: the ``offset`` bench at ss, 30 fixed-seed samples, every
+       one judged. The worst sample fell from 107.39 ps (seed 22) to 41.08 ps (seed 16) in
+       ``signoff sim`` runs of the bench on the schematic. The loop bench keeps the nominal
+       offsets and settled error for ``static_phase_error``.
+   * - 23
+     - No run starts the ring from its real release, and the whole transistor settling ran once, on
+       older cells.
+     - serious
+     - In the plan: ``make loop`` again on the final cells with the drawn ring.
+     - Not covered yet. It needs the redrawn ring and the start hold.
+   * - 24
+     - Two rows of two drawn stages do not give equal hops, so alternate spacings would differ by
+       3.5 to 4 ps.
+     - serious
+     - In the plan: stage cells near square or matched jogs, checked on one extracted stage.
+     - Not covered yet. The ring has not been redrawn.
+   * - 25
+     - A 20 fF wiring budget a node is below what the slice alone extracts.
+     - serious
+     - In the plan: 30 fF a node, and the current set from one extracted stage.
+     - Not covered yet. ``ring_fmax`` of ``signoff/ring.toml`` is still unmet and pending.
+   * - 26
+     - Three final counts of 64 cycles would take the cold start to 15.3 µs, over the 15 µs row.
+     - serious
+     - 64-cycle counts only for a count of 31 to 33, and the final comparison reuses counts.
+     - The logic bench's cold starts at every N at ss fail above 13.5 µs (worst 10.77 µs, N = 14,
+       model with the parameters of ``tests/cases/model_corners.json``). ``blocks`` prints
+       ``lock_time_us`` at every corner (10.95, 10.77 and 10.57 µs at tt, ss and ff in the
+       ``signoff sim`` run of the blocks bench on commit 82e8266).
+   * - 27
+     - The extracted ring has 348 MOS against the schematic's 100, so the benches that hold it would
+       pass their CPU caps.
+     - serious
+     - In the plan: caps of 20, 11 and 20 CPU minutes with the drawn ring in the loop.
+     - Not covered yet. The ring's layout is not in the loop, and the benches keep the older caps.
+   * - 28
+     - The free-running noise over 10 kHz to 25 MHz is white FM from vtoi's output mirrors, not
+       1/f³, so the bandwidth is a weak lever on jitter.
+     - moderate
+     - In the plan: fewer mirror stages in vtoi, with degeneration.
+     - Not covered yet. The jitter row stays pending with its three attempts.
