@@ -822,3 +822,26 @@ Static phase error under mismatch at ss
     (``characterise.py loop --corner ss`` by hand, schematic) locked, with the detector asserted
     at 3.20 µs, a settled error of −23.4 ps, a static phase error of 23.39 ps and the model 9.1 %
     from the split run.
+
+Band search two bands off at ff
+    At ff one band step (about 2.3 %) is smaller than one 32-cycle count (3.1 %), so a trial whose
+    true count was 32.84 read 32 and dropped its bit, and the final comparison of two counts that
+    both read 33 kept the slower band. After a ratio change from 16 to 12 in lock the search ended
+    on band 23, 5.1 % off, where band 25 was best. A count of 31 to 33 is now continued to 64
+    cycles, and the final comparison reuses the counts already taken for the result and its slower
+    neighbour, so a search takes 5 or 6 counts instead of 7 and the cold start stays at 10.77 µs
+    at ss in the model (logic bench, ``cold_ss_n14``).
+
+Reference faults that the fb watch could not see
+    The missing-reference watch ran on fb, which is held while the ring is off, so a part enabled
+    without a reference sat in OFF with STATUS at 0x00. A 1 µs reference gap in SEARCH counted 64
+    in one trial and sent the part to FAIL, and because the 8-bit count difference wrapped, a
+    longer gap could land inside 26 to 38 and give a wrong band with no error. A second watch now
+    runs on pclk with a live reference-present bit in STATUS, a missing reference in PRESET,
+    SEARCH or ACQUIRE returns to PRESET, and counts saturate at 255.
+
+BAND write switched the band in lock
+    A BAND write while locked, with auto relock off, changed the band at once. Lock fell, vctrl
+    went to 1.20 V 34 % off, and the part stayed in LOCK unlocked without reaching FAIL. A write
+    that changes force, or the override while force is set, now returns to PRESET as a ratio write
+    does, and the forced band is latched there.
