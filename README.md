@@ -25,9 +25,9 @@ runs the loop at tt as the split settling run: a band search on the transistor r
 N = 12 from the searched band with a 2 ns phase step, the behavioural ring and divider with the
 transistor pump, PFD, filter, vtoi and bias, and the logic's lock detector through `d_cosim`. It
 prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.png`. On the cells
-of commit 5b4891f it chose band 15, the detector asserted lock 1.52 µs after the step and the phase
-error settled at −12.2 ps, in 11.4 CPU minutes (14.5 minutes of wall time, the band search and the
-settling run one after the other). `make test` is the whole of CI: the project's tests, then
+of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after the step and the phase
+error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
+settling run one after the other, with other runs sharing the machine). `make test` is the whole of CI: the project's tests, then
 `signoff run` on both configurations, about 27 minutes on 8 cores. `make loop` is the same settling
 on the whole transistor IP, about 115 CPU minutes.
 
