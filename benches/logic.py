@@ -306,6 +306,17 @@ def cases():
     return listed
 
 
+def compile_testbench(folder, name, label):
+    """Icarus build of tests/logic/NAME.sv around the rtl, into folder."""
+    target = folder / f"{name}.vvp"
+    sources = [ROOT / "tests" / "logic" / f"{name}.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise ModelError(f"{label} did not compile: {(built.stdout + built.stderr)[:2000]}")
+    return target
+
+
 # band search alone, with adversarial counts
 
 def search_tables(path=CORNERS_FILE):
@@ -324,12 +335,7 @@ def search_sweep(folder, tables):
         counts = [TARGET_COUNT * frequency / ((12 + code) * FREF) for frequency in bands(parameters)]
         lines.append(" ".join(f"{count:.6f}" for count in counts))
     (folder / "tables.txt").write_text("\n".join(lines) + "\n")
-    target = folder / "search.vvp"
-    sources = [ROOT / "tests" / "logic" / "search_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise ModelError(f"search sweep did not compile: {(built.stdout + built.stderr)[:2000]}")
+    target = compile_testbench(folder, "search_tb", "search sweep")
     done = subprocess.run(["vvp", "-n", str(target), f"+tables={folder / 'tables.txt'}"],
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -411,12 +417,7 @@ def flop_driven(folder):
 def reset_test(folder, plusargs=()):
     """Count output bits of laoquad_ctrl left unknown by the reset."""
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "reset.vvp"
-    sources = [ROOT / "tests" / "logic" / "reset_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise ModelError(f"reset test did not compile: {(built.stdout + built.stderr)[:2000]}")
+    target = compile_testbench(folder, "reset_tb", "reset test")
     done = subprocess.run(["vvp", "-n", str(target), *plusargs], capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "reset.log").write_text(text)

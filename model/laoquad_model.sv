@@ -505,12 +505,9 @@ module laoquad_model;
     stuck = 1'b0;
   endtask
 
-  // the reference is absent when enable is written, and arrives later
-  task automatic absent_reference();
-    real limit;
+  // status read while the reference is still absent, then the reference arrives
+  task automatic absent_then_arrives(input real limit);
     logic [7:0] status;
-    limit = ns(need("limit_s"));
-    start(need_int("ratio_code"), 0);
     #(ns(need("absent_s")));
     bus_read(STATUS, status);
     $display("absent_state = %0d", dut.control.state);
@@ -522,11 +519,18 @@ module laoquad_model;
     if (locked) #(ns(need("hold_s")));
   endtask
 
+  // the reference is absent when enable is written, and arrives later
+  task automatic absent_reference();
+    real limit;
+    limit = ns(need("limit_s"));
+    start(need_int("ratio_code"), 0);
+    absent_then_arrives(limit);
+  endtask
+
   // the reference stops in lock and the part is then reset; it is enabled again while the
   // reference is still absent
   task automatic reset_after_stop();
     real limit;
-    logic [7:0] status;
     limit = ns(need("limit_s"));
     start(need_int("ratio_code"), 0);
     wait_lock(limit);
@@ -540,15 +544,7 @@ module laoquad_model;
     #(ns(need("reset_s")));
     lock_time = -1.0;
     start(need_int("ratio_code"), 0);
-    #(ns(need("absent_s")));
-    bus_read(STATUS, status);
-    $display("absent_state = %0d", dut.control.state);
-    $display("absent_reference_present = %0d", status[7]);
-    $display("absent_reference_lost = %0d", status[2]);
-    reference_on = 1'b1;
-    enable_time = $realtime;
-    wait_lock(limit);
-    if (locked) #(ns(need("hold_s")));
+    absent_then_arrives(limit);
   endtask
 
   // a band forced while locked must not reach the ring outside PRESET

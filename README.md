@@ -81,8 +81,12 @@ deck is too slow.
 
 The figures of record are those of the whole CI run (`.ci/run`, which runs `signoff run` on
 `signoff/laoquad.toml` and `signoff/ring.toml`) and print every row at tt, ss and ff into
-`build/signoff/*/report.json`. The table gives the CI run of commit d965bbe on 8 cores, whose cells,
-decks and benches are those of this README, unless a row names another run. The loop's figures come
+`build/signoff/*/report.json`. The rows of `tuning`, `bank`, `ring` and `duty` give the CI run of
+commit d965bbe on 8 cores; those benches and the cells that they simulate have not changed since.
+The PFD's flip-flops were replaced after that run, so the rows of `blocks` and `loop` give
+`signoff sim` runs of those benches at tt, ss and ff on commit 82e8266, the `offset` row a
+`signoff sim` run of its 30 samples at ss on commit d73cb7f, whose cells are those of 82e8266, and
+the logic bench row the bench run on commit e9ba6a3. The loop's figures come
 from the schematic (transistors with junction areas and estimated wire loads) or from the model, as
 each row says. The ring is drawn, but its layout is not yet in the loop (below), so the models
 configuration still simulates the ring's schematic.
@@ -98,26 +102,27 @@ configuration still simulates the ring's schematic.
 | drift at band 16 and vmid, −40 to 125 °C | 1.01 % | 1.82 % | 2.78 % | plan ≤ 4 % | `blocks`, schematic |
 | bandwidth over every band and N (MHz) | 1.11 to 1.37 | 0.85 to 1.42 | 1.23 to 1.56 | 0.7 to 2.5 | `blocks`, model |
 | peaking | 1.19 dB | 1.17 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
-| cold start to lock, worst N | 10.6 µs | 10.9 µs | 10.0 µs | ≤ 15 µs | `blocks`, model with the logic |
+| cold start to lock, worst N | 10.95 µs | 10.77 µs | 10.57 µs | ≤ 15 µs | `blocks`, model with the logic |
 | jitter, 10 kHz to 25 MHz, gain end | 14.3 ps | 17.0 ps | 11.9 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
-| `wide` thresholds at both temperature ends | 375 to 425 ps | 425 to 475 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
+| `wide` thresholds at both temperature ends | 375 to 425 ps | 425 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
 | vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
-| split settling, N = 12, 2 ns step: detector asserted | 1.52 µs | 3.14 µs | 1.84 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
-| the model on the same step: difference | 6.4 % | 7.9 % | 5.5 % | ≤ 20 % | `loop`, model against the split run |
-| pump and PFD offset over the window, nominal | 5.6 ps | 8.6 ps | 3.3 ps | | `loop`, schematic |
-| static phase error under mismatch, worst of 30 samples | | 41.08 ps | | ≤ 80 ps | `offset` at ss by hand (`signoff sim`, 30 samples), schematic |
+| split settling, N = 12, 2 ns step: detector asserted | 1.54 µs | 3.20 µs | 1.86 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
+| the model on the same step: difference | 7.4 % | 9.1 % | 6.4 % | ≤ 20 % | `loop`, model against the split run |
+| pump and PFD offset over the window, nominal | 3.5 ps | 5.1 ps | 3.0 ps | | `loop`, schematic |
+| static phase error under mismatch, worst of 30 samples | | 41.08 ps | | ≤ 80 ps | `offset`, schematic |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
 | power in lock at 800 MHz | 12.0 mW | 10.0 mW | 14.8 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
 | spacing error, worst of 20 samples | 6.96 ps | | | ≤ 10 ps | `ring`, schematic |
 | duty of p0 to p7, every band at vmid | 49.5 to 50.2 % | 49.1 to 49.8 % | 50.6 to 51.0 % | 50 ± 2 % | `duty`, schematic |
-| logic bench | 31 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
+| logic bench | 56 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 
 The static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the
-split run's settled error. In the d965bbe run the split run at ss settled at −30.8 ps. The offset
-under mismatch has its own row on 30 samples from the `offset` bench, whose spread and its causes
-are in `doc/failures.rst` (section Static phase error under mismatch at ss). On the cells of commit 7703bee (before the starving devices were
-widened and the buffer's first stage resized) the same split decks, run by hand to 12 µs, settled
-at −10.4, −12.0 and −6.6 ps at tt, ss and ff.
+split run's settled error. In the loop run at ss on commit 82e8266 the split run settled at
+−23.4 ps, so the row reads 23.39 ps. The offset under mismatch has its own row, judged on each of
+30 fixed-seed samples of the `offset` bench at ss. The five samples that the loop bench once drew
+had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD's kit
+flip-flops; with the PFD's own flip-flops the sigma is 13 to 15 ps and the worst sample 41.08 ps
+(`doc/failures.rst`, section Static phase error under mismatch at ss).
 
 That CI run took 1605 s (26.7 minutes) of wall time and 119 CPU minutes (7033 s user and 108 s
 system), and ended SIGNOFF OPEN on both configurations with every miss on the pending list. Each
@@ -126,6 +131,13 @@ bench prints its `cpu_minutes`; in that run `tuning` took 9.9, 8.3 and 11.8 at t
 plan's caps of 12, 8 and 20. `signoff run signoff/ring.toml` took about 1.3 CPU minutes. On a 2-core
 machine the same CPU would take about 60 minutes plus the build, inside CI's 120; that is an
 estimate from the 8-core run, not a run on 2 cores.
+
+The `signoff sim` runs of commit 82e8266 ran three corners at a time with other runs on the
+machine, and their CPU figures read high: `blocks` took 11.3, 9.4 and 12.4 CPU minutes and `loop`
+13.0, 11.6 and 14.6 at tt, ss and ff. Run alone on a quiet machine, `blocks` at tt took 7.9 CPU
+minutes on that commit and 7.9 on commit 5b4891f, before the PFD change, so the rise comes from the
+shared machine and not from the PFD. The `offset` bench's 30 samples took 17.5 CPU minutes with four
+samples at a time, about 0.38 CPU minutes a sample when run alone.
 
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
 the row is on the pending list with its three attempts. vtoi carries eight times its old current for
