@@ -90,10 +90,15 @@ build/model/laoquad.vvp: $(MODEL)
 logic:
 	python3 benches/logic.py
 
+# the ring's configuration is short and runs beside the IP's, its report printed after; either
+# verdict's exit status fails the target
 test: setup netlists layout rtl
 	python3 -m pytest -q tests
-	signoff run signoff/laoquad.toml
-	signoff run signoff/ring.toml
+	signoff run signoff/ring.toml > build/ring-signoff.log 2>&1 & ring=$$!; \
+	signoff run signoff/laoquad.toml; ip=$$?; \
+	wait $$ring; ringstatus=$$?; \
+	cat build/ring-signoff.log; \
+	test $$ip -eq 0 -a $$ringstatus -eq 0
 
 clean:
 	rm -rf build

@@ -219,7 +219,7 @@ def bank(arguments):
 def blocks(arguments):
     from model import loop as loop_model
 
-    bench = Bench("blocks", arguments.corner, 3)
+    bench = Bench("blocks", arguments.corner, 4)
     context = bench.context
     ends = [max(CODES), MIDDLE_CODE, 0]
 
@@ -431,9 +431,13 @@ def pfd_thresholds(figures):
 # loop
 
 def searched_bands(bench):
-    """The bands for N = 12 and 16 from one stepped run through every band at vmid, as the logic
+    """The bands for N = 12 and 16 from two stepped runs through every band at vmid, as the logic
     searches them, and their tuning fits from the window's ends."""
-    centre, = stepped(bench, [("search", None, sorted(CODES, reverse=True), None)])
+    # the slow and the fast half of the bands in two runs side by side, to shorten the bench's chain
+    codes = sorted(CODES, reverse=True)
+    half = len(codes) // 2
+    slow, fast = stepped(bench, [("search", None, codes[:half], None), ("search_fast", None, codes[half:], None)])
+    centre = slow | fast
     vmid = bench.vmid["search"]
     low_code = measure.search_band(centre, 12 * FREF)
     high_code = measure.search_band(centre, 16 * FREF)
@@ -459,22 +463,23 @@ def loop(arguments):
     print(f"vctrl_n16_v = {v16:.4f}")
     print(f"search_cpu_minutes = {cpu_minutes() - started:.2f}")
 
-    # settling at n = 12 from the preset band and vmid: behavioural ring and divider, the lock
-    # detector of the logic through d_cosim
-    settle = settle_run(bench, fits[low_code], vmid)
+    # settling at n = 12 from the preset band and vmid (behavioural ring and divider, the lock
+    # detector of the logic through d_cosim) beside ten cycles at n = 16 on transistors, started in
+    # lock; the two chains are independent, and side by side they halve the bench's wall time
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settle_run, bench, fits[low_code], vmid)
+        locking = pool.submit(locked_run, bench, high_code, v16)
+    settle, locked = settling.result(), locking.result()
     for name, value in settle.items():
         print(f"{name} = {value:.6g}")
 
-    # ten cycles at n = 16 on transistors, started in lock
-    started = cpu_minutes()
-    locked = locked_run(bench, high_code, v16)
     counted = set(locked["counts"]) == {16}
     print(f"count_n16_min = {min(locked['counts'])}")
     print(f"count_n16_max = {max(locked['counts'])}")
     print(f"corrections_judged = {locked['judged']}")
     print(f"correction_right = {int(locked['right_sign'])}")
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
-    print(f"locked_run_cpu_minutes = {cpu_minutes() - started:.2f}")
+    print(f"locked_run_cpu_minutes = {run_minutes(bench, 'locked_find', 'locked'):.2f}")
 
     # pump and pfd offset over the window, nominal; the offset bench takes the mismatch samples
     jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}", {"vctrl": vctrl, "skew": "50p"})
@@ -617,8 +622,11 @@ def lock_detector():
     return compiled
 
 
+def run_minutes(bench, *names):
+    return sum(bench.context.cpu[name] for name in names) / 60
+
+
 def settle_run(bench, fit, vmid):
-    started = cpu_minutes()
     f0, slope, curve = fit
     fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
               "step": f"{1 / (500 * FREF):.3g}", "detector": lock_detector()}
@@ -638,7 +646,7 @@ def settle_run(bench, fit, vmid):
         "frequency_error_ppm": found["frequency_error"] * 1e6,
         "settled_phase_error_ps": settled * 1e12,
         "tail_us": tail * 1e6,
-        "settle_cpu_minutes": cpu_minutes() - started,
+        "settle_cpu_minutes": run_minutes(bench, "settle_find", "settle"),
     }
 
 

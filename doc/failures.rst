@@ -845,3 +845,17 @@ BAND write switched the band in lock
     went to 1.20 V 34 % off, and the part stayed in LOCK unlocked without reaching FAIL. A write
     that changes force, or the override while force is set, now returns to PRESET as a ratio write
     does, and the forced band is latched there.
+
+CI over its 35 minutes
+    The whole CI run of commit f76ae3b (``.ci/run`` in a fresh clone on 8 cores) took 2589 s (43.2
+    minutes) of wall time and 189 CPU minutes. ``signoff run`` starts the loop bench at ff last,
+    after the 30 samples of ``offset``, the 20 of ``ring`` and ``blocks``, so it began 9 minutes in
+    and its chain of runs (band search 4.5, fits 1, settling 7.3, ten locked cycles 5.8 and the
+    offsets and model 1.2 minutes) ended the spec checks 28.7 minutes in. The faults then took 13
+    minutes, ``pump_mirror`` running ``blocks`` at two corners and then the third, and the ring's
+    configuration 2.5 minutes after that. With eight benches sharing the machine every bench's CPU
+    rose, ``tuning`` from 30 to 42 CPU minutes over the three corners on the same cells. The loop
+    bench now runs the settling beside the ten locked cycles, and its band search in two runs of
+    16 bands side by side, which took the loop at ff from about 20 to 11.6 minutes of wall time in
+    a ``signoff sim`` run with the same figures. ``blocks`` runs four decks at a time instead of
+    three, and ``make test`` runs the ring's configuration beside the IP's.

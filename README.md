@@ -139,6 +139,13 @@ minutes on that commit and 7.9 on commit 5b4891f, before the PFD change, so the 
 shared machine and not from the PFD. The `offset` bench's 30 samples took 17.5 CPU minutes with four
 samples at a time, about 0.38 CPU minutes a sample when run alone.
 
+The whole CI run of commit f76ae3b took 2589 s (43.2 minutes) of wall time and 189 CPU minutes,
+over the 35 minutes allowed on 8 cores, and ended SIGNOFF OPEN on both configurations with every
+miss on the pending list. Its loop bench at ff started last and ran its runs one after another for
+20 minutes (`doc/failures.rst`, section CI over its 35 minutes). The loop bench now runs its
+settling beside its ten locked cycles and its band search in two halves; a `signoff sim` run of
+the loop at ff then took 11.6 minutes of wall time, with the same bands and figures.
+
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
 the row is on the pending list with its three attempts. vtoi carries eight times its old current for
 noise, so the power at tt is 12.0 mW against the plan's 10 mW. The headers and footers of the ring
@@ -202,7 +209,7 @@ of commit d965bbe (schematic; the settling plot is the split run).
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
 | `python3 benches/offset_sensitivity.py` | each pump and PFD device's threshold moved by the kit's sigma in turn, the offset's shift for each, outside CI |
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
-| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on `signoff/laoquad.toml` and `signoff/ring.toml` |
+| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on `signoff/laoquad.toml` with `signoff/ring.toml` beside it |
 
 The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
 and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line
