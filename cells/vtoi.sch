@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -400 -160 0 0 {name=p9 lab=enr}
 C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=vctrl}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vmid}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=iref}
@@ -139,28 +140,28 @@ C {devices/lab_pin.sym} 1520 520 0 0 {name=l81 sig_type=std_logic lab=vdd}
 T {mirrors off, on the diode side so its leakage bypasses r1} 1540 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MP9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 550 0 0 {name=l82 sig_type=std_logic lab=vpg}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l83 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l83 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1820 490 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 520 0 0 {name=l85 sig_type=std_logic lab=vdd}
-T {ring headers off} 1840 460 0 0 0.2 0.2 {}
+T {ring headers off while held} 1840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 490 0 0 {name=l86 sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 2080 520 0 0 {name=l87 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l87 sig_type=std_logic lab=runb}
 C {devices/lab_pin.sym} 2120 550 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 520 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {ring footers off} 2140 460 0 0 0.2 0.2 {}
+T {ring footers off while held} 2140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MN11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l90 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l91 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {tails off, on the diode side so its leakage bypasses r2} 40 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MN12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l94 sig_type=std_logic lab=xlow}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l95 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l95 sig_type=std_logic lab=runb}
 C {devices/lab_pin.sym} 320 810 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {fold mirror off} 340 720 0 0 0.2 0.2 {}
+T {sinks the fold current with the ring held, xlow under 0.1 v} 340 720 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 780 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 750 0 0 {name=l98 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 600 810 0 0 {name=l99 sig_type=std_logic lab=vss}
@@ -247,3 +248,36 @@ C {devices/lab_pin.sym} 1180 1300 0 0 {name=l157 sig_type=std_logic lab=bypassb}
 C {devices/lab_pin.sym} 1220 1330 0 0 {name=l158 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l159 sig_type=std_logic lab=vss}
 T {minimum inverter} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MP14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l200 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l201 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {hold unless both enables are high} 40 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=MP15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l204 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l205 sig_type=std_logic lab=enr}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1560 0 0 {name=l207 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l208 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l209 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 620 1590 0 0 {name=l210 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {series pair, twice the inverter width} 640 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1560 0 0 {name=MN22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l212 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l213 sig_type=std_logic lab=enr}
+C {devices/lab_pin.sym} 920 1590 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1560 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=MP16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1590 0 0 {name=l216 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l217 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l218 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l219 sig_type=std_logic lab=vdd}
+T {minimum inverter} 1240 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1560 0 0 {name=MN23 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l220 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1480 1560 0 0 {name=l221 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} 1520 1590 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 1560 0 0 {name=l223 sig_type=std_logic lab=vss}

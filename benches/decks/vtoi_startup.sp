@@ -15,7 +15,7 @@ xdrv enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 
 * bias and vtoi with vctrl at vmid, the pump's reference diode on icp, the ring's gates as capacitors
 xbias vdd vss en icp iring vmid bias
-xvtoi vdd vss en vctrl vmid iring vpg vng vtoi
+xvtoi vdd vss en en vctrl vmid iring vpg vng vtoi
 rctrl vctrl vmid 10k
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 cpg vpg vss 3.7p
