@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all setup netlists layout lock loop crossings checks rtl model logic test clean
+.PHONY: all setup netlists layout stage lock loop crossings checks rtl model logic test clean
 
 all: netlists layout rtl
 
@@ -36,6 +36,14 @@ build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p $(@D)
 	RING_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/ring.log 2>&1
 	@grep -q 'Generating output for cell ring' $(@D)/ring.log || { echo "magic wrote no ring"; tail -20 $(@D)/ring.log; exit 1; }
+
+# stage 0 drawn alone and extracted by Magic with capacitance only, outside signoff; prints
+# the wiring on its two outputs
+stage: layout/ring.tcl layout/extract.tcl
+	@mkdir -p build/layout/stage
+	RING_STAGE=0 RING_OUT=build/layout/stage magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/stage/ring.log 2>&1
+	cd build/layout/stage && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	python3 layout/node_wiring.py build/layout/stage/ring.spice --nodes "n1 n5"
 
 # the ring's devices for lvs: its schematic without the wire estimates, which are ideal
 # capacitors that the drawn wires replace

@@ -4,14 +4,65 @@
 set outdir [expr {[info exists env(RING_OUT)] ? $env(RING_OUT) : "build/layout"}]
 file mkdir $outdir
 
-# coordinates in um, on the 5 nm grid of magic's internal units
+# device sizes, totals a stage or a half as in cells/ring.sch; the drawing follows them
+set header_w 240.0
+set footer_w 72.85
+set main_p {21.6 4}
+set main_n {7.2 2}
+set assist_p {12.0 4}
+set assist_n {4.0 2}
+set inverter_p p
+set inverter_n n
+set start_w 0.42
+
+# bank per bit: capacitor side, switch width, fingers, switch x, capacitor row and x
+set bank {
+    {1.4 0.5 1 7.5 2 7.83}
+    {2.042 1.0 1 0.4 1 0.3}
+    {2.95 1.0 2 5.9 1 3.82}
+    {4.234 1.0 4 8.7 1 8.25}
+    {6.05 1.0 8 1.6 2 0.3}
+}
+
+# longest finger of the starving devices
+set header_finger 15.0
+set footer_finger 14.6
+
+# wire added to even out the nodes, set from layout/node_wiring.py on the extracted ring:
+# the width of the jog on A's input and the length of the stub on B's assist gate; both
+# must be set again when the cell changes size
+set input_jog 9.0
+set pad_a 15.0
+
+# RING_STAGE=0 draws that stage alone, for a first extraction
+set only_stage [expr {[info exists env(RING_STAGE)] ? $env(RING_STAGE) : ""}]
+
+# coordinates in um, on the 5 nm grid of magic's internal units; every shape goes through
+# the placement of the stage being drawn, a quarter turn clockwise for each stage
+set turns 0
 proc q {v} { return [expr {round($v / 0.005)}] }
+proc place {x y} {
+    global turns half_gap
+    set gx [expr {$x - $half_gap}]
+    set gy [expr {$y + $half_gap}]
+    for {set i 0} {$i < $turns} {incr i} {
+        set t $gx
+        set gx $gy
+        set gy [expr {-$t}]
+    }
+    return [list $gx $gy]
+}
+proc placed_box {x1 y1 x2 y2} {
+    lassign [place $x1 $y1] ax ay
+    lassign [place $x2 $y2] bx by
+    box values [q [expr {min($ax, $bx)}]] [q [expr {min($ay, $by)}]] [q [expr {max($ax, $bx)}]] [q [expr {max($ay, $by)}]]
+}
 proc r {layer x1 y1 x2 y2} {
-    box values [q $x1] [q $y1] [q $x2] [q $y2]
+    placed_box $x1 $y1 $x2 $y2
     paint $layer
 }
 proc label_on {name layer x1 y1 x2 y2} {
-    box values [q $x1] [q $y1] [q $x2] [q $y2]
+    placed_box $x1 $y1 $x2 $y2
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
 }
@@ -37,6 +88,20 @@ proc m2m4 {x y} {
     via2 $x $y
     via3 $x $y
 }
+proc m1m4 {x y} {
+    via1 $x $y
+    m2m4 $x $y
+}
+
+# wires of width w between two points on one axis
+proc hwire {layer x1 x2 y w} {
+    set h [expr {$w / 2.0}]
+    r $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    r $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
 
 # a finger transistor: gates vertical from x, diffusion y..y+w, gate bar on the
 # side gside (1 above, -1 below); ends holds, for each source or drain region,
@@ -49,6 +114,7 @@ proc mos {type x y w l nf gside ends ygate gvia} {
     set len [expr {$nf * $l + ($nf + 1) * $sd}]
     switch $type {
         n    { set diff ndiff; set fet nfet;    set cont ndc }
+        nlvt { set diff ndiff; set fet nfetlvt; set cont ndc }
         p    { set diff pdiff; set fet pfet;    set cont pdc }
         plvt { set diff pdiff; set fet pfetlvt; set cont pdc }
     }
@@ -119,194 +185,240 @@ proc alternate {nf a va b vb} {
     return $ends
 }
 
-# floorplan: a slice per ring node, pmos above a bus of node tracks, nmos and bank below
-set slice 13.7
-set xleft -6.0
-set xright [expr {8 * $slice}]
+proc span {nf l} { return [expr {$nf * $l + ($nf + 1) * 0.29}] }
+proc fingers {total longest} { return [expr {int(ceil($total / $longest - 1e-9))}] }
+proc finger_width {total nf} { return [expr {round($total / $nf / 0.005) * 0.005}] }
 
-# bus tracks, enb at the bottom, en at the top; at the minimum spacing the coupling between
-# neighbouring node tracks was half of a node's wiring load, so the pitch is 1.4 um
-set bus_pitch 1.4
-set track_y {}
-for {set k 0} {$k < 10} {incr k} {
-    lappend track_y [expr {$bus_pitch * $k + 0.17}]
+# derived finger counts and widths
+lassign $main_p main_p_w main_p_nf
+lassign $main_n main_n_w main_n_nf
+lassign $assist_p assist_p_w assist_p_nf
+lassign $assist_n assist_n_w assist_n_nf
+set main_p_f [finger_width $main_p_w $main_p_nf]
+set main_n_f [finger_width $main_n_w $main_n_nf]
+set assist_p_f [finger_width $assist_p_w $assist_p_nf]
+set assist_n_f [finger_width $assist_n_w $assist_n_nf]
+set header_nf [fingers $header_w $header_finger]
+set header_f [finger_width $header_w $header_nf]
+set footer_nf [fingers $footer_w $footer_finger]
+set footer_f [finger_width $footer_w $footer_nf]
+set main_p_len [span $main_p_nf 0.15]
+set main_n_len [span $main_n_nf 0.15]
+set assist_p_len [span $assist_p_nf 0.15]
+set assist_n_len [span $assist_n_nf 0.15]
+set header_len [span $header_nf 1.0]
+set footer_len [span $footer_nf 1.0]
+
+# levels in a half, from its rn line
+set h_ngate 0.55
+set h_n2 1.55
+set h_no [expr {$h_n2 + max($main_n_f, $assist_n_f) + 0.6}]
+set h_po [expr {$h_no + 1.6}]
+set h_p2 [expr {$h_po + 1.0 + max($main_p_f, $assist_p_f)}]
+set h_pgate [expr {$h_p2 + 1.0}]
+set h_rp [expr {$h_pgate + 0.55}]
+
+# columns in a half: main inverter, assist inverter, output joiner
+set x_assist [expr {0.3 + max($main_p_len, $main_n_len) + 0.65}]
+set x_in 1.4
+set x_cross [expr {$x_assist + 1.05}]
+set x_out [expr {$x_assist + max($assist_p_len, $assist_n_len) + 0.55}]
+set half_w [expr {$x_out + 0.45}]
+
+# The two halves of a stage sit one diagonal step apart, B to the right of and above A, at
+# the corner where the stage's inputs arrive from below and its outputs leave to the right.
+# With the step equal in x and y every node has the same length of wire from its driver to
+# the next stage's gate, whichever half it joins.
+set step [expr {$half_w + 0.45}]
+set x_b [expr {-$half_w - 0.4}]
+set x_a [expr {$x_b - $step}]
+set y_a 1.2
+set y_b [expr {$y_a + $step}]
+
+# outputs cross the channel at the heights where the next stage's inputs arrive
+set hop_a [expr {-($x_b + $x_in)}]
+set hop_b [expr {-($x_a + $x_in)}]
+set h_drop [expr {$hop_a - $y_a}]
+
+# channel: half of it belongs to each stage, with the exit risers of A and B and a vss
+# shield between them; every node runs 0.7 um below its landing height to pass the other
+set riser_b 0.45
+set riser_shield [expr {$riser_b + 1.34}]
+set riser_a [expr {$riser_shield + 1.34}]
+set half_gap [expr {$riser_a + 0.7}]
+set riser_low [expr {$hop_a - 0.7}]
+
+# static lines around the ring, innermost first, each an L in every stage: width and net
+set band {
+    {0.4 vpg} {1.0 vdd} {1.0 vss} {0.4 en} {0.4 enb} {0.4 vng}
+    {0.4 b0} {0.4 b1} {0.4 b2} {0.4 b3} {0.4 b4}
 }
-set bus_bottom -0.4
-set bus_top [expr {9 * $bus_pitch + 0.74}]
-set lift [expr {$bus_top - 6.9}]
-set nodes {n0 n1 n2 n3 n4 n5 n6 n7}
-proc track {net} {
-    global track_y nodes
-    if {$net eq "enb"} { return [lindex $track_y 0] }
-    if {$net eq "en"} { return [lindex $track_y 9] }
-    return [lindex $track_y [expr {[lsearch $nodes $net] + 1}]]
+set band_w 0.5
+foreach line $band { set band_w [expr {$band_w + [lindex $line 0] + 0.4}] }
+
+# header above the halves, footer left of half A
+set y_header [expr {$y_b + $h_rp + 0.55}]
+set x_header [expr {-0.4 - $header_len}]
+set y_vpg [expr {$y_header + $header_f + 1.0}]
+set x_footer [expr {$x_a - 0.6 - $footer_len}]
+set y_footer [expr {$y_a + 1.0}]
+set y_footer_pad [expr {$y_footer + $footer_f + 1.0}]
+set y_footer_vss [expr {$y_footer + $footer_f + 2.0}]
+set y_vng_route [expr {$y_footer_vss + 1.2}]
+
+# banks at the left, A below B; each with its start switches in a column beside it
+set bank_h 19.55
+set x_bank [expr {min($x_footer - 0.8, $x_header - 1.6) - 13.7}]
+set x_start [expr {$x_bank - 3.5}]
+set top_bank_a [expr {$y_footer_vss + 0.6}]
+set top_bank_b [expr {$y_vng_route + 1.3 + $bank_h}]
+
+# square stage cell, its inner corner at the channel
+set cell [expr {max(-$x_start + 2.0 + $band_w, $y_vpg + 0.2 + $band_w - 0.6, $top_bank_b + 0.6 + $band_w)}]
+set cell [expr {ceil($cell * 10) / 10.0}]
+proc depth {net} {
+    global band
+    set d 0.5
+    foreach line $band {
+        lassign $line w name
+        if {$name eq $net} { return [expr {$d + $w / 2.0}] }
+        set d [expr {$d + $w + 0.4}]
+    }
+    error "no static line $net"
+}
+proc width_of {net} {
+    global band
+    foreach line $band { if {[lindex $line 1] eq $net} { return [lindex $line 0] } }
+}
+# a static line's x on the left arm and y on the top arm
+proc line_x {net} { global cell band_w; return [expr {-$cell + $band_w - [depth $net]}] }
+proc line_y {net} { global cell band_w; return [expr {$cell - $band_w + [depth $net]}] }
+
+# a static line's tap: from metal1 or metal2 at x y, left to the line on the left arm
+proc tap_left {net layer x y} {
+    set xl [line_x $net]
+    hwire $layer $x $xl $y [expr {$layer eq "m1" ? 0.3 : 0.4}]
+    if {$layer eq "m1"} { via1 $xl $y }
+    via2 $xl $y
 }
 
-# starving devices, each half of a stage's pair: fingers and finger width (the schematic's
-# headers are 240 um and footers 72.85 um a stage)
-set p_nf 8
-set p_w 15.0
-set n_nf 5
-set n_w 7.285
+# one half: inverter and assist inverter, output straps and joiner, gate risers
+proc half {x0 y0} {
+    global inverter_p inverter_n main_p_f main_p_nf main_n_f main_n_nf assist_p_f assist_p_nf
+    global assist_n_f assist_n_nf main_p_len main_n_len assist_p_len assist_n_len
+    global h_ngate h_n2 h_no h_po h_p2 h_pgate h_rp h_drop x_assist x_in x_cross x_out half_w
+    set yrn $y0
+    set yng [expr {$y0 + $h_ngate}]
+    set yno [expr {$y0 + $h_no}]
+    set ypo [expr {$y0 + $h_po}]
+    set yp2 [expr {$y0 + $h_p2}]
+    set ypg [expr {$y0 + $h_pgate}]
+    set yrp [expr {$y0 + $h_rp}]
+    set xa [expr {$x0 + $x_assist}]
 
-# pmos levels
-set y_po [expr {7.6 + $lift}]
-set y_p2 [expr {14.0 + $lift}]
-set y_pgate [expr {15.0 + $lift}]
-set y_rp [expr {15.55 + $lift}]
-set y_p1 [expr {16.1 + $lift}]
-set y_vpg [expr {$y_p1 + $p_w + 1.0}]
-set y_vdd1 [expr {$y_p1 + $p_w + 1.35}]
-set y_vdd2 [expr {$y_p1 + $p_w + 2.55}]
+    # pmos, sources to rp, drains to the output
+    mos $inverter_p [expr {$x0 + 0.3}] [expr {$yp2 - $main_p_f}] $main_p_f 0.15 $main_p_nf 1 [alternate $main_p_nf $yrp 0 $ypo 1] $ypg 1
+    mos $inverter_p $xa [expr {$yp2 - $assist_p_f}] $assist_p_f 0.15 $assist_p_nf 1 [alternate $assist_p_nf $yrp 0 $ypo 1] $ypg 1
+    r m2 [expr {$x0 + 0.2}] [expr {$ypg - 0.2}] [expr {$x0 + 0.3 + $main_p_len}] [expr {$ypg + 0.2}]
+    r m2 [expr {$xa - 0.1}] [expr {$ypg - 0.2}] [expr {$xa + $assist_p_len}] [expr {$ypg + 0.2}]
 
-# nmos levels
-set y_no -1.7
-set y_n2 -5.9
-set y_ngate -6.9
-set y_rn -7.45
-set y_n1 -16.5
-set y_vng -17.5
-set y_vss1 -19.05
-set y_vss2 -17.85
+    # nmos, sources to rn, drains to the output
+    mos $inverter_n [expr {$x0 + 0.3}] [expr {$y0 + $h_n2}] $main_n_f 0.15 $main_n_nf -1 [alternate $main_n_nf $yrn 0 $yno 1] $yng 1
+    mos $inverter_n $xa [expr {$y0 + $h_n2}] $assist_n_f 0.15 $assist_n_nf -1 [alternate $assist_n_nf $yrn 0 $yno 1] $yng 1
+    r m2 [expr {$x0 + 0.2}] [expr {$yng - 0.2}] [expr {$x0 + 0.6 + $main_n_len}] [expr {$yng + 0.2}]
+    r m2 [expr {$xa - 0.1}] [expr {$yng - 0.2}] [expr {$xa + 0.3 + $assist_n_len}] [expr {$yng + 0.2}]
 
-# bank levels
-set y_sw -20.2
-set y_b {-21.2 -21.8 -22.4 -23.0 -23.6}
-set y_stack -24.3
-set y_mim -24.9
-set y_top -25.55
-set y_land -30.7
-set y_mim2 -31.2
-set y_top2 -31.9
+    # output straps, joiner down to the height where the output leaves
+    r m2 [expr {$x0 + 0.15}] [expr {$yno - 0.2}] [expr {$x0 + $x_out + 0.15}] [expr {$yno + 0.2}]
+    r m2 [expr {$x0 + 0.15}] [expr {$ypo - 0.2}] [expr {$x0 + $x_out + 0.15}] [expr {$ypo + 0.2}]
+    r m2 [expr {$x0 + $x_out - 0.15}] [expr {$y0 + $h_drop}] [expr {$x0 + $x_out + 0.15}] $ypo
+    via2 [expr {$x0 + $x_out}] [expr {$y0 + $h_drop}]
 
-load ring -force
-snap internal
-drc off
+    # gate risers of the inverter and of the assist
+    foreach x [list $x_in $x_cross] {
+        m2m4 [expr {$x0 + $x}] $ypg
+        m2m4 [expr {$x0 + $x}] $yng
+        vwire m4 [expr {$x0 + $x}] $yng $ypg 0.3
+    }
 
-# slices in ring order: output, main input, assist input
-set slices {
-    {n5 n0 n1} {n1 n4 n5} {n2 n5 n6} {n6 n1 n2}
-    {n7 n2 n3} {n3 n6 n7} {n4 n7 n0} {n0 n3 n4}
+    # well tap above the pmos drain strap, substrate tap above the nmos one
+    set xt [expr {$x0 + $x_out - 0.4}]
+    r nsd [expr {$x0 + 0.2}] [expr {$ypo + 0.35}] $xt [expr {$ypo + 0.7}]
+    r nsc [expr {$x0 + 0.35}] [expr {$ypo + 0.44}] [expr {$xt - 0.15}] [expr {$ypo + 0.61}]
+    r li [expr {$x0 + 0.27}] [expr {$ypo + 0.44}] [expr {$xt - 0.07}] [expr {$ypo + 0.61}]
+    r psd [expr {$x0 + 0.2}] [expr {$yno + 0.5}] $xt [expr {$yno + 0.85}]
+    r psc [expr {$x0 + 0.35}] [expr {$yno + 0.59}] [expr {$xt - 0.15}] [expr {$yno + 0.76}]
+    r li [expr {$x0 + 0.27}] [expr {$yno + 0.59}] [expr {$xt - 0.07}] [expr {$yno + 0.76}]
+
+    # rn and rp on metal1, with metal2 over them
+    foreach y [list $yrn $yrp] {
+        r m1 [expr {$x0 + 0.2}] [expr {$y - 0.13}] [expr {$x0 + $half_w - 0.2}] [expr {$y + 0.13}]
+        r m2 [expr {$x0 + 0.2}] [expr {$y - 0.2}] [expr {$x0 + $half_w - 0.2}] [expr {$y + 0.2}]
+        foreach x {1.0 2.6 4.6} { via1 [expr {$x0 + $x}] $y }
+    }
 }
 
-set x_i 1.4
-set x_q 4.05
-set x_o 7.0
-set x_bank 9.0
-
-# start switches just past the starving pmos
-set xs [expr {0.3 + $p_nf * 1.0 + ($p_nf + 1) * 0.29 + 0.6}]
-set x_start [expr {$xs + 0.35}]
-
-# bank per bit: capacitor side, switch width, fingers, switch x, capacitor row and x
-set bank {
-    {1.4 0.5 1 7.5 2 7.83}
-    {2.042 1.0 1 0.4 1 0.3}
-    {2.95 1.0 2 5.9 1 3.82}
-    {4.234 1.0 4 8.7 1 8.25}
-    {6.05 1.0 8 1.6 2 0.3}
-}
-
-# bus
-foreach y $track_y {
-    r m3 $xleft [expr {$y - 0.17}] $xright [expr {$y + 0.17}]
-}
-
-for {set s 0} {$s < 8} {incr s} {
-    lassign [lindex $slices $s] out in_main in_assist
-    set x0 [expr {$s * $slice}]
-    set high [expr {[lsearch $nodes $out] >= 4}]
-
-    # starving pmos half: sources into vdd, drains to rp
-    mos plvt [expr {$x0 + 0.3}] $y_p1 $p_w 1.0 $p_nf 1 [alternate $p_nf [expr {$y_vdd1 + 0.3}] 0 $y_rp 0] $y_vpg 1
-
-    # inverter and assist pmos, sources to rp, drains to the output
-    mos p [expr {$x0 + 0.3}] [expr {$y_p2 - 5.4}] 5.4 0.15 4 1 [alternate 4 $y_rp 0 $y_po 1] $y_pgate 1
-    mos p [expr {$x0 + 3.0}] [expr {$y_p2 - 3.0}] 3.0 0.15 4 1 [alternate 4 $y_rp 0 $y_po 1] $y_pgate 1
-    r m2 [expr {$x0 + 0.2}] [expr {$y_pgate - 0.2}] [expr {$x0 + 2.35}] [expr {$y_pgate + 0.2}]
-    r m2 [expr {$x0 + 2.9}] [expr {$y_pgate - 0.2}] [expr {$x0 + 5.05}] [expr {$y_pgate + 0.2}]
-
-    # start switches: n0..n3 held low through enb, n4..n7 high through en
-    set ends [list [list $y_po 1] [list [expr {$y_vdd1 + 0.3}] 0]]
-    if {$high} {
-        mos p [expr {$x0 + $xs}] [expr {$y_p2 - 0.42}] 0.42 1.0 1 1 $ends $y_pgate 1
-        r m2 [expr {$x0 + $xs}] [expr {$y_pgate - 0.2}] [expr {$x0 + $xs + 0.5}] [expr {$y_pgate + 0.2}]
-        m2m4 [expr {$x0 + $x_start}] $y_pgate
-        r m4 [expr {$x0 + $x_start - 0.15}] $bus_bottom [expr {$x0 + $x_start + 0.15}] $y_pgate
-        via3 [expr {$x0 + $x_start}] [track en]
+# a small device, gate bar below: source and gate to static lines on the left, drain to a
+# static line too or, when drain is empty, right to a node stack; pmos ones get their own
+# well and tap
+proc mini {type x y w l source drain gate} {
+    set ys [expr {$y + $w + 1.0}]
+    set yd [expr {$y + $w + 0.45}]
+    set xd [expr {$x + $l + 0.29 + 0.145}]
+    mos $type $x $y $w $l 1 -1 [list [list $ys 0] [list $yd 1]] [expr {$y - 1.0}] 1
+    tap_left $source m1 [expr {$x + 0.145}] $ys
+    tap_left $gate m2 [expr {$x + 0.145}] [expr {$y - 1.0}]
+    r m2 [expr {$x - 0.05}] [expr {$y - 1.2}] [expr {$xd + 0.16}] [expr {$y - 0.8}]
+    if {$type eq "p"} {
+        r nwell [expr {$x - 1.3}] [expr {$y - 0.5}] [expr {$xd + 0.55}] [expr {$y + $w + 0.5}]
+        lassign {nsd nsc} tap contact
     } else {
-        mos p [expr {$x0 + $xs}] [expr {$y_p2 - 0.42}] 0.42 1.0 1 1 $ends [expr {$y_vdd1 + 0.3}] 0
+        lassign {psd psc} tap contact
     }
-    set ends [list [list $y_no 1] [list [expr {$y_vss2 - 0.3}] 0]]
-    if {$high} {
-        mos n [expr {$x0 + $xs}] $y_n2 0.42 1.0 1 -1 $ends [expr {$y_vss2 - 0.3}] 0
-    } else {
-        mos n [expr {$x0 + $xs}] $y_n2 0.42 1.0 1 -1 $ends $y_ngate 1
-        r m2 [expr {$x0 + $xs}] [expr {$y_ngate - 0.2}] [expr {$x0 + $xs + 0.5}] [expr {$y_ngate + 0.2}]
-        m2m4 [expr {$x0 + $x_start}] $y_ngate
-        r m4 [expr {$x0 + $x_start - 0.15}] $y_ngate [expr {$x0 + $x_start + 0.15}] $bus_top
-        via3 [expr {$x0 + $x_start}] [track enb]
+    r $tap [expr {$x - 0.95}] $y [expr {$x - 0.35}] [expr {$y + $w}]
+    r $contact [expr {$x - 0.735}] [expr {$y + 0.09}] [expr {$x - 0.565}] [expr {$y + $w - 0.09}]
+    r li [expr {$x - 0.735}] [expr {$y + 0.01}] [expr {$x - 0.565}] [expr {$ys + 0.1}]
+    r mcon [expr {$x - 0.735}] [expr {$ys - 0.085}] [expr {$x - 0.565}] [expr {$ys + 0.085}]
+    r m1 [expr {$x - 0.78}] [expr {$ys - 0.15}] [expr {$x + 0.26}] [expr {$ys + 0.15}]
+    if {$drain ne ""} {
+        tap_left $drain m2 $xd $yd
+        return {}
     }
+    r m2 [expr {$xd - 0.16}] [expr {$yd - 0.2}] [expr {$x + 2.3}] [expr {$yd + 0.2}]
+    m2m4 [expr {$x + 2.3}] $yd
+    return [list [expr {$x + 2.3}] $yd]
+}
 
-    # output straps and their bus tap
-    r m2 [expr {$x0 + 0.2}] [expr {$y_po - 0.2}] [expr {$x0 + $xs + 1.6}] [expr {$y_po + 0.2}]
-    r m2 [expr {$x0 + 0.2}] [expr {$y_no - 0.2}] [expr {$x0 + $xs + 1.6}] [expr {$y_no + 0.2}]
-    r m2 [expr {$x0 + $x_o - 0.15}] $y_no [expr {$x0 + $x_o + 0.15}] $y_po
-    via2 [expr {$x0 + $x_o}] [track $out]
+# bank of one node: switches under a vss rail whose top is at ytop, control lines, capacitors
+# in two rows; returns the x of its riser and the heights of the two rows of top plates
+proc bank_block {x0 ytop} {
+    global bank
+    set y_vss1 [expr {$ytop - 1.2}]
+    set y_sw [expr {$ytop - 2.35}]
+    set y_b {}
+    for {set k 0} {$k < 5} {incr k} { lappend y_b [expr {$ytop - 3.35 - 0.6 * $k}] }
+    set y_stack [expr {$ytop - 6.45}]
+    set y_mim [expr {$ytop - 7.05}]
+    set y_top [expr {$ytop - 7.7}]
+    set y_land [expr {$ytop - 12.85}]
+    set y_mim2 [expr {$ytop - 13.35}]
+    set y_top2 [expr {$ytop - 14.05}]
 
-    # inverter and assist nmos, sources to rn, drains to the output
-    mos n [expr {$x0 + 0.3}] $y_n2 3.6 0.15 2 -1 [alternate 2 $y_rn 0 $y_no 1] $y_ngate 1
-    mos n [expr {$x0 + 3.0}] $y_n2 2.0 0.15 2 -1 [alternate 2 $y_rn 0 $y_no 1] $y_ngate 1
-    r m2 [expr {$x0 + 0.2}] [expr {$y_ngate - 0.2}] [expr {$x0 + 1.77}] [expr {$y_ngate + 0.2}]
-    r m2 [expr {$x0 + 2.9}] [expr {$y_ngate - 0.2}] [expr {$x0 + 4.47}] [expr {$y_ngate + 0.2}]
-
-    # gate risers across the bus, every node crossing it in the same way
-    foreach {x net} [list $x_i $in_main $x_q $in_assist] {
-        m2m4 [expr {$x0 + $x}] $y_pgate
-        m2m4 [expr {$x0 + $x}] $y_ngate
-        r m4 [expr {$x0 + $x - 0.15}] $y_ngate [expr {$x0 + $x + 0.15}] $y_pgate
-        via3 [expr {$x0 + $x}] [track $net]
-    }
-
-    # starving nmos half: sources into vss, drains to rn
-    mos n [expr {$x0 + 0.3}] [expr {$y_n1 + 8.5 - $n_w}] $n_w 1.0 $n_nf -1 [alternate $n_nf [expr {$y_vss2 - 0.3}] 0 $y_rn 0] $y_vng 1
-
-    # rp and rn gathered on metal1, then up to the straps that join the stage's halves
-    foreach y [list $y_rp $y_rn] {
-        r m1 [expr {$x0 + 0.2}] [expr {$y - 0.13}] [expr {$x0 + $xs - 0.6}] [expr {$y + 0.13}]
-        foreach x {3.0 6.5 10.0} {
-            via1 [expr {$x0 + $x}] $y
-        }
-    }
-
-    # well and substrate taps beside the output straps, tied through the start switches' sources
-    r nsd [expr {$x0 + 0.2}] [expr {$y_po + 0.35}] [expr {$x0 + $xs + 1.7}] [expr {$y_po + 0.7}]
-    r nsc [expr {$x0 + 0.35}] [expr {$y_po + 0.44}] [expr {$x0 + $xs + 1.55}] [expr {$y_po + 0.61}]
-    r li [expr {$x0 + 0.27}] [expr {$y_po + 0.44}] [expr {$x0 + $xs + 1.63}] [expr {$y_po + 0.61}]
-    r mcon [expr {$x0 + $xs + 1.35}] [expr {$y_po + 0.44}] [expr {$x0 + $xs + 1.52}] [expr {$y_po + 0.61}]
-    r m1 [expr {$x0 + $xs + 1.32}] [expr {$y_po + 0.38}] [expr {$x0 + $xs + 1.58}] $y_p2
-    r psd [expr {$x0 + 0.2}] [expr {$y_no + 0.5}] [expr {$x0 + $xs + 1.7}] [expr {$y_no + 0.85}]
-    r psc [expr {$x0 + 0.35}] [expr {$y_no + 0.59}] [expr {$x0 + $xs + 1.55}] [expr {$y_no + 0.76}]
-    r li [expr {$x0 + 0.27}] [expr {$y_no + 0.59}] [expr {$x0 + $xs + 1.63}] [expr {$y_no + 0.76}]
-    r mcon [expr {$x0 + $xs + 1.35}] [expr {$y_no + 0.59}] [expr {$x0 + $xs + 1.52}] [expr {$y_no + 0.76}]
-    r m1 [expr {$x0 + $xs + 1.32}] $y_n2 [expr {$x0 + $xs + 1.58}] [expr {$y_no + 0.82}]
-
-    # bank: switches under the vss rail, their capacitors in two rows below the control lines
-    set right {0 0 0}
+    set right {-1e9 -1e9 -1e9}
     for {set k 0} {$k < 5} {incr k} {
         lassign [lindex $bank $k] side width fingers xsw row xc
         set xsw [expr {$x0 + $xsw}]
         set px [expr {$x0 + $xc}]
-        set ends [alternate $fingers [expr {$y_vss2 - 0.3}] 0 $y_stack 1]
+        set ends [alternate $fingers [expr {$ytop - 0.3}] 0 $y_stack 1]
         mos n $xsw $y_sw $width 0.15 $fingers -1 $ends [lindex $y_b $k] 1
         if {$row == 1} {
             set yland $y_stack
             set ymim $y_mim
-            set ytop $y_top
+            set ytopc $y_top
         } else {
             set yland $y_land
             set ymim $y_mim2
-            set ytop $y_top2
+            set ytopc $y_top2
         }
         for {set i 1} {$i <= $fingers} {incr i 2} {
             set xd [expr {$xsw + $i * 0.44 + 0.145}]
@@ -316,75 +428,217 @@ for {set s 0} {$s < 8} {incr s} {
         r m3 $px [expr {$ymim - $side - 0.14}] [expr {$px + $side + 0.28}] [expr {$yland + 0.2}]
         r mimcap [expr {$px + 0.14}] [expr {$ymim - $side}] [expr {$px + 0.14 + $side}] $ymim
         set cx [expr {$px + 0.14 + $side / 2.0}]
-        r mimcc [expr {$cx - 0.16}] [expr {$ytop - 0.16}] [expr {$cx + 0.16}] [expr {$ytop + 0.16}]
+        r mimcc [expr {$cx - 0.16}] [expr {$ytopc - 0.16}] [expr {$cx + 0.16}] [expr {$ytopc + 0.16}]
         lset right $row [expr {max([lindex $right $row], $px + $side + 0.28)}]
     }
     r m4 [expr {$x0 + 0.3}] [expr {$y_top - 0.2}] [lindex $right 1] [expr {$y_top + 0.2}]
     r m4 [expr {$x0 + 0.3}] [expr {$y_top2 - 0.2}] [lindex $right 2] [expr {$y_top2 + 0.2}]
-    m2m4 [expr {$x0 + $x_bank}] $y_no
-    r m4 [expr {$x0 + $x_bank - 0.15}] $y_top2 [expr {$x0 + $x_bank + 0.15}] $y_no
+    set xr [expr {$x0 + 9.0}]
+    vwire m4 $xr $y_top2 $y_top 0.3
+
+    # vss rail with its substrate tap, control lines, both out to the static lines
+    r m1 $x0 $y_vss1 [expr {$x0 + 13.7}] $ytop
+    r psd [expr {$x0 + 0.2}] [expr {$y_vss1 + 0.3}] [expr {$x0 + 13.5}] [expr {$ytop - 0.3}]
+    set yc [expr {$ytop - 0.6}]
+    r psc [expr {$x0 + 0.35}] [expr {$yc - 0.085}] [expr {$x0 + 13.35}] [expr {$yc + 0.085}]
+    r li [expr {$x0 + 0.27}] [expr {$yc - 0.085}] [expr {$x0 + 13.43}] [expr {$yc + 0.085}]
+    r mcon [expr {$x0 + 0.35}] [expr {$yc - 0.085}] [expr {$x0 + 13.35}] [expr {$yc + 0.085}]
+    set xl [line_x vss]
+    r m1 [expr {$xl - 0.5}] $y_vss1 $x0 $ytop
+    via1 $xl [expr {$yc - 0.2}]
+    via2 $xl [expr {$yc - 0.2}]
+    for {set k 0} {$k < 5} {incr k} {
+        set y [lindex $y_b $k]
+        r m2 [line_x b$k] [expr {$y - 0.2}] [expr {$x0 + 13.7}] [expr {$y + 0.2}]
+        via2 [line_x b$k] $y
+    }
+    return [list $xr $y_top2 $y_top]
 }
 
-# rp and rn shared by the two halves of a stage
-for {set k 0} {$k < 4} {incr k} {
-    set x0 [expr {2 * $k * $slice}]
-    r m2 [expr {$x0 + 0.2}] [expr {$y_rp - 0.2}] [expr {$x0 + $slice + $xs - 0.6}] [expr {$y_rp + 0.2}]
-    r m2 [expr {$x0 + 0.2}] [expr {$y_rn - 0.2}] [expr {$x0 + $slice + $xs - 0.6}] [expr {$y_rn + 0.2}]
+# stage k: outputs (A, B), whether they are held low while en is low
+set stage_nodes {{n1 n5} {n6 n2} {n3 n7} {n0 n4}}
+proc held_low {net} { return [expr {[string index $net 1] < 4}] }
+
+proc stage {k} {
+    global turns stage_nodes cell band_w half_gap
+    global x_a y_a x_b y_b h_ngate h_no h_po h_pgate h_rp h_drop x_in x_cross x_out half_w step
+    global hop_a hop_b riser_a riser_b riser_shield riser_low
+    global header_nf header_f header_len x_header y_header y_vpg
+    global footer_nf footer_f footer_len x_footer y_footer y_footer_pad y_footer_vss y_vng_route
+    global x_bank x_start top_bank_a top_bank_b pad_a x_assist band start_w input_jog
+    set turns $k
+    lassign [lindex $stage_nodes $k] node_a node_b
+
+    half $x_a $y_a
+    half $x_b $y_b
+
+    # A's output: right across the channel, through B's assist gate on the way
+    set xqa [expr {$x_a + $x_cross}]
+    set xqb [expr {$x_b + $x_cross}]
+    hwire m3 [expr {$x_a + $x_out}] $riser_a $hop_a 0.3
+    vwire m4 $xqb $hop_a [expr {$y_b + $h_ngate}] 0.3
+    via3 $xqb $hop_a
+
+    # B's output: left to A's assist gate and right across the channel
+    hwire m3 $xqa $riser_b $hop_b 0.3
+    via3 $xqa $hop_b
+
+    # inputs from the channel below. A's input is a step shorter than B's, so it gets a jog
+    # that carries as much capacitance; with equal inputs the wrap, where A drives B and B
+    # drives A, loads its nodes as the other hops do
+    set xia [expr {$x_a + $x_in}]
+    set xja [expr {$xia - $input_jog}]
+    set yj1 -1.0
+    set yj2 0.4
+    vwire m4 $xia -$half_gap $yj1 0.3
+    hwire m4 $xja $xia $yj1 0.3
+    vwire m4 $xja $yj1 $yj2 0.3
+    hwire m4 $xja $xia $yj2 0.3
+    vwire m4 $xia $yj2 [expr {$y_a + $h_ngate}] 0.3
+    vwire m4 [expr {$x_b + $x_in}] -$half_gap [expr {$y_b + $h_ngate}] 0.3
+
+    # B's bank lies farther from its half than A's, so node A gets a stub on B's assist gate
+    if {$pad_a > 0} {
+        vwire m4 $xqb [expr {$y_b + $h_pgate}] [expr {$y_b + $h_pgate + $pad_a}] 0.3
+    }
+
+    # exit risers and their shield, up the channel to the outer edge. The wrap from stage 3
+    # to stage 0 swaps the halves: there each node turns to the other landing height, with
+    # the same lengths as in the other hops.
+    foreach x [list $riser_a $riser_shield $riser_b] {
+        vwire m4 $x $riser_low $cell 0.34
+    }
+    via3 $riser_a $hop_a
+    via3 $riser_b $hop_b
+    set low_a [expr {$hop_a - 0.7}]
+    set low_b [expr {$hop_b - 0.7}]
+    if {$k == 3} {
+        via3 $riser_a $low_a
+        hwire m3 $riser_a $half_gap $low_a 0.3
+        via3 $riser_b $low_b
+        hwire m3 $riser_b $half_gap $low_b 0.3
+    } else {
+        via3 $riser_a $low_b
+        hwire m3 $riser_a $half_gap $low_b 0.3
+        via3 $riser_b $low_a
+        hwire m3 $riser_b $half_gap $low_a 0.3
+    }
+    foreach low [list $low_a $low_b] {
+        via3 $half_gap $low
+        vwire m4 $half_gap $low [expr {$low + 0.7}] 0.3
+    }
+    via3 $riser_shield [line_y vss]
+
+    # rn: A's line runs left to the footer, B's comes down between its inverters
+    set xrn [expr {$x_b + $x_assist - 0.55}]
+    r m2 [expr {$x_footer + 0.1}] [expr {$y_a - 0.2}] [expr {$xrn + 0.2}] [expr {$y_a + 0.2}]
+    vwire m2 $xrn $y_a $y_b 0.4
+
+    # rp: a wide strap above A joins A's line, the header's drains and B's line
+    set yrp_a [expr {$y_a + $h_rp}]
+    set yrp_b [expr {$y_b + $h_rp}]
+    r m1 [expr {$x_a + 0.5}] [expr {$yrp_a - 0.13}] [expr {$x_a + 3.0}] [expr {$yrp_b + 0.13}]
+    r m1 [expr {$x_header - 0.1}] [expr {$yrp_b - 0.13}] [expr {$x_b + $half_w - 0.2}] [expr {$yrp_b + 0.13}]
+    r m2 [expr {$x_header - 0.1}] [expr {$yrp_b - 0.2}] [expr {$x_b + $half_w - 0.2}] [expr {$yrp_b + 0.2}]
+    for {set x [expr {$x_header + 1.0}]} {$x < $x_b} {set x [expr {$x + 2.58}]} {
+        via1 $x $yrp_b
+    }
+
+    # header: drains down to rp, sources up to vdd, gates to vpg
+    set yvpg [line_y vpg]
+    set yvdd [line_y vdd]
+    mos plvt $x_header $y_header $header_f 1.0 $header_nf 1 [alternate $header_nf $yvdd 1 $yrp_b 0] $yvpg 1
+    for {set i 0} {$i <= $header_nf} {incr i} {
+        set xc [expr {$x_header + $i * 1.29 + 0.145}]
+        via2 $xc [expr {$i % 2 ? $yvpg : $yvdd}]
+    }
+    r m1 [expr {$x_header - 0.1}] [expr {$yvdd - 0.35}] [expr {$x_header + $header_len + 0.1}] [expr {$yvdd + 0.35}]
+    r nsd [expr {$x_header}] [expr {$yvdd - 0.25}] [expr {$x_header + $header_len}] [expr {$yvdd + 0.25}]
+    r nsc [expr {$x_header + 0.15}] [expr {$yvdd - 0.085}] [expr {$x_header + $header_len - 0.15}] [expr {$yvdd + 0.085}]
+    r li [expr {$x_header + 0.07}] [expr {$yvdd - 0.085}] [expr {$x_header + $header_len - 0.07}] [expr {$yvdd + 0.085}]
+    r mcon [expr {$x_header + 0.15}] [expr {$yvdd - 0.085}] [expr {$x_header + $header_len - 0.15}] [expr {$yvdd + 0.085}]
+
+    set yt [expr {$y_header - 0.5}]
+    r nsd [expr {$x_header - 0.95}] [expr {$yt - 0.2}] [expr {$x_header + $header_len}] [expr {$yt + 0.2}]
+    r nsc [expr {$x_header + 0.15}] [expr {$yt - 0.085}] [expr {$x_header + $header_len - 0.15}] [expr {$yt + 0.085}]
+    r li [expr {$x_header + 0.07}] [expr {$yt - 0.085}] [expr {$x_header + $header_len - 0.07}] [expr {$yt + 0.085}]
+    r nsd [expr {$x_header - 0.95}] $yt [expr {$x_header - 0.4}] [expr {$y_header + $header_f}]
+    r nsc [expr {$x_header - 0.76}] [expr {$y_header + 0.1}] [expr {$x_header - 0.59}] [expr {$y_header + $header_f - 0.1}]
+    r li [expr {$x_header - 0.76}] [expr {$y_header + 0.02}] [expr {$x_header - 0.59}] [expr {$y_header + $header_f - 0.02}]
+
+    # wells: the halves' pmos and the header in one
+    r nwell [expr {$x_a - 0.1}] [expr {$y_a + $h_po + 0.1}] [expr {$x_b - 0.3}] [expr {$y_header - 0.3}]
+    r nwell [expr {$x_b - 0.3}] [expr {$y_b + $h_po + 0.1}] -0.1 [expr {$y_header - 0.3}]
+    r nwell [expr {$x_header - 1.2}] [expr {$y_header - 0.9}] -0.1 [expr {$yvdd + 0.6}]
+
+    # footer: drains down to rn, sources up to vss, gates to vng
+    mos n $x_footer $y_footer $footer_f 1.0 $footer_nf 1 [alternate $footer_nf $y_footer_vss 0 $y_a 1] $y_footer_pad 1
+    r m1 [expr {$x_bank + 13.7}] [expr {$y_footer_vss - 0.6}] [expr {$x_footer + $footer_len + 0.1}] [expr {$y_footer_vss + 0.6}]
+    set xv [expr {$x_footer + $footer_len - 0.3}]
+    r m2 [expr {$x_footer + 0.1}] [expr {$y_footer_pad - 0.2}] [expr {$x_footer + $footer_len}] [expr {$y_footer_pad + 0.2}]
+    vwire m2 $xv $y_footer_pad $y_vng_route 0.4
+    tap_left vng m2 $xv $y_vng_route
+
+    # banks, each joined to its node by metal4
+    lassign [bank_block $x_bank $top_bank_a] xr_a lo_a
+    lassign [bank_block $x_bank $top_bank_b] xr_b lo_b
+    set y_route_a [expr {$y_a + $h_no}]
+    m2m4 [expr {$x_a + 0.4}] $y_route_a
+    hwire m4 [expr {$x_a + 0.4}] $xr_a $y_route_a 0.3
+    set y_route_b [expr {$y_b + $h_rp + 0.55 - 1.5}]
+    vwire m4 $xqa [expr {$y_a + $h_pgate}] $y_route_b 0.3
+    hwire m4 $xqa $xr_b $y_route_b 0.3
+    vwire m4 $xr_b $y_route_b $lo_b 0.3
+
+    # start switches beside each bank, on the row-2 top plate
+    foreach top [list $top_bank_a $top_bank_b] node [list $node_a $node_b] lo [list $lo_a $lo_b] {
+        if {[held_low $node]} { lassign {enb vdd} gate_n gate_p } else { lassign {vss en} gate_n gate_p }
+        set yn [expr {$top - 9.0}]
+        set yp [expr {$top - 12.5}]
+        lassign [mini n $x_start $yn $start_w 1.0 vss "" $gate_n] xs ys1
+        lassign [mini p $x_start $yp $start_w 1.0 vdd "" $gate_p] xs ys2
+        vwire m4 $xs $ys1 $lo 0.3
+        hwire m4 $xs [expr {$x_bank + 0.5}] $lo 0.4
+    }
+
+    # the static lines' Ls, meeting the next stage's at the middle of the channel
+    foreach line $band {
+        lassign $line w net
+        set x [line_x $net]
+        set y [line_y $net]
+        set h [expr {$w / 2.0}]
+        r m3 [expr {$x - $h}] [expr {-$half_gap - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        r m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$half_gap + $h}] [expr {$y + $h}]
+    }
+
+    # nodes leave at the outer end of their risers: n1 and n5 at the north edge, n2 and n6
+    # east, n3 and n7 south, n0 and n4 west
+    label_on $node_a m4 [expr {$riser_a - 0.15}] [expr {$cell - 0.5}] [expr {$riser_a + 0.15}] $cell
+    label_on $node_b m4 [expr {$riser_b - 0.15}] [expr {$cell - 0.5}] [expr {$riser_b + 0.15}] $cell
 }
 
-# enable: vpg pulled up and vng down while en is low
-mos p -5.0 [expr {$y_p2 - 0.84}] 0.84 0.15 1 1 [list [list $y_po 1] [list [expr {$y_vdd1 + 0.3}] 0]] $y_pgate 1
-mos p -3.0 [expr {$y_p2 - 1.0}] 1.0 0.15 1 1 [list [list $y_po 1] [list [expr {$y_vdd1 + 0.3}] 0]] $y_pgate 1
-r m2 -5.2 [expr {$y_pgate - 0.2}] -1.1 [expr {$y_pgate + 0.2}]
-via2 -1.3 $y_pgate
-r m3 -1.47 [track en] -1.13 $y_pgate
-r m2 -5.7 [expr {$y_po - 0.2}] -4.7 [expr {$y_po + 0.2}]
-m2m4 -5.5 $y_po
-m2m4 -5.5 $y_vpg
-r m4 -5.65 $y_po -5.35 $y_vpg
-mos n -3.0 $y_n2 0.42 0.15 1 -1 [list [list $y_no 1] [list [expr {$y_vss2 - 0.3}] 0]] $y_ngate 1
-mos n -5.0 $y_n2 0.42 0.15 1 1 [list [list $y_vng 1] [list [expr {$y_vss2 - 0.3}] 0]] $y_no 1
-r m2 -3.03 $y_no -2.68 $y_po
-via2 -2.855 [track enb]
-r m2 -5.0 [expr {$y_no - 0.2}] -2.68 [expr {$y_no + 0.2}]
-r m2 -3.8 [expr {$y_ngate - 0.2}] -2.7 [expr {$y_ngate + 0.2}]
-m2m4 -3.8 $y_ngate
-r m4 -3.95 $y_ngate -3.65 [track en]
-via3 -3.8 [track en]
+load ring -force
+snap internal
+drc off
 
-# rails, taps, wells and control lines
-r m1 $xleft $y_vdd1 $xright $y_vdd2
-r nsd [expr {$xleft + 0.2}] [expr {$y_vdd1 + 0.3}] [expr {$xright - 0.2}] [expr {$y_vdd2 - 0.3}]
-set yc [expr {($y_vdd1 + $y_vdd2) / 2.0}]
-r nsc [expr {$xleft + 0.35}] [expr {$yc - 0.085}] [expr {$xright - 0.35}] [expr {$yc + 0.085}]
-r li [expr {$xleft + 0.27}] [expr {$yc - 0.085}] [expr {$xright - 0.27}] [expr {$yc + 0.085}]
-r mcon [expr {$xleft + 0.35}] [expr {$yc - 0.085}] [expr {$xright - 0.35}] [expr {$yc + 0.085}]
-r nwell $xleft [expr {$y_po + 0.1}] $xright [expr {$y_vdd2 + 0.1}]
-r m1 $xleft $y_vss1 $xright $y_vss2
-r psd [expr {$xleft + 0.2}] [expr {$y_vss1 + 0.3}] [expr {$xright - 0.2}] [expr {$y_vss2 - 0.3}]
-set yc [expr {($y_vss1 + $y_vss2) / 2.0}]
-r psc [expr {$xleft + 0.35}] [expr {$yc - 0.085}] [expr {$xright - 0.35}] [expr {$yc + 0.085}]
-r li [expr {$xleft + 0.27}] [expr {$yc - 0.085}] [expr {$xright - 0.27}] [expr {$yc + 0.085}]
-r mcon [expr {$xleft + 0.35}] [expr {$yc - 0.085}] [expr {$xright - 0.35}] [expr {$yc + 0.085}]
-r m2 $xleft [expr {$y_vpg - 0.2}] $xright [expr {$y_vpg + 0.2}]
-r m2 $xleft [expr {$y_vng - 0.2}] $xright [expr {$y_vng + 0.2}]
-foreach y $y_b {
-    r m2 $xleft [expr {$y - 0.2}] $xright [expr {$y + 0.2}]
+if {$only_stage ne ""} {
+    stage $only_stage
+} else {
+    for {set k 0} {$k < 4} {incr k} { stage $k }
 }
 
-# ports, labelled on metal in the top cell
-label_on vdd m1 $xleft $y_vdd1 [expr {$xleft + 1}] $y_vdd2
-label_on vss m1 $xleft $y_vss1 [expr {$xleft + 1}] $y_vss2
-label_on en m3 $xleft [expr {[track en] - 0.17}] [expr {$xleft + 1}] [expr {[track en] + 0.17}]
-label_on vpg m2 $xleft [expr {$y_vpg - 0.2}] [expr {$xleft + 1}] [expr {$y_vpg + 0.2}]
-label_on vng m2 $xleft [expr {$y_vng - 0.2}] [expr {$xleft + 1}] [expr {$y_vng + 0.2}]
-for {set k 0} {$k < 5} {incr k} {
-    set y [lindex $y_b $k]
-    label_on b$k m2 $xleft [expr {$y - 0.2}] [expr {$xleft + 1}] [expr {$y + 0.2}]
-}
-foreach net $nodes {
-    set y [track $net]
-    label_on $net m3 [expr {$xright - 1}] [expr {$y - 0.17}] $xright [expr {$y + 0.17}]
+# enable: vpg pulled up and vng down while en is low, enb from en; in stage 0's start columns
+set turns 0
+mini p $x_start [expr {$top_bank_a - 19.97}] 0.84 0.15 vdd vpg en
+mini n $x_start [expr {$top_bank_a - 16.57}] 0.42 0.15 vss vng enb
+mini p $x_start [expr {$y_vng_route + 1.63}] 1.0 0.15 vdd enb en
+mini n $x_start [expr {$y_vng_route + 5.33}] 0.42 0.15 vss enb en
+
+# static ports, on stage 0's top arm
+foreach net {vdd vss en vpg vng b0 b1 b2 b3 b4} {
+    set y [line_y $net]
+    set h [expr {[width_of $net] / 2.0}]
+    label_on $net m3 -10.0 [expr {$y - $h}] -9.0 [expr {$y + $h}]
 }
 
 select top cell

@@ -164,26 +164,40 @@ minutes on one core. It was not run again on the present cells.
 ### The drawn ring
 
 The ring and its bank are drawn as one flat cell by `layout/ring.tcl`, a Magic script run by
-`make layout`. Each ring node has a slice of 13.7 µm: the header halves of its stage above a bus of
-ten tracks (the eight nodes with `en` and `enb` at its edges, 1.4 µm apart), the inverters, assist
-inverters and start switches on both sides of the bus, the footer halves, the vss rail, the bank's
-switches under it and its capacitors in two rows. Every node leaves its slice and enters the two
-slices that it drives by wires that cross the whole bus, so the eight nodes carry equal wiring. The
-enable devices sit at the left end.
+`make layout`. The four stages are square cells of 52 µm in two rows of two around a cross-shaped
+channel, each turned a quarter turn from the one before it, so that every hop between stages has the
+same shape and the same neighbours. In each stage the two halves sit one diagonal step apart at the
+corner next to the channel, with the header above them, the footer to their left and the two banks,
+each with its own start switches, at the outer side. A stage's inputs arrive from the channel below
+it, and its outputs cross the channel to its right and rise along it, with a vss shield between
+them, to the outer edge of the ring: n1 and n5 leave at the north edge, n2 and n6 at the east, n3
+and n7 at the south and n0 and n4 at the west. The static lines (vdd, vss, vpg, vng, en, enb and
+b0 to b4) run as rings around the outside. The wrap from stage 3 to stage 0 swaps the halves inside
+the channel with the same wire lengths as the other hops. A jog on each half A input and a stub on
+each node driven by half A even out what remains, so that the eight nodes carry the same wiring. The
+device sizes are variables at the top of the script, and the drawing follows them; the jog and the
+stub are set from `layout/node_wiring.py` and must be set again when the cell changes size. The
+enable devices sit beside stage 0's banks. `make stage` draws stage 0 alone and extracts it with
+Magic, capacitance only, outside signoff.
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| area | 8968 µm² (116 × 77 µm) | | | | `signoff run signoff/ring.toml`, layout |
-| DRC (KLayout deck and Magic's full rules), LVS | pass | | | zero errors, match | same |
-| wiring on each node, n0 to n7 | 50.4 to 50.5 fF | | | | `signoff extract signoff/ring.toml`, capacitance only |
-| frequency with the bank empty at vmid, eight loaded buffers | 690 MHz | 543 MHz | 895 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml`, extracted layout |
+| area | 12860 µm² (113.4 µm square) | | | | `signoff run signoff/ring.toml`, layout |
+| DRC (KLayout deck and Magic's full rules), LVS, layout fault `ring_contact` | pass | | | zero errors, match, LVS fails | same |
+| wiring on each node, n0 to n7 | 36.8 to 36.9 fF (0.3 % apart) | | | 30 fF (unmet), within 2 % | `signoff extract signoff/ring.toml` on the extracted layout, capacitance only, summed by `layout/node_wiring.py` |
+| wiring on stage 0's outputs, drawn alone | 31.3 fF (n1), 31.1 fF (n5) | | | | `make stage`, Magic, capacitance only |
+| frequency with the bank empty at vmid, eight loaded buffers | 742 MHz | 584 MHz | 959 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml`, extracted layout |
 
-The drawn ring is too slow. Its wires add about 50 fF to each node's 78 fF of devices, and with that
-load the ring at ss is limited by its inverters near 830 MHz, so that more header current gives speed
-only by giving up the control of the current (`doc/failures.rst`, "Drawn ring too slow for 800 MHz
-at ss", with its three attempts). The layout is therefore not yet in the models configuration, and
-the loop's rows, `phase_spacing` and `static_phase_error` still come from the schematic with its
-estimated wire loads. Both are on the pending list.
+The drawn ring is still too slow. The redrawing took the wiring on each node from 50.5 to 36.9 fF,
+against the plan's budget of 30 fF, and the ring from 543 to 584 MHz at ss. Of n1's 36.8 fF, 11.0 fF
+go to vss (the substrate and the shields), 6.9 fF to its stage's rp and 3.0 fF to rn, mostly from the
+stripes of its own devices, 2.8 fF to the other half's node and 3.6 fF to its own bank's switch
+nodes. The risers from the channel to the outer edge carry about 5 fF of the total, and the jog and
+stub that even out the halves about 1.7 fF on the nodes of half A. The ring current is still the
+first ring's, which the plan raises by about 30 % (`doc/failures.rst`, "Drawn ring too slow for
+800 MHz at ss", has the three attempts on the first drawing). The layout is therefore not yet in the
+models configuration, and the loop's rows, `phase_spacing` and `static_phase_error` still come from
+the schematic with its estimated wire loads. Both are on the pending list.
 
 ![ring layout](doc/ring_layout.png)
 
@@ -203,6 +217,7 @@ of commit d965bbe (schematic; the settling plot is the split run).
 |---|---|
 | `make lock` | the split settling run at tt with the logic's lock detector, its lock transient drawn in `build/dev/lock-tt/lock.png` |
 | `make layout` | draws the ring and its bank with Magic into `build/layout/ring.gds`, and writes the ring's devices for LVS |
+| `make stage` | draws stage 0 of the ring alone, extracts it with Magic (capacitance only) and prints the wiring on its two outputs |
 | `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
 | `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
