@@ -4,13 +4,14 @@
 set outdir [expr {[info exists env(RING_OUT)] ? $env(RING_OUT) : "build/layout"}]
 file mkdir $outdir
 
-# device sizes, totals a stage or a half as in cells/ring.sch; the drawing follows them
+# device sizes, totals a stage or a half as in cells/ring.sch; the drawing follows them.
+# Inverters: width, fingers and length; p or plvt, n or nlvt (plvt needs 0.35 um or more)
 set header_w 240.0
 set footer_w 72.85
-set main_p {21.6 4}
-set main_n {7.2 2}
-set assist_p {12.0 4}
-set assist_n {4.0 2}
+set main_p {21.6 4 0.15}
+set main_n {7.2 2 0.15}
+set assist_p {12.0 4 0.15}
+set assist_n {4.0 2 0.15}
 set inverter_p p
 set inverter_n n
 set start_w 0.42
@@ -190,10 +191,10 @@ proc fingers {total longest} { return [expr {int(ceil($total / $longest - 1e-9))
 proc finger_width {total nf} { return [expr {round($total / $nf / 0.005) * 0.005}] }
 
 # derived finger counts and widths
-lassign $main_p main_p_w main_p_nf
-lassign $main_n main_n_w main_n_nf
-lassign $assist_p assist_p_w assist_p_nf
-lassign $assist_n assist_n_w assist_n_nf
+lassign $main_p main_p_w main_p_nf main_p_l
+lassign $main_n main_n_w main_n_nf main_n_l
+lassign $assist_p assist_p_w assist_p_nf assist_p_l
+lassign $assist_n assist_n_w assist_n_nf assist_n_l
 set main_p_f [finger_width $main_p_w $main_p_nf]
 set main_n_f [finger_width $main_n_w $main_n_nf]
 set assist_p_f [finger_width $assist_p_w $assist_p_nf]
@@ -202,10 +203,10 @@ set header_nf [fingers $header_w $header_finger]
 set header_f [finger_width $header_w $header_nf]
 set footer_nf [fingers $footer_w $footer_finger]
 set footer_f [finger_width $footer_w $footer_nf]
-set main_p_len [span $main_p_nf 0.15]
-set main_n_len [span $main_n_nf 0.15]
-set assist_p_len [span $assist_p_nf 0.15]
-set assist_n_len [span $assist_n_nf 0.15]
+set main_p_len [span $main_p_nf $main_p_l]
+set main_n_len [span $main_n_nf $main_n_l]
+set assist_p_len [span $assist_p_nf $assist_p_l]
+set assist_n_len [span $assist_n_nf $assist_n_l]
 set header_len [span $header_nf 1.0]
 set footer_len [span $footer_nf 1.0]
 
@@ -221,7 +222,7 @@ set h_rp [expr {$h_pgate + 0.55}]
 # columns in a half: main inverter, assist inverter, output joiner
 set x_assist [expr {0.3 + max($main_p_len, $main_n_len) + 0.65}]
 set x_in 1.4
-set x_cross [expr {$x_assist + 1.05}]
+set x_cross [expr {$x_assist + 1.05 + 2 * ($assist_p_l - 0.15)}]
 set x_out [expr {$x_assist + max($assist_p_len, $assist_n_len) + 0.55}]
 set half_w [expr {$x_out + 0.45}]
 
@@ -306,6 +307,7 @@ proc tap_left {net layer x y} {
 proc half {x0 y0} {
     global inverter_p inverter_n main_p_f main_p_nf main_n_f main_n_nf assist_p_f assist_p_nf
     global assist_n_f assist_n_nf main_p_len main_n_len assist_p_len assist_n_len
+    global main_p_l main_n_l assist_p_l assist_n_l
     global h_ngate h_n2 h_no h_po h_p2 h_pgate h_rp h_drop x_assist x_in x_cross x_out half_w
     set yrn $y0
     set yng [expr {$y0 + $h_ngate}]
@@ -317,16 +319,16 @@ proc half {x0 y0} {
     set xa [expr {$x0 + $x_assist}]
 
     # pmos, sources to rp, drains to the output
-    mos $inverter_p [expr {$x0 + 0.3}] [expr {$yp2 - $main_p_f}] $main_p_f 0.15 $main_p_nf 1 [alternate $main_p_nf $yrp 0 $ypo 1] $ypg 1
-    mos $inverter_p $xa [expr {$yp2 - $assist_p_f}] $assist_p_f 0.15 $assist_p_nf 1 [alternate $assist_p_nf $yrp 0 $ypo 1] $ypg 1
+    mos $inverter_p [expr {$x0 + 0.3}] [expr {$yp2 - $main_p_f}] $main_p_f $main_p_l $main_p_nf 1 [alternate $main_p_nf $yrp 0 $ypo 1] $ypg 1
+    mos $inverter_p $xa [expr {$yp2 - $assist_p_f}] $assist_p_f $assist_p_l $assist_p_nf 1 [alternate $assist_p_nf $yrp 0 $ypo 1] $ypg 1
     r m2 [expr {$x0 + 0.2}] [expr {$ypg - 0.2}] [expr {$x0 + 0.3 + $main_p_len}] [expr {$ypg + 0.2}]
     r m2 [expr {$xa - 0.1}] [expr {$ypg - 0.2}] [expr {$xa + $assist_p_len}] [expr {$ypg + 0.2}]
 
     # nmos, sources to rn, drains to the output
-    mos $inverter_n [expr {$x0 + 0.3}] [expr {$y0 + $h_n2}] $main_n_f 0.15 $main_n_nf -1 [alternate $main_n_nf $yrn 0 $yno 1] $yng 1
-    mos $inverter_n $xa [expr {$y0 + $h_n2}] $assist_n_f 0.15 $assist_n_nf -1 [alternate $assist_n_nf $yrn 0 $yno 1] $yng 1
+    mos $inverter_n [expr {$x0 + 0.3}] [expr {$y0 + $h_n2}] $main_n_f $main_n_l $main_n_nf -1 [alternate $main_n_nf $yrn 0 $yno 1] $yng 1
+    mos $inverter_n $xa [expr {$y0 + $h_n2}] $assist_n_f $assist_n_l $assist_n_nf -1 [alternate $assist_n_nf $yrn 0 $yno 1] $yng 1
     r m2 [expr {$x0 + 0.2}] [expr {$yng - 0.2}] [expr {$x0 + 0.6 + $main_n_len}] [expr {$yng + 0.2}]
-    r m2 [expr {$xa - 0.1}] [expr {$yng - 0.2}] [expr {$xa + 0.3 + $assist_n_len}] [expr {$yng + 0.2}]
+    r m2 [expr {$xa - 0.1}] [expr {$yng - 0.2}] [expr {max($xa + 0.3 + $assist_n_len, $x0 + $x_cross + 0.25)}] [expr {$yng + 0.2}]
 
     # output straps, joiner down to the height where the output leaves
     r m2 [expr {$x0 + 0.15}] [expr {$yno - 0.2}] [expr {$x0 + $x_out + 0.15}] [expr {$yno + 0.2}]
@@ -585,7 +587,7 @@ proc stage {k} {
     set y_route_a [expr {$y_a + $h_no}]
     m2m4 [expr {$x_a + 0.4}] $y_route_a
     hwire m4 [expr {$x_a + 0.4}] $xr_a $y_route_a 0.3
-    set y_route_b [expr {$y_b + $h_rp + 0.55 - 1.5}]
+    set y_route_b [expr {min($y_b + $h_rp + 0.55 - 1.5, $lo_b)}]
     vwire m4 $xqa [expr {$y_a + $h_pgate}] $y_route_b 0.3
     hwire m4 $xqa $xr_b $y_route_b 0.3
     vwire m4 $xr_b $y_route_b $lo_b 0.3
