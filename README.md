@@ -184,7 +184,7 @@ Magic, capacitance only, outside signoff.
 |---|---|---|---|---|---|
 | area | 12860 µm² (113.4 µm square) | | | | `signoff run signoff/ring.toml`, layout |
 | DRC (KLayout deck and Magic's full rules), LVS, layout fault `ring_contact` | pass | | | zero errors, match, LVS fails | same |
-| wiring on each node, n0 to n7 | 36.8 to 36.9 fF (0.3 % apart) | | | 30 fF (unmet), within 2 % | `signoff extract signoff/ring.toml` on the extracted layout, capacitance only, summed by `layout/node_wiring.py` |
+| wiring on each node, n0 to n7 | 36.8 to 36.9 fF (0.3 % apart) | | | 30 fF (unmet), within 2 % | `signoff extract signoff/ring.toml` on the layout of commit 0fddfe1, the extracted layout with capacitance only, summed by `layout/node_wiring.py` |
 | wiring on stage 0's outputs, drawn alone | 31.3 fF (n1), 31.1 fF (n5) | | | | `make stage`, Magic, capacitance only |
 | frequency with the bank empty at vmid, eight loaded buffers | 742 MHz | 584 MHz | 959 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml`, extracted layout |
 
