@@ -778,6 +778,55 @@ Drawn ring too slow for 800 MHz at ss
     node capacitance so that band 31 stays under 580 MHz at ff, and a pump current raised for
     whatever Kvco/f that ring has. The row stays pending with the drawn ring's present figures.
 
+Redrawn ring over its wiring budget
+    The second floorplan (four square stages turned around a channel, ``layout/ring.tcl`` at
+    commit 0fddfe1) gave every node 36.8 to 36.9 fF of extracted wiring, and 38.0 to 38.3 fF with
+    the starving devices 30 % wider (headers 312 µm and footers 95 µm a stage), against the budget
+    of 30 fF. The figures below are from hand runs of Magic's capacitance-only extraction
+    (``layout/extract.tcl``) on the whole ring, summed by ``layout/node_wiring.py``. The trial
+    drawings remove wires for the measurement only and were not kept.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Drawing
+         - Present sizes (fF)
+         - 312/95 µm (fF)
+       * - as committed
+         - 36.83 to 36.94
+         - 38.01 to 38.29
+       * - exit risers and shield ended in the channel, 1 µm above the crossing
+         - 31.81 to 32.23
+         - 32.25 to 32.91
+       * - the same without the input jog and the stub
+         - 30.19 to 31.82
+         - 30.86 to 32.26
+       * - the same without the banks' metal-4 routes, so without the banks
+         - 22.96 to 23.78
+         - 22.95 to 23.78
+
+    The cause is the bank's distance from its half. Each bank and its start switches add 7 to
+    8.5 fF, of which 0.07 to 0.1 fF/µm is the metal-4 route past the footer (21.5 µm for half A
+    at 312/95 µm) or along the header's rp strap (about 29 µm for half B). The exit risers to the
+    outer edge add 4.7 to 5.8 fF, and the jog and stub 0.8 to 2.0 fF on the nodes they even out.
+    The wider starving devices widen the cell from
+    52.7 to 59.1 µm, which lengthens both the routes and the risers, while the slice itself stays
+    at 23 fF (6.8 to 7.0 fF of it to rp and 2.7 to 2.9 fF to rn, from the device stripes).
+
+    The second attempt weighed the levers on the extracted ring. Ending the nodes in the channel
+    saves 5.5 fF but still leaves 32.3 to 32.9 fF at 312/95 µm. Header fingers of 20 µm instead
+    of 15 µm narrow the 312 µm header, so the banks move 5.7 µm closer and the cell shrinks to
+    54.2 µm, and this saves only 1 fF (37.0 to 37.4 fF). Footer fingers of 20 µm short rp to
+    vss in the present drawing and were not pursued. No setting of the present floorplan reaches
+    30 fF, so the drawing was not changed and the stages are still turned, which leaves the gates
+    of stages 1 and 3 at 90° to those of stages 0 and 2.
+
+    A third drawing needs each bank against its own half, with a route of a few micrometres, and
+    the nodes ending at the channel with the phase buffers placed in the channel's arms. From the
+    figures above that gives about 29 to 30 fF at 312/95 µm before the halves are evened out,
+    which is the budget itself, so the bank's own wiring (its top-plate straps and the start
+    switches' risers, about 5.5 fF) must shrink as well.
+
 Static phase error under mismatch at ss
     The ``static_phase_error_mismatch`` row takes the worst offset over the window in each of 30
     fixed-seed samples at ss. Each figure below is from the ``offset`` bench (``signoff sim

@@ -166,8 +166,9 @@ minutes on one core. It was not run again on the present cells.
 The ring and its bank are drawn as one flat cell by `layout/ring.tcl`, a Magic script run by
 `make layout`. The four stages are square cells of 52 µm in two rows of two around a cross-shaped
 channel, each turned a quarter turn from the one before it, so that every hop between stages has the
-same shape and the same neighbours. In each stage the two halves sit one diagonal step apart at the
-corner next to the channel, with the header above them, the footer to their left and the two banks,
+same shape and the same neighbours. Because the stages are turned rather than mirrored, the ring
+transistors of stages 1 and 3 have their gates at 90° to those of stages 0 and 2. In each stage the
+two halves sit one diagonal step apart at the corner next to the channel, with the header above them, the footer to their left and the two banks,
 each with its own start switches, at the outer side. A stage's inputs arrive from the channel below
 it, and its outputs cross the channel to its right and rise along it, with a vss shield between
 them, to the outer edge of the ring: n1 and n5 leave at the north edge, n2 and n6 at the east, n3
@@ -193,7 +194,11 @@ against the plan's budget of 30 fF, and the ring from 543 to 584 MHz at ss. Of n
 go to vss (the substrate and the shields), 6.9 fF to its stage's rp and 3.0 fF to rn, mostly from the
 stripes of its own devices, 2.8 fF to the other half's node and 3.6 fF to its own bank's switch
 nodes. The risers from the channel to the outer edge carry about 5 fF of the total, and the jog and
-stub that even out the halves about 1.7 fF on the nodes of half A. The ring current is still the
+stub that even out the halves about 1.7 fF on the nodes of half A. With the starving devices 30 %
+wider (headers 312 µm and footers 95 µm a stage) the cell grows to 59.1 µm and the nodes carry 38.0
+to 38.3 fF (Magic, capacitance only, `layout/extract.tcl` on the whole ring). The bank and its
+metal-4 route add 7 to 8.5 fF a node, so the budget needs each bank against its own half
+(`doc/failures.rst`, "Redrawn ring over its wiring budget"). The ring current is still the
 first ring's, which the plan raises by about 30 % (`doc/failures.rst`, "Drawn ring too slow for
 800 MHz at ss", has the three attempts on the first drawing). The layout is therefore not yet in the
 models configuration, and the loop's rows, `phase_spacing` and `static_phase_error` still come from
