@@ -21,11 +21,17 @@ MIDDLE_CODE = 2 ** (BANK_BITS - 1)
 RATIOS = range(5)
 TEMPERATURES = (-40, 27, 125)
 
-# band stepping: the starving gates settle from the start snapshot in about 50 ns. A step to a
-# slower band pulls the starving gates for tens of ns (-0.25 % after one code, -1.3 % after eight),
-# while a step to a faster band moves them by under 0.1 %, so the codes run from slow to fast and
-# each band is read over its last 5.5 ns
-SETTLE = 50e-9
+# every ring run holds the ring at its dc point with en_ring low and releases it at RELEASE; the
+# starving gates and the ring's frequency settle within 0.1 % by about 45 ns after it
+RELEASE = 2e-9
+
+# band stepping: a step to a slower band pulls the starving gates for tens of ns (-0.25 % after one
+# code, -1.3 % after eight), while a step to a faster band moves them by under 0.1 %, so the codes
+# run from slow to fast and each band is read over its last 5.5 ns
+SETTLE = 60e-9
+START_LENGTH = 80e-9
+# the loop decks release the divider's reset once the ring runs within 0.1 % of its frequency
+DIVIDER_RESET = 50e-9
 SLOT = 8e-9
 SLOW_SLOT = 12e-9
 SLOT_LEAD = 2.5e-9
@@ -132,8 +138,12 @@ def stepped_job(bench, name, vctrl, sequence, temp=None):
         "settle": f"{SETTLE:.6g}",
         "output": f"{name}.txt",
         "templine": "" if temp is None else f".temp {temp}",
-    }
+    } | release_fields()
     return ("benches/decks/tuning_steps.sp", name, fields)
+
+
+def release_fields(moment=RELEASE):
+    return {"release": f"{moment:.6g}", "releasedone": f"{moment + 50e-12:.6g}"}
 
 
 def read_stepped(bench, name, sequence):
@@ -145,7 +155,7 @@ def read_stepped(bench, name, sequence):
     starts = [begin + SLOT_LEAD for begin in begins]
     stops = [*begins[1:], end]
     found = measure.slot_frequencies(edges, starts, stops)
-    bench.first_edge[name] = float(edges[0]) if len(edges) else math.inf
+    bench.first_edge[name] = float(edges[0]) - RELEASE if len(edges) else math.inf
     return dict(zip(sequence, found))
 
 
@@ -244,9 +254,6 @@ def blocks(arguments):
     print(f"kvco_over_f_min_per_v = {min(every):.4f}")
     print(f"kvco_over_f_max_per_v = {max(every):.4f}")
     fastest = curves[2][0]
-    # the ring's start from its snapshot: the first phase-0 edge after release at time 0
-    bench.ring_startup = bench.first_edge["gain_1"]
-    print(f"ring_startup_ns = {bench.ring_startup * 1e9:.3f}")
 
     # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
     others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
@@ -270,6 +277,8 @@ def blocks(arguments):
     for temp in temperature_ends:
         jobs += [("benches/decks/pfd_skew_steps.sp", f"pfd_skews_{temperature_label(temp)}", pfd_fields(temp)),
                  ("benches/decks/vtoi_startup.sp", f"vtoi_startup_{temperature_label(temp)}", {"templine": f".temp {temp}"})]
+    start_ends = (min(TEMPERATURES), max(TEMPERATURES))
+    jobs += [ring_start_job(bench, temp) for temp in start_ends]
     results = dict(zip((name for _, name, _ in jobs), bench.many(jobs)))
     pump = [results[f"cp_v{vctrl:.2f}"] for vctrl in points]
     lpf, bias, vtoi, preset, pfd = (results[name] for name in ("lpf_ac", "bias_startup", "vtoi_startup", "cp_preset", "pfd_skews"))
@@ -292,6 +301,17 @@ def blocks(arguments):
         print(f"vtoi_bypass_off_{temperature_label(temp)}_ns = {figures['bypass_off_ns']:.2f}")
     print(f"vtoi_settle_max_ns = {max(figures['vtoi_settle_ns'] for figures in [vtoi, *vtoi_ends]):.2f}")
     print(f"preset_settle_ns = {preset['preset_settle_ns']:.2f}")
+    starts = {temp: read_ring_start(bench, temp, results[f"ring_start_{temperature_label(temp)}"]) for temp in start_ends}
+    for temp, found in starts.items():
+        label = temperature_label(temp)
+        print(f"ring_start_{label}_ns = {found['start_s'] * 1e9:.2f}")
+        print(f"ring_start_{label}_mhz = {found['final_hz'] / 1e6:.2f}")
+        print(f"ring_held_{label}_ua = {found['held_a'] * 1e6:.3f}")
+    print(f"ring_start_ns = {max(found['start_s'] for found in starts.values()) * 1e9:.2f}")
+    print(f"ring_held_ua = {max(found['held_a'] for found in starts.values()) * 1e6:.3f}")
+    # the model's ring runs this long after en_ring rises
+    bench.ring_startup = max(found["start_s"] for found in starts.values())
+    print(f"ring_startup_ns = {bench.ring_startup * 1e9:.2f}")
     wide = pfd_thresholds(pfd)
     for name, value in wide.items():
         print(f"{name} = {value:.2f}")
@@ -345,6 +365,29 @@ def blocks(arguments):
         print(f"{name} = {value:.4g}")
     print(f"figures from the schematic at corner {context.corner}; bandwidth, peaking, lock time and reach from the model")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def ring_start_job(bench, temp):
+    """The ring released from its dc hold at the middle band and vmid, at one temperature."""
+    name = f"ring_start_{temperature_label(temp)}"
+    fields = {"step": f"{ring_step(bench.context):.3g}", "stop": f"{RELEASE + START_LENGTH:.6g}",
+              "heldat": f"{RELEASE / 2:.6g}", "output": f"{name}.txt", "templine": f".temp {temp}"}
+    return ("benches/decks/ring_start.sp", name, fields | release_fields())
+
+
+def read_ring_start(bench, temp, figures):
+    """Start time after release, final frequency and held ring current of one ring_start run."""
+    wave = vectors(bench.file(f"ring_start_{temperature_label(temp)}.txt"))
+    for name in ("ring_held_ua", "vpg_held", "vng_held"):
+        if name not in figures:
+            raise SimulationError(f"ring_start at {temp} C printed no {name}")
+    vdd = bench.context.vdd
+    # while held the starving gates must sit at the rails, or the ring is not really held
+    if figures["vpg_held"] < vdd - 0.01 or figures["vng_held"] > 0.01:
+        raise SimulationError(f"ring_start at {temp} C: vpg {figures['vpg_held']:.3f} V and vng "
+                              f"{figures['vng_held']:.3f} V while held, not at the rails")
+    start, final = measure.ring_start(wave["time"], wave["v(n0)"], wave["v(n4)"], vdd / 2, RELEASE)
+    return {"start_s": start, "final_hz": final, "held_a": figures["ring_held_ua"] * 1e-6}
 
 
 def cold_starts(bench, parameters):
@@ -559,8 +602,7 @@ def transistor_settle(arguments):
     vdd = bench.context.vdd
     centre, = stepped(bench, [("search", None, sorted(CODES, reverse=True), None)])
     code = measure.search_band(centre, 12 * FREF)
-    start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
-    fields = control_fields(code, 0, vdd) | {"step": f"{1 / (50 * 12 * FREF):.3g}", "initial": f".ic {start_state}",
+    fields = control_fields(code, 0, vdd) | {"step": f"{1 / (50 * 12 * FREF):.3g}", "initial": "",
                                              "detectorlines": detector_lines(vdd)}
     probes = "v(ref) v(xip.fb) v(vctrl) v(lock)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "settle", fields, "v(xip.fb)", SETTLE_PHASE_ERROR,
@@ -582,14 +624,17 @@ def control_fields(code, ratio, vdd):
     return fields | {f"r{index}": value for index, value in enumerate(bits(ratio, 3))}
 
 
-def two_pass(bench, template, name, fields, fb, lead, length, probes, release=None):
+def two_pass(bench, template, name, fields, fb, lead, length, probes, release=None, reset=DIVIDER_RESET):
     """Find the first fb edge after the divider's reset with the reference off, then run again
     with the reference's first edge `lead` before it, for `length` after that edge. With a
-    release time, preset holds vctrl at vmid until that long before the first reference edge."""
+    release time, preset holds vctrl at vmid until that long before the first reference edge.
+    The ring is released from its hold at RELEASE and the divider's reset at `reset`."""
     held = "dc {vdd}" if release is not None else "dc 0"
-    bench.run(template, f"{name}_find", **fields, preset=held, refdelay="1", stop="45n", output=f"{name}_find.txt", probes=fb)
+    fields = fields | release_fields() | {"reset": f"{reset:.6g}", "resetdone": f"{reset + 50e-12:.6g}"}
+    bench.run(template, f"{name}_find", **fields, preset=held, refdelay="1", stop=f"{reset + 35e-9:.6g}",
+              output=f"{name}_find.txt", probes=fb)
     wave = vectors(bench.file(f"{name}_find.txt"))
-    edges = [edge for edge in measure.crossings(wave["time"], wave[fb], bench.context.vdd / 2) if edge > 12e-9]
+    edges = [edge for edge in measure.crossings(wave["time"], wave[fb], bench.context.vdd / 2) if edge > reset + 2e-9]
     if not edges:
         raise SimulationError(f"{name}: no fb edge after the divider's reset")
     start = edges[0] - lead
@@ -631,8 +676,9 @@ def settle_run(bench, fit, vmid):
     fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
               "step": f"{1 / (500 * FREF):.3g}", "detector": lock_detector()}
     probes = "v(ref) v(fb) v(vctrl) v(lock)"
+    # the behavioural ring needs no settling, so the divider's reset is released at 10 ns
     wave, start, figures = two_pass(bench, "benches/decks/loop_split.sp", "settle", fields, "v(fb)", SETTLE_PHASE_ERROR,
-                                    SETTLE_LENGTH, probes, release=1e-9)
+                                    SETTLE_LENGTH, probes, release=1e-9, reset=10e-9)
     level = bench.context.vdd / 2
     found = measure.detector_lock(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(lock)"], level, FREF,
                                   LOCK_TOLERANCE, HOLD)
@@ -652,9 +698,9 @@ def settle_run(bench, fit, vmid):
 
 def locked_run(bench, code, vctrl):
     vdd = bench.context.vdd
-    start_state = " ".join(f"v(xip.n{index})={0 if index < 4 else vdd}" for index in range(8))
+    # vctrl starts at its lock value on the filter, with the pump idle until the first reference edge
     fields = control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
-                                        "initial": f".ic v(vctrl)={vctrl:.4f} {start_state}", "detectorlines": ""}
+                                        "initial": f".ic v(vctrl)={vctrl:.4f}", "detectorlines": ""}
     probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "locked", fields, "v(xip.fb)", LOCKED_OFFSET,
                               (LOCKED_CYCLES + 0.5) / FREF, probes)

@@ -3,14 +3,16 @@ phase output duty cycle in every band at vmid with its own bias and tuning
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 .option method=trap xmu=0.45 klu
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)={vdd} v(n5)={vdd} v(n6)={vdd} v(n7)={vdd}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* enable and band code through kit buffers; the ring is released at time 0 from its start snapshot
-Ven enin 0 dc {vdd}
-xden enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+* enables and band code through kit buffers; en_bias is high from time 0, so that the operating
+* point is the hold, and en_ring releases the ring at 1 ns
+Venb enbin 0 dc {vdd}
+Venr enrin 0 pwl 0 0 1n 0 1.05n {vdd}
+xdenb enbin vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
+xdenr enrin vss vss vdd vdd en_ring sky130_fd_sc_hd__buf_2
 xdb0 b0in vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
 xdb1 b1in vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
 xdb2 b2in vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
@@ -18,38 +20,38 @@ xdb3 b3in vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
 xdb4 b4in vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
 
 * code 31 down to 0, slow to fast, because a step to a slower band pulls the starving gates for tens
-* of ns. Band 31 gets 30 ns of settling and a 13 ns window. Each later band gets a 2.5 ns lead and a
-* window of at least 3.4 periods of the slow corner (15.5 ns a band for codes 30 to 24, 13 ns for 23 to
+* of ns. Band 31 gets 40 ns of settling after the release and a 13 ns window. Each later band gets a
+* 2.5 ns lead and a window of at least 3.4 periods of the slow corner (15.5 ns a band for codes 30 to 24, 13 ns for 23 to
 * 16, 11 ns for 15 to 8, 8.5 ns for 7 to 0), which holds two whole cycles wherever the window starts.
 * b0 toggles at every step and once more at the end, and marks the slots.
 vb0 b0in 0 pwl 0 {vdd}
-+ 43n {vdd} 43.05n 0  58.5n 0 58.55n {vdd}  74n {vdd} 74.05n 0  89.5n 0 89.55n {vdd}
-+ 105n {vdd} 105.05n 0  120.5n 0 120.55n {vdd}  136n {vdd} 136.05n 0  151.5n 0 151.55n {vdd}
-+ 164.5n {vdd} 164.55n 0  177.5n 0 177.55n {vdd}  190.5n {vdd} 190.55n 0  203.5n 0 203.55n {vdd}
-+ 216.5n {vdd} 216.55n 0  229.5n 0 229.55n {vdd}  242.5n {vdd} 242.55n 0  255.5n 0 255.55n {vdd}
-+ 266.5n {vdd} 266.55n 0  277.5n 0 277.55n {vdd}  288.5n {vdd} 288.55n 0  299.5n 0 299.55n {vdd}
-+ 310.5n {vdd} 310.55n 0  321.5n 0 321.55n {vdd}  332.5n {vdd} 332.55n 0  343.5n 0 343.55n {vdd}
-+ 352n {vdd} 352.05n 0  360.5n 0 360.55n {vdd}  369n {vdd} 369.05n 0  377.5n 0 377.55n {vdd}
-+ 386n {vdd} 386.05n 0  394.5n 0 394.55n {vdd}  403n {vdd} 403.05n 0  411.5n 0 411.55n {vdd}
++ 53n {vdd} 53.05n 0  68.5n 0 68.55n {vdd}  84n {vdd} 84.05n 0  99.5n 0 99.55n {vdd}
++ 115n {vdd} 115.05n 0  130.5n 0 130.55n {vdd}  146n {vdd} 146.05n 0  161.5n 0 161.55n {vdd}
++ 174.5n {vdd} 174.55n 0  187.5n 0 187.55n {vdd}  200.5n {vdd} 200.55n 0  213.5n 0 213.55n {vdd}
++ 226.5n {vdd} 226.55n 0  239.5n 0 239.55n {vdd}  252.5n {vdd} 252.55n 0  265.5n 0 265.55n {vdd}
++ 276.5n {vdd} 276.55n 0  287.5n 0 287.55n {vdd}  298.5n {vdd} 298.55n 0  309.5n 0 309.55n {vdd}
++ 320.5n {vdd} 320.55n 0  331.5n 0 331.55n {vdd}  342.5n {vdd} 342.55n 0  353.5n 0 353.55n {vdd}
++ 362n {vdd} 362.05n 0  370.5n 0 370.55n {vdd}  379n {vdd} 379.05n 0  387.5n 0 387.55n {vdd}
++ 396n {vdd} 396.05n 0  404.5n 0 404.55n {vdd}  413n {vdd} 413.05n 0  421.5n 0 421.55n {vdd}
 vb1 b1in 0 pwl 0 {vdd}
-+ 58.5n {vdd} 58.55n 0  89.5n 0 89.55n {vdd}  120.5n {vdd} 120.55n 0  151.5n 0 151.55n {vdd}
-+ 177.5n {vdd} 177.55n 0  203.5n 0 203.55n {vdd}  229.5n {vdd} 229.55n 0  255.5n 0 255.55n {vdd}
-+ 277.5n {vdd} 277.55n 0  299.5n 0 299.55n {vdd}  321.5n {vdd} 321.55n 0  343.5n 0 343.55n {vdd}
-+ 360.5n {vdd} 360.55n 0  377.5n 0 377.55n {vdd}  394.5n {vdd} 394.55n 0
++ 68.5n {vdd} 68.55n 0  99.5n 0 99.55n {vdd}  130.5n {vdd} 130.55n 0  161.5n 0 161.55n {vdd}
++ 187.5n {vdd} 187.55n 0  213.5n 0 213.55n {vdd}  239.5n {vdd} 239.55n 0  265.5n 0 265.55n {vdd}
++ 287.5n {vdd} 287.55n 0  309.5n 0 309.55n {vdd}  331.5n {vdd} 331.55n 0  353.5n 0 353.55n {vdd}
++ 370.5n {vdd} 370.55n 0  387.5n 0 387.55n {vdd}  404.5n {vdd} 404.55n 0
 vb2 b2in 0 pwl 0 {vdd}
-+ 89.5n {vdd} 89.55n 0  151.5n 0 151.55n {vdd}  203.5n {vdd} 203.55n 0  255.5n 0 255.55n {vdd}
-+ 299.5n {vdd} 299.55n 0  343.5n 0 343.55n {vdd}  377.5n {vdd} 377.55n 0
++ 99.5n {vdd} 99.55n 0  161.5n 0 161.55n {vdd}  213.5n {vdd} 213.55n 0  265.5n 0 265.55n {vdd}
++ 309.5n {vdd} 309.55n 0  353.5n 0 353.55n {vdd}  387.5n {vdd} 387.55n 0
 vb3 b3in 0 pwl 0 {vdd}
-+ 151.5n {vdd} 151.55n 0  255.5n 0 255.55n {vdd}  343.5n {vdd} 343.55n 0
++ 161.5n {vdd} 161.55n 0  265.5n 0 265.55n {vdd}  353.5n {vdd} 353.55n 0
 vb4 b4in 0 pwl 0 {vdd}
-+ 255.5n {vdd} 255.55n 0
++ 265.5n {vdd} 265.55n 0
 
 * bias with the pump reference input on icp, tuning held at vctrl = vmid
-xbias vdd vss en icp iring vmid bias
+xbias vdd vss en_bias icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd vss en en vmid vmid iring vpg vng vtoi
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
 
-xring vdd vss en vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vdd vss en_ring vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf
@@ -89,13 +91,13 @@ xml7 vdd vss a7 monload
 .save v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4)
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 .save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
-.tran 5p 413.5n 0 13p
+.tran 5p 423.5n 0 13p
 
 .control
 set num_threads=1
 run
 let half = mean(v(vdd))/2
-let settle = 30n
+let settle = 40n
 let lead = 2.5n
 let bands = 32
 
@@ -239,5 +241,6 @@ if failures = 0
 else
   echo $&failures duty measures failed and no figures were printed
 end
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

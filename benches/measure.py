@@ -672,3 +672,34 @@ def worst_offset(offsets):
         raise ValueError("no offsets")
     values = [_number(value, "offset") for value in offsets]
     return max(values, key=abs)
+
+
+def ring_start(time, first, second, level, release, tolerance=0.01, phase_tolerance=0.05, tail=8):
+    """Time from release until the two rails oscillate in antiphase within tolerance of their final frequency.
+
+    The final period is the mean of first's last `tail` periods, which must agree with it to half the
+    tolerance. The start is the first rising edge of first from which every period stays within the
+    tolerance and every period holds one rising edge of second half a period (± phase_tolerance) later.
+    """
+    release = _number(release, "release")
+    edges = crossings(time, first, level)
+    edges = edges[edges > release]
+    others = crossings(time, second, level)
+    others = others[others > release]
+    if edges.size < tail + 2:
+        raise ValueError(f"{edges.size} rising edges after release, fewer than {tail + 2}: the ring does not run")
+    spans = np.diff(edges)
+    final = np.mean(spans[-tail:])
+    if np.max(np.abs(spans[-tail:] / final - 1)) > tolerance / 2:
+        raise ValueError("the period still moves over the last cycles: the ring has not settled")
+
+    good = np.abs(spans / final - 1) <= tolerance
+    for index, (begin, span) in enumerate(zip(edges[:-1], spans)):
+        inside = others[(others >= begin) & (others < begin + span)]
+        opposite = inside.size == 1 and abs((inside[0] - begin) / span - 0.5) <= phase_tolerance
+        good[index] = good[index] and opposite
+    if not np.all(good[-tail:]):
+        raise ValueError("the rails are not half a period apart at the end: the ring runs in its common mode")
+    bad = np.nonzero(~good)[0]
+    begin = 0 if bad.size == 0 else bad[-1] + 1
+    return float(edges[begin] - release), float(1 / final)

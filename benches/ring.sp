@@ -3,15 +3,16 @@ ring phase spacing at the mid band with its own bias and tuning
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 .option method=trap xmu=0.45 klu
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=1.8 v(n5)=1.8 v(n6)=1.8 v(n7)=1.8
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* enable and band code 11, near 700 MHz at tt, through kit buffers; the ring is released at
-* time 0 from the snapshot its start switches hold, with bias and vtoi settled at the operating point
-Ven enin 0 dc {vdd}
-xden enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+* enables and band code 11, near 700 MHz at tt, through kit buffers; en_bias is high from time 0,
+* so that the operating point is the hold, and en_ring releases the ring at 1 ns
+Venb enbin 0 dc {vdd}
+Venr enrin 0 pwl 0 0 1n 0 1.05n {vdd}
+xdenb enbin vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
+xdenr enrin vss vss vdd vdd en_ring sky130_fd_sc_hd__buf_2
 xdb0 vdd vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
 xdb1 vdd vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
 xdb2 vss vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
@@ -19,11 +20,11 @@ xdb3 vdd vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
 xdb4 vss vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
 
 * bias with the pump reference input on icp, tuning held at vctrl = vmid
-xbias vdd vss en icp iring vmid bias
+xbias vdd vss en_bias icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd vss en en vmid vmid iring vpg vng vtoi
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
 
-xring vdd vss en vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vdd vss en_ring vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf
@@ -59,18 +60,19 @@ xml5 vdd vss a5 monload
 xml6 vdd vss a6 monload
 xml7 vdd vss a7 monload
 
-* 50 steps a cycle up to 1 GHz; the spacings are taken from 14 ns, because a drift of the common
-* starving bias moves every spacing alike and cancels against the mean period
-.tran 5p 40n 0 16p
+* 50 steps a cycle up to 1 GHz; the spacings are taken from 27 ns, once the ring is within 1 % of its
+* frequency at ss, because the rest of the drift of the common starving bias moves every spacing
+* alike and cancels against the mean period
+.tran 5p 53n 0 16p
 
 .control
 set num_threads=1
 run
 let half = mean(v(vdd))/2
 
-* twelve cycles of phase 0 from 14 ns, each phase taken at its first rise after that cycle's phase 0 edge
+* twelve cycles of phase 0 from 27 ns, each phase taken at its first rise after that cycle's phase 0 edge
 let cycles = 12
-meas tran tstart when v(p0)=$&half rise=1 td=14n
+meas tran tstart when v(p0)=$&half rise=1 td=27n
 
 let spacing = vector(8)*0
 let period = 0
@@ -125,5 +127,6 @@ let spacing_error_ps = vecmax(abs(spacing - period/8))*1e12
 let ring_spacing_error_ps = vecmax(abs(ringspacing - period/8))*1e12
 print spacing_ps
 print freq_mhz spacing_error_ps ring_spacing_error_ps
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -3,23 +3,25 @@ ring top speed with the bank empty at vctrl = vmid, through the schematic vtoi a
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 .option method=trap xmu=0.45 klu
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)={vdd} v(n5)={vdd} v(n6)={vdd} v(n7)={vdd}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* enable through a kit buffer, bank empty; the ring starts at time 0 from its start snapshot
-Ven enin 0 dc {vdd}
-xden enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+* enables through kit buffers, bank empty; en_bias is high from time 0, so that the operating point
+* is the hold, and en_ring releases the ring at 1 ns
+Venb enbin 0 dc {vdd}
+Venr enrin 0 pwl 0 0 1n 0 1.05n {vdd}
+xdenb enbin vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
+xdenr enrin vss vss vdd vdd en_ring sky130_fd_sc_hd__buf_2
 
 * bias with the pump reference input on icp, tuning held at vctrl = vmid
-xbias vdd vss en icp iring vmid bias
+xbias vdd vss en_bias icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd vss en en vmid vmid iring vpg vng vtoi
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
 
 * the ring on its own supply source, to read its current apart from the buffers
 Vring vdd vddring 0
-xring vddring vss en vpg vng vss vss vss vss vss n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vddring vss en_ring vpg vng vss vss vss vss vss n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf
@@ -55,20 +57,21 @@ xml5 vdd vss a5 monload
 xml6 vdd vss a6 monload
 xml7 vdd vss a7 monload
 
-* 50 steps a cycle up to 2.5 GHz; the starving gates settle from the start snapshot by 25 ns
-.tran 5p 45n 0 8p
+* 50 steps a cycle up to 2.5 GHz; the ring is within 0.1 % of its frequency by 45 ns
+.tran 5p 65n 0 8p
 
 .control
 set num_threads=1
 run
 let half = mean(v(vdd))/2
 
-* eight whole cycles of phase 0 from 25 ns, which fit in the run down to 400 MHz
-meas tran tfirst when v(p0)=$&half rise=1 td=25n
-meas tran tlast when v(p0)=$&half rise=9 td=25n
+* eight whole cycles of phase 0 from 45 ns, which fit in the run down to 400 MHz
+meas tran tfirst when v(p0)=$&half rise=1 td=45n
+meas tran tlast when v(p0)=$&half rise=9 td=45n
 meas tran iring avg i(vring) from=$&tfirst to=$&tlast
 let fmax_mhz = 8e-6/(tlast - tfirst)
 let ring_mw = iring*mean(v(vdd))*1e3
 print fmax_mhz ring_mw
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

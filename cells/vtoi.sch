@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 20 550 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l61 sig_type=std_logic lab=vss}
 T {l = 8u for a lower gm/i, wide so that xlow stays under fold at ss} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MN8 L=8 W=320 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l62 sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l62 sig_type=std_logic lab=d8}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l63 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l65 sig_type=std_logic lab=vss}
@@ -156,12 +156,12 @@ C {devices/lab_pin.sym} -20 780 0 0 {name=l91 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {tails off, on the diode side so its leakage bypasses r2} 40 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MN12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l94 sig_type=std_logic lab=xlow}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l95 sig_type=std_logic lab=runb}
-C {devices/lab_pin.sym} 320 810 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MN24 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l94 sig_type=std_logic lab=d8}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l95 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 320 810 0 0 {name=l96 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {sinks the fold current with the ring held, xlow under 0.1 v} 340 720 0 0 0.2 0.2 {}
+T {mn8 to vpg, opened while held} 340 720 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 780 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 750 0 0 {name=l98 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 600 810 0 0 {name=l99 sig_type=std_logic lab=vss}
@@ -281,3 +281,9 @@ C {devices/lab_pin.sym} 1520 1530 0 0 {name=l220 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1480 1560 0 0 {name=l221 sig_type=std_logic lab=runb}
 C {devices/lab_pin.sym} 1520 1590 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 1560 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1560 0 0 {name=MP17 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1590 0 0 {name=l224 sig_type=std_logic lab=d8}
+C {devices/lab_pin.sym} 1780 1560 0 0 {name=l225 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1820 1530 0 0 {name=l226 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 1560 0 0 {name=l227 sig_type=std_logic lab=vdd}
+T {takes mn8's current while held, so that mn8 stays in saturation and xlow keeps its level for the release} 1840 1500 0 0 0.2 0.2 {}

@@ -323,8 +323,8 @@ def device_spectra(raw):
 
 def measure_ring_hz(context, band_fields, guess_hz=700e6):
     """The ring's frequency in the band, from the kicked deck run without kicks, for a caller that
-    has no tuning figure. The run goes on past the settling time, because at ss the ring is still
-    2 % fast there and within 0.4 % 20 ns later."""
+    has no tuning figure. The run goes on to 1.6 times the settling time, so that its last cycles
+    are well past the ring's start from its release at every corner."""
     subcircuit, _ = ring_with_rails(context.netlist)
     ring = context.folder / "ring_rails.spice"
     ring.write_text(subcircuit)

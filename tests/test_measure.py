@@ -397,3 +397,62 @@ def test_vectors_reads_wrdata_file():
 def test_vectors_refuses_bad_file(name):
     with pytest.raises(spice.SimulationError):
         spice.vectors(CASES / name)
+
+
+# ring start-up after release
+
+def starting_ring(time, release, delay, final_hz, slope_s=5e-9, antiphase=True):
+    """Rails whose frequency rises from half of final_hz towards it with time constant slope_s,
+    starting `delay` after release; the second rail half a period behind when antiphase."""
+    after = np.clip(time - release - delay, 0, None)
+    frequency = final_hz * (1 - 0.5 * np.exp(-after / slope_s))
+    phase = np.cumsum(np.concatenate(([0.0], np.diff(time) * frequency[1:])))
+    phase = np.where(time > release + delay, phase - np.interp(release + delay, time, phase), 0)
+    first = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    second = 0.9 + 0.9 * np.sin(2 * np.pi * (phase + (0.5 if antiphase else 0.0)))
+    return first, second
+
+
+def test_ring_start_known_settling():
+    # the period error falls below 1 % once 0.5 exp(-t/5 ns) < 0.01, 19.6 ns after the oscillation begins
+    time = np.linspace(0, 120e-9, 240001)
+    first, second = starting_ring(time, 2e-9, 3e-9, 600e6)
+    start, final = measure.ring_start(time, first, second, 0.9, 2e-9)
+    assert final == pytest.approx(600e6, rel=1e-3)
+    assert start == pytest.approx(3e-9 + 19.6e-9, abs=2e-9)
+
+
+def test_ring_start_scales_with_settling():
+    time = np.linspace(0, 160e-9, 320001)
+    first, second = starting_ring(time, 2e-9, 3e-9, 600e6, slope_s=10e-9)
+    start, _ = measure.ring_start(time, first, second, 0.9, 2e-9)
+    assert start == pytest.approx(3e-9 + 39.1e-9, abs=3e-9)
+
+
+def test_ring_start_refuses_ring_that_never_settles():
+    time = np.linspace(0, 60e-9, 120001)
+    first, second = starting_ring(time, 2e-9, 3e-9, 600e6, slope_s=40e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.ring_start(time, first, second, 0.9, 2e-9)
+
+
+def test_ring_start_refuses_rails_in_phase():
+    time = np.linspace(0, 120e-9, 240001)
+    first, second = starting_ring(time, 2e-9, 3e-9, 600e6, antiphase=False)
+    with pytest.raises(ValueError, match="common mode"):
+        measure.ring_start(time, first, second, 0.9, 2e-9)
+
+
+def test_ring_start_refuses_held_ring():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError, match="does not run"):
+        measure.ring_start(time, np.zeros_like(time), np.full_like(time, 1.8), 0.9, 2e-9)
+
+
+@pytest.mark.parametrize("missing", ["time", "first", "second", "release"])
+def test_ring_start_refuses_missing_input(missing):
+    time = np.linspace(0, 120e-9, 240001)
+    first, second = starting_ring(time, 2e-9, 3e-9, 600e6)
+    values = {"time": time, "first": first, "second": second, "release": 2e-9} | {missing: None}
+    with pytest.raises(ValueError):
+        measure.ring_start(values["time"], values["first"], values["second"], 0.9, values["release"])

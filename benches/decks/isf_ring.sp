@@ -5,21 +5,23 @@
 .include "$RING"
 .temp $TEMP
 .option method=trap xmu=0.45 klu minbreak=1e-12
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=$VDD v(n5)=$VDD v(n6)=$VDD v(n7)=$VDD
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* enable through a kit buffer, band bits through 1 kohm
-ven enin 0 dc {vdd}
-xden enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+* enables through kit buffers, band bits through 1 kohm; en_bias is high from time 0, so that the
+* operating point is the hold, and en_ring releases the ring at 1 ns
+venb enbin 0 dc {vdd}
+venr enrin 0 pwl 0 0 1n 0 1.05n {vdd}
+xdenb enbin vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
+xdenr enrin vss vss vdd vdd en_ring sky130_fd_sc_hd__buf_2
 $BANDS
 
 * bias with the pump reference on icp, tuning held at vctrl = vmid
-xbias vdd vss en icp iring vmid bias
+xbias vdd vss en_bias icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd vss en en vmid vmid iring vpg vng vtoi
-xring vdd vss en vpg vng $BAND_NODES n0 n1 n2 n3 n4 n5 n6 n7 $RAILS ring_rails
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
+xring vdd vss en_ring vpg vng $BAND_NODES n0 n1 n2 n3 n4 n5 n6 n7 $RAILS ring_rails
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf

@@ -8,11 +8,12 @@
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 
-* reference and controls through kit buffers
+* reference and controls through kit buffers; en_bias is high from time 0, so that the operating
+* point is the ring's hold, en_ring releases the ring and the divider's reset follows once it has settled
 vref ref_in 0 pulse 0 {vdd} $REFDELAY 100p 100p 9.9n 20n
-venb enb_in 0 pwl 0 {vdd}
-venr enr_in 0 dc {vdd}
-vrst rst_in 0 pwl 0 0 10n 0 10.05n {vdd}
+venb enb_in 0 dc {vdd}
+venr enr_in 0 pwl 0 0 $RELEASE 0 $RELEASEDONE {vdd}
+vrst rst_in 0 pwl 0 0 $RESET 0 $RESETDONE {vdd}
 vpre pre_in 0 $PRESET
 xdrv_ref ref_in 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2
 xdrv_enb enb_in 0 0 vdrv vdrv en_bias sky130_fd_sc_hd__buf_2

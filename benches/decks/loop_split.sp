@@ -12,7 +12,7 @@ vdrive vdrv 0 {vdd}
 * reference and controls through kit buffers
 vref ref_in 0 pulse 0 {vdd} $REFDELAY 100p 100p 9.9n 20n
 venb enb_in 0 pwl 0 {vdd}
-vrst rst_in 0 pwl 0 0 10n 0 10.05n {vdd}
+vrst rst_in 0 pwl 0 0 $RESET 0 $RESETDONE {vdd}
 vpre pre_in 0 $PRESET
 xdrv_ref ref_in 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2
 xdrv_enb enb_in 0 0 vdrv vdrv en_bias sky130_fd_sc_hd__buf_2

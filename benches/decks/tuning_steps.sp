@@ -9,10 +9,12 @@ vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vctrl vctrl $VCTRLFROM $VCTRL
 
-* enables through kit buffers; the ring is released at time 0 from its start snapshot
+* enables through kit buffers: en_bias high from time 0, so that the operating point is the hold,
+* and en_ring released at $RELEASE
 venb enb_in 0 dc {vdd}
+venr enr_in 0 pwl 0 0 $RELEASE 0 $RELEASEDONE {vdd}
 xdrv_enb enb_in 0 0 vdrv vdrv en_bias sky130_fd_sc_hd__buf_2
-xdrv_enr enb_in 0 0 vdrv vdrv en_ring sky130_fd_sc_hd__buf_2
+xdrv_enr enr_in 0 0 vdrv vdrv en_ring sky130_fd_sc_hd__buf_2
 rrst rstn rst_in 1k
 vrst rst_in 0 dc {vdd}
 rr0 r0 0 1k
@@ -61,8 +63,6 @@ xmon4 vdd 0 a4 monload
 xmon5 vdd 0 a5 monload
 xmon6 vdd 0 a6 monload
 xmon7 vdd 0 a7 monload
-
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=$VDD v(n5)=$VDD v(n6)=$VDD v(n7)=$VDD
 
 .control
 set wr_singlescale

@@ -1,0 +1,79 @@
+* ring start-up: en_ring released from the dc hold at the middle band, vctrl at vmid
+.include "$HEADER"
+.include "$NETLIST"
+.include "$STANDARD"
+.option method=trap xmu=0.45 klu
+$TEMPLINE
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* en_bias high from time 0, so that the operating point is the hold; en_ring rises at $RELEASE
+venb enb_in 0 dc {vdd}
+venr enr_in 0 pwl 0 0 $RELEASE 0 $RELEASEDONE {vdd}
+xdrv_enb enb_in vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
+xdrv_enr enr_in vss vss vdd vdd en_ring sky130_fd_sc_hd__buf_2
+
+* middle band, code 16
+xdb0 vss vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+xdb1 vss vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
+xdb2 vss vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
+xdb3 vss vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
+xdb4 vdd vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
+
+* references with the pump's mirror input on icp, vctrl tied to vmid
+xbias vdd vss en_bias icp iring vmid bias
+xpumpload icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
+
+* the ring on its own supply source, so that its held current is read apart
+vring vdd vddring 0
+xring vddring vss en_ring vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
+
+* phase buffers into 100 fF, each aux into a divider dummy and a monitor load
+xpb0 vdd vss n0 p0 a0 pbuf
+xpb1 vdd vss n1 p1 a1 pbuf
+xpb2 vdd vss n2 p2 a2 pbuf
+xpb3 vdd vss n3 p3 a3 pbuf
+xpb4 vdd vss n4 p4 a4 pbuf
+xpb5 vdd vss n5 p5 a5 pbuf
+xpb6 vdd vss n6 p6 a6 pbuf
+xpb7 vdd vss n7 p7 a7 pbuf
+cp0 p0 vss 100f
+cp1 p1 vss 100f
+cp2 p2 vss 100f
+cp3 p3 vss 100f
+cp4 p4 vss 100f
+cp5 p5 vss 100f
+cp6 p6 vss 100f
+cp7 p7 vss 100f
+xdd0 vdd vss a0 divdummy
+xdd1 vdd vss a1 divdummy
+xdd2 vdd vss a2 divdummy
+xdd3 vdd vss a3 divdummy
+xdd4 vdd vss a4 divdummy
+xdd5 vdd vss a5 divdummy
+xdd6 vdd vss a6 divdummy
+xdd7 vdd vss a7 divdummy
+xml0 vdd vss a0 monload
+xml1 vdd vss a1 monload
+xml2 vdd vss a2 monload
+xml3 vdd vss a3 monload
+xml4 vdd vss a4 monload
+xml5 vdd vss a5 monload
+xml6 vdd vss a6 monload
+xml7 vdd vss a7 monload
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran $STEP $STOP 0 $STEP
+wrdata $OUTPUT v(n0) v(n4) v(vpg) v(vng) v(en_ring)
+meas tran held_a find i(vring) at=$HELDAT
+meas tran vpg_held find v(vpg) at=$HELDAT
+meas tran vng_held find v(vng) at=$HELDAT
+let ring_held_ua = held_a*1e6
+print ring_held_ua vpg_held vng_held
+rusage all
+.endc
+.end
