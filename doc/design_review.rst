@@ -68,8 +68,8 @@ First review
      - serious
      - n0 is held at vss and n4 at vdd while the ring is disabled. PRESET requires a nonzero fb
        count.
-     - Every stepped run of the ring starts from the held snapshot, and ``blocks`` hands the time
-       of the first edge to the model. The logic bench's ``zero_fb_count_restart`` and
+     - Every run of the ring releases en_ring from the DC hold, and ``blocks`` hands the start-up
+       time from the release to the model. The logic bench's ``zero_fb_count_restart`` and
        ``zero_fb_count_twice`` check the PRESET count, its one restart and FAIL.
    * - 7
      - A reset pulse of 150 to 300 ps cannot be met with kit flip-flops (0.43 to 0.58 ns at ss), and
@@ -358,8 +358,12 @@ run covers them.
    * - 21
      - The ring is not held while en_ring is low, and every bench starts it from ``.ic``.
      - blocking
-     - In the plan: vtoi's output stage switched off by en_ring, benches released from the DC hold.
-     - Not covered yet. The ring's redrawing has not been done.
+     - vtoi's output stage is switched off while en_ring is low, so that vpg and vng sit at the
+       rails, and MN8's current is steered to vdd so that the release settles in one slew of vpg
+       (``doc/failures.rst``, "Slow release from vtoi's first hold"). Every bench releases
+       en_ring from the DC hold through a kit buffer, and none sets the ring's nodes by ``.ic``.
+     - ``blocks`` prints ``ring_start_ns`` and ``ring_held_ua`` at −40 and 125 °C at every corner
+       from ``benches/decks/ring_start.sp`` and hands the start-up to the model's cold start.
    * - 22
      - The static phase error row passed on five mismatch samples. At ss and 1.20 V, 25 seeds gave
        a sigma of 38.4 ps and one sample 107.5 ps.
@@ -377,7 +381,8 @@ run covers them.
        older cells.
      - serious
      - In the plan: ``make loop`` again on the final cells with the drawn ring.
-     - Not covered yet. It needs the redrawn ring and the start hold.
+     - The loop decks release en_ring from the hold, the ten locked cycles included. ``make loop``
+       has not been run again; it needs the redrawn ring.
    * - 24
      - Two rows of two drawn stages do not give equal hops, so alternate spacings would differ by
        3.5 to 4 ps.

@@ -859,3 +859,15 @@ CI over its 35 minutes
     16 bands side by side, which took the loop at ff from about 20 to 11.6 minutes of wall time in
     a ``signoff sim`` run with the same figures. ``blocks`` runs four decks at a time instead of
     three, and ``make test`` runs the ring's configuration beside the IP's.
+
+Slow release from vtoi's first hold
+    The first hold pulled xlow, the gate of vtoi's output mirror, to vss while en_ring was low. On
+    release the fold current had to charge about 39 pF of mirror gates (MN7 and MN8, 576 by 8 µm)
+    before MN8 could pull vpg down, so at tt the ring's first edge came 53 ns after the release and
+    its frequency came within 1 % only 96 ns after it, which added about 100 ns to every ring run. A
+    switch in MN8's source was tried next: it kept xlow up, but its source step coupled through
+    MN8's gate capacitance into xlow, and the ring still took 68 ns. xlow now keeps its operating
+    point while held. MN8's drain reaches vpg through MN24 (20/0.15 µm), and while the ring is held
+    MP17 (4/0.15 µm) takes MN8's current from vdd, so MN8 stays in saturation and only vpg has to
+    slew. The ring now starts 7 ns after the release and is within 1 % after 26 ns at tt. vtoi's
+    gain across the window changed by +0.27 % and I0 by −0.11 %.

@@ -44,7 +44,7 @@ on the whole transistor IP, about 115 CPU minutes.
 | block | cell | contents |
 |---|---|---|
 | ring | `cells/ring.sch`, drawn in `layout/ring.tcl` | four pseudo-differential current-starved stages, assist inverters, 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
-| vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid); I0's mirror gates filtered near 3 kHz and bypassed during start-up |
+| vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid); I0's mirror gates filtered near 3 kHz and bypassed during start-up; while en_ring is low the starving gates are held at the rails and the output mirror's current is steered to vdd |
 | bias | `cells/bias.sch` | k·VDD/R reference with start-up, its resistor 63 % generic_po and 37 % high_po for a flat ring frequency over temperature; Icp, I0 and vmid (9/19 of VDD) |
 | cp | `cells/cp.sch` | current-steering pump with a replica amplifier and a preset path from vmid |
 | lpf | `cells/lpf.sch` | 11 kΩ poly resistor, 86 pF and 2.4 pF MIM capacitors |
@@ -60,7 +60,7 @@ The whole analog IP is the subcircuit `laoquad` in `spice/laoquad.sp`.
 | vdd, vss | supply | 1.8 V ±5 % |
 | ref | in | 50 MHz reference, logic levels |
 | en_bias | in | references, vtoi and pump on |
-| en_ring | in | releases the ring from its start switches |
+| en_ring | in | releases the ring from its hold (starving gates at the rails, start switches on) |
 | rstn | in | divider and PFD reset, active low |
 | preset | in | holds vctrl at vmid with the pump off |
 | b0..b4 | in | band code, 0 (bank empty, fastest) to 31 |
@@ -106,6 +106,8 @@ configuration still simulates the ring's schematic.
 | jitter, 10 kHz to 25 MHz, gain end | 14.3 ps | 17.0 ps | 11.9 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
 | vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
+| ring start from en_ring's release, band 16 at vmid, −40 / 125 °C | 22.3 / 27.6 ns | 26.7 / 30.9 ns | 19.7 / 25.6 ns | | `blocks`, schematic (`signoff sim signoff/laoquad.toml blocks` at each corner on commit 9f81bab) |
+| ring current while held, −40 / 125 °C | 16.0 / 25.8 µA | 9.7 / 14.7 µA | 24.6 / 45.3 µA | | `blocks`, schematic (`signoff sim signoff/laoquad.toml blocks` at each corner on commit 9f81bab) |
 | split settling, N = 12, 2 ns step: detector asserted | 1.54 µs | 3.20 µs | 1.86 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 7.4 % | 9.1 % | 6.4 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 3.5 ps | 5.1 ps | 3.0 ps | | `loop`, schematic |
@@ -216,8 +218,8 @@ and the sign-off command `signoff`. `signoff` is the project's sign-off: only a 
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
 
-CI prints its wall time and CPU total on its line `ci time:`. The benches' CPU caps are tuning 12, blocks 8
-and loop 20 CPU minutes a corner, and each bench prints its `cpu_minutes`.
+CI prints its wall time and CPU total on its line `ci time:`. The benches' CPU caps are tuning 20, blocks 11
+and loop 20 CPU minutes a corner and 16 for the 20 samples of `ring`, and each bench prints its `cpu_minutes`.
 
 ## Verification
 
@@ -225,13 +227,23 @@ and loop 20 CPU minutes a corner, and each bench prints its `cpu_minutes`.
 |---|---|---|
 | `tuning` | `benches/characterise.py tuning` | every band at the window's ends and at vmid from three stepped transients, range, overlap, band step, reference spur |
 | `bank` | `benches/characterise.py bank` | each bit's step at vmid, monotonic, in one transient |
-| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset; the loop model, the noise budget and the model's cold start |
+| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset, the ring's start from en_ring's release and its held current at both temperature ends; the loop model, the noise budget and the model's cold start |
 | `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, nominal offsets, the model on the same step |
 | `offset` | `benches/characterise.py offset` | PFD and pump offset with vctrl held at 0.50 V, vmid and 1.20 V in one run, 30 mismatch samples at ss |
 | `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
 | `duty` | `benches/duty.sp` | duty of the eight loaded phase outputs in every band at vmid, one stepped transient |
 | `ring` of `signoff/ring.toml` | `benches/ring_fmax.sp` | the drawn ring's frequency with the bank empty at vmid, through the schematic vtoi and bias, into eight loaded phase buffers (extracted layout) |
 | `logic` | `benches/logic.py` | Icarus reset test and the self-checking cases around the model |
+
+Every bench that runs the ring starts it as the logic does. en_bias is high from time 0, so that
+the operating point is the hold, and en_ring rises through a kit buffer a few ns later. No bench sets
+the ring's nodes with `.ic`. Frequencies, spacings and duties are read only after the ring is within
+0.1 % of its frequency. The loop bench's ten locked cycles start with vctrl on the filter at its lock
+value and the divider in reset, release the ring, release the divider 50 ns later and place the first
+reference edge from the fb edge that a short first run of the same deck found. The start-up figure
+`ring_start_ns` is the time from en_ring's release until n0 and n4 run half a period apart with every
+period within 1 % of the final one (`benches/decks/ring_start.sp`, measured by `measure.ring_start`).
+The model's ring starts that long after en_ring rises, so the cold start includes it.
 
 Four faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
 mirror slip that halves Icp (bandwidth_low), a bank switch slip (bank_monotonic) and a missing via in
