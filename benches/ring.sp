@@ -60,10 +60,10 @@ xml5 vdd vss a5 monload
 xml6 vdd vss a6 monload
 xml7 vdd vss a7 monload
 
-* 50 steps a cycle up to 1 GHz; the spacings are taken from 27 ns, once the ring is within 1 % of its
+* 50 steps a cycle up to 1 GHz, and 58 ns so that twelve cycles fit at ss; the spacings are taken from 27 ns, once the ring is within 1 % of its
 * frequency at ss, because the rest of the drift of the common starving bias moves every spacing
 * alike and cancels against the mean period
-.tran 5p 53n 0 16p
+.tran 5p 58n 0 16p
 
 .control
 set num_threads=1
