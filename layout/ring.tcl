@@ -29,12 +29,6 @@ set bank {
 set header_finger 15.0
 set footer_finger 14.6
 
-# wire added to even out the nodes, set from layout/node_wiring.py on the extracted ring:
-# the width of the jog on A's input and the length of the stub on B's assist gate; both
-# must be set again when the cell changes size
-set input_jog 9.0
-set pad_a 15.0
-
 # RING_STAGE=0 draws that stage alone, for a first extraction
 set only_stage [expr {[info exists env(RING_STAGE)] ? $env(RING_STAGE) : ""}]
 
@@ -190,25 +184,18 @@ proc span {nf l} { return [expr {$nf * $l + ($nf + 1) * 0.29}] }
 proc fingers {total longest} { return [expr {int(ceil($total / $longest - 1e-9))}] }
 proc finger_width {total nf} { return [expr {round($total / $nf / 0.005) * 0.005}] }
 
-# derived finger counts and widths
-lassign $main_p main_p_w main_p_nf main_p_l
-lassign $main_n main_n_w main_n_nf main_n_l
-lassign $assist_p assist_p_w assist_p_nf assist_p_l
-lassign $assist_n assist_n_w assist_n_nf assist_n_l
-set main_p_f [finger_width $main_p_w $main_p_nf]
-set main_n_f [finger_width $main_n_w $main_n_nf]
-set assist_p_f [finger_width $assist_p_w $assist_p_nf]
-set assist_n_f [finger_width $assist_n_w $assist_n_nf]
-set header_nf [fingers $header_w $header_finger]
-set header_f [finger_width $header_w $header_nf]
-set footer_nf [fingers $footer_w $footer_finger]
-set footer_f [finger_width $footer_w $footer_nf]
-set main_p_len [span $main_p_nf $main_p_l]
-set main_n_len [span $main_n_nf $main_n_l]
-set assist_p_len [span $assist_p_nf $assist_p_l]
-set assist_n_len [span $assist_n_nf $assist_n_l]
-set header_len [span $header_nf 1.0]
-set footer_len [span $footer_nf 1.0]
+# fingers, finger width and span of every device; the starving devices take as many
+# fingers as their longest finger allows
+set devices [list main_p $main_p main_n $main_n assist_p $assist_p assist_n $assist_n \
+    header [list $header_w [fingers $header_w $header_finger] 1.0] \
+    footer [list $footer_w [fingers $footer_w $footer_finger] 1.0]]
+foreach {name size} $devices {
+    lassign $size w nf l
+    set ${name}_nf $nf
+    set ${name}_l $l
+    set ${name}_f [finger_width $w $nf]
+    set ${name}_len [span $nf $l]
+}
 
 # levels in a half, from its rn line
 set h_ngate 0.55
@@ -248,6 +235,7 @@ set riser_shield [expr {$riser_b + 1.34}]
 set riser_a [expr {$riser_shield + 1.34}]
 set half_gap [expr {$riser_a + 0.7}]
 set riser_low [expr {$hop_a - 0.7}]
+set riser_high [expr {$hop_b + 0.35}]
 
 # static lines around the ring, innermost first, each an L in every stage: width and net
 set band {
@@ -464,10 +452,10 @@ proc held_low {net} { return [expr {[string index $net 1] < 4}] }
 proc stage {k} {
     global turns stage_nodes cell band_w half_gap
     global x_a y_a x_b y_b h_ngate h_no h_po h_pgate h_rp h_drop x_in x_cross x_out half_w step
-    global hop_a hop_b riser_a riser_b riser_shield riser_low
+    global hop_a hop_b riser_a riser_b riser_shield riser_low riser_high
     global header_nf header_f header_len x_header y_header y_vpg
     global footer_nf footer_f footer_len x_footer y_footer y_footer_pad y_footer_vss y_vng_route
-    global x_bank x_start top_bank_a top_bank_b pad_a x_assist band start_w input_jog
+    global x_bank x_start top_bank_a top_bank_b x_assist band start_w
     set turns $k
     lassign [lindex $stage_nodes $k] node_a node_b
 
@@ -485,11 +473,11 @@ proc stage {k} {
     hwire m3 $xqa $riser_b $hop_b 0.3
     via3 $xqa $hop_b
 
-    # inputs from the channel below. A's input is a step shorter than B's, so it gets a jog
-    # that carries as much capacitance; with equal inputs the wrap, where A drives B and B
-    # drives A, loads its nodes as the other hops do
+    # inputs from the channel below. A's input is a step shorter than B's, so it takes a jog
+    # of one step; with equal inputs the wrap, where A drives B and B drives A, loads its
+    # nodes as the other hops do
     set xia [expr {$x_a + $x_in}]
-    set xja [expr {$xia - $input_jog}]
+    set xja [expr {$xia - $step / 2.0}]
     set yj1 -1.0
     set yj2 0.4
     vwire m4 $xia -$half_gap $yj1 0.3
@@ -499,17 +487,13 @@ proc stage {k} {
     vwire m4 $xia $yj2 [expr {$y_a + $h_ngate}] 0.3
     vwire m4 [expr {$x_b + $x_in}] -$half_gap [expr {$y_b + $h_ngate}] 0.3
 
-    # B's bank lies farther from its half than A's, so node A gets a stub on B's assist gate
-    if {$pad_a > 0} {
-        vwire m4 $xqb [expr {$y_b + $h_pgate}] [expr {$y_b + $h_pgate + $pad_a}] 0.3
+    # exit risers in the channel, each over the same span in every stage, and their vss
+    # shield. The wrap from stage 3 to stage 0 swaps the halves: there each node turns to
+    # the other landing height on the same length of riser.
+    foreach x [list $riser_a $riser_b] {
+        vwire m4 $x $riser_low $riser_high 0.34
     }
-
-    # exit risers and their shield, up the channel to the outer edge. The wrap from stage 3
-    # to stage 0 swaps the halves: there each node turns to the other landing height, with
-    # the same lengths as in the other hops.
-    foreach x [list $riser_a $riser_shield $riser_b] {
-        vwire m4 $x $riser_low $cell 0.34
-    }
+    vwire m4 $riser_shield $riser_low $cell 0.34
     via3 $riser_a $hop_a
     via3 $riser_b $hop_b
     set low_a [expr {$hop_a - 0.7}]
@@ -613,10 +597,10 @@ proc stage {k} {
         r m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$half_gap + $h}] [expr {$y + $h}]
     }
 
-    # nodes leave at the outer end of their risers: n1 and n5 at the north edge, n2 and n6
-    # east, n3 and n7 south, n0 and n4 west
-    label_on $node_a m4 [expr {$riser_a - 0.15}] [expr {$cell - 0.5}] [expr {$riser_a + 0.15}] $cell
-    label_on $node_b m4 [expr {$riser_b - 0.15}] [expr {$cell - 0.5}] [expr {$riser_b + 0.15}] $cell
+    # nodes end at the top of their risers, for the phase buffers in the channel's arms
+    foreach node [list $node_a $node_b] x [list $riser_a $riser_b] {
+        label_on $node m4 [expr {$x - 0.15}] [expr {$riser_high - 0.3}] [expr {$x + 0.15}] $riser_high
+    }
 }
 
 load ring -force
