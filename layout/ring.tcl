@@ -35,9 +35,14 @@ set only_stage [expr {[info exists env(RING_STAGE)] ? $env(RING_STAGE) : ""}]
 # coordinates in um, on the 5 nm grid of magic's internal units; every shape goes through
 # the placement of the stage being drawn, a quarter turn clockwise for each stage
 set turns 0
+set mirror {}
 proc q {v} { return [expr {round($v / 0.005)}] }
 proc place {x y} {
-    global turns half_gap
+    global turns half_gap mirror
+    if {$mirror ne ""} {
+        lassign $mirror cx cy
+        lassign [list [expr {$cx - $y}] [expr {$cy - $x}]] x y
+    }
     set gx [expr {$x - $half_gap}]
     set gy [expr {$y + $half_gap}]
     for {set i 0} {$i < $turns} {incr i} {
@@ -245,9 +250,16 @@ set band {
 set band_w 0.5
 foreach line $band { set band_w [expr {$band_w + [lindex $line 0] + 0.4}] }
 
-# header above the halves, footer left of half A
+# bank B above half B, drawn mirrored so that its taps rise to the top arm; the header to
+# its left, the footer left of half A
+set bank_w 13.7
+set bank_h 19.55
+set start_d 3.5
+set bank_b_bottom [expr {$y_b + $h_rp + 1.0}]
+set bank_b_right [expr {$x_b + $half_w}]
+set bank_b_frame [list $bank_b_right [expr {$bank_b_bottom + $bank_w}]]
 set y_header [expr {$y_b + $h_rp + 0.55}]
-set x_header [expr {-0.4 - $header_len}]
+set x_header [expr {$bank_b_right - $bank_h - 0.7 - $header_len}]
 set y_vpg [expr {$y_header + $header_f + 1.0}]
 set x_footer [expr {$x_a - 0.6 - $footer_len}]
 set y_footer [expr {$y_a + 1.0}]
@@ -255,15 +267,14 @@ set y_footer_pad [expr {$y_footer + $footer_f + 1.0}]
 set y_footer_vss [expr {$y_footer + $footer_f + 2.0}]
 set y_vng_route [expr {$y_footer_vss + 1.2}]
 
-# banks at the left, A below B; each with its start switches in a column beside it
-set bank_h 19.55
-set x_bank [expr {min($x_footer - 0.8, $x_header - 1.6) - 13.7}]
-set x_start [expr {$x_bank - 3.5}]
+# bank A left of the footer, its start switches in a column beside it
+set x_bank [expr {$x_footer - 0.8 - $bank_w}]
+set x_start [expr {$x_bank - $start_d}]
 set top_bank_a [expr {$y_footer_vss + 0.6}]
-set top_bank_b [expr {$y_vng_route + 1.3 + $bank_h}]
 
 # square stage cell, its inner corner at the channel
-set cell [expr {max(-$x_start + 2.0 + $band_w, $y_vpg + 0.2 + $band_w - 0.6, $top_bank_b + 0.6 + $band_w)}]
+set cell [expr {max(-$x_start + 2.0 + $band_w, -$x_header + 2.2 + $band_w, $y_vpg + 0.2 + $band_w - 0.6,
+    $bank_b_bottom + $bank_w + $start_d + 1.9 + $band_w)}]
 set cell [expr {ceil($cell * 10) / 10.0}]
 proc depth {net} {
     global band
@@ -279,8 +290,13 @@ proc width_of {net} {
     global band
     foreach line $band { if {[lindex $line 1] eq $net} { return [lindex $line 0] } }
 }
-# a static line's x on the left arm and y on the top arm
-proc line_x {net} { global cell band_w; return [expr {-$cell + $band_w - [depth $net]}] }
+# a static line's x on the left arm and y on the top arm; in a mirrored bank the left arm
+# of its own frame is the stage's top arm
+proc line_x {net} {
+    global cell band_w mirror
+    if {$mirror ne ""} { return [expr {[lindex $mirror 1] - [line_y $net]}] }
+    return [expr {-$cell + $band_w - [depth $net]}]
+}
 proc line_y {net} { global cell band_w; return [expr {$cell - $band_w + [depth $net]}] }
 
 # a static line's tap: from metal1 or metal2 at x y, left to the line on the left arm
@@ -445,6 +461,17 @@ proc bank_block {x0 ytop} {
     return [list $xr $y_top2 $y_top]
 }
 
+# start switches of one node beside its bank, on the row-2 top plate
+proc start_switches {node x_bank top lo} {
+    global start_w start_d
+    if {[held_low $node]} { lassign {enb vdd} gate_n gate_p } else { lassign {vss en} gate_n gate_p }
+    set x [expr {$x_bank - $start_d}]
+    lassign [mini n $x [expr {$top - 8.3}] $start_w 1.0 vss "" $gate_n] xs ys
+    mini p $x [expr {$top - 11.8}] $start_w 1.0 vdd "" $gate_p
+    vwire m4 $xs $ys $lo 0.3
+    hwire m4 $xs [expr {$x_bank + 0.5}] $lo 0.4
+}
+
 # stage k: outputs (A, B), whether they are held low while en is low
 set stage_nodes {{n1 n5} {n6 n2} {n3 n7} {n0 n4}}
 proc held_low {net} { return [expr {[string index $net 1] < 4}] }
@@ -455,7 +482,7 @@ proc stage {k} {
     global hop_a hop_b riser_a riser_b riser_shield riser_low riser_high
     global header_nf header_f header_len x_header y_header y_vpg
     global footer_nf footer_f footer_len x_footer y_footer y_footer_pad y_footer_vss y_vng_route
-    global x_bank x_start top_bank_a top_bank_b x_assist band start_w
+    global x_bank x_start top_bank_a x_assist band start_w start_d mirror bank_b_frame bank_h
     set turns $k
     lassign [lindex $stage_nodes $k] node_a node_b
 
@@ -555,7 +582,8 @@ proc stage {k} {
     # wells: the halves' pmos and the header in one
     r nwell [expr {$x_a - 0.1}] [expr {$y_a + $h_po + 0.1}] [expr {$x_b - 0.3}] [expr {$y_header - 0.3}]
     r nwell [expr {$x_b - 0.3}] [expr {$y_b + $h_po + 0.1}] -0.1 [expr {$y_header - 0.3}]
-    r nwell [expr {$x_header - 1.2}] [expr {$y_header - 0.9}] -0.1 [expr {$yvdd + 0.6}]
+    r nwell [expr {$x_header - 1.2}] [expr {$y_header - 0.9}] [expr {$x_header + $header_len + 0.5}] [expr {$yvdd + 0.6}]
+    r nwell [expr {$x_header + $header_len}] [expr {$y_header - 0.9}] -0.1 [expr {$y_b + $h_rp + 0.55}]
 
     # footer: drains down to rn, sources up to vss, gates to vng
     mos n $x_footer $y_footer $footer_f 1.0 $footer_nf 1 [alternate $footer_nf $y_footer_vss 0 $y_a 1] $y_footer_pad 1
@@ -565,27 +593,27 @@ proc stage {k} {
     vwire m2 $xv $y_footer_pad $y_vng_route 0.4
     tap_left vng m2 $xv $y_vng_route
 
-    # banks, each joined to its node by metal4
+    # bank A, joined to its node by metal4 over the footer
     lassign [bank_block $x_bank $top_bank_a] xr_a lo_a
-    lassign [bank_block $x_bank $top_bank_b] xr_b lo_b
     set y_route_a [expr {$y_a + $h_no}]
     m2m4 [expr {$x_a + 0.4}] $y_route_a
     hwire m4 [expr {$x_a + 0.4}] $xr_a $y_route_a 0.3
-    set y_route_b [expr {min($y_b + $h_rp + 0.55 - 1.5, $lo_b)}]
-    vwire m4 $xqa [expr {$y_a + $h_pgate}] $y_route_b 0.3
-    hwire m4 $xqa $xr_b $y_route_b 0.3
-    vwire m4 $xr_b $y_route_b $lo_b 0.3
+    start_switches $node_a $x_bank $top_bank_a $lo_a
 
-    # start switches beside each bank, on the row-2 top plate
-    foreach top [list $top_bank_a $top_bank_b] node [list $node_a $node_b] lo [list $lo_a $lo_b] {
-        if {[held_low $node]} { lassign {enb vdd} gate_n gate_p } else { lassign {vss en} gate_n gate_p }
-        set yn [expr {$top - 9.0}]
-        set yp [expr {$top - 12.5}]
-        lassign [mini n $x_start $yn $start_w 1.0 vss "" $gate_n] xs ys1
-        lassign [mini p $x_start $yp $start_w 1.0 vdd "" $gate_p] xs ys2
-        vwire m4 $xs $ys1 $lo 0.3
-        hwire m4 $xs [expr {$x_bank + 0.5}] $lo 0.4
+    # bank B, mirrored above half B; its riser is reached from B's output strap straight up
+    set mirror $bank_b_frame
+    lassign [bank_block 0 $bank_h] xr_b lo_b hi_b
+    start_switches $node_b 0 $bank_h $lo_b
+    if {$k == 0} {
+        mini n -$start_d 1.2 0.42 0.15 vss enb en
+        mini p -$start_d 4.15 1.0 0.15 vdd enb en
     }
+    set mirror {}
+    set x_route_b [expr {$x_b + 0.4}]
+    set y_route_b [expr {[lindex $bank_b_frame 1] - $xr_b}]
+    m2m4 $x_route_b [expr {$y_b + $h_po}]
+    vwire m4 $x_route_b [expr {$y_b + $h_po}] $y_route_b 0.3
+    hwire m4 $x_route_b [expr {[lindex $bank_b_frame 0] - $lo_b}] $y_route_b 0.3
 
     # the static lines' Ls, meeting the next stage's at the middle of the channel
     foreach line $band {
@@ -613,12 +641,11 @@ if {$only_stage ne ""} {
     for {set k 0} {$k < 4} {incr k} { stage $k }
 }
 
-# enable: vpg pulled up and vng down while en is low, enb from en; in stage 0's start columns
+# enable: vpg pulled up and vng down while en is low, in stage 0's start column of bank A;
+# enb comes from the inverter in the start column of its bank B
 set turns 0
 mini p $x_start [expr {$top_bank_a - 19.97}] 0.84 0.15 vdd vpg en
 mini n $x_start [expr {$top_bank_a - 16.57}] 0.42 0.15 vss vng enb
-mini p $x_start [expr {$y_vng_route + 1.63}] 1.0 0.15 vdd enb en
-mini n $x_start [expr {$y_vng_route + 5.33}] 0.42 0.15 vss enb en
 
 # static ports, on stage 0's top arm
 foreach net {vdd vss en vpg vng b0 b1 b2 b3 b4} {
