@@ -16,13 +16,14 @@ set inverter_p p
 set inverter_n n
 set start_w 0.42
 
-# bank per bit: capacitor side, switch width, fingers, switch x, capacitor row and x
+# bank per bit: capacitor side, switch finger width and fingers, capacitor row (1 next to the
+# switches, 2 below it)
 set bank {
-    {1.4 0.5 1 7.5 2 7.83}
-    {2.042 1.0 1 0.4 1 0.3}
-    {2.95 1.0 2 5.9 1 3.82}
-    {4.234 1.0 4 8.7 1 8.25}
-    {6.05 1.0 8 1.6 2 0.3}
+    {1.4 0.5 1 1}
+    {2.042 1.0 1 2}
+    {2.95 1.0 2 2}
+    {4.234 1.0 4 2}
+    {6.05 1.0 8 1}
 }
 
 # longest finger of the starving devices
@@ -202,6 +203,84 @@ foreach {name size} $devices {
     set ${name}_len [span $nf $l]
 }
 
+# bank plan, the same for every bank: the capacitors of each row packed against the right
+# edge, where the node arrives, largest first, each switch over its own capacitor, and the top
+# plates contacted near their right edges so that the riser between the rows sits at the edge
+proc bank_plan {} {
+    global bank bank_w bank_h bank_x bank_levels bank_riser
+    set gap 1.2
+    set widths {0 0 0}
+    set tallest {0 0 0}
+    set order {}
+    for {set k 0} {$k < 5} {incr k} {
+        lassign [lindex $bank $k] side width fingers row
+        lappend order [list $k $side $row]
+        lset widths $row [expr {[lindex $widths $row] + $side + 0.28 + $gap}]
+        lset tallest $row [expr {max([lindex $tallest $row], $side)}]
+    }
+    set switches [expr {-0.45}]
+    foreach bit $bank { set switches [expr {$switches + [span [lindex $bit 2] 0.15] + 0.45}] }
+    set bank_w [expr {max([lindex $widths 1] - $gap, [lindex $widths 2] - $gap, $switches) + 0.6}]
+    set right [expr {$bank_w - 0.3}]
+
+    # capacitors
+    set plate {}
+    set edge [list 0 $right $right]
+    foreach entry [lsort -real -decreasing -index 1 $order] {
+        lassign $entry k side row
+        set px [expr {[lindex $edge $row] - $side - 0.28}]
+        lset edge $row [expr {$px - $gap}]
+        dict set plate $k [list $px $side $row]
+    }
+
+    # switches centred over their capacitors, then pushed apart within the edges
+    set ideal {}
+    for {set k 0} {$k < 5} {incr k} {
+        lassign [dict get $plate $k] px side
+        set len [span [lindex $bank $k 2] 0.15]
+        lappend ideal [list $k [expr {$px + ($side + 0.28 - $len) / 2.0}] $len]
+    }
+    set ideal [lsort -real -index 1 $ideal]
+    set xs {}
+    set end 0.3
+    foreach entry $ideal {
+        lassign $entry k x len
+        set x [expr {max($x, $end)}]
+        lappend xs $x
+        set end [expr {$x + $len + 0.45}]
+    }
+    set start [expr {$right + 0.45}]
+    for {set i 4} {$i >= 0} {incr i -1} {
+        lassign [lindex $ideal $i] k x len
+        set x [expr {min([lindex $xs $i], $start - 0.45 - $len)}]
+        lset xs $i $x
+        set start $x
+    }
+    set bank_x {}
+    foreach entry $ideal x $xs {
+        lassign $entry k
+        lassign [dict get $plate $k] px side row
+        set fingers [lindex $bank $k 2]
+        for {set i 1} {$i <= $fingers} {incr i 2} {
+            set xd [expr {$x + $i * 0.44 + 0.145}]
+            if {$xd < $px + 0.17 || $xd > $px + $side + 0.11} {
+                error "bank bit $k: switch drain at $xd off its capacitor plate"
+            }
+        }
+        dict set bank_x $k [list $x $px $row]
+    }
+    if {[lindex $xs 0] < 0.3} { error "bank switches do not fit" }
+
+    # levels from the top of the bank: vss rail, switches, control lines, rows
+    set y_mim 7.05
+    set y_land [expr {$y_mim + [lindex $tallest 1] + 0.14 + 1.43}]
+    set y_mim2 [expr {$y_land + 0.5}]
+    set bank_h [expr {$y_mim2 + [lindex $tallest 2] + 0.15}]
+    set bank_levels [list $y_mim [expr {$y_mim + 0.65}] 6.45 $y_mim2 [expr {$y_mim2 + 0.7}] $y_land]
+    set bank_riser [expr {$right - 0.6}]
+}
+bank_plan
+
 # levels in a half, from its rn line
 set h_ngate 0.55
 set h_n2 1.55
@@ -252,8 +331,6 @@ foreach line $band { set band_w [expr {$band_w + [lindex $line 0] + 0.4}] }
 
 # bank B above half B, drawn mirrored so that its taps rise to the top arm; the header to
 # its left, the footer left of half A
-set bank_w 13.7
-set bank_h 19.55
 set start_d 3.5
 set bank_b_bottom [expr {$y_b + $h_rp + 1.0}]
 set bank_b_right [expr {$x_b + $half_w}]
@@ -398,23 +475,26 @@ proc mini {type x y w l source drain gate} {
 # bank of one node: switches under a vss rail whose top is at ytop, control lines, capacitors
 # in two rows; returns the x of its riser and the heights of the two rows of top plates
 proc bank_block {x0 ytop} {
-    global bank
+    global bank bank_w bank_x bank_levels bank_riser
+    lassign $bank_levels d_mim d_top d_stack d_mim2 d_top2 d_land
     set y_vss1 [expr {$ytop - 1.2}]
     set y_sw [expr {$ytop - 2.35}]
     set y_b {}
     for {set k 0} {$k < 5} {incr k} { lappend y_b [expr {$ytop - 3.35 - 0.6 * $k}] }
-    set y_stack [expr {$ytop - 6.45}]
-    set y_mim [expr {$ytop - 7.05}]
-    set y_top [expr {$ytop - 7.7}]
-    set y_land [expr {$ytop - 12.85}]
-    set y_mim2 [expr {$ytop - 13.35}]
-    set y_top2 [expr {$ytop - 14.05}]
+    set y_stack [expr {$ytop - $d_stack}]
+    set y_mim [expr {$ytop - $d_mim}]
+    set y_top [expr {$ytop - $d_top}]
+    set y_land [expr {$ytop - $d_land}]
+    set y_mim2 [expr {$ytop - $d_mim2}]
+    set y_top2 [expr {$ytop - $d_top2}]
 
+    set left {1e9 1e9 1e9}
     set right {-1e9 -1e9 -1e9}
     for {set k 0} {$k < 5} {incr k} {
-        lassign [lindex $bank $k] side width fingers xsw row xc
+        lassign [lindex $bank $k] side width fingers
+        lassign [dict get $bank_x $k] xsw px row
         set xsw [expr {$x0 + $xsw}]
-        set px [expr {$x0 + $xc}]
+        set px [expr {$x0 + $px}]
         set ends [alternate $fingers [expr {$ytop - 0.3}] 0 $y_stack 1]
         mos n $xsw $y_sw $width 0.15 $fingers -1 $ends [lindex $y_b $k] 1
         if {$row == 1} {
@@ -433,29 +513,32 @@ proc bank_block {x0 ytop} {
         }
         r m3 $px [expr {$ymim - $side - 0.14}] [expr {$px + $side + 0.28}] [expr {$yland + 0.2}]
         r mimcap [expr {$px + 0.14}] [expr {$ymim - $side}] [expr {$px + 0.14 + $side}] $ymim
-        set cx [expr {$px + 0.14 + $side / 2.0}]
+        set cx [expr {$px + 0.14 + $side - 0.46}]
         r mimcc [expr {$cx - 0.16}] [expr {$ytopc - 0.16}] [expr {$cx + 0.16}] [expr {$ytopc + 0.16}]
-        lset right $row [expr {max([lindex $right $row], $px + $side + 0.28)}]
+        lset left $row [expr {min([lindex $left $row], $cx)}]
+        lset right $row [expr {max([lindex $right $row], $cx)}]
     }
-    r m4 [expr {$x0 + 0.3}] [expr {$y_top - 0.2}] [lindex $right 1] [expr {$y_top + 0.2}]
-    r m4 [expr {$x0 + 0.3}] [expr {$y_top2 - 0.2}] [lindex $right 2] [expr {$y_top2 + 0.2}]
-    set xr [expr {$x0 + 9.0}]
+
+    # top plates: row 2 reaches the start switches at the left edge
+    hwire m4 [lindex $left 1] [lindex $right 1] $y_top 0.4
+    hwire m4 [expr {$x0 + 0.5}] [lindex $right 2] $y_top2 0.4
+    set xr [expr {$x0 + $bank_riser}]
     vwire m4 $xr $y_top2 $y_top 0.3
 
     # vss rail with its substrate tap, control lines, both out to the static lines
-    r m1 $x0 $y_vss1 [expr {$x0 + 13.7}] $ytop
-    r psd [expr {$x0 + 0.2}] [expr {$y_vss1 + 0.3}] [expr {$x0 + 13.5}] [expr {$ytop - 0.3}]
+    r m1 $x0 $y_vss1 [expr {$x0 + $bank_w}] $ytop
+    r psd [expr {$x0 + 0.2}] [expr {$y_vss1 + 0.3}] [expr {$x0 + $bank_w - 0.2}] [expr {$ytop - 0.3}]
     set yc [expr {$ytop - 0.6}]
-    r psc [expr {$x0 + 0.35}] [expr {$yc - 0.085}] [expr {$x0 + 13.35}] [expr {$yc + 0.085}]
-    r li [expr {$x0 + 0.27}] [expr {$yc - 0.085}] [expr {$x0 + 13.43}] [expr {$yc + 0.085}]
-    r mcon [expr {$x0 + 0.35}] [expr {$yc - 0.085}] [expr {$x0 + 13.35}] [expr {$yc + 0.085}]
+    r psc [expr {$x0 + 0.35}] [expr {$yc - 0.085}] [expr {$x0 + $bank_w - 0.35}] [expr {$yc + 0.085}]
+    r li [expr {$x0 + 0.27}] [expr {$yc - 0.085}] [expr {$x0 + $bank_w - 0.27}] [expr {$yc + 0.085}]
+    r mcon [expr {$x0 + 0.35}] [expr {$yc - 0.085}] [expr {$x0 + $bank_w - 0.35}] [expr {$yc + 0.085}]
     set xl [line_x vss]
     r m1 [expr {$xl - 0.5}] $y_vss1 $x0 $ytop
     via1 $xl [expr {$yc - 0.2}]
     via2 $xl [expr {$yc - 0.2}]
     for {set k 0} {$k < 5} {incr k} {
         set y [lindex $y_b $k]
-        r m2 [line_x b$k] [expr {$y - 0.2}] [expr {$x0 + 13.7}] [expr {$y + 0.2}]
+        r m2 [line_x b$k] [expr {$y - 0.2}] [expr {$x0 + $bank_w}] [expr {$y + 0.2}]
         via2 [line_x b$k] $y
     }
     return [list $xr $y_top2 $y_top]
@@ -482,7 +565,7 @@ proc stage {k} {
     global hop_a hop_b riser_a riser_b riser_shield riser_low riser_high
     global header_nf header_f header_len x_header y_header y_vpg
     global footer_nf footer_f footer_len x_footer y_footer y_footer_pad y_footer_vss y_vng_route
-    global x_bank x_start top_bank_a x_assist band start_w start_d mirror bank_b_frame bank_h
+    global x_bank x_start top_bank_a x_assist band start_w start_d mirror bank_b_frame bank_h bank_w
     set turns $k
     lassign [lindex $stage_nodes $k] node_a node_b
 
@@ -587,20 +670,22 @@ proc stage {k} {
 
     # footer: drains down to rn, sources up to vss, gates to vng
     mos n $x_footer $y_footer $footer_f 1.0 $footer_nf 1 [alternate $footer_nf $y_footer_vss 0 $y_a 1] $y_footer_pad 1
-    r m1 [expr {$x_bank + 13.7}] [expr {$y_footer_vss - 0.6}] [expr {$x_footer + $footer_len + 0.1}] [expr {$y_footer_vss + 0.6}]
+    r m1 [expr {$x_bank + $bank_w}] [expr {$y_footer_vss - 0.6}] [expr {$x_footer + $footer_len + 0.1}] [expr {$y_footer_vss + 0.6}]
     set xv [expr {$x_footer + $footer_len - 0.3}]
     r m2 [expr {$x_footer + 0.1}] [expr {$y_footer_pad - 0.2}] [expr {$x_footer + $footer_len}] [expr {$y_footer_pad + 0.2}]
     vwire m2 $xv $y_footer_pad $y_vng_route 0.4
     tap_left vng m2 $xv $y_vng_route
 
     # bank A, joined to its node by metal4 over the footer
-    lassign [bank_block $x_bank $top_bank_a] xr_a lo_a
+    lassign [bank_block $x_bank $top_bank_a] xr_a lo_a hi_a
     set y_route_a [expr {$y_a + $h_no}]
     m2m4 [expr {$x_a + 0.4}] $y_route_a
     hwire m4 [expr {$x_a + 0.4}] $xr_a $y_route_a 0.3
+    vwire m4 $xr_a $y_route_a [expr {min(max($y_route_a, $lo_a), $hi_a)}] 0.3
     start_switches $node_a $x_bank $top_bank_a $lo_a
 
-    # bank B, mirrored above half B; its riser is reached from B's output strap straight up
+    # bank B, mirrored above half B; its riser is reached from the top of B's output joiner,
+    # away from the input riser
     set mirror $bank_b_frame
     lassign [bank_block 0 $bank_h] xr_b lo_b hi_b
     start_switches $node_b 0 $bank_h $lo_b
@@ -609,11 +694,12 @@ proc stage {k} {
         mini p -$start_d 4.15 1.0 0.15 vdd enb en
     }
     set mirror {}
-    set x_route_b [expr {$x_b + 0.4}]
+    set x_route_b [expr {$x_b + $x_out}]
     set y_route_b [expr {[lindex $bank_b_frame 1] - $xr_b}]
     m2m4 $x_route_b [expr {$y_b + $h_po}]
     vwire m4 $x_route_b [expr {$y_b + $h_po}] $y_route_b 0.3
-    hwire m4 $x_route_b [expr {[lindex $bank_b_frame 0] - $lo_b}] $y_route_b 0.3
+    set x_riser [expr {min(max($x_route_b, [lindex $bank_b_frame 0] - $hi_b), [lindex $bank_b_frame 0] - $lo_b)}]
+    hwire m4 $x_route_b $x_riser $y_route_b 0.3
 
     # the static lines' Ls, meeting the next stage's at the middle of the channel
     foreach line $band {
@@ -644,8 +730,8 @@ if {$only_stage ne ""} {
 # enable: vpg pulled up and vng down while en is low, in stage 0's start column of bank A;
 # enb comes from the inverter in the start column of its bank B
 set turns 0
-mini p $x_start [expr {$top_bank_a - 19.97}] 0.84 0.15 vdd vpg en
-mini n $x_start [expr {$top_bank_a - 16.57}] 0.42 0.15 vss vng enb
+mini p $x_start [expr {$top_bank_a - $bank_h - 0.42}] 0.84 0.15 vdd vpg en
+mini n $x_start [expr {$top_bank_a - $bank_h + 2.98}] 0.42 0.15 vss vng enb
 
 # static ports, on stage 0's top arm
 foreach net {vdd vss en vpg vng b0 b1 b2 b3 b4} {
