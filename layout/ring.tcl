@@ -62,10 +62,10 @@ proc r {layer x1 y1 x2 y2} {
     placed_box $x1 $y1 $x2 $y2
     paint $layer
 }
-proc label_on {name layer x1 y1 x2 y2} {
+proc label_on {name layer x1 y1 x2 y2 {port 1}} {
     placed_box $x1 $y1 $x2 $y2
     label $name FreeSans 0.2um 0 0 0 c $layer
-    port make
+    if {$port} { port make }
 }
 
 # vias centred on x y
@@ -376,6 +376,10 @@ proc line_x {net} {
 }
 proc line_y {net} { global cell band_w; return [expr {$cell - $band_w + [depth $net]}] }
 
+# the header sits under the top arm, so that its fingers stay within reach of the vdd tap
+# there when a wide header widens the cell
+set y_header [expr {max($y_header, [line_y vpg] - $header_f - 1.8)}]
+
 # a static line's tap: from metal1 or metal2 at x y, left to the line on the left arm
 proc tap_left {net layer x y} {
     set xl [line_x $net]
@@ -663,10 +667,11 @@ proc stage {k} {
     r li [expr {$x_header - 0.76}] [expr {$y_header + 0.02}] [expr {$x_header - 0.59}] [expr {$y_header + $header_f - 0.02}]
 
     # wells: the halves' pmos and the header in one
-    r nwell [expr {$x_a - 0.1}] [expr {$y_a + $h_po + 0.1}] [expr {$x_b - 0.3}] [expr {$y_header - 0.3}]
-    r nwell [expr {$x_b - 0.3}] [expr {$y_b + $h_po + 0.1}] -0.1 [expr {$y_header - 0.3}]
-    r nwell [expr {$x_header - 1.2}] [expr {$y_header - 0.9}] [expr {$x_header + $header_len + 0.5}] [expr {$yvdd + 0.6}]
-    r nwell [expr {$x_header + $header_len}] [expr {$y_header - 0.9}] -0.1 [expr {$y_b + $h_rp + 0.55}]
+    set y_well [expr {$y_b + $h_rp - 0.35}]
+    r nwell [expr {$x_a - 0.1}] [expr {$y_a + $h_po + 0.1}] [expr {$x_b - 0.3}] [expr {$y_b + $h_rp + 0.25}]
+    r nwell [expr {$x_b - 0.3}] [expr {$y_b + $h_po + 0.1}] -0.1 [expr {$y_b + $h_rp + 0.25}]
+    r nwell [expr {$x_header - 1.2}] $y_well [expr {$x_header + $header_len + 0.5}] [expr {$yvdd + 0.6}]
+    r nwell [expr {$x_header + $header_len}] $y_well -0.1 [expr {$y_b + $h_rp + 0.55}]
 
     # footer: drains down to rn, sources up to vss, gates to vng
     mos n $x_footer $y_footer $footer_f 1.0 $footer_nf 1 [alternate $footer_nf $y_footer_vss 0 $y_a 1] $y_footer_pad 1
@@ -710,6 +715,10 @@ proc stage {k} {
         r m3 [expr {$x - $h}] [expr {-$half_gap - $h}] [expr {$x + $h}] [expr {$y + $h}]
         r m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$half_gap + $h}] [expr {$y + $h}]
     }
+
+    # the stage's own rails named, for the wiring figures
+    label_on rp$k m2 [expr {$x_b + 1.0}] [expr {$yrp_b - 0.2}] [expr {$x_b + 1.4}] [expr {$yrp_b + 0.2}] 0
+    label_on rn$k m2 [expr {$x_a + 1.0}] [expr {$y_a - 0.2}] [expr {$x_a + 1.4}] [expr {$y_a + 0.2}] 0
 
     # nodes end at the top of their risers, for the phase buffers in the channel's arms
     foreach node [list $node_a $node_b] x [list $riser_a $riser_b] {
