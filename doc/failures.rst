@@ -827,6 +827,54 @@ Redrawn ring over its wiring budget
     which is the budget itself, so the bank's own wiring (its top-plate straps and the start
     switches' risers, about 5.5 fF) must shrink as well.
 
+Third floorplan over its wiring budget
+    The third floorplan (``layout/ring.tcl`` at commit 0171a52) ends the nodes on short risers in
+    the channel and draws bank B mirrored directly above half B, with the header moved to its left.
+    Its extracted nodes carry 30.52 to 31.10 fF (1.9 % apart) in ``signoff run signoff/ring.toml``,
+    and the ring runs at 785, 616 and 1016 MHz at tt, ss and ff. The steps below are hand runs of
+    ``layout/extract.tcl`` on the whole ring at the present sizes, summed by
+    ``layout/node_wiring.py``.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Drawing
+         - Nodes (fF)
+         - Spread
+       * - nodes ended on risers of one span in the channel, no stub, a jog of one step on A's input
+         - 30.37 to 31.78
+         - 4.65 %
+       * - bank B mirrored above half B, reached from B's output strap beside its input riser
+         - 29.97 to 30.82
+         - 2.85 %
+       * - bank positions packed from the table, top plates contacted at the edge facing the half
+         - 30.04 to 30.94
+         - 2.98 %
+       * - B's route from the top of its output joiner (as committed)
+         - 30.52 to 31.09
+         - 1.87 %
+       * - B's route midway between its two gate risers
+         - 30.25 to 30.98
+         - 2.40 %
+
+    The packed bank shortened both routes by 3.8 µm and gained nothing, because metal 4 over the
+    footer or the pmos costs little. Beside its input riser B's route put 1.75 fF on the input node
+    (n0 for n5), against 1.17 fF from the joiner, which couples to the stage's other node instead.
+    With the starving devices resized alone, the nodes carry 30.54 to 31.10 fF (1.8 %) with headers
+    of 312 µm and footers of 95 µm, and 30.55 to 31.30 fF (2.45 %) with headers of 480 µm, footers
+    of 145 µm and low-threshold inverter nmos, where A's route over the wider footer grows. Both
+    sets are clean in DRC and LVS against the schematic netlist resized to match.
+
+    The cause is the stage arrangement. Half A covers half B's left side at the height of B's output
+    straps, so B's route climbs about 9 µm over its own pmos and rp to reach a bank above it, about
+    1 fF on n2, n5 and n7. Bank A stays beyond the footer, because the footer must lie next to
+    half A's rn and the bank's and start switches' taps run left through the space it would need.
+    The slice itself (the device stripes to rp and rn, the next stage's gates and the hop) gives
+    about 23 fF and the bank's switch nodes about 3.5 fF, which leaves little for the routes. A
+    next drawing needs both halves to reach their banks alike in a few micrometres, for example a
+    bank narrow enough to stand above each half within the diagonal step, with the footer and
+    header beside the pair.
+
 Static phase error under mismatch at ss
     The ``static_phase_error_mismatch`` row takes the worst offset over the window in each of 30
     fixed-seed samples at ss. Each figure below is from the ``offset`` bench (``signoff sim

@@ -166,45 +166,58 @@ minutes on one core. It was not run again on the present cells.
 ### The drawn ring
 
 The ring and its bank are drawn as one flat cell by `layout/ring.tcl`, a Magic script run by
-`make layout`. The four stages are square cells of 52 µm in two rows of two around a cross-shaped
+`make layout`. The four stages are square cells of 54.3 µm in two rows of two around a cross-shaped
 channel, each turned a quarter turn from the one before it, so that every hop between stages has the
 same shape and the same neighbours. Because the stages are turned rather than mirrored, the ring
-transistors of stages 1 and 3 have their gates at 90° to those of stages 0 and 2. In each stage the
-two halves sit one diagonal step apart at the corner next to the channel, with the header above them, the footer to their left and the two banks,
-each with its own start switches, at the outer side. A stage's inputs arrive from the channel below
-it, and its outputs cross the channel to its right and rise along it, with a vss shield between
-them, to the outer edge of the ring: n1 and n5 leave at the north edge, n2 and n6 at the east, n3
-and n7 at the south and n0 and n4 at the west. The static lines (vdd, vss, vpg, vng, en, enb and
-b0 to b4) run as rings around the outside. The wrap from stage 3 to stage 0 swaps the halves inside
-the channel with the same wire lengths as the other hops. A jog on each half A input and a stub on
-each node driven by half A even out what remains, so that the eight nodes carry the same wiring. The
-device sizes are variables at the top of the script, and the drawing follows them; the jog and the
-stub are set from `layout/node_wiring.py` and must be set again when the cell changes size. The
-enable devices sit beside stage 0's banks. `make stage` draws stage 0 alone and extracts it with
-Magic, capacitance only, outside signoff.
+transistors of stages 1 and 3 have their gates at 90° to those of stages 0 and 2. A mirrored stage
+would face its outputs towards the next stage's outputs, so every hop would have to pass through the
+crossing and the hops would not share their neighbours.
+
+In each stage the two halves sit one diagonal step apart at the corner next to the channel. Bank B
+is drawn mirrored directly above half B, with its control lines and start switches rising to the
+static lines above it, and the header sits to its left under the static lines. The footer is placed
+to the left of half A and bank A to the left of the footer, with its start switches in a column
+beside it. A stage's inputs arrive from the channel below it, and its outputs cross the channel to
+its right onto two risers that span the same stretch of the channel in every stage, with a vss
+shield between them. The nodes end on these risers, where the phase buffers are to be placed in
+the channel's arms. The wrap from stage 3 to stage 0 swaps the halves on the same risers. Each half
+A input takes a jog that adds one diagonal step of wire, so that every input is as long as half
+B's. The
+static lines (vdd, vss, vpg, vng, en, enb and b0 to b4) run as rings around the outside, and the
+enable devices sit in stage 0's start columns.
+
+Every position follows from the variables at the top of the script: the device sizes, the inverter
+types, the longest starving finger, start_w and the bank table (capacitor side, switch finger width
+and fingers, and row). The bank's switches and capacitors are packed from the table against the
+edge that faces the half, and a table whose switches cannot reach their own capacitors stops the
+script with an error. `make stage` draws stage 0 alone and extracts it with Magic, capacitance only,
+outside signoff.
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| area | 12860 µm² (113.4 µm square) | | | | `signoff run signoff/ring.toml`, layout |
+| area | 13596 µm² (stage cells of 54.3 µm) | | | | `signoff run signoff/ring.toml` on commit 0171a52, layout |
 | DRC (KLayout deck and Magic's full rules), LVS, layout fault `ring_contact` | pass | | | zero errors, match, LVS fails | same |
-| wiring on each node, n0 to n7 | 36.8 to 36.9 fF (0.3 % apart) | | | 30 fF (unmet), within 2 % | `signoff extract signoff/ring.toml` on the layout of commit 0fddfe1, the extracted layout with capacitance only, summed by `layout/node_wiring.py` |
-| wiring on stage 0's outputs, drawn alone | 31.3 fF (n1), 31.1 fF (n5) | | | | `make stage`, Magic, capacitance only |
-| frequency with the bank empty at vmid, eight loaded buffers | 742 MHz | 584 MHz | 959 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml`, extracted layout |
+| wiring on each node, n0 to n7 | 30.5 to 31.1 fF (1.9 % apart) | | | 30 fF (unmet), within 2 % | same, the extracted layout with capacitance only, summed by `layout/node_wiring.py` |
+| wiring on each stage's rp and rn | 58.5 fF, 21.0 fF | | | | same |
+| wiring on stage 0's outputs, drawn alone | 25.1 fF (n1), 25.3 fF (n5) | | | | `make stage`, Magic, capacitance only |
+| frequency with the bank empty at vmid, eight loaded buffers | 785 MHz | 616 MHz | 1016 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml` on commit 0171a52, extracted layout |
 
-The drawn ring is still too slow. The redrawing took the wiring on each node from 50.5 to 36.9 fF,
-against the plan's budget of 30 fF, and the ring from 543 to 584 MHz at ss. Of n1's 36.8 fF, 11.0 fF
-go to vss (the substrate and the shields), 6.9 fF to its stage's rp and 3.0 fF to rn, mostly from the
-stripes of its own devices, 2.8 fF to the other half's node and 3.6 fF to its own bank's switch
-nodes. The risers from the channel to the outer edge carry about 5 fF of the total, and the jog and
-stub that even out the halves about 1.7 fF on the nodes of half A. With the starving devices 30 %
-wider (headers 312 µm and footers 95 µm a stage) the cell grows to 59.1 µm and the nodes carry 38.0
-to 38.3 fF (Magic, capacitance only, `layout/extract.tcl` on the whole ring). The bank and its
-metal-4 route add 7 to 8.5 fF a node, so the budget needs each bank against its own half
-(`doc/failures.rst`, "Redrawn ring over its wiring budget"). The ring current is still the
-first ring's, which the plan raises by about 30 % (`doc/failures.rst`, "Drawn ring too slow for
-800 MHz at ss", has the three attempts on the first drawing). The layout is therefore not yet in the
-models configuration, and the loop's rows, `phase_spacing` and `static_phase_error` still come from
-the schematic with its estimated wire loads. Both are on the pending list.
+The drawn ring is still too slow. The third floorplan took the wiring on each node from 36.9 to
+31.1 fF, against the plan's budget of 30 fF, and the ring from 581 to 616 MHz at ss. Of n1's
+30.5 fF, 6.9 fF go to vss (the substrate and the shield), 6.8 fF to its stage's rp and 3.0 fF to
+rn, mostly from the stripes of its own devices, 2.4 fF to the other half's node and about 3.5 fF
+to its own bank's switch nodes. The nodes of half B carry 0.6 fF more than those of half A,
+because B's route climbs over its own pmos to the bank above it. With the starving devices resized
+and nothing else changed, the drawing stays clean in DRC and LVS against the schematic netlist
+resized to match, and the nodes carry 30.5 to 31.1 fF (1.8 % apart) with headers of 312 µm and
+footers of 95 µm a stage (cells of 60.8 µm), and 30.6 to 31.3 fF (2.4 % apart) with headers of
+480 µm, footers of 145 µm and low-threshold inverter nmos (cells of 75.0 µm), from hand runs of
+`layout/extract.tcl` on the whole ring (`doc/failures.rst`, "Third floorplan over its wiring
+budget"). The ring current is still the first ring's, which the plan raises by about 30 %
+(`doc/failures.rst`, "Drawn ring too slow for 800 MHz at ss", has the three attempts on the first
+drawing). The layout is therefore not yet in the models configuration, and the loop's rows,
+`phase_spacing` and `static_phase_error` still come from the schematic with its estimated wire
+loads. Both are on the pending list.
 
 ![ring layout](doc/ring_layout.png)
 
