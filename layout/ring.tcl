@@ -34,7 +34,8 @@ set footer_finger 14.6
 set only_stage [expr {[info exists env(RING_STAGE)] ? $env(RING_STAGE) : ""}]
 
 # coordinates in um, on the 5 nm grid of magic's internal units; every shape goes through
-# the placement of the stage being drawn, a quarter turn clockwise for each stage
+# the placement of the stage being drawn, a quarter turn clockwise for each stage, and bank B's
+# shapes first through its mirror about the diagonal, x' = cx - y and y' = cy - x
 set turns 0
 set mirror {}
 proc q {v} { return [expr {round($v / 0.005)}] }
@@ -694,6 +695,7 @@ proc stage {k} {
     set mirror $bank_b_frame
     lassign [bank_block 0 $bank_h] xr_b lo_b hi_b
     start_switches $node_b 0 $bank_h $lo_b
+    # the enb inverter, in stage 0 only
     if {$k == 0} {
         mini n -$start_d 1.2 0.42 0.15 vss enb en
         mini p -$start_d 4.15 1.0 0.15 vdd enb en
