@@ -67,17 +67,28 @@ class Bench:
     def __init__(self, name, corner=None, workers=2):
         self.context = Context(corner, name)
         self.workers = workers
+        self.pool = ThreadPoolExecutor(workers)
         self.first_edge = {}
         self.vmid = {}
 
     def run(self, template, name, **fields):
         return self.context.run(template, name, **fields)
 
+    def start(self, jobs):
+        """Queue jobs [(template, name, fields)] behind those already queued; returns their futures."""
+        return [self.pool.submit(self.run, template, name, **fields) for template, name, fields in jobs]
+
+    def wait(self, futures):
+        """The figures of started jobs in order; a failed run cancels every job still queued."""
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            self.pool.shutdown(wait=False, cancel_futures=True)
+            raise
+
     def many(self, jobs):
         """jobs: [(template, name, fields)]; returns their figures in order."""
-        with ThreadPoolExecutor(self.workers) as pool:
-            futures = [pool.submit(self.run, template, name, **fields) for template, name, fields in jobs]
-        return [future.result() for future in futures]
+        return self.wait(self.start(jobs))
 
     def file(self, name):
         return self.context.folder / name
@@ -174,11 +185,23 @@ def steps_per_cycle(bench, fastest):
 def tuning(arguments):
     bench = Bench("tuning", arguments.corner, 3)
     codes = sorted(CODES, reverse=True)
-    low, middle, high = stepped(bench, [("steps_low", WINDOW[0], codes, None), ("steps_mid", None, codes, None),
-                                        ("steps_high", WINDOW[1], codes, None)])
-    bands = [(low[code], high[code]) for code in CODES]
+    runs = [("steps_low", WINDOW[0], codes, None), ("steps_mid", None, codes, None), ("steps_high", WINDOW[1], codes, None)]
+    steps = bench.start([stepped_job(bench, *run) for run in runs])
+
+    # the pump's ripple at the window's ends waits for a free worker, and at vmid for the middle run
+    def ripple_job(label, vctrl):
+        return ("benches/decks/cp_ripple.sp", f"cp_ripple_{label}", {"vctrl": f"{vctrl:.4f}", "pulse": "0.4n",
+                                                                     "output": f"ripple_{label}.txt"})
+
+    ripples = bench.start([ripple_job("low", WINDOW[0]), ripple_job("high", WINDOW[1])])
+    bench.wait(steps[1:2])
+    middle = read_stepped(bench, "steps_mid", codes)
     vmid = bench.vmid["steps_mid"]
     points = (WINDOW[0], vmid, WINDOW[1])
+    ripples = dict(zip(("low", "high", "mid"), ripples + bench.start([ripple_job("mid", vmid)])))
+    bench.wait(steps)
+    low, high = (read_stepped(bench, name, codes) for name in ("steps_low", "steps_high"))
+    bands = [(low[code], high[code]) for code in CODES]
     print(f"vmid_v = {vmid:.4f}")
     for code in CODES:
         print(f"band{code}_low_mhz = {low[code] / 1e6:.2f}")
@@ -196,8 +219,8 @@ def tuning(arguments):
     fits = {code: measure.fit_tuning(points, [low[code], middle[code], high[code]], vmid) for code in codes}
     spurs = []
     for label, vctrl in zip(("low", "mid", "high"), points):
-        ripple = bench.run("benches/decks/cp_ripple.sp", f"cp_ripple_{label}", vctrl=f"{vctrl:.4f}", pulse="0.4n")
-        wave = vectors(bench.file("ripple.txt"))
+        ripple, = bench.wait([ripples[label]])
+        wave = vectors(bench.file(f"ripple_{label}.txt"))
         kvcos = [f0 * (slope + 2 * curve * (vctrl - vmid)) for f0, slope, curve in fits.values()]
         spurs.append(measure.worst_spur(wave["time"], wave["v(vctrl)"], FREF, kvcos))
         print(f"ripple_{label}_mv = {ripple['ripple_mv']:.4f}")
@@ -233,9 +256,19 @@ def blocks(arguments):
     context = bench.context
     ends = [max(CODES), MIDDLE_CODE, 0]
 
-    # gain across the window in the fastest, middle and slowest bands
+    # gain across the window in the fastest, middle and slowest bands, with the ring's drift and
+    # start-up at other temperatures beside it; the runs that need the gain curves are queued
+    # ahead of the rest once these are read, the kicked isf runs first
     levels = (WINDOW[0], None, WINDOW[1])
-    curves = stepped(bench, [(f"gain_{index}", vctrl, ends, None) for index, vctrl in enumerate(levels)])
+    gains = [(f"gain_{index}", vctrl, ends, None) for index, vctrl in enumerate(levels)]
+    others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
+    start_ends = (min(TEMPERATURES), max(TEMPERATURES))
+    waiting = bench.start([stepped_job(bench, *run) for run in gains])
+    ring_runs = [stepped_job(bench, f"drift_t{temp}", None, [MIDDLE_CODE], temp) for temp in others]
+    ring_runs += [ring_start_job(bench, temp) for temp in start_ends]
+    ring_results = dict(zip((name for _, name, _ in ring_runs), bench.start(ring_runs)))
+    bench.wait(waiting)
+    curves = [read_stepped(bench, name, sequence) for name, _, sequence, _ in gains]
     vmid = bench.vmid["gain_1"]
     points = (WINDOW[0], vmid, WINDOW[1])
     print(f"vmid_v = {vmid:.4f}")
@@ -255,10 +288,30 @@ def blocks(arguments):
     print(f"kvco_over_f_max_per_v = {max(every):.4f}")
     fastest = curves[2][0]
 
+    # the kicked isf runs, divider and pump need the gain curves
+    from model import noise_budget
+
+    band_fields = {f"b{index}": value for index, value in enumerate(bits(MIDDLE_CODE))}
+    isf_plan = noise_budget.isf_plan(context, band_fields, curves[1][MIDDLE_CODE])
+    jobs = isf_plan["jobs"]
+    jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
+    jobs += [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
+
+    # phase detector, filter, bias and preset; the phase detector and vtoi's start-up also at the
+    # temperature ends that the corner does not run at
+    temperature_ends = [temp for temp in (min(TEMPERATURES), max(TEMPERATURES)) if abs(temp - context.temp) > 1]
+    jobs += [("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())]
+    jobs += [("benches/decks/pfd_skew_steps.sp", f"pfd_skews_{temperature_label(temp)}", pfd_fields(temp)) for temp in temperature_ends]
+    jobs += [("benches/decks/vtoi_startup.sp", "vtoi_startup", {"templine": ""})]
+    jobs += [("benches/decks/vtoi_startup.sp", f"vtoi_startup_{temperature_label(temp)}", {"templine": f".temp {temp}"})
+             for temp in temperature_ends]
+    jobs += [("benches/decks/cp_preset.sp", "cp_preset", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
+             ("benches/decks/lpf_ac.sp", "lpf_ac", {})]
+    results = dict(zip((name for _, name, _ in jobs), bench.many(jobs)))
+    results |= dict(zip(ring_results, bench.wait(ring_results.values())))
+
     # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
-    others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
-    drift_runs = stepped(bench, [(f"drift_t{temp}", None, [MIDDLE_CODE], temp) for temp in others])
-    drift = {temp: run[MIDDLE_CODE] for temp, run in zip(others, drift_runs)}
+    drift = {temp: read_stepped(bench, f"drift_t{temp}", [MIDDLE_CODE])[MIDDLE_CODE] for temp in others}
     drift[context.temp] = curves[1][MIDDLE_CODE]
     centre = drift[min(drift, key=lambda temp: abs(temp - 27))]
     drift_pct = {temp: 100 * (drift[temp] / centre - 1) for temp in sorted(drift)}
@@ -266,20 +319,6 @@ def blocks(arguments):
         print(f"drift_{temperature_label(temp)}_pct = {value:.2f}")
     print(f"drift_pct = {max(map(abs, drift_pct.values())):.2f}")
 
-    # pump, filter, phase detector, divider, bias and preset; the phase detector and vtoi's start-up
-    # also at the temperature ends that the corner does not run at
-    temperature_ends = [temp for temp in (min(TEMPERATURES), max(TEMPERATURES)) if abs(temp - context.temp) > 1]
-    jobs = [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
-    jobs += [("benches/decks/lpf_ac.sp", "lpf_ac", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
-             ("benches/decks/vtoi_startup.sp", "vtoi_startup", {"templine": ""}), ("benches/decks/cp_preset.sp", "cp_preset", {}),
-             ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())]
-    jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
-    for temp in temperature_ends:
-        jobs += [("benches/decks/pfd_skew_steps.sp", f"pfd_skews_{temperature_label(temp)}", pfd_fields(temp)),
-                 ("benches/decks/vtoi_startup.sp", f"vtoi_startup_{temperature_label(temp)}", {"templine": f".temp {temp}"})]
-    start_ends = (min(TEMPERATURES), max(TEMPERATURES))
-    jobs += [ring_start_job(bench, temp) for temp in start_ends]
-    results = dict(zip((name for _, name, _ in jobs), bench.many(jobs)))
     pump = [results[f"cp_v{vctrl:.2f}"] for vctrl in points]
     lpf, bias, vtoi, preset, pfd = (results[name] for name in ("lpf_ac", "bias_startup", "vtoi_startup", "cp_preset", "pfd_skews"))
     dividers = [results[f"div_r{ratio}"] for ratio in RATIOS]
@@ -341,14 +380,11 @@ def blocks(arguments):
     print(f"peaking_db = {max(case['peaking_db'] for case in cases):.4f}")
     print(f"phase_margin_min_deg = {min(case['phase_margin_deg'] for case in cases):.2f}")
     # phase noise and jitter, an estimate from the ring's isf and device noise in the middle band
-    from model import noise_budget
-
-    band_fields = {f"b{index}": value for index, value in enumerate(bits(MIDDLE_CODE))}
     middle_fit = measure.fit_tuning(points, [curve[MIDDLE_CODE] for curve in curves], vmid)
     print(f"kvco2_band{MIDDLE_CODE}_per_v2 = {middle_fit[2]:.4f}")
     nominal = {"icp": icp, "r": r, "c1": c1, "c2": c2, "kvco_hz_per_v": middle_fit[1] * 14 * FREF, "n": 14}
     noise = noise_budget.estimate(context, band_fields, nominal, ring_hz=curves[1][MIDDLE_CODE],
-                                  pump_on=wide["reset_pulse_ps"] * 1e-12)
+                                  pump_on=wide["reset_pulse_ps"] * 1e-12, isf=noise_budget.read_isf(context, isf_plan))
     for name, value in noise.items():
         if isinstance(value, (int, float)):
             print(f"{name} = {value:.4g}")
@@ -397,9 +433,11 @@ def cold_starts(bench, parameters):
     folder = bench.context.folder / "model"
     compiled = model_run.compile_model(folder)
     found = {}
-    for ratio in RATIOS:
-        result = model_run.run_model(folder / f"cold_n{12 + ratio}", parameters | {"ratio_code": ratio, "auto_relock": 1},
-                                     "cold_start", compiled)
+    with ThreadPoolExecutor(bench.workers) as pool:
+        futures = [pool.submit(model_run.run_model, folder / f"cold_n{12 + ratio}",
+                               parameters | {"ratio_code": ratio, "auto_relock": 1}, "cold_start", compiled) for ratio in RATIOS]
+    for ratio, future in zip(RATIOS, futures):
+        result = future.result()
         found[f"cold_n{12 + ratio}_band"] = result["band"]
         found[f"cold_n{12 + ratio}_us"] = result["lock_time_us"] if result["locked"] else math.inf
     found["lock_time_us"] = max(value for name, value in found.items() if name.endswith("_us"))
@@ -506,6 +544,14 @@ def loop(arguments):
     print(f"vctrl_n16_v = {v16:.4f}")
     print(f"search_cpu_minutes = {cpu_minutes() - started:.2f}")
 
+    # the nominal offsets and the model's pump, filter and phase detector are short, and run beside
+    # the two chains below rather than after them
+    offsets = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}", {"vctrl": vctrl, "skew": "50p"})
+               for vctrl in (WINDOW[0], vmid, WINDOW[1])]
+    side = bench.start(offsets + [("benches/decks/cp_currents.sp", "cp_vmid", {"vctrl": f"{vmid:.4f}"}),
+                                  ("benches/decks/lpf_ac.sp", "lpf_ac", {}),
+                                  ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())])
+
     # settling at n = 12 from the preset band and vmid (behavioural ring and divider, the lock
     # detector of the logic through d_cosim) beside ten cycles at n = 16 on transistors, started in
     # lock; the two chains are independent, and side by side they halve the bench's wall time
@@ -525,9 +571,8 @@ def loop(arguments):
     print(f"locked_run_cpu_minutes = {run_minutes(bench, 'locked_find', 'locked'):.2f}")
 
     # pump and pfd offset over the window, nominal; the offset bench takes the mismatch samples
-    jobs = [("benches/decks/cp_offset.sp", f"offset_v{vctrl:.2f}", {"vctrl": vctrl, "skew": "50p"})
-            for vctrl in (WINDOW[0], vmid, WINDOW[1])]
-    nominal = [result["offset_ps"] for result in bench.many(jobs)]
+    *nominal, pump, lpf, pfd = bench.wait(side)
+    nominal = [result["offset_ps"] for result in nominal]
     print(f"pump_offset_low_ps = {nominal[0]:.2f}")
     print(f"pump_offset_mid_ps = {nominal[1]:.2f}")
     print(f"pump_offset_high_ps = {nominal[2]:.2f}")
@@ -535,9 +580,6 @@ def loop(arguments):
     print(f"static_phase_error_ps = {max(max(map(abs, nominal)), abs(settle['settled_phase_error_ps'])):.2f}")
 
     # the model on the same step, from this run's own pump, filter and phase detector
-    pump, lpf, pfd = bench.many([("benches/decks/cp_currents.sp", "cp_vmid", {"vctrl": f"{vmid:.4f}"}),
-                                 ("benches/decks/lpf_ac.sp", "lpf_ac", {}),
-                                 ("benches/decks/pfd_skew_steps.sp", "pfd_skews", pfd_fields())])
     parameters = model_parameters(context, vmid, centre, fits[low_code], pump, lpf, pfd_thresholds(pfd))
     model = model_step(bench, parameters, low_code)
     for name, value in model.items():

@@ -4,11 +4,13 @@ import os
 import re
 import string
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 STANDARD_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STARTED = time.monotonic()
 
 # hand runs only: signoff writes the real header, with the corner's passives
 CORNERS = {
@@ -99,10 +101,14 @@ class Context:
         environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
         if "SIGNOFF_HEADER" not in os.environ:
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
+        began = time.monotonic()
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder, env=environment)
             _, status, usage = os.wait4(process.pid, 0)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
+        # one line a run, for finding a bench's longest runs and its serial tail
+        with open(self.folder / "runs.txt", "a") as out:
+            out.write(f"{name} cpu_s={self.cpu[name]:.1f} began_s={began - STARTED:.1f} wall_s={time.monotonic() - began:.1f}\n")
         code = os.waitstatus_to_exitcode(status)
         text = log.read_text(errors="replace")
         problems = errors(text)

@@ -341,9 +341,9 @@ def measure_ring_hz(context, band_fields, guess_hz=700e6):
     return float(1 / np.median(np.diff(rises[-8:])))
 
 
-def run_isf(context, band_fields, ring_hz):
-    """The kicked transient, once with each sign of kick; returns the plus run's waveforms, the
-    kick schedule, the ISF fit, the node delays and the bias points."""
+def isf_plan(context, band_fields, ring_hz):
+    """The kicked transient's two runs, one with each sign of kick, as deck jobs (template, name,
+    fields) that a caller may run beside others, and what read_isf needs from them."""
     subcircuit, bands = ring_with_rails(context.netlist)
     if sorted(bands) != sorted(band_fields):
         raise ValueError(f"the ring's band ports are {bands}, the band fields {sorted(band_fields)}")
@@ -352,14 +352,25 @@ def run_isf(context, band_fields, ring_hz):
     sources, nodes = band_fields_lines(band_fields, context.vdd)
     schedule = kick_schedule(ring_hz)
     stop = schedule[-1][1] + 3 / ring_hz
-    waves, edges = {}, {}
+    jobs = []
     for name, sign in (("plus", 1), ("minus", -1)):
         output = context.folder / f"isf_ring_{name}.txt"
         output.unlink(missing_ok=True)
-        context.run("benches/decks/isf_ring.sp", f"isf_ring_{name}", bands=sources, band_nodes=nodes, ring=ring, rails=" ".join(RAILS),
-                    kicks_n0=pwl(schedule, "n0", sign), kicks_rp=pwl(schedule, "rp0", sign), kicks_rn=pwl(schedule, "rn0", sign),
-                    step=f"{1 / (STEPS_PER_CYCLE * ring_hz):.4g}", stop=f"{stop:.4g}", output=output.name,
-                    rail_vectors=" ".join(f"v({rail})" for rail in RAILS))
+        fields = {"bands": sources, "band_nodes": nodes, "ring": ring, "rails": " ".join(RAILS),
+                  "kicks_n0": pwl(schedule, "n0", sign), "kicks_rp": pwl(schedule, "rp0", sign), "kicks_rn": pwl(schedule, "rn0", sign),
+                  "step": f"{1 / (STEPS_PER_CYCLE * ring_hz):.4g}", "stop": f"{stop:.4g}", "output": output.name,
+                  "rail_vectors": " ".join(f"v({rail})" for rail in RAILS)}
+        jobs.append(("benches/decks/isf_ring.sp", f"isf_ring_{name}", fields))
+    return {"jobs": jobs, "schedule": schedule, "subcircuit": subcircuit, "sources": sources, "nodes": nodes, "ring": ring}
+
+
+def read_isf(context, plan):
+    """The ISF fit of the two kicked runs of a plan once both have run; returns the plus run's
+    waveforms, the kick schedule, the fit, the node delays and the bias points."""
+    schedule = plan["schedule"]
+    waves, edges = {}, {}
+    for name in ("plus", "minus"):
+        output = context.folder / f"isf_ring_{name}.txt"
         waves[name] = {key: np.asarray(values) for key, values in vectors(output).items()}
         edges[name] = ring_edges(waves[name], context.vdd)
     fit = fit_isf(edges["plus"], edges["minus"], schedule)
@@ -369,7 +380,15 @@ def run_isf(context, band_fields, ring_hz):
     before = rises[rises < schedule[0][1]]
     return {"wave": wave, "schedule": schedule, "fit": fit, "delays": delays, "stages": stages,
             "points": bias_points(wave, before), "vmid": float(np.interp(before[-1], wave["time"], wave["v(vmid)"])),
-            "subcircuit": subcircuit, "sources": sources, "nodes": nodes, "ring": ring}
+            "subcircuit": plan["subcircuit"], "sources": plan["sources"], "nodes": plan["nodes"], "ring": plan["ring"]}
+
+
+def run_isf(context, band_fields, ring_hz):
+    """The kicked transient, once with each sign of kick, one run after the other."""
+    plan = isf_plan(context, band_fields, ring_hz)
+    for template, name, fields in plan["jobs"]:
+        context.run(template, name, **fields)
+    return read_isf(context, plan)
 
 
 def run_ring_noise(context, isf):
@@ -503,21 +522,24 @@ def flicker_corner(frequency, white, flicker):
 
 # the budget
 
-def estimate(context, band_fields, loop, ring_hz=None, ratios=range(12, 17), gain_end=0.65, low_end_hz=600e6, pump_on=0.5e-9):
+def estimate(context, band_fields, loop, ring_hz=None, ratios=range(12, 17), gain_end=0.65, low_end_hz=600e6, pump_on=0.5e-9,
+             isf=None):
     """Phase noise by source and integrated jitter at the context's corner, an estimate.
 
     band_fields: {"b0": 0 or 1, ...}, the middle band's bits for every band port of the ring.
     loop: icp, r, c1, c2, kvco_hz_per_v and n of the measured loop (as loop.loop_figures returns
     them), with the corner's R and C. ring_hz: the ring's frequency in that band at vmid, within
     about 1 %, which spaces the kicks (measured in a short run of its own when not given).
-    pump_on: the pump's on-time in lock (the PFD's reset pulse).
+    pump_on: the pump's on-time in lock (the PFD's reset pulse). isf: read_isf's result for a
+    caller that ran the kicked runs itself, beside its other runs.
     Writes phase_noise.txt and noise_devices.txt into the run folder and returns the figures."""
     for key in ("icp", "r", "c1", "c2", "kvco_hz_per_v", "n"):
         if key not in loop or not math.isfinite(float(loop[key])) or float(loop[key]) <= 0:
             raise ValueError(f"loop figure {key} is missing or not a positive number")
-    if ring_hz is None:
-        ring_hz = measure_ring_hz(context, band_fields)
-    isf = run_isf(context, band_fields, ring_hz)
+    if isf is None:
+        if ring_hz is None:
+            ring_hz = measure_ring_hz(context, band_fields)
+        isf = run_isf(context, band_fields, ring_hz)
     ring = 1 / isf["fit"]["period"]
     frequency, spectra, terminals, kvco = run_ring_noise(context, isf)
     pump = run_pump_noise(context, isf["vmid"])

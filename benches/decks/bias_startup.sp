@@ -4,7 +4,7 @@ bias start-up from en, output currents and vmid with consumer replicas
 .include "$STANDARD"
 * xmu below 0.5 damps trap slightly. Plain trap leaves the kit's body-resistor nodes
 * ringing from step to step for microseconds, and the ammeters then read a few ua either side of icp.
-.option method=trap xmu=0.45
+.option method=trap xmu=0.45 klu
 
 vcore vddc 0 {vdd}
 vload vdd 0 {vdd}

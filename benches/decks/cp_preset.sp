@@ -2,7 +2,7 @@ charge pump preset, control voltage from 0 V to vmid with the loop filter attach
 .include "$HEADER"
 .include "$NETLIST"
 .include "$STANDARD"
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

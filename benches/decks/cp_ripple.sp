@@ -2,7 +2,7 @@ charge pump in lock, control ripple and drift with the loop filter
 .include "$HEADER"
 .include "$NETLIST"
 .include "$STANDARD"
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -45,6 +45,6 @@ print ripple_mv
 print drift_mv_per_us
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(vctrl)
+wrdata $OUTPUT v(vctrl)
 .endc
 .end

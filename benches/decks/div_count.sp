@@ -37,7 +37,7 @@ xdiv vdddiv vss aux rstn r0 r1 r2 fb div
 xload fb vdd vdd vss vss vdd vdd fbq sky130_fd_sc_hd__dfrtp_1
 cfb fb vss 4f
 
-.option method=trap
+.option method=trap klu
 .tran {period/50} {6n+7*nominal*period} 0 {period/50}
 
 .control

@@ -30,7 +30,7 @@ cdnb dnb vss 4f
 xlogic ref wide vdd vss vss vdd vdd widesampled sky130_fd_sc_hd__dfrtp_1
 
 * breakpoints of the two sources can land within 1e-23 s of each other and stall the step
-.option method=trap minbreak=1e-12
+.option method=trap minbreak=1e-12 klu
 .tran 5p $STOP 0 50p
 
 .control

@@ -4,7 +4,7 @@ vtoi start-up from en with the bias, through the gate filters' bypass
 .include "$STANDARD"
 $TEMPLINE
 * xmu below 0.5 damps the ringing of the kit's body-resistor nodes under trap
-.option method=trap xmu=0.45
+.option method=trap xmu=0.45 klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
