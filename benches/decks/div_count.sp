@@ -37,8 +37,10 @@ xdiv vdddiv vss aux rstn r0 r1 r2 fb div
 xload fb vdd vdd vss vss vdd vdd fbq sky130_fd_sc_hd__dfrtp_1
 cfb fb vss 4f
 
+* fb's sixth rise, the last edge measured, comes about 5.5 fb periods after the reset, so the run
+* ends at six, and up to there its time steps are those of a longer run
 .option method=trap klu
-.tran {period/50} {6n+7*nominal*period} 0 {period/50}
+.tran {period/50} {6n+6*nominal*period} 0 {period/50}
 
 .control
 set num_threads=1
