@@ -41,7 +41,7 @@ xlogic ref wide rstn vss vss vdd vdd widesampled sky130_fd_sc_hd__dfrtp_1
 
 * tight truncation error rather than a fine fixed step, so that the switching edges are resolved
 * and the quiet rest of each cycle goes quickly
-.option method=trap minbreak=1e-12 reltol=1e-4 trtol=1 klu
+.option method=trap minbreak=1e-12 reltol=1e-4 trtol=1
 .tran 5p {3*segment} 0 200p
 
 .control
