@@ -1,6 +1,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -251,6 +252,34 @@ def test_ring_without_rails_or_ring_fails(tmp_path):
     path.write_text(RING.replace(".subckt ring ", ".subckt other "))
     with pytest.raises(SimulationError):
         budget.ring_with_rails(path)
+
+
+def test_isf_plan_has_one_run_of_each_sign(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING)
+    context = SimpleNamespace(netlist=path, folder=tmp_path, vdd=1.8)
+    bands = {f"b{index}": int(index == 4) for index in range(5)}
+    plan = budget.isf_plan(context, bands, 700e6)
+    (template, plus, first), (_, minus, second) = plan["jobs"]
+    assert template == "benches/decks/isf_ring.sp" and (plus, minus) == ("isf_ring_plus", "isf_ring_minus")
+    assert first["stop"] == second["stop"] and first["step"] == second["step"]
+    assert float(first["step"]) == pytest.approx(1 / (budget.STEPS_PER_CYCLE * 700e6), rel=1e-3)
+    assert float(first["stop"]) == pytest.approx(plan["schedule"][-1][1] + 3 / 700e6, rel=1e-3)
+    # the same kicks with opposite signs
+    assert first["kicks_n0"] == budget.pwl(plan["schedule"], "n0", 1)
+    assert second["kicks_n0"] == budget.pwl(plan["schedule"], "n0", -1)
+    assert (tmp_path / "ring_rails.spice").read_text().startswith(".subckt ring_rails")
+    with pytest.raises(ValueError):
+        budget.isf_plan(context, {"b0": 1}, 700e6)
+
+
+def test_read_isf_needs_both_runs(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING)
+    context = SimpleNamespace(netlist=path, folder=tmp_path, vdd=1.8)
+    plan = budget.isf_plan(context, {f"b{index}": 0 for index in range(5)}, 700e6)
+    with pytest.raises((SimulationError, FileNotFoundError)):
+        budget.read_isf(context, plan)
 
 
 def test_band_fields():

@@ -148,6 +148,26 @@ miss on the pending list. Its loop bench at ff started last and ran its runs one
 settling beside its ten locked cycles and its band search in two halves; a `signoff sim` run of
 the loop at ff then took 11.6 minutes of wall time, with the same bands and figures.
 
+The whole CI run of commit 9f5013f took 2100 s of wall time (1643 s in the spec stage and 442 s in
+the faults) and 212 CPU minutes. Its benches printed `tuning` 17.7, 14.6 and 21.3 CPU minutes at
+tt, ss and ff, `blocks` 12.4, 10.4 and 12.8 and `loop` 18.1, 19.8 and 20.2, so `blocks` was over
+its cap at every corner and `tuning` and `loop` at ff. Much of that comes from the load of the
+other runs: at ff on two cores of this machine, with other work on the remaining six, `tuning`
+took 14.2 CPU minutes and `loop` 14.4 to 19.5, and the same deck of the loop's band search took
+108 s or 136 s depending on that load alone.
+
+The benches were then changed without moving any printed figure (the runs at ff before and after
+print the same value for every figure). The divider, PFD, ripple, preset, vtoi and bias decks use
+KLU as the ring decks do, which takes 23 % off a divider run and 8 % off a PFD or ripple run at
+ff. The offset decks keep the default solver, because KLU moved a nominal offset at ff by 0.03 ps.
+The divider run ends at six fb periods instead of seven, 13 % fewer time points, after the last
+edge that it measures. `blocks` runs its drift and start-up runs beside its gain runs and queues
+the two ISF runs as soon as the gain curves are read, beside its divider, pump, PFD, vtoi and bias
+decks, so the ISF runs no longer follow everything else one after the other. `tuning` runs its
+three ripple runs beside its band runs, and `loop` its nominal offsets and the model's pump,
+filter and PFD beside its settling and locked chains. Each run's CPU, start and wall time are
+written to `runs.txt` in the bench's folder.
+
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
 the row is on the pending list with its three attempts. vtoi carries eight times its old current for
 noise, so the power at tt is 12.0 mW against the plan's 10 mW. The headers and footers of the ring
