@@ -168,6 +168,14 @@ three ripple runs beside its band runs, and `loop` its nominal offsets and the m
 filter and PFD beside its settling and locked chains. Each run's CPU, start and wall time are
 written to `runs.txt` in the bench's folder.
 
+These changes shorten the benches' wall time where cores are free, and they save little CPU. In a
+paired run of `blocks` at ff, the old and the new bench each on one core of its own under the same
+load, both took 10.5 CPU minutes and 10.6 minutes of wall time, with the same figures. The divider
+and PFD runs took 25 to 40 % less, while the ISF and gain runs, now sharing their core with other
+decks instead of running alone at the end, took 10 to 35 % more. A deck's CPU time on this machine
+rises with the number of runs beside it and with the load on the other cores, so `blocks` stays
+near its cap of 11 CPU minutes at ff, and CI's CPU total is not much lower than before.
+
 The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
 the row is on the pending list with its three attempts. vtoi carries eight times its old current for
 noise, so the power at tt is 12.0 mW against the plan's 10 mW. The headers and footers of the ring
