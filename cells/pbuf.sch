@@ -9,12 +9,12 @@ C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -340 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -600 -310 0 0 {name=p4 lab=out}
 C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=aux}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MP1 L=0.15 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MP1 L=0.15 W=1.7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -130 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l4 lab=vdd}
-T {min l, sized with mn1 to trip at the ring's mid-swing} -260 -110 0 0 0.2 0.2 {}
+T {min l, sized with mn1 to trip where the lvt ring nodes run at 50 % duty} -260 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 60 0 0 {name=MN1 L=0.4 W=1.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} -320 60 0 0 {name=l6 lab=in}

@@ -85,11 +85,11 @@ C {devices/lab_pin.sym} 1180 260 0 0 {name=l44 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l45 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {width in the ratio of the tails, no offset at vmid} 1240 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R3 W=8 L=138 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R3 W=8 L=131 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l47 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l48 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {rdeg, high_po like rbias: gm/i0 = rbias/(rdeg k vdd)} 1540 200 0 0 0.2 0.2 {}
+T {rdeg, high_po like rbias: gm/i0 = rbias/(rdeg k vdd), shortened for kvco/f at ff} 1540 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=4 W=864 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l50 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l51 sig_type=std_logic lab=pgate}
@@ -114,24 +114,24 @@ C {devices/lab_pin.sym} 280 520 0 0 {name=l63 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {1.25 x mn7, the replicas carry 1.25 x the fold current} 340 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=87.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l66 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l67 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {header replica at 320 ua, its current sets the ring's relative noise} 640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {header replica at 320 ua, 1/11 of the ring headers for the drawn load} 640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=174.4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l70 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l71 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l73 sig_type=std_logic lab=vdd}
 T {twice mp6, for the footer replica's flicker} 940 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MN9 L=1 W=56.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MN9 L=1 W=51.84 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l74 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l75 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {footer replica, l matched to the ring footers} 1240 460 0 0 0.2 0.2 {}
+T {footer replica, l matched to the ring footers, 1/5.6 of them} 1240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=MP8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 550 0 0 {name=l78 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l79 sig_type=std_logic lab=en}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1480 780 0 0 {name=l105 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1520 810 0 0 {name=l106 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 1520 780 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {one finger of mn6 at vmid: convex term for the top of the window} 1540 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R4 W=8 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R4 W=8 L=119 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 750 0 0 {name=l108 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 1800 810 0 0 {name=l109 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l110 sig_type=std_logic lab=vss}
