@@ -81,10 +81,15 @@ deck is too slow.
 
 The figures of record are those of the whole CI run (`.ci/run`, which runs `signoff run` on
 `signoff/laoquad.toml` and `signoff/ring.toml`) and print every row at tt, ss and ff into
-`build/signoff/*/report.json`. The rows of `tuning`, `bank`, `ring` and `duty` give the CI run of
-commit d965bbe on 8 cores; those benches and the cells that they simulate have not changed since.
-The PFD's flip-flops were replaced after that run, so the rows of `blocks` and `loop` give
-`signoff sim` runs of those benches at tt, ss and ff on commit 82e8266, the `offset` row a
+`build/signoff/*/report.json`. The ring, vtoi and pbuf were resized for 32 fF of wiring a node
+(`doc/failures.rst`, section Ring sizing for 32 fF a node), so the rows of `tuning`, `bank`,
+`blocks` and `duty` give `signoff sim` runs of those benches at tt, ss and ff on the cells of
+commit a2b7dce. The `ring` row gives the CI run of commit d965bbe on 8 cores, and the rows of
+`loop` give `signoff sim` runs at tt, ss and ff on commit 82e8266, both with the ring's earlier
+sizes. On the resized ring the power in lock at 800 MHz at tt is estimated at 13.1 mW, from the
+ring's supply current at 800 MHz in band 6 (4.31 mW against 3.22 mW before, hand runs of the
+`tuning_steps` deck at tt with the ring on its own supply) added to the loop's 12.0 mW. The loop
+was not rerun. The `offset` row a
 `signoff sim` run of its 30 samples at ss on commit d73cb7f, whose cells are those of 82e8266, and
 the logic bench row the bench run on commit e9ba6a3. The loop's figures come
 from the schematic (transistors with junction areas and estimated wire loads) or from the model, as
@@ -93,29 +98,29 @@ configuration still simulates the ring's schematic.
 
 | figure | tt | ss | ff | row | run, source |
 |---|---|---|---|---|---|
-| band 0 / 31 at vmid (MHz) | 1166 / 396 | 913 / 286 | 1501 / 563 | plan ≥ 880 at ss, ≤ 580 at ff | `blocks`, schematic |
-| range, lowest / highest over the bands (MHz) | 324 / 1391 | 238 / 1089 | 454 / 1779 | ≤ 600 / ≥ 800 | `tuning`, schematic |
-| band overlap, largest band step | 88.3 %, 5.9 % | 83.1 %, 7.0 % | 91.1 %, 5.4 % | ≥ 10 % | `tuning`, schematic |
-| bank step at a carry, monotonic | 5.9 %, yes | 7.0 %, yes | 5.3 %, yes | ≤ 10 % | `bank`, schematic |
-| reference spur | −73.4 dBc | −76.9 dBc | −69.6 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
-| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.48 to 0.59 | 0.41 to 0.66 | 0.49 to 0.63 | plan ≥ 0.50 | `blocks`, schematic |
-| drift at band 16 and vmid, −40 to 125 °C | 1.01 % | 1.82 % | 2.78 % | plan ≤ 4 % | `blocks`, schematic |
-| bandwidth over every band and N (MHz) | 1.11 to 1.37 | 0.85 to 1.42 | 1.23 to 1.56 | 0.7 to 2.5 | `blocks`, model |
-| peaking | 1.19 dB | 1.17 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
-| cold start to lock, worst N | 10.95 µs | 10.77 µs | 10.57 µs | ≤ 15 µs | `blocks`, model with the logic |
-| jitter, 10 kHz to 25 MHz, gain end | 14.3 ps | 17.0 ps | 11.9 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
+| band 0 / 31 at vmid (MHz) | 1091 / 396 | 877 / 287 | 1390 / 567 | plan ≥ 860 at ss with 32 fF a node, ≤ 580 at ff | `blocks`, schematic |
+| range, lowest / highest over the bands (MHz) | 316 / 1354 | 232 / 1093 | 448 / 1697 | ≤ 600 / ≥ 800 | `tuning`, schematic |
+| band overlap, largest band step | 90.9 %, 5.1 % | 88.0 %, 6.0 % | 91.8 %, 4.7 % | ≥ 10 % | `tuning`, schematic |
+| bank step at a carry, monotonic | 5.1 %, yes | 6.0 %, yes | 4.7 %, yes | ≤ 10 % | `bank`, schematic |
+| reference spur | −71.6 dBc | −74.6 dBc | −68.5 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
+| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.60 to 0.68 | 0.53 to 0.73 | 0.52 to 0.70 | plan ≥ 0.50 | `blocks`, schematic |
+| drift at band 16 and vmid, −40 to 125 °C | 2.37 % | 3.82 % | 1.45 % | plan ≤ 4 % | `blocks`, schematic |
+| bandwidth over every band and N (MHz) | 1.40 to 1.59 | 1.11 to 1.57 | 1.30 to 1.74 | 0.7 to 2.5 | `blocks`, model |
+| peaking | 1.00 dB | 0.96 dB | 1.32 dB | ≤ 2 dB | `blocks`, model |
+| cold start to lock, worst N | 10.57 µs | 11.23 µs | 10.51 µs | ≤ 15 µs | `blocks`, model with the logic |
+| jitter, 10 kHz to 25 MHz, gain end | 15.8 ps | 16.4 ps | 11.8 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
-| vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
-| ring start from en_ring's release, band 16 at vmid, −40 / 125 °C | 22.3 / 27.6 ns | 26.7 / 30.9 ns | 19.7 / 25.6 ns | | `blocks`, schematic (`signoff sim signoff/laoquad.toml blocks` at each corner on commit 9f81bab) |
-| ring current while held, −40 / 125 °C | 16.0 / 25.8 µA | 9.7 / 14.7 µA | 24.6 / 45.3 µA | | `blocks`, schematic (`signoff sim signoff/laoquad.toml blocks` at each corner on commit 9f81bab) |
+| vtoi settled after enable, both temperature ends | 1031 ns | 1184 ns | 906 ns | ≤ 1920 ns | `blocks`, schematic |
+| ring start from en_ring's release, band 16 at vmid, −40 / 125 °C | 22.6 / 29.4 ns | 27.3 / 30.9 ns | 21.1 / 25.4 ns | | `blocks`, schematic |
+| ring current while held, −40 / 125 °C | 17.4 / 29.1 µA | 10.7 / 16.3 µA | 27.5 / 49.9 µA | | `blocks`, schematic |
 | split settling, N = 12, 2 ns step: detector asserted | 1.54 µs | 3.20 µs | 1.86 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 7.4 % | 9.1 % | 6.4 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 3.5 ps | 5.1 ps | 3.0 ps | | `loop`, schematic |
 | static phase error under mismatch, worst of 30 samples | | 41.08 ps | | ≤ 80 ps | `offset`, schematic |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
-| power in lock at 800 MHz | 12.0 mW | 10.0 mW | 14.8 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
+| power in lock at 800 MHz | 12.0 mW | 10.0 mW | 14.8 mW | ≤ 14 mW at tt | `loop`, whole transistor IP, ring's earlier sizes (about 13.1 mW at tt resized, estimate above) |
 | spacing error, worst of 20 samples, ring released from its hold | 8.86 ps | 13.08 ps | 5.78 ps | ≤ 10 ps, judged at tt | `ring`, schematic (`signoff sim` of the ring bench on c39f8d0); ss and ff are outside the row, and ss would miss it |
-| duty of p0 to p7, every band at vmid | 49.5 to 50.2 % | 49.1 to 49.8 % | 50.6 to 51.0 % | 50 ± 2 % | `duty`, schematic |
+| duty of p0 to p7, every band at vmid | 49.9 to 50.4 % | 49.1 to 49.7 % | 50.7 to 50.9 % | 50 ± 2 % | `duty`, schematic |
 | logic bench | 56 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 
 The static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the
