@@ -885,7 +885,9 @@ Ring sizing for 32 fF a node
     15.31 and 11.07 ps). The likely cause is that the ring now follows its current. Kvco/f at tt
     rose from 0.48 to 0.59/V to 0.60 to 0.68/V, so vtoi's current noise reaches the frequency
     with about 1.2 times the gain it had while the inverters limited the ring, close to the rise
-    at tt. Lowering vtoi's noise (fewer mirror stages, degenerated, as in the jitter plan) is the
+    at tt. With R3 and R4 at their earlier lengths the estimate at tt is 15.31 ps (``blocks`` at
+    tt, hand run with only that change), so the shorter degeneration adds about 0.5 ps of it.
+    Lowering vtoi's noise (fewer mirror stages, degenerated, as in the jitter plan) is the
     next step, since giving back the ring's tracking would give back Kvco/f and band 0.
 
 Static phase error under mismatch at ss
