@@ -295,8 +295,10 @@ it was never tuned on. Findings 16 to 20, 22 and 26 are repaired in the logic an
 logic case was run on the landed logic of commit 5b4891f and on the repaired logic, both with the
 corner tables regenerated from the present cells. On the landed logic 11 of the bench's 56 cases
 missed (24 failures), and the 31 older cases passed. On the repaired logic all 56 pass.
-Findings 21, 23 to 25, 27 and 28 belong to the ring's redrawing, which has not been done yet, so no
-run covers them.
+Findings 16 to 20 belong to the logic and are covered by the logic bench. Findings 21, 23 to 25, 27
+and 28 belong to the ring's redrawing. The start hold (21) and the floorplan (24) are built, the
+ring's speed (25) is still short of its row, and the drawn ring is not yet in the loop, so findings
+23 and 27 have no covering run.
 
 .. list-table::
    :header-rows: 1
@@ -388,12 +390,20 @@ run covers them.
        3.5 to 4 ps.
      - serious
      - In the plan: stage cells near square or matched jogs, checked on one extracted stage.
-     - Not covered yet. The ring has not been redrawn.
+     - The third floorplan's extraction: the eight nodes carry 30.52 to 31.10 fF of wiring, 1.9 %
+       apart (``signoff run signoff/ring.toml`` on commit 0171a52, extracted layout, capacitance
+       only, summed by ``layout/node_wiring.py``). One stage drawn alone is extracted by ``make
+       stage``. The turned stages leave the gates of stages 1 and 3 at 90° to those of stages 0 and
+       2, a matching risk that the extracted ring's spacing has not been measured against.
    * - 25
      - A 20 fF wiring budget a node is below what the slice alone extracts.
      - serious
      - In the plan: 30 fF a node, and the current set from one extracted stage.
-     - Not covered yet. ``ring_fmax`` of ``signoff/ring.toml`` is still unmet and pending.
+     - ``ring_fmax`` of ``signoff/ring.toml``: the third floorplan with its 30.5 to 31.1 fF a node
+       runs at 616, 785 and 1016 MHz at ss, tt and ff (commit 0171a52, extracted layout), so the
+       row is unmet and pending. A sizing for 32 fF a node reached 750 MHz at ss drawn, but raised
+       the jitter estimate at tt and ff and was not merged (``doc/failures.rst``, "Ring sizing for
+       32 fF a node").
    * - 26
      - Three final counts of 64 cycles would take the cold start to 15.3 µs, over the 15 µs row.
      - serious
@@ -407,10 +417,13 @@ run covers them.
        pass their CPU caps.
      - serious
      - In the plan: caps of 20, 11 and 20 CPU minutes with the drawn ring in the loop.
-     - Not covered yet. The ring's layout is not in the loop, and the benches keep the older caps.
+     - Not covered yet. The ring's layout is not in the loop. Every bench prints ``cpu_minutes``
+       against the caps of 20, 11 and 20, and the README gives the last CI run's minutes.
    * - 28
      - The free-running noise over 10 kHz to 25 MHz is white FM from vtoi's output mirrors, not
        1/f³, so the bandwidth is a weak lever on jitter.
      - moderate
      - In the plan: fewer mirror stages in vtoi, with degeneration.
-     - Not covered yet. The jitter row stays pending with its three attempts.
+     - ``blocks`` prints the jitter estimate and each source's share at every corner, drawn in
+       ``doc/phase_noise.png``. vtoi's output mirrors lead at every corner. The row stays pending
+       with its three attempts.

@@ -875,6 +875,81 @@ Third floorplan over its wiring budget
     bank narrow enough to stand above each half within the diagonal step, with the footer and
     header beside the pair.
 
+Schematic wire estimates against the extracted ring
+    With its node estimates at the extracted 37 fF and its rail estimates at the extracted 55 fF
+    (rp) and 21 fF (rn), the ring's schematic of commit 9f5013f runs at 649, 824 and 1060 MHz at
+    ss, tt and ff with the bank empty at vmid, against 581, 740 and 957 MHz for the extracted ring.
+    The schematic therefore reads 10 to 12 % fast at the same wiring, and the gap is about 12 fF
+    a node at ss (32 fF gives 681 MHz). Three parts of the extracted load are not in the estimate.
+    The banks' switch nodes carry 2.5 to 10.3 fF of wiring each, which lies in series with each MIM
+    while its switch is off. A node couples 2.8 fF to its complement, which swings the other way.
+    A node also couples about 10 fF to its own stage's rails, which move with the ring. Adding the
+    first two to the schematic gives 546 MHz, so a lumped estimate to vss cannot stand for them,
+    and a node estimate of about 49 fF matches the extracted ring at ss. Each figure is from a hand
+    run at vmid of the ``tuning_steps`` deck on the schematic, with bank code 0.
+
+Ring sizing for 32 fF a node
+    The ring was sized with its node estimates at 32 fF (the 30 fF budget and margin) for band 0 at
+    vmid ≥ 860 MHz at ss, which gave 681 MHz with the sizes of commit 9f5013f. Each figure below
+    is from a hand run of the ``tuning_steps`` deck at ss through ``characterise.py``'s own
+    stepping, with vctrl at 0.50 V, vmid and 1.20 V in bands 0, 16 and 31 and band 16 at the
+    other temperatures, the same runs that ``blocks`` makes for Kvco/f and drift.
+
+    Attempt 1 widened the headers and footers together with vtoi's replicas MP6, MP7 and MN9 (ring
+    current unchanged) and gave the ring inverters nfet_01v8_lvt. Band 0 reached 852 MHz with
+    twice the widths (headers 480 µm, nf = 32) and 942 MHz with three times, and 928 MHz with
+    twice the widths and 1.16 times the current. The least Kvco/f in band 0 fell to 0.34 to
+    0.35/V at the top of the window, and the drift at ss rose to 3.8 % (twice) and 5.2 %
+    (three times). Wider main inverters (1.3 times, assist included) slowed the ring to 759 MHz.
+    The ring was limited by its assist inverters, which at 0.56 of the main fight every edge. With
+    the assist at 0.6 of its width band 0 ran at 1161 MHz, and with the main at 1.25 and the assist
+    at 0.8 times the least Kvco/f rose to 0.37/V, so the sizing moved to the inverters.
+
+    Attempt 2 kept the main inverters at 1.5 times and the assist at 0.8 times, with headers and
+    footers 1.5 times wider (360 µm, nf = 24, and 109.3 µm, nf = 15) and the replicas scaled
+    alike. Band 0 ran at 921 MHz and the least Kvco/f was 0.50/V, but the drift at ss was
+    −4.65 % at −40 °C. With the standard nfet and 1.1 times the current it was −5.27 %. The closer
+    the headers come to saturation, the more the ring follows I0, whose temperature coefficient the
+    bias's resistor mix was centred for with headers in triode. With the present headers
+    (240 µm) the drift at ss is 3.5 to 4.2 % in the variants tried. Headers in saturation at
+    1.71 V therefore need the bias's resistor mix to be centred again, which was not done.
+
+    Attempt 3 had the last sizes below with pbuf's MP1 at 2.0 µm. The phase outputs ran at 47.44 to
+    48.89 % at ss (``duty``, ``signoff sim`` on the schematic), because the lvt nmos lowers the
+    level at which the ring nodes run at 50 % duty. MP1 at 1.7 µm lowers pbuf's trip point and
+    gives 49.08 to 49.73 % at ss.
+
+    The last sizes tried (branch size2, commit a2b7dce, not merged) keep the headers and footers
+    and raise the ring's current 1.1 times through the replicas (MP6 87.2 µm, MP7 174.4 µm, MN9
+    51.84 µm). The main inverters are 1.75 times wider
+    (37.8 and 12.6 µm) and the assist inverters 0.8 times (9.6 and 3.2 µm), with nfet_01v8_lvt in
+    both. The bank's MIMs have 1.35 times their area, with the switches unchanged, so that band 31
+    at vmid stays under 580 MHz at ff. R3 and R4 are 0.95 times as long, which takes the least
+    Kvco/f at ff from 0.491 to 0.521/V. The headers stay in triode, with 0.21 to 0.24 V across
+    them at ss over the window against a saturation voltage of 0.33 to 0.38 V.
+
+    These sizes raise the jitter estimate at tt and ff. ``blocks`` (``signoff sim`` at each
+    corner on the cells of commit a2b7dce) gives 15.79, 16.42 and 11.80 ps at tt, ss and ff at the
+    gain end, against 12.34, 17.57 and 9.71 ps before, and vtoi leads at every corner (14.92,
+    15.31 and 11.07 ps). The likely cause is that the ring now follows its current. Kvco/f at tt
+    rose from 0.48 to 0.59/V to 0.60 to 0.68/V, so vtoi's current noise reaches the frequency
+    with about 1.2 times the gain it had while the inverters limited the ring, close to the rise
+    at tt. With R3 and R4 at their earlier lengths the estimate at tt is 15.31 ps (``blocks`` at
+    tt, hand run with only that change), so the shorter degeneration adds about 0.5 ps of it.
+    Lowering vtoi's noise (fewer mirror stages, degenerated, as in the jitter plan) is the
+    next step, since giving back the ring's tracking would give back Kvco/f and band 0.
+
+    The third floorplan drawn with these sizes (only the variables at the top of ``layout/ring.tcl``
+    changed, clean in DRC and LVS) carries 37.8 to 38.8 fF of wiring a node, 65 fF on each rp and
+    23 fF on each rn, because the wider main inverters add about 2.5 fF a node to rp through their
+    own stripes. The ring runs at 750, 936 and 1200 MHz at ss, tt and ff with the bank empty at
+    vmid (``signoff run signoff/ring.toml``, extracted layout), up from 616 MHz at ss, still under
+    the 800 MHz of ``ring_fmax``. The whole loop on the schematic locked at tt and ss (``signoff
+    sim`` of the ``loop`` bench, detector asserted at 2.06 and 2.82 µs) and drew 13.25 mW at tt,
+    over the plan's 13.1 mW. The sizes were not merged, because they raise the jitter estimate at
+    tt and ff and the power at tt and still miss the row, and the drawn ring keeps the sizes of
+    the schematic in use.
+
 Static phase error under mismatch at ss
     The ``static_phase_error_mismatch`` row takes the worst offset over the window in each of 30
     fixed-seed samples at ss. Each figure below is from the ``offset`` bench (``signoff sim

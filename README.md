@@ -28,7 +28,7 @@ prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.
 of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after the step and the phase
 error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
 settling run one after the other, with other runs sharing the machine). `make test` is the whole of CI: the project's tests, then
-`signoff run` on both configurations, about 27 minutes on 8 cores. `make loop` is the same settling
+`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit 9f5013f took 2100 s). `make loop` is the same settling
 on the whole transistor IP, about 115 CPU minutes.
 
 ## Block diagram
@@ -210,8 +210,7 @@ its right onto two risers that span the same stretch of the channel in every sta
 shield between them. The nodes end on these risers, where the phase buffers are to be placed in
 the channel's arms. The wrap from stage 3 to stage 0 swaps the halves on the same risers. Each half
 A input takes a jog that adds one diagonal step of wire, so that every input is as long as half
-B's. The
-static lines (vdd, vss, vpg, vng, en, enb and b0 to b4) run as rings around the outside, and the
+B's. The static lines (vdd, vss, vpg, vng, en, enb and b0 to b4) run as rings around the outside, and the
 enable devices sit in stage 0's start columns.
 
 Every position follows from the variables at the top of the script: the device sizes, the inverter
@@ -243,7 +242,13 @@ footers of 95 µm a stage (cells of 60.8 µm), and 30.6 to 31.3 fF (2.4 % apart)
 `layout/extract.tcl` on the whole ring (`doc/failures.rst`, "Third floorplan over its wiring
 budget"). The ring current is still the first ring's, which the plan raises by about 30 %
 (`doc/failures.rst`, "Drawn ring too slow for 800 MHz at ss", has the three attempts on the first
-drawing). The layout is therefore not yet in the models configuration, and the loop's rows,
+drawing). A sizing for 32 fF a node, with main inverters 1.75 times wider and low-threshold nmos
+and 1.1 times the current, was drawn in this floorplan by changing only the script's variables. It
+carried 37.8 to 38.8 fF a node and ran at 750, 936 and 1200 MHz at ss, tt and ff (`signoff run
+signoff/ring.toml`, extracted layout), but it raised the jitter estimate at tt and ff, so it was not
+merged (`doc/failures.rst`, "Ring sizing for 32 fF a node"). The schematic with its wire estimates
+set to the extracted wiring reads 10 to 12 % faster than the extracted ring ("Schematic wire
+estimates against the extracted ring"). The layout is therefore not yet in the models configuration, and the loop's rows,
 `phase_spacing` and `static_phase_error` still come from the schematic with its estimated wire
 loads. Both are on the pending list.
 
