@@ -408,10 +408,11 @@ ring's speed (25) is still short of its row, and the drawn ring is not yet in th
      - Three final counts of 64 cycles would take the cold start to 15.3 µs, over the 15 µs row.
      - serious
      - 64-cycle counts only for a count of 31 to 33, and the final comparison reuses counts.
-     - The logic bench's cold starts at every N at ss fail above 13.5 µs (worst 10.77 µs, N = 14,
-       model with the parameters of ``tests/cases/model_corners.json``). ``blocks`` prints
-       ``lock_time_us`` at every corner (10.95, 10.77 and 10.57 µs at tt, ss and ff in the
-       ``signoff sim`` run of the blocks bench on commit 82e8266).
+     - The logic bench's cold starts at every N at ss fail above 13.5 µs (worst 11.35 µs, N = 14,
+       model with the parameters of ``tests/cases/model_corners.json`` from the blocks runs of
+       commit 982b004, which include the ring's start from its hold). ``blocks`` prints
+       ``lock_time_us`` at every corner (11.07, 11.35 and 10.31 µs at tt, ss and ff in the
+       ``signoff sim`` runs of the blocks bench on commit 982b004, schematic and model).
    * - 27
      - The extracted ring has 348 MOS against the schematic's 100, so the benches that hold it would
        pass their CPU caps.

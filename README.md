@@ -102,7 +102,7 @@ configuration still simulates the ring's schematic.
 | drift at band 16 and vmid, −40 to 125 °C | 1.01 % | 1.82 % | 2.78 % | plan ≤ 4 % | `blocks`, schematic |
 | bandwidth over every band and N (MHz) | 1.11 to 1.37 | 0.85 to 1.42 | 1.23 to 1.56 | 0.7 to 2.5 | `blocks`, model |
 | peaking | 1.19 dB | 1.17 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
-| cold start to lock, worst N | 10.95 µs | 10.77 µs | 10.57 µs | ≤ 15 µs | `blocks`, model with the logic |
+| cold start to lock, worst N | 11.07 µs | 11.35 µs | 10.31 µs | ≤ 15 µs | `blocks`, model with the logic, with the ring's start from its hold (`signoff sim` at each corner on commit 982b004) |
 | jitter, 10 kHz to 25 MHz, gain end | 14.3 ps | 17.0 ps | 11.9 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
 | vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
