@@ -2,17 +2,18 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all setup netlists layout stage lock loop crossings checks rtl model logic test clean
+.PHONY: all setup netlists layout stage lock loop crossings checks rtl flow model logic test clean
 
 all: netlists layout rtl
 
 # the tools on PATH, and the python packages that the benches import, installed where missing
-TOOLS := ngspice xschem magic iverilog vvp verilator yosys signoff
+TOOLS := ngspice xschem magic iverilog vvp verilator yosys openroad signoff
 PYTHON_PACKAGES := numpy matplotlib pytest
 
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A kit under PDK_ROOT"; exit 1; }
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD flow scripts under FLOW_HOME"; exit 1; }
 	@python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
 netlists: build/cells.spice
@@ -52,9 +53,15 @@ build/lvs/ring.spice: build/netlist/ring.spice
 	grep -v -E '^C[12]0[0-7] ' $< > $@
 	@test $$(grep -c -E '^C[12]0[0-7] ' $<) -eq 16 || { echo "expected 16 wire estimates in $<"; rm -f $@; exit 1; }
 
-# the layout plot, with the klayout module of the kit's python
+# the layout plots, with the klayout module of the kit's python
 doc/ring_layout.png: build/layout/ring.gds doc/layout_plot.py
 	$(PYTHON_EXE) doc/layout_plot.py $< $@
+
+LOGIC_GDS := build/flow/results/sky130hd/laoquad_ctrl/base/6_final.gds
+
+doc/logic_layout.png: doc/layout_plot.py
+	@test -f $(LOGIC_GDS) || { echo "no routed logic in $(LOGIC_GDS): run make flow first"; exit 1; }
+	$(PYTHON_EXE) doc/layout_plot.py --outline --size 600x600 $(LOGIC_GDS) $@
 
 # the split settling run at tt with the logic's lock detector, its lock transient drawn in
 # build/dev/lock-tt/lock.png, a few minutes on two cores
@@ -88,6 +95,10 @@ rtl:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p 'read_slang $(RTL); synth -top laoquad_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH*'
 	iverilog -g2012 -o build/rtl/lock_detect.vvp rtl/lock_detect.sv
+
+# the logic through the stock OpenROAD flow on sky130hd, with its slack at both corners
+flow: setup
+	python3 benches/flow.py
 
 model: build/model/laoquad.vvp
 

@@ -366,11 +366,11 @@ def search_sweep(folder, tables):
     return results
 
 
-# lock output and lock detector reset, from the synthesised netlist
+# lock output, lock detector and fb domain resets, from the synthesised netlist
 
 def flop_driven(folder):
-    """Misses where the lock output, or the asynchronous reset of a lock detector flop, is driven
-    by anything but a flop output."""
+    """Misses where the lock output, or the asynchronous reset of a lock detector or fb reset
+    synchroniser flop, is driven by anything but a flop output."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist.json"
     sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
@@ -400,15 +400,16 @@ def flop_driven(folder):
     flop, kind = from_flop(top["ports"]["locked"]["bits"][0])
     if not flop:
         misses.append(f"locked is driven by {kind}, not by a flop")
-    detector = [cell for cell in top["cells"].values() if "DFF" in cell["type"]
-                and any(name.startswith("control.detector.") for name in names.get(cell["connections"]["Q"][0], []))]
-    if not detector:
-        misses.append("no lock detector flop found in the netlist")
-    for cell in detector:
-        flop, kind = from_flop(cell["connections"].get("R", [None])[0])
-        if not flop:
-            misses.append(f"a lock detector flop has its reset driven by {kind}, not by a flop")
-            break
+    for prefix, label in (("control.detector.", "lock detector"), ("fb_reset.", "fb reset synchroniser")):
+        group = [cell for cell in top["cells"].values() if "DFF" in cell["type"]
+                 and any(name.startswith(prefix) for name in names.get(cell["connections"]["Q"][0], []))]
+        if not group:
+            misses.append(f"no {label} flop found in the netlist")
+        for cell in group:
+            flop, kind = from_flop(cell["connections"].get("R", [None])[0])
+            if not flop:
+                misses.append(f"a {label} flop has its reset driven by {kind}, not by a flop")
+                break
     return misses
 
 
@@ -446,7 +447,7 @@ def main():
             print(f"case {name}: {'pass' if not problems else 'MISS'} ({patterns} patterns)", file=sys.stderr)
             misses += [f"{name}: {problem}" for problem in problems]
 
-    name = "single_flop_lock_and_detector_reset"
+    name = "single_flop_lock_and_resets"
     if not arguments.only or arguments.only in name:
         problems = flop_driven(folder / "flops")
         count += 1

@@ -95,10 +95,11 @@ module laoquad_ctrl (
       .rst_n_sync(bus_rst_n)
   );
 
-  // the fb domain is held in reset while the ring is off
+  // the fb domain is held in reset while the ring is off. en_ring is a flop of the reference
+  // domain, cleared at once with it by rst_n, so no gate stands in front of this reset
   reset_sync fb_reset (
       .clk(fb),
-      .rst_n(rst_n && en_ring),
+      .rst_n(en_ring),
       .rst_n_sync(fb_rst_n)
   );
 
