@@ -54,7 +54,9 @@ First review
      - The ratio is latched in PRESET, a ratio write returns to PRESET, ACQUIRE times out after 512
        cycles, and bad ratio codes are refused and flagged.
      - The logic bench's ``ratio_in_*`` cases (a write in every state), ``acquire_timeout_retry``,
-       ``acquire_timeout_twice`` and ``bad_ratio_code_6``.
+       ``acquire_timeout_twice`` and ``bad_ratio_code_6``. The ``flow`` bench routes the logic and
+       times the ratio's crossing from ``pclk`` into the reference domain at both Liberty corners,
+       bounded by one ``pclk`` period (``setup_slack``, ``hold_slack``).
    * - 5
      - A 128-cycle lock count after a 2 ns step could not complete inside a 3 µs transistor run at
        the low end of the gain spread.
@@ -278,7 +280,9 @@ Review of the revision after the first loop
        the phases run 15 to 20 % slow.
      - serious
      - A missing-reference detector clocked by fb, and a register block on pclk.
-     - The logic bench case that stops the reference for 2 µs in LOCK.
+     - The logic bench case that stops the reference for 2 µs in LOCK. The ``flow`` bench times
+       the fb domain at its fastest (6.5 ns) and the reference count's Gray crossing into it and
+       into ``pclk`` on the routed logic at both Liberty corners.
    * - 15
      - The CPU caps did not add up, about 500 CPU minutes in all.
      - serious
@@ -331,7 +335,8 @@ ring's speed (25) is still short of its row, and the drawn ring is not yet in th
      - A second watch on pclk. STATUS bit 7 is a live reference-present bit, and either watch sets
        the sticky reference lost.
      - Logic bench: ``reference_absent_at_enable`` and ``reference_stopped_then_reset``, both
-       failing on the landed logic.
+       failing on the landed logic. The ``flow`` bench times the ``pclk`` watch and its crossings
+       on the routed logic at both Liberty corners.
    * - 18
      - A BAND write while locked, auto relock off, switched the band at once, and the part stayed in
        LOCK unlocked, 34 % off.
@@ -355,8 +360,12 @@ ring's speed (25) is still short of its row, and the drawn ring is not yet in th
      - moderate
      - The detector's reset is the ``detect_run`` flop, and ``locked`` is one flop on pclk fed by
        synchronised inputs.
-     - Logic bench: ``single_flop_lock_and_detector_reset`` reads the Yosys netlist, and fails on
-       the landed logic (an ANDNOT gate drives ``locked``). Verilator lint and the reset test.
+     - Logic bench: ``single_flop_lock_and_resets`` reads the Yosys netlist, and fails on the
+       landed logic (an ANDNOT gate drives ``locked``) and on the fb domain's reset of commit
+       2505f22 (an AND gate of ``rst_n`` and ``en_ring``), which now comes from the ``en_ring``
+       flop alone. Verilator lint and the reset test. The ``flow`` bench times the reset release
+       inside every domain (recovery and removal at both Liberty corners) and bounds the
+       ``en_ring`` reset's crossing into fb by 6.5 ns on the routed logic.
    * - 21
      - The ring is not held while en_ring is low, and every bench starts it from ``.ic``.
      - blocking

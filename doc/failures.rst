@@ -1043,3 +1043,13 @@ Slow release from vtoi's first hold
     MP17 (4/0.15 µm) takes MN8's current from vdd, so MN8 stays in saturation and only vpg has to
     slew. The ring now starts 7 ns after the release and is within 1 % after 26 ns at tt. vtoi's
     gain across the window changed by +0.27 % and I0 by −0.11 %.
+
+Logic's detailed routing over its CPU cap at 40 % utilisation
+    The first run of the stock flow placed the logic at 40 % core utilisation with a placement
+    density of 0.60. Detailed routing left four metal-1 shorts after its guided iterations and
+    cleared them only in its stubborn-tile iterations, so the flow took 10.5 CPU minutes against the
+    plan's 10, 7.5 of them in routing. At 30 % and at 35 % with a density of 0.50 the router cleared
+    every violation in its first iterations, and the run took about 7.1 CPU minutes with two runs
+    sharing the machine. The flow now runs at 35 % with a density of 0.50. About 4.5 of its
+    8.45 CPU minutes go to the router's pin access, which the flow runs once in global and once in
+    detailed routing.

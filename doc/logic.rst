@@ -10,7 +10,9 @@ Three clocks are used. The sequencer, band search, lock detector and monitor run
 lock output and a second missing-reference watch run on ``pclk`` (up to 100 MHz), which must keep
 running while the part is in use. One asynchronous active-low reset, ``rst_n``, is asserted at
 once in every domain and released through a two-flop reset synchroniser clocked by that domain.
-The fb domain is also held in reset while ``en_ring`` is low.
+The fb domain's reset synchroniser takes ``en_ring`` alone as its asynchronous reset. ``en_ring`` is
+a flop of the reference domain, cleared at once by ``rst_n`` through that domain's reset, so the fb
+domain is held in reset while the ring is off and no gate stands ahead of its synchroniser.
 
 Modules
 -------
@@ -346,6 +348,44 @@ each step, and ``mon_cmp`` is read in cycle 63. A high comparator keeps the bit.
 written to MONRESULT and busy clears. Loss of lock aborts the sequence and keeps the old result.
 A start written while busy is ignored.
 
+Place and route
+---------------
+
+``flow/run.sh`` takes ``rtl/`` through the stock OpenROAD flow under ``$FLOW_HOME`` on sky130hd with
+``flow/config.mk`` and ``flow/constraint.sdc``, its work folders under ``build/flow/``. Yosys reads
+the SystemVerilog through ``read_slang``, as the project's own synthesis does. The flow repairs
+and times the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) Liberty corners in one run, with
+a 5 % derate on both sides, 0.1 ns of clock uncertainty and a hold margin of 0.1 ns. Its own repair
+after the clock tree is skipped, and ``flow/post_cts.tcl`` sources the constraints again with the
+tree built and repairs from there. ``flow/corners.tcl`` then reads the flow's extraction of the
+routed block and writes the worst setup and hold slack of each corner to ``6_corners.rpt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Clock
+     - Period
+     - Source
+   * - ``clk_ref``
+     - 20 ns
+     - the 50 MHz reference
+   * - ``pclk``
+     - 10 ns
+     - the register bus at 100 MHz
+   * - ``fb``
+     - 6.5 ns
+     - band 0 at the top of the window at ff (about 1.78 GHz) divided by 12
+
+Every path between two clocks ends on a synchroniser, a Gray count or a stable capture, so each is
+bounded by ``set_max_delay -ignore_clock_latency`` of one period of the faster clock, with its hold
+check removed. The bound keeps the skew of the multi-bit crossings (the fb count, the reference
+count, the control fields and the results). The single-bit crossings get the same bound, which
+they meet with several nanoseconds to spare. Clock groups are not declared, because OpenSTA drops
+``set_max_delay`` on paths between asynchronous groups. ``rst_n``, ``wide`` and ``mon_cmp`` are
+asynchronous and take the same bound of 6.5 ns. The bus inputs and outputs have 3 ns of ``pclk``
+outside each, and the outputs to the analog IP 4 ns of ``clk_ref``.
+
 Model
 -----
 
@@ -477,9 +517,10 @@ the asynchronous reset of every lock detector flop are each driven by a flop out
    * - ``search_{corner}_n{12..16}``
      - each
      - band search sweep: within one band of the nearest for every pattern of low and high counts
-   * - ``single_flop_lock_and_detector_reset``
+   * - ``single_flop_lock_and_resets``
      - none
-     - netlist check of ``locked`` and the lock detector's reset
+     - netlist check that ``locked``, the lock detector's reset and the fb reset synchroniser's reset
+       are each driven by a flop
    * - ``cold_{tt,ff}_n{12,14,16}``, ``cold_ss_n{12..16}``
      - each
      - lock, band within one count of the nearest, lock time ≤ 15 µs (≤ 13.5 µs at ss), fb
@@ -546,9 +587,10 @@ below 32. The bench must report ``failures`` above 0 with it applied.
 Results
 -------
 
-From ``python3 benches/logic.py`` with the corner file as committed (blocks runs, schematic):
-``unknown_outputs = 0``, ``failures = 0``, ``cases = 55``, 0.57 CPU minutes. With the band-search
-fault applied to a copy of the tree, 267 failures, and 51 of the 55 cases missed.
+From ``python3 benches/logic.py`` on commit cd3672d, with the corner file as committed (``blocks``
+runs, schematic): ``unknown_outputs = 0``, ``failures = 0``, ``cases = 56``, 0.52 CPU minutes.
+With the band-search fault applied to a copy of the same tree, 279 failures, and 52 of the 56 cases
+missed.
 
 .. list-table::
    :header-rows: 1
@@ -561,26 +603,34 @@ fault applied to a copy of the tree, 267 failures, and 51 of the 55 cases missed
      - N = 15
      - N = 16
    * - tt
-     - 9.45 µs, band 13
+     - 10.21 µs, band 15
      -
-     - 8.47 µs, band 9
+     - 11.07 µs, band 10
      -
-     - 9.35 µs, band 6
+     - 8.67 µs, band 7
    * - ss
-     - 9.43 µs, band 6
-     - 11.31 µs, band 4
-     - 9.37 µs, band 3
-     - 7.91 µs, band 2
-     - 9.31 µs, band 1
+     - 9.97 µs, band 7
+     - 10.71 µs, band 6
+     - 11.35 µs, band 4
+     - 8.01 µs, band 3
+     - 9.79 µs, band 2
    * - ff
-     - 9.13 µs, band 25
+     - 10.11 µs, band 28
      -
-     - 9.19 µs, band 19
+     - 10.31 µs, band 21
      -
-     - 8.31 µs, band 14
+     - 9.25 µs, band 16
 
-The 2 ns phase step at tt (N = 12, band 13, vctrl 0.85 V) asserted the lock detector 2.52 µs after
-the first reference edge, and fb was 11.0 ps early at 4 µs. Its phase error stayed inside 0.3 ns
-from 1.48 µs after the step, where the first loop's transistor run at tt took 1.84 µs. In the
-temperature ramps at ff (N = 12), vctrl stayed between 0.886 and 0.949 V heating from −40 to 125 °C
-(band 25) and between 0.809 and 0.873 V cooling (band 23), with lock held.
+The 2 ns phase step at tt (N = 12, band 15, vctrl 0.85 V) asserted the lock detector 1.50 µs after
+the step, and the phase error stayed inside 0.3 ns from 0.24 µs after the step and was −2.8 ps at
+its end, 4 µs after the step. In the temperature ramps at ff (N = 12), vctrl stayed between 0.899
+and 0.970 V heating from −40 to 125 °C (band 28) and between 0.826 and 0.898 V cooling (band 26),
+with lock held.
+
+From ``signoff sim signoff/laoquad.toml flow`` on commit cd3672d (``benches/flow.py``, the routed
+block with the flow's own extraction): no violations after detailed routing, worst setup slack
+0.79 ns at the slow corner and 2.84 ns at the fast one, both on the bus read from ``paddr`` through
+the read multiplexer to ``prdata``, and worst hold slack 0.086 ns at the fast corner and 0.41 ns at
+the slow one, both on the reference domain's reset release into ``monitor.busy``. The block holds
+2106 cell instances (1506 logic cells and 600 taps, fill cells aside), 19511 µm² of cells in a die
+of 217.5 µm by 217.5 µm, 42.8 % utilisation, and the run took 8.45 CPU minutes.

@@ -86,7 +86,7 @@ commit d965bbe on 8 cores; those benches and the cells that they simulate have n
 The PFD's flip-flops were replaced after that run, so the rows of `blocks` and `loop` give
 `signoff sim` runs of those benches at tt, ss and ff on commit 82e8266, the `offset` row a
 `signoff sim` run of its 30 samples at ss on commit d73cb7f, whose cells are those of 82e8266, and
-the logic bench row the bench run on commit e9ba6a3. The loop's figures come
+the logic bench and flow rows the runs of those benches on commit cd3672d. The loop's figures come
 from the schematic (transistors with junction areas and estimated wire loads) or from the model, as
 each row says. The ring is drawn, but its layout is not yet in the loop (below), so the models
 configuration still simulates the ring's schematic.
@@ -117,6 +117,8 @@ configuration still simulates the ring's schematic.
 | spacing error, worst of 20 samples, ring released from its hold | 8.86 ps | 13.08 ps | 5.78 ps | ≤ 10 ps, judged at tt | `ring`, schematic (`signoff sim` of the ring bench on c39f8d0); ss and ff are outside the row, and ss would miss it |
 | duty of p0 to p7, every band at vmid | 49.5 to 50.2 % | 49.1 to 49.8 % | 50.6 to 51.0 % | 50 ± 2 % | `duty`, schematic |
 | logic bench | 56 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
+| logic routed, violations after detailed routing | 0 | | | 0 | `flow`, OpenROAD flow on sky130hd |
+| logic routed, worst setup / hold slack (ns), slow and fast Liberty corners, 5 % derate | 0.79 / 0.086 | | | ≥ 0 / ≥ 0 | `flow`, the flow's extraction of the routed logic |
 
 The static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the
 split run's settled error. In the loop run at ss on commit 82e8266 the split run settled at
@@ -252,10 +254,37 @@ estimates against the extracted ring"). The layout is therefore not yet in the m
 `phase_spacing` and `static_phase_error` still come from the schematic with its estimated wire
 loads. Both are on the pending list.
 
-![ring layout](doc/ring_layout.png)
-
-The layout plot is drawn from `build/layout/ring.gds` by `doc/layout_plot.py`
+The ring's layout plot, beside the routed logic's below, is drawn from `build/layout/ring.gds` by `doc/layout_plot.py`
 (`make doc/ring_layout.png`).
+
+### The routed logic
+
+The control logic is placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, with
+`flow/config.mk` and `flow/constraint.sdc`), at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
+1.95 V) Liberty corners in one run with a 5 % derate. `clk_ref` is timed at 20 ns, `pclk` at 10 ns
+and `fb` at 6.5 ns, band 0 at the top of the window at ff divided by 12. Every crossing between
+them is bounded by one period of the faster clock, so that the Gray counts and the stable captures
+keep their skew. `doc/logic.rst` (section Place and route) gives the constraints.
+
+| figure | value | run, source |
+|---|---|---|
+| violations after detailed routing | 0 | `signoff sim signoff/laoquad.toml flow` on commit cd3672d, routed layout |
+| worst setup slack, slow / fast | 0.79 / 2.84 ns, on the bus read from `paddr` to `prdata` | same, the flow's extraction |
+| worst hold slack, slow / fast | 0.41 / 0.086 ns, on the reference domain's reset release | same |
+| cell instances | 2106 (1506 logic cells and 600 taps, fill cells aside) | same |
+| cell area, die, utilisation | 19511 µm², 217.5 µm by 217.5 µm, 42.8 % | same |
+| CPU | 8.45 minutes on two threads, against the plan's 10 | same |
+
+The fb domain's reset synchroniser takes the `en_ring` flop alone as its asynchronous reset. That
+flop is cleared at once by `rst_n` through the reference domain's reset, so no gate stands ahead of
+the synchroniser, and the logic bench's netlist case checks that a flop drives it.
+
+| ring, drawn in Magic | logic, routed by OpenROAD |
+|---|---|
+| ![ring layout](doc/ring_layout.png) | ![routed logic](doc/logic_layout.png) |
+
+The logic's plot is drawn from `build/flow/results/sky130hd/laoquad_ctrl/base/6_final.gds` by
+`doc/layout_plot.py` (`make doc/logic_layout.png` after `make flow`), from the run of the table.
 
 ![ring tuning curves](doc/tuning.png)
 
@@ -277,15 +306,18 @@ of commit d965bbe (schematic; the settling plot is the split run).
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
 | `python3 benches/offset_sensitivity.py` | each pump and PFD device's threshold moved by the kit's sigma in turn, the offset's shift for each, outside CI |
 | `make rtl` | lint, synthesis without latches, and the lock detector compiled for `d_cosim` |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, with its slack at both corners (`benches/flow.py`, about 8 CPU minutes) |
+| `make doc/logic_layout.png` | the routed logic's plot, after `make flow` |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on `signoff/laoquad.toml` with `signoff/ring.toml` beside it |
 
-The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
+The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
 and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
 
 CI prints its wall time and CPU total on its line `ci time:`. The benches' CPU caps are tuning 20, blocks 11
-and loop 20 CPU minutes a corner and 16 for the 20 samples of `ring`, and each bench prints its `cpu_minutes`.
+and loop 20 CPU minutes a corner, 16 for the 20 samples of `ring` and 10 for `flow`, and each bench prints its `cpu_minutes`.
 
 ## Verification
 
@@ -300,6 +332,7 @@ and loop 20 CPU minutes a corner and 16 for the 20 samples of `ring`, and each b
 | `duty` | `benches/duty.sp` | duty of the eight loaded phase outputs in every band at vmid, one stepped transient |
 | `ring` of `signoff/ring.toml` | `benches/ring_fmax.sp` | the drawn ring's frequency with the bank empty at vmid, through the schematic vtoi and bias, into eight loaded phase buffers (extracted layout) |
 | `logic` | `benches/logic.py` | Icarus reset test and the self-checking cases around the model |
+| `flow` | `benches/flow.py` | `flow/run.sh`, then violations after detailed routing and the worst setup and hold slack of the slow and fast corners from the flow's own reports; a missing or unread report, or one without a corner, fails the bench |
 
 Every bench that runs the ring starts it as the logic does. en_bias is high from time 0, so that
 the operating point is the hold, and en_ring rises through a kit buffer a few ns later. No bench sets
