@@ -28,7 +28,7 @@ prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.
 of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after the step and the phase
 error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
 settling run one after the other, with other runs sharing the machine). `make test` is the whole of CI: the project's tests, then
-`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit 9f5013f took 2100 s). `make loop` is the same settling
+`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit 4aa2d38 took 1800 s). `make loop` is the same settling
 on the whole transistor IP, about 115 CPU minutes.
 
 ## Block diagram
@@ -128,7 +128,20 @@ had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD
 flip-flops; with the PFD's own flip-flops the sigma is 13 to 15 ps and the worst sample 41.08 ps
 (`doc/failures.rst`, section Static phase error under mismatch at ss).
 
-That CI run took 1605 s (26.7 minutes) of wall time and 119 CPU minutes (7033 s user and 108 s
+The latest whole CI run, on commit 4aa2d38 in a fresh clone with an empty `HOME` on 8 cores, took
+1800 s (30.0 minutes) of wall time and 202 CPU minutes (12011 s user and 108 s system), and ended
+SIGNOFF OPEN on both configurations with only `jitter` and `ring_fmax` open, both on the pending
+list. `ring_fmax` read 615.7 MHz at ss and 785.0 MHz at tt and gave no value at ff, where ngspice
+had not finished within the ring bench's time-out of 3 minutes (finding 33 of the design review).
+The commit after it changes only this README. Its benches printed `tuning` 14.5, 12.3 and
+17.5 CPU minutes at tt, ss and ff, `bank` 1.4, 1.0 and 1.7, `blocks` 10.7, 8.9 and 11.6 and `loop`
+17.9, 17.6 and 20.4, so `blocks` and `loop` at ff were just over their caps of 11 and 20 on a loaded
+machine. `offset` took 15.1 CPU minutes for its 30 samples, `ring` 5.1 for its 20, `duty` 2.4,
+`logic` 0.4 and `flow` 7.4, inside its cap of 10, with the same figures as the run in the routed
+logic's table. The faults took 278 s. On a 2-core machine the same CPU would take about 100
+minutes plus the build, inside CI's 120; that is an estimate from this run, not a run on 2 cores.
+
+The CI run of commit d965bbe took 1605 s (26.7 minutes) of wall time and 119 CPU minutes (7033 s user and 108 s
 system), and ended SIGNOFF OPEN on both configurations with every miss on the pending list. Each
 bench prints its `cpu_minutes`; in that run `tuning` took 9.9, 8.3 and 11.8 at tt, ss and ff,
 `bank` 0.7, 0.5 and 0.9, `blocks` 7.4, 6.3 and 7.7, and `loop` 10.6, 12.0 and 11.8, inside the
