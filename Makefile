@@ -20,7 +20,7 @@ netlists: build/cells.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and parallel runs
 # started in the same second can clash unless undo is kept in memory
-build/netlist/%.spice: cells/%.sch xschemrc
+build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }

@@ -30,6 +30,10 @@ RELEASE = 2e-9
 # run from slow to fast and each band is read over its last 5.5 ns
 SETTLE = 60e-9
 START_LENGTH = 80e-9
+# the start-up run's 5 ns pulse of en_ring, and its release after it
+START_PULSE = 4e-9
+RING_NODES = [f"n{index}" for index in range(8)]
+START_RELEASE = 30e-9
 # the loop decks release the divider's reset once the ring runs within 0.1 % of its frequency
 DIVIDER_RESET = 50e-9
 SLOT = 8e-9
@@ -346,6 +350,11 @@ def blocks(arguments):
         print(f"ring_start_{label}_ns = {found['start_s'] * 1e9:.2f}")
         print(f"ring_start_{label}_mhz = {found['final_hz'] / 1e6:.2f}")
         print(f"ring_held_{label}_ua = {found['held_a'] * 1e6:.3f}")
+        print(f"held_dummy_{label}_ua = {found['dummy_a'] * 1e6:.1f}")
+        print(f"fixed_gate_step_{label}_mv = {found['gate_step_mv']:.3f}")
+        print(f"held_node_{label}_pct = {found['held_node_pct']:.2f}")
+    print(f"fixed_gate_step_mv = {max(found['gate_step_mv'] for found in starts.values()):.3f}")
+    print(f"held_node_pct = {max(found['held_node_pct'] for found in starts.values()):.2f}")
     print(f"ring_start_ns = {max(found['start_s'] for found in starts.values()) * 1e9:.2f}")
     print(f"ring_held_ua = {max(found['held_a'] for found in starts.values()) * 1e6:.3f}")
     # the model's ring runs this long after en_ring rises
@@ -406,15 +415,21 @@ def blocks(arguments):
 def ring_start_job(bench, temp):
     """The ring released from its dc hold at the middle band and vmid, at one temperature."""
     name = f"ring_start_{temperature_label(temp)}"
-    fields = {"step": f"{ring_step(bench.context):.3g}", "stop": f"{RELEASE + START_LENGTH:.6g}",
-              "heldat": f"{RELEASE / 2:.6g}", "output": f"{name}.txt", "templine": f".temp {temp}"}
-    return ("benches/decks/ring_start.sp", name, fields | release_fields())
+    stop = START_RELEASE + START_LENGTH
+    held = [f"meas tran held_{node} find v({node}) at={START_PULSE / 2:.6g}" for node in RING_NODES]
+    held.append("print " + " ".join(f"held_{node}" for node in RING_NODES))
+    fields = {"step": f"{ring_step(bench.context):.3g}", "stop": f"{stop:.6g}", "tail": f"{stop - 20e-9:.6g}",
+              "heldat": f"{START_PULSE / 2:.6g}", "output": f"{name}.txt", "templine": f".temp {temp}",
+              "pulse": f"{START_PULSE:.6g}", "pulseup": f"{START_PULSE + 50e-12:.6g}",
+              "pulseend": f"{START_PULSE + 5e-9:.6g}", "pulsedown": f"{START_PULSE + 5.05e-9:.6g}",
+              "heldnodes": "\n".join(held)}
+    return ("benches/decks/ring_start.sp", name, fields | release_fields(START_RELEASE))
 
 
 def read_ring_start(bench, temp, figures):
     """Start time after release, final frequency and held ring current of one ring_start run."""
     wave = vectors(bench.file(f"ring_start_{temperature_label(temp)}.txt"))
-    for name in ("ring_held_ua", "vpg_held", "vng_held"):
+    for name in ("ring_held_ua", "dummy_ua", "vpg_held", "vng_held", "fixed_gate_step_mv", *(f"held_{node}" for node in RING_NODES)):
         if name not in figures:
             raise SimulationError(f"ring_start at {temp} C printed no {name}")
     vdd = bench.context.vdd
@@ -422,8 +437,17 @@ def read_ring_start(bench, temp, figures):
     if figures["vpg_held"] < vdd - 0.01 or figures["vng_held"] > 0.01:
         raise SimulationError(f"ring_start at {temp} C: vpg {figures['vpg_held']:.3f} V and vng "
                               f"{figures['vng_held']:.3f} V while held, not at the rails")
-    start, final = measure.ring_start(wave["time"], wave["v(n0)"], wave["v(n4)"], vdd / 2, RELEASE)
-    return {"start_s": start, "final_hz": final, "held_a": figures["ring_held_ua"] * 1e-6}
+    start, final = measure.ring_start(wave["time"], wave["v(n0)"], wave["v(n4)"], vdd / 2, START_RELEASE)
+    return {"start_s": start, "final_hz": final, "held_a": figures["ring_held_ua"] * 1e-6,
+            "gate_step_mv": figures["fixed_gate_step_mv"], "held_node_pct": held_node_pct(figures, vdd),
+            "dummy_a": figures["dummy_ua"] * 1e-6}
+
+
+def held_node_pct(figures, vdd):
+    """The held ring node farthest from its rail, as a share of the supply: n0 to n3 are held
+    low and n4 to n7 high."""
+    return 100 * max(figures[f"held_{node}"] if index < 4 else vdd - figures[f"held_{node}"]
+                     for index, node in enumerate(RING_NODES)) / vdd
 
 
 def cold_starts(bench, parameters):

@@ -13,6 +13,8 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vmid}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=iref}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=vpg}
 C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=vng}
+C {devices/opin.sym} -400 -130 0 0 {name=p20 lab=vpf}
+C {devices/opin.sym} -400 -100 0 0 {name=p21 lab=vnf}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
@@ -90,7 +92,7 @@ C {devices/lab_pin.sym} 1500 230 0 0 {name=l47 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l48 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {rdeg, high_po like rbias: gm/i0 = rbias/(rdeg k vdd)} 1540 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=4 W=864 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MP4 L=4 W=565 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l50 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l51 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l52 sig_type=std_logic lab=vdd}
@@ -114,19 +116,19 @@ C {devices/lab_pin.sym} 280 520 0 0 {name=l63 sig_type=std_logic lab=xlow}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {1.25 x mn7, the replicas carry 1.25 x the fold current} 340 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MP6 L=1 W=33 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l66 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l67 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l69 sig_type=std_logic lab=vdd}
 T {header replica at 320 ua, its current sets the ring's relative noise} 640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MP7 L=1 W=66 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l70 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l71 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l73 sig_type=std_logic lab=vdd}
 T {twice mp6, for the footer replica's flicker} 940 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MN9 L=1 W=56.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MN9 L=1 W=19.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l74 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l75 sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l76 sig_type=std_logic lab=vss}
@@ -287,3 +289,82 @@ C {devices/lab_pin.sym} 1780 1560 0 0 {name=l225 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1820 1530 0 0 {name=l226 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 1560 0 0 {name=l227 sig_type=std_logic lab=vdd}
 T {takes mn8's current while held, so that mn8 stays in saturation and xlow keeps its level for the release} 1840 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MF1 L=4 W=144 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1870 0 0 {name=l9001 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l9002 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 320 1930 0 0 {name=l9003 sig_type=std_logic lab=dnf}
+C {devices/lab_pin.sym} 320 1900 0 0 {name=l9004 sig_type=std_logic lab=vdd}
+T {fixed path: 2x iref from the filtered pgate, the starving share that does not tune} 340 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1900 0 0 {name=MF2 L=1 W=7.58 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1870 0 0 {name=l9005 sig_type=std_logic lab=dnf}
+C {devices/lab_pin.sym} 580 1900 0 0 {name=l9006 sig_type=std_logic lab=dnf}
+C {devices/lab_pin.sym} 620 1930 0 0 {name=l9007 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1900 0 0 {name=l9008 sig_type=std_logic lab=vss}
+T {diode at the ring footers' 1u length, 1/7.5 of a fixed footer} 640 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 1900 0 0 {name=RF1 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1930 0 0 {name=l9009 sig_type=std_logic lab=vnf}
+C {devices/lab_pin.sym} 900 1870 0 0 {name=l9010 sig_type=std_logic lab=dnf}
+C {devices/lab_pin.sym} 880 1900 0 0 {name=l9011 sig_type=std_logic lab=vss}
+T {2.4 meg with the footers' gates and mf5, under 3 khz, so only the fixed pair's own noise passes} 940 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 1900 0 0 {name=MF7 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1870 0 0 {name=l9012 sig_type=std_logic lab=dnf}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l9013 sig_type=std_logic lab=shunt}
+C {devices/lab_pin.sym} 1220 1930 0 0 {name=l9014 sig_type=std_logic lab=vnf}
+C {devices/lab_pin.sym} 1220 1900 0 0 {name=l9015 sig_type=std_logic lab=vss}
+T {bypass at start-up, native like mn16} 1240 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1900 0 0 {name=MF5 L=20 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1870 0 0 {name=l9016 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 1900 0 0 {name=l9017 sig_type=std_logic lab=vnf}
+C {devices/lab_pin.sym} 1520 1930 0 0 {name=l9018 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 1900 0 0 {name=l9019 sig_type=std_logic lab=vss}
+T {gate capacitor, about 20 pf in inversion} 1540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2300 0 0 {name=MF3 L=8 W=93.6 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2270 0 0 {name=l9020 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 280 2300 0 0 {name=l9021 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 320 2330 0 0 {name=l9022 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2300 0 0 {name=l9023 sig_type=std_logic lab=vss}
+T {fixed path: 1.3x mp3's current from the filtered ngate} 340 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2300 0 0 {name=MF4 L=1 W=25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 2270 0 0 {name=l9024 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 2300 0 0 {name=l9025 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 620 2330 0 0 {name=l9026 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 620 2300 0 0 {name=l9027 sig_type=std_logic lab=vdd}
+T {diode at the ring headers' 1u length, 1/7.5 of a fixed header} 640 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2300 0 0 {name=RF2 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 2330 0 0 {name=l9028 sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 900 2270 0 0 {name=l9029 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 880 2300 0 0 {name=l9030 sig_type=std_logic lab=vss}
+T {2.4 meg with the headers' gates and mf6, under 3 khz; the capacitor is to vdd, so vpf follows a supply step} 940 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 2300 0 0 {name=MF8 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2270 0 0 {name=l9031 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 1180 2300 0 0 {name=l9032 sig_type=std_logic lab=shunt}
+C {devices/lab_pin.sym} 1220 2330 0 0 {name=l9033 sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 1220 2300 0 0 {name=l9034 sig_type=std_logic lab=vss}
+T {bypass at start-up} 1240 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2300 0 0 {name=MF6 L=20 W=110 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2270 0 0 {name=l9035 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 2300 0 0 {name=l9036 sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 1520 2330 0 0 {name=l9037 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 2300 0 0 {name=l9038 sig_type=std_logic lab=vdd}
+T {gate capacitor to vdd, about 18 pf in inversion} 1540 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2700 0 0 {name=MD15 L=0.5 W=0.47 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2670 0 0 {name=l9001 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 280 2700 0 0 {name=l9002 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 320 2730 0 0 {name=l9003 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 320 2700 0 0 {name=l9004 sig_type=std_logic lab=vss}
+T {dummy on the filtered side, turned on as the bypass turns off, so that the bypass's channel charge does not stay on the gate for the filter's 60 us; a standard device, since a shorted native one reads nan in .noise at ff, sized for half the switch's charge} 340 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MD16 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2670 0 0 {name=l9005 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=l9006 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 620 2730 0 0 {name=l9007 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 620 2700 0 0 {name=l9008 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2700 0 0 {name=MDF7 L=0.5 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2670 0 0 {name=l9009 sig_type=std_logic lab=vnf}
+C {devices/lab_pin.sym} 880 2700 0 0 {name=l9010 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 920 2730 0 0 {name=l9011 sig_type=std_logic lab=vnf}
+C {devices/lab_pin.sym} 920 2700 0 0 {name=l9012 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MDF8 L=0.5 W=0.74 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 0 0 {name=l9013 sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l9014 sig_type=std_logic lab=bypassb}
+C {devices/lab_pin.sym} 1220 2730 0 0 {name=l9015 sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 1220 2700 0 0 {name=l9016 sig_type=std_logic lab=vss}

@@ -38,5 +38,11 @@ T {vpg} 55 -6 0 1 0.2 0.2 {}
 L 4 80 20 60 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=vng dir=out}
 T {vng} 55 14 0 1 0.2 0.2 {}
+L 4 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vpf dir=out}
+T {vpf} 55 34 0 1 0.2 0.2 {}
+L 4 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=vnf dir=out}
+T {vnf} 55 54 0 1 0.2 0.2 {}
 T {@symname} 0 165 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}

@@ -6,15 +6,24 @@ file mkdir $outdir
 
 # device sizes, totals a stage or a half as in cells/ring.sch; the drawing follows them.
 # Inverters: width, fingers and length; p or plvt, n or nlvt (plvt needs 0.35 um or more)
-set header_w 240.0
-set footer_w 72.85
-set main_p {21.6 4 0.15}
-set main_n {7.2 2 0.15}
-set assist_p {12.0 4 0.15}
-set assist_n {4.0 2 0.15}
+set header_w 117.0
+set footer_w 34.5
+set main_p {25.9 4 0.15}
+set main_n {8.6 2 0.15}
+set assist_p {13.0 4 0.15}
+set assist_n {4.3 2 0.15}
 set inverter_p p
-set inverter_n n
+set inverter_n nlvt
 set start_w 0.42
+
+# fixed pair and its steering, widths a stage; the dummy stage, width and length of the ring's
+# one pair, is drawn as a quarter in every stage
+set fixed_header_w 187.5
+set fixed_footer_w 57.0
+set steer_p_w 60.0
+set steer_n_w 30.0
+set dummy_p {170.0 0.35}
+set dummy_n {26.0 0.15}
 
 # bank per bit: capacitor side, switch finger width and fingers, capacitor row (1 next to the
 # switches, 2 below it)
@@ -26,9 +35,10 @@ set bank {
     {6.05 1.0 8 1}
 }
 
-# longest finger of the starving devices
+# longest finger of the starving and steering devices
 set header_finger 15.0
 set footer_finger 14.6
+set steer_finger 5.0
 
 # RING_STAGE=0 draws that stage alone, for a first extraction
 set only_stage [expr {[info exists env(RING_STAGE)] ? $env(RING_STAGE) : ""}]
@@ -191,11 +201,28 @@ proc span {nf l} { return [expr {$nf * $l + ($nf + 1) * 0.29}] }
 proc fingers {total longest} { return [expr {int(ceil($total / $longest - 1e-9))}] }
 proc finger_width {total nf} { return [expr {round($total / $nf / 0.005) * 0.005}] }
 
+# the dummy's quarters must add up to its width exactly, so they take the fewest fingers
+# whose width is on the grid
+proc grid_fingers {total longest} {
+    set nf [fingers $total $longest]
+    for {set i 0} {$i < 8} {incr i} {
+        set units [expr {$total / ($nf + $i) / 0.005}]
+        if {abs($units - round($units)) < 1e-6} { return [expr {$nf + $i}] }
+    }
+    return $nf
+}
+
 # fingers, finger width and span of every device; the starving devices take as many
 # fingers as their longest finger allows
 set devices [list main_p $main_p main_n $main_n assist_p $assist_p assist_n $assist_n \
     header [list $header_w [fingers $header_w $header_finger] 1.0] \
-    footer [list $footer_w [fingers $footer_w $footer_finger] 1.0]]
+    footer [list $footer_w [fingers $footer_w $footer_finger] 1.0] \
+    fixed_header [list $fixed_header_w [fingers $fixed_header_w $header_finger] 1.0] \
+    fixed_footer [list $fixed_footer_w [fingers $fixed_footer_w $footer_finger] 1.0] \
+    steer_p [list $steer_p_w [fingers $steer_p_w $steer_finger] 0.15] \
+    steer_n [list $steer_n_w [fingers $steer_n_w $steer_finger] 0.15] \
+    dummy_p [list [expr {[lindex $dummy_p 0] / 4.0}] [grid_fingers [expr {[lindex $dummy_p 0] / 4.0}] $steer_finger] [lindex $dummy_p 1]] \
+    dummy_n [list [expr {[lindex $dummy_n 0] / 4.0}] [grid_fingers [expr {[lindex $dummy_n 0] / 4.0}] $steer_finger] [lindex $dummy_n 1]]]
 foreach {name size} $devices {
     lassign $size w nf l
     set ${name}_nf $nf
@@ -324,34 +351,70 @@ set riser_high [expr {$hop_b + 0.35}]
 
 # static lines around the ring, innermost first, each an L in every stage: width and net
 set band {
-    {0.4 vpg} {1.0 vdd} {1.0 vss} {0.4 en} {0.4 enb} {0.4 vng}
-    {0.4 b0} {0.4 b1} {0.4 b2} {0.4 b3} {0.4 b4}
+    {0.4 vpg} {0.4 vpf} {1.0 vdd} {1.0 vss} {0.4 en} {0.4 enb} {0.4 vng} {0.4 vnf}
+    {0.4 dp} {0.4 dn} {0.4 dx} {0.4 b0} {0.4 b1} {0.4 b2} {0.4 b3} {0.4 b4}
 }
 set band_w 0.5
 foreach line $band { set band_w [expr {$band_w + [lindex $line 0] + 0.4}] }
 
 # bank B above half B, drawn mirrored so that its taps rise to the top arm; the header to
-# its left, the footer left of half A
+# its left with the fixed header beyond it, the footers left of half A
 set start_d 3.5
-set bank_b_bottom [expr {$y_b + $h_rp + 1.0}]
+
+# bank B is lifted clear of half B so that B's riser to it is as long as A's route across the
+# footer slot; it was set by extraction, with the eight nodes within 0.6 fF
+set bank_b_lift 7.0
+set bank_b_bottom [expr {$y_b + $h_rp + 1.0 + $bank_b_lift}]
 set bank_b_right [expr {$x_b + $half_w}]
 set bank_b_frame [list $bank_b_right [expr {$bank_b_bottom + $bank_w}]]
-set y_header [expr {$y_b + $h_rp + 0.55}]
-set x_header [expr {$bank_b_right - $bank_h - 0.7 - $header_len}]
-set y_vpg [expr {$y_header + $header_f + 1.0}]
-set x_footer [expr {$x_a - 0.6 - $footer_len}]
-set y_footer [expr {$y_a + 1.0}]
-set y_footer_pad [expr {$y_footer + $footer_f + 1.0}]
-set y_footer_vss [expr {$y_footer + $footer_f + 2.0}]
-set y_vng_route [expr {$y_footer_vss + 1.2}]
+set yrp [expr {$y_b + $h_rp}]
 
-# bank A left of the footer, its start switches in a column beside it
-set x_bank [expr {$x_footer - 0.8 - $bank_w}]
+# under the fixed header its steering pmos hang from the hp strap, their gate and dp lines
+# below them; under the header the dummy stage sits between the rp strap and the dummy's lines
+set dummy_w [expr {$dummy_p_len + $dummy_n_len + 1.9}]
+set fixed_w [expr {max($fixed_header_len, 2 * $steer_p_len + 1.0)}]
+set x_header [expr {$bank_b_right - $bank_h - 0.7 - max($header_len, $dummy_w)}]
+set x_fixed_header [expr {$x_header - 1.6 - $fixed_w}]
+set x_link [expr {$x_header - 0.8}]
+set tall_header [expr {max($header_f, $fixed_header_f)}]
+set x_dummy_p [expr {$x_header + 0.3}]
+set x_dummy_n [expr {$x_dummy_p + $dummy_p_len + 1.3}]
+
+# footer slot, from bank A to half A: fixed footer, steering to dn, steering to rn, footer
+set x_footer [expr {$x_a - 0.6 - $footer_len}]
+set x_steer_rn [expr {$x_footer - 0.6 - $steer_n_len}]
+set x_steer_dn [expr {$x_steer_rn - 0.6 - $steer_n_len}]
+set x_fixed_footer [expr {$x_steer_dn - 0.6 - $fixed_footer_len}]
+set y_footer [expr {$y_a + 1.0}]
+set y_hn [expr {$y_a - 0.8}]
+set tall_footer [expr {max($footer_f, $fixed_footer_f)}]
+set y_footer_pad [expr {$y_footer + $tall_footer + 1.0}]
+
+# the vss bar sets bank A's top, and short footers must not push the bank into the channel
+set y_footer_vss [expr {max($y_footer + $tall_footer + 2.0, $bank_h - 0.78)}]
+set y_steer_gate [expr {$y_footer + $steer_n_f + 1.0}]
+
+# the slot's static lines leave above bank A, one level each
+set footer_routes {}
+foreach net {vnf vng en enb dn} level {0 1 2 3 4} {
+    dict set footer_routes $net [expr {$y_footer_vss + 1.2 + 0.6 * $level}]
+}
+
+# left of half A the rp strap runs above the slot's lines, higher than B's rp line when the
+# halves are short
+set yrp_left [expr {max($yrp, [dict get $footer_routes dn] + 0.6)}]
+set y_dummy [expr {$yrp_left + 2.4}]
+set dummy_top [expr {$y_dummy + max($dummy_p_f, $dummy_n_f) + 0.45}]
+set y_header [expr {1.3 + max($yrp_left + 3.8 + $steer_p_f, $dummy_top + 1.4)}]
+set y_vpg [expr {$y_header + $tall_header + 1.0}]
+
+# bank A left of the footers, its start switches in a column beside it
+set x_bank [expr {$x_fixed_footer - 0.8 - $bank_w}]
 set x_start [expr {$x_bank - $start_d}]
 set top_bank_a [expr {$y_footer_vss + 0.6}]
 
 # square stage cell, its inner corner at the channel
-set cell [expr {max(-$x_start + 2.0 + $band_w, -$x_header + 2.2 + $band_w, $y_vpg + 0.2 + $band_w - 0.6,
+set cell [expr {max(-$x_start + 2.0 + $band_w, -$x_fixed_header + 2.2 + $band_w, $y_vpg + 0.2 + $band_w - 0.6,
     $bank_b_bottom + $bank_w + $start_d + 1.9 + $band_w)}]
 set cell [expr {ceil($cell * 10) / 10.0}]
 proc depth {net} {
@@ -379,7 +442,9 @@ proc line_y {net} { global cell band_w; return [expr {$cell - $band_w + [depth $
 
 # the header sits under the top arm, so that its fingers stay within reach of the vdd tap
 # there when a wide header widens the cell
-set y_header [expr {max($y_header, [line_y vpg] - $header_f - 1.8)}]
+set y_header [expr {max($y_header, [line_y vpg] - $tall_header - 1.8)}]
+set y_strap [expr {$y_header - 1.3}]
+set y_steer [expr {$y_strap - 0.6 - $steer_p_f}]
 
 # a static line's tap: from metal1 or metal2 at x y, left to the line on the left arm
 proc tap_left {net layer x y} {
@@ -568,8 +633,13 @@ proc stage {k} {
     global turns stage_nodes cell band_w half_gap
     global x_a y_a x_b y_b h_ngate h_no h_po h_pgate h_rp h_drop x_in x_cross x_out half_w step
     global hop_a hop_b riser_a riser_b riser_shield riser_low riser_high
-    global header_nf header_f header_len x_header y_header y_vpg
-    global footer_nf footer_f footer_len x_footer y_footer y_footer_pad y_footer_vss y_vng_route
+    global header_nf header_f header_len x_header y_header y_strap yrp yrp_left x_link
+    global fixed_header_nf fixed_header_f fixed_header_len x_fixed_header
+    global steer_p_nf steer_p_f steer_p_len y_steer steer_n_nf steer_n_f steer_n_len y_steer_gate
+    global footer_nf footer_f footer_len x_footer y_footer y_footer_pad y_footer_vss y_hn
+    global fixed_footer_nf fixed_footer_f fixed_footer_len x_fixed_footer x_steer_dn x_steer_rn
+    global footer_routes fixed_w x_dummy_p x_dummy_n y_dummy dummy_top
+    global dummy_p_nf dummy_p_f dummy_p_l dummy_p_len dummy_n_nf dummy_n_f dummy_n_l dummy_n_len
     global x_bank x_start top_bank_a x_assist band start_w start_d mirror bank_b_frame bank_h bank_w
     set turns $k
     lassign [lindex $stage_nodes $k] node_a node_b
@@ -630,59 +700,159 @@ proc stage {k} {
     }
     via3 $riser_shield [line_y vss]
 
-    # rn: A's line runs left to the footer, B's comes down between its inverters
+    # rn: A's line runs left to the footer and the steering nmos, B's comes down between its
+    # inverters
     set xrn [expr {$x_b + $x_assist - 0.55}]
-    r m2 [expr {$x_footer + 0.1}] [expr {$y_a - 0.2}] [expr {$xrn + 0.2}] [expr {$y_a + 0.2}]
+    r m2 [expr {$x_steer_rn + 0.1}] [expr {$y_a - 0.2}] [expr {$xrn + 0.2}] [expr {$y_a + 0.2}]
     vwire m2 $xrn $y_a $y_b 0.4
 
-    # rp: a wide strap above A joins A's line, the header's drains and B's line
+    # rp: a wide strap above A joins A's line, B's line and the steering pmos' drains; a link
+    # in the gap between the headers carries it up to the header's drains
     set yrp_a [expr {$y_a + $h_rp}]
-    set yrp_b [expr {$y_b + $h_rp}]
-    r m1 [expr {$x_a + 0.5}] [expr {$yrp_a - 0.13}] [expr {$x_a + 3.0}] [expr {$yrp_b + 0.13}]
-    r m1 [expr {$x_header - 0.1}] [expr {$yrp_b - 0.13}] [expr {$x_b + $half_w - 0.2}] [expr {$yrp_b + 0.13}]
-    r m2 [expr {$x_header - 0.1}] [expr {$yrp_b - 0.2}] [expr {$x_b + $half_w - 0.2}] [expr {$yrp_b + 0.2}]
-    for {set x [expr {$x_header + 1.0}]} {$x < $x_b} {set x [expr {$x + 2.58}]} {
-        via1 $x $yrp_b
+    set yrp_b $yrp
+    set x_steer_rp [expr {$x_fixed_header + $steer_p_len + 1.0}]
+    r m1 [expr {$x_a + 0.5}] [expr {$yrp_a - 0.13}] [expr {$x_a + 3.0}] [expr {$yrp_left + 0.13}]
+    foreach {x1 x2 y xv} [list [expr {$x_steer_rp - 0.1}] [expr {$x_a + 3.0}] $yrp_left $x_a \
+        [expr {$x_a + 0.5}] [expr {$x_b + $half_w - 0.2}] $yrp_b $x_b] {
+        r m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+        r m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        for {set x [expr {$x1 + 1.1}]} {$x < $xv} {set x [expr {$x + 2.58}]} {
+            via1 $x $y
+        }
     }
+    vwire m1 $x_link $yrp_left $y_strap 0.6
+    set x_left $x_fixed_header
+    set x_right [expr {$x_header + $header_len}]
+    r m1 [expr {$x_link - 0.3}] [expr {$y_strap - 0.25}] [expr {$x_right + 0.1}] [expr {$y_strap + 0.25}]
 
-    # header: drains down to rp, sources up to vdd, gates to vpg
+    # hp: the fixed header's drains and the steering pmos' sources
+    r m1 [expr {$x_left - 0.1}] [expr {$y_strap - 0.25}] [expr {$x_left + $fixed_w + 0.1}] [expr {$y_strap + 0.25}]
+
+    # headers: drains down to rp and hp, sources up to vdd, gates to vpg and vpf
     set yvpg [line_y vpg]
+    set yvpf [line_y vpf]
     set yvdd [line_y vdd]
-    mos plvt $x_header $y_header $header_f 1.0 $header_nf 1 [alternate $header_nf $yvdd 1 $yrp_b 0] $yvpg 1
-    for {set i 0} {$i <= $header_nf} {incr i} {
-        set xc [expr {$x_header + $i * 1.29 + 0.145}]
-        via2 $xc [expr {$i % 2 ? $yvpg : $yvdd}]
+    mos plvt $x_header $y_header $header_f 1.0 $header_nf 1 [alternate $header_nf $yvdd 1 $y_strap 0] $yvpg 1
+    mos plvt $x_left $y_header $fixed_header_f 1.0 $fixed_header_nf 1 [alternate $fixed_header_nf $yvdd 1 $y_strap 0] $yvpf 1
+    foreach x0 [list $x_header $x_left] nf [list $header_nf $fixed_header_nf] ygate [list $yvpg $yvpf] {
+        for {set i 0} {$i <= $nf} {incr i} {
+            via2 [expr {$x0 + $i * 1.29 + 0.145}] [expr {$i % 2 ? $ygate : $yvdd}]
+        }
     }
-    r m1 [expr {$x_header - 0.1}] [expr {$yvdd - 0.35}] [expr {$x_header + $header_len + 0.1}] [expr {$yvdd + 0.35}]
-    r nsd [expr {$x_header}] [expr {$yvdd - 0.25}] [expr {$x_header + $header_len}] [expr {$yvdd + 0.25}]
-    r nsc [expr {$x_header + 0.15}] [expr {$yvdd - 0.085}] [expr {$x_header + $header_len - 0.15}] [expr {$yvdd + 0.085}]
-    r li [expr {$x_header + 0.07}] [expr {$yvdd - 0.085}] [expr {$x_header + $header_len - 0.07}] [expr {$yvdd + 0.085}]
-    r mcon [expr {$x_header + 0.15}] [expr {$yvdd - 0.085}] [expr {$x_header + $header_len - 0.15}] [expr {$yvdd + 0.085}]
+    r m1 [expr {$x_left - 0.1}] [expr {$yvdd - 0.35}] [expr {$x_right + 0.1}] [expr {$yvdd + 0.35}]
+    r nsd $x_left [expr {$yvdd - 0.25}] $x_right [expr {$yvdd + 0.25}]
+    r nsc [expr {$x_left + 0.15}] [expr {$yvdd - 0.085}] [expr {$x_right - 0.15}] [expr {$yvdd + 0.085}]
+    r li [expr {$x_left + 0.07}] [expr {$yvdd - 0.085}] [expr {$x_right - 0.07}] [expr {$yvdd + 0.085}]
+    r mcon [expr {$x_left + 0.15}] [expr {$yvdd - 0.085}] [expr {$x_right - 0.15}] [expr {$yvdd + 0.085}]
 
     set yt [expr {$y_header - 0.5}]
-    r nsd [expr {$x_header - 0.95}] [expr {$yt - 0.2}] [expr {$x_header + $header_len}] [expr {$yt + 0.2}]
-    r nsc [expr {$x_header + 0.15}] [expr {$yt - 0.085}] [expr {$x_header + $header_len - 0.15}] [expr {$yt + 0.085}]
-    r li [expr {$x_header + 0.07}] [expr {$yt - 0.085}] [expr {$x_header + $header_len - 0.07}] [expr {$yt + 0.085}]
-    r nsd [expr {$x_header - 0.95}] $yt [expr {$x_header - 0.4}] [expr {$y_header + $header_f}]
-    r nsc [expr {$x_header - 0.76}] [expr {$y_header + 0.1}] [expr {$x_header - 0.59}] [expr {$y_header + $header_f - 0.1}]
-    r li [expr {$x_header - 0.76}] [expr {$y_header + 0.02}] [expr {$x_header - 0.59}] [expr {$y_header + $header_f - 0.02}]
+    r nsd [expr {$x_left - 0.95}] [expr {$yt - 0.2}] $x_right [expr {$yt + 0.2}]
+    r nsc [expr {$x_left + 0.15}] [expr {$yt - 0.085}] [expr {$x_right - 0.15}] [expr {$yt + 0.085}]
+    r li [expr {$x_left + 0.07}] [expr {$yt - 0.085}] [expr {$x_right - 0.07}] [expr {$yt + 0.085}]
+    r nsd [expr {$x_left - 0.95}] $yt [expr {$x_left - 0.4}] [expr {$y_header + $fixed_header_f}]
+    r nsc [expr {$x_left - 0.76}] [expr {$y_header + 0.1}] [expr {$x_left - 0.59}] [expr {$y_header + $fixed_header_f - 0.1}]
+    r li [expr {$x_left - 0.76}] [expr {$y_header + 0.02}] [expr {$x_left - 0.59}] [expr {$y_header + $fixed_header_f - 0.02}]
 
-    # wells: the halves' pmos and the header in one
-    set y_well [expr {$y_b + $h_rp - 0.35}]
+    # steering pmos under the fixed header, gate bars below: to dp on the left, to rp on the right
+    set yg_en [expr {$y_steer - 1.0}]
+    set y_dp [expr {$y_steer - 1.8}]
+    set yg_enb [expr {$y_steer - 2.6}]
+    mos p $x_left $y_steer $steer_p_f 0.15 $steer_p_nf -1 [alternate $steer_p_nf $y_strap 0 $y_dp 1] $yg_en 1
+    mos p $x_steer_rp $y_steer $steer_p_f 0.15 $steer_p_nf -1 [alternate $steer_p_nf $y_strap 0 $yrp_left 0] $yg_enb 1
+    r m2 [expr {$x_left - 0.05}] [expr {$yg_en - 0.2}] [expr {$x_left + $steer_p_len + 0.05}] [expr {$yg_en + 0.2}]
+    tap_left en m2 [expr {$x_left + 0.145}] $yg_en
+    r m2 [expr {$x_steer_rp - 0.05}] [expr {$yg_enb - 0.2}] [expr {$x_steer_rp + $steer_p_len + 0.05}] [expr {$yg_enb + 0.2}]
+    tap_left enb m2 [expr {$x_steer_rp + 0.145}] $yg_enb
+    hwire m2 [line_x dp] $x_link $y_dp 0.4
+    via2 [line_x dp] $y_dp
+
+    # wells: the halves' pmos, the headers and the steering pmos in one, with a notch for the
+    # dummy nmos under the header
+    set y_well [expr {$yrp_left - 0.35}]
+    set y_notch [expr {$dummy_top + 0.6}]
     r nwell [expr {$x_a - 0.1}] [expr {$y_a + $h_po + 0.1}] [expr {$x_b - 0.3}] [expr {$y_b + $h_rp + 0.25}]
     r nwell [expr {$x_b - 0.3}] [expr {$y_b + $h_po + 0.1}] -0.1 [expr {$y_b + $h_rp + 0.25}]
-    r nwell [expr {$x_header - 1.2}] $y_well [expr {$x_header + $header_len + 0.5}] [expr {$yvdd + 0.6}]
-    r nwell [expr {$x_header + $header_len}] $y_well -0.1 [expr {$y_b + $h_rp + 0.55}]
+    r nwell [expr {$x_left - 1.2}] $y_notch [expr {$x_right + 0.5}] [expr {$yvdd + 0.6}]
+    r nwell [expr {$x_left - 1.2}] $y_well [expr {$x_header - 0.25}] $y_notch
+    r nwell [expr {$x_dummy_p - 0.6}] $y_well [expr {$x_dummy_p + $dummy_p_len + 0.6}] $y_notch
+    r nwell [expr {$x_header - 0.3}] $y_well [expr {$x_a - 0.1}] [expr {$yrp_left + 0.55}]
+    r nwell [expr {$x_a - 0.1}] [expr {$yrp_b - 0.35}] -0.1 [expr {$yrp_left + 0.55}]
 
-    # footer: drains down to rn, sources up to vss, gates to vng
+    # footers: drains down to rn and hn, sources up to vss, gates to vng and vnf
     mos n $x_footer $y_footer $footer_f 1.0 $footer_nf 1 [alternate $footer_nf $y_footer_vss 0 $y_a 1] $y_footer_pad 1
+    mos n $x_fixed_footer $y_footer $fixed_footer_f 1.0 $fixed_footer_nf 1 [alternate $fixed_footer_nf $y_footer_vss 0 $y_hn 0] $y_footer_pad 1
     r m1 [expr {$x_bank + $bank_w}] [expr {$y_footer_vss - 0.6}] [expr {$x_footer + $footer_len + 0.1}] [expr {$y_footer_vss + 0.6}]
-    set xv [expr {$x_footer + $footer_len - 0.3}]
-    r m2 [expr {$x_footer + 0.1}] [expr {$y_footer_pad - 0.2}] [expr {$x_footer + $footer_len}] [expr {$y_footer_pad + 0.2}]
-    vwire m2 $xv $y_footer_pad $y_vng_route 0.4
-    tap_left vng m2 $xv $y_vng_route
+    foreach x0 [list $x_footer $x_fixed_footer] len [list $footer_len $fixed_footer_len] {
+        r m2 [expr {$x0 + 0.1}] [expr {$y_footer_pad - 0.2}] [expr {$x0 + $len}] [expr {$y_footer_pad + 0.2}]
+    }
 
-    # bank A, joined to its node by metal4 over the footer
+    # substrate tap under the fixed footer, joined to its sources by local interconnect, since
+    # the slot is beyond latch-up reach of the bank's taps
+    set ytap [expr {$y_footer - 0.55}]
+    set x_end [expr {$x_fixed_footer + $fixed_footer_len}]
+    r psd $x_fixed_footer [expr {$ytap - 0.2}] $x_end [expr {$ytap + 0.2}]
+    r psc [expr {$x_fixed_footer + 0.15}] [expr {$ytap - 0.085}] [expr {$x_end - 0.15}] [expr {$ytap + 0.085}]
+    r li [expr {$x_fixed_footer + 0.07}] [expr {$ytap - 0.085}] [expr {$x_end - 0.07}] [expr {$ytap + 0.085}]
+    for {set i 0} {$i <= $fixed_footer_nf} {incr i 2} {
+        set xc [expr {$x_fixed_footer + $i * 1.29 + 0.06}]
+        r li $xc $ytap [expr {$xc + 0.17}] $y_footer
+    }
+
+    # steering nmos between them, gate bars above: hn down to its strap, to rn and to dn
+    set yg $y_steer_gate
+    set y_dn [expr {$yg + 0.8}]
+    mos n $x_steer_dn $y_footer $steer_n_f 0.15 $steer_n_nf 1 [alternate $steer_n_nf $y_hn 0 $y_dn 1] $yg 1
+    mos n $x_steer_rn $y_footer $steer_n_f 0.15 $steer_n_nf 1 [alternate $steer_n_nf $y_hn 0 $y_a 1] $yg 1
+    r m1 [expr {$x_fixed_footer - 0.1}] [expr {$y_hn - 0.2}] [expr {$x_steer_rn + $steer_n_len + 0.1}] [expr {$y_hn + 0.2}]
+    foreach x0 [list $x_steer_dn $x_steer_rn] {
+        r m2 [expr {$x0 - 0.05}] [expr {$yg - 0.2}] [expr {$x0 + $steer_n_len + 0.05}] [expr {$yg + 0.2}]
+    }
+    r m2 [expr {$x_steer_dn + 0.3}] [expr {$y_dn - 0.2}] [expr {$x_steer_dn + $steer_n_len + 0.05}] [expr {$y_dn + 0.2}]
+
+    # the slot's lines rise on metal3 and leave left above bank A
+    set x_dn [expr {$x_steer_dn + ($steer_n_nf - 1) * 0.44 + 0.145}]
+    foreach {net x y} [list \
+        vnf [expr {$x_fixed_footer + 1.435}] $y_footer_pad \
+        vng [expr {$x_footer + $footer_len - 0.3}] $y_footer_pad \
+        en [expr {$x_steer_rn + 0.145}] $yg \
+        enb [expr {$x_steer_dn + 0.145}] $yg \
+        dn $x_dn $y_dn] {
+        set yr [dict get $footer_routes $net]
+        via2 $x $y
+        vwire m3 $x $y $yr 0.3
+        via2 $x $yr
+        tap_left $net m2 $x $yr
+    }
+
+    # a quarter of the dummy stage: dp and dn to the diode-connected pair, gates and drains on dx
+    set y_dd [expr {$y_dummy - 1.8}]
+    set y_dg [expr {$y_dummy - 1.0}]
+    set pitch_p [expr {$dummy_p_l + 0.29}]
+    set pitch_n [expr {$dummy_n_l + 0.29}]
+    mos plvt $x_dummy_p $y_dummy $dummy_p_f $dummy_p_l $dummy_p_nf -1 [alternate $dummy_p_nf $y_dd 1 $dummy_top 1] $y_dg 1
+    mos nlvt $x_dummy_n $y_dummy $dummy_n_f $dummy_n_l $dummy_n_nf -1 [alternate $dummy_n_nf $y_dd 1 $dummy_top 1] $y_dg 1
+    set x_dx [expr {$x_dummy_n + $dummy_n_len + 0.3}]
+    set x_dn_first [expr {$x_dummy_n + 0.145}]
+    set y_route_dn [dict get $footer_routes dn]
+    vwire m2 $x_link $y_dd $y_dp 0.4
+    hwire m2 $x_link [expr {$x_dummy_p + int($dummy_p_nf / 2) * 2 * $pitch_p + 0.145}] $y_dd 0.4
+    hwire m2 [expr {$x_dummy_p + $pitch_p + 0.145}] $x_dx $y_dg 0.4
+    vwire m2 $x_dx $y_dg $dummy_top 0.4
+    tap_left dx m2 $x_dx $dummy_top
+
+    # dn: the slot's riser carries on up when it lands under the dummy nmos, otherwise the
+    # line runs on to a riser of its own there
+    set x_jump [expr {max($x_dn, $x_dn_first)}]
+    if {$x_jump > $x_dn && $x_jump < $x_dn + 0.7} { set x_jump [expr {$x_dn + 0.7}] }
+    if {$x_jump > $x_dn} {
+        hwire m2 $x_dn $x_jump $y_route_dn 0.4
+        via2 $x_jump $y_route_dn
+    }
+    vwire m3 $x_jump $y_route_dn $y_dd 0.3
+    via2 $x_jump $y_dd
+    hwire m2 $x_dn_first [expr {max($x_jump, $x_dummy_n + int($dummy_n_nf / 2) * 2 * $pitch_n + 0.145)}] $y_dd 0.4
+
+    # bank A, joined to its node by metal4 over the footer slot
     lassign [bank_block $x_bank $top_bank_a] xr_a lo_a hi_a
     set y_route_a [expr {$y_a + $h_no}]
     m2m4 [expr {$x_a + 0.4}] $y_route_a
@@ -745,7 +915,7 @@ mini p $x_start [expr {$top_bank_a - $bank_h - 0.42}] 0.84 0.15 vdd vpg en
 mini n $x_start [expr {$top_bank_a - $bank_h + 2.98}] 0.42 0.15 vss vng enb
 
 # static ports, on stage 0's top arm
-foreach net {vdd vss en vpg vng b0 b1 b2 b3 b4} {
+foreach net {vdd vss en vpg vng vpf vnf b0 b1 b2 b3 b4} {
     set y [line_y $net]
     set h [expr {[width_of $net] / 2.0}]
     label_on $net m3 -10.0 [expr {$y - $h}] -9.0 [expr {$y + $h}]

@@ -48,8 +48,10 @@ FREQUENCY_STEPS_PER_CYCLE = 50
 BIAS_POINTS = 16
 
 DECKS = ("isf_ring_free", "isf_ring_plus", "isf_ring_minus", "noise_ring", "noise_pump")
-SOURCES = ("ring inverters", "ring starving devices", "ring bank", "vtoi", "bias", "pump", "filter", "reference")
-OSCILLATOR = SOURCES[:5]
+SOURCES = ("ring inverters", "ring starving devices", "ring fixed pair", "ring steering switches", "ring bank", "vtoi", "bias",
+           "pump", "filter", "reference")
+OSCILLATOR = SOURCES[:7]
+RING_CORE = SOURCES[:5]
 
 
 # deck fields
@@ -441,6 +443,10 @@ def ring_source(path, terminals):
     drain, gate, source = terminals.get(rest[0], ("", "", ""))
     if gate in ("vpg", "vng"):
         return "ring starving devices"
+    if gate in ("vpf", "vnf"):
+        return "ring fixed pair"
+    if gate in ("en", "enb") and re.fullmatch(r"h[pn]\d", source):
+        return "ring steering switches"
     if re.fullmatch(r"b\d+", gate):
         return "ring bank"
     return "ring inverters"
@@ -583,7 +589,7 @@ def estimate(context, band_fields, loop, ring_hz=None, ratios=range(12, 17), gai
         **{f"jitter_{name}_ps": value * 1e12 for name, value in jitters.items() if name != "gain_end"},
         **{f"share_{source.replace(' ', '_')}_ps": value * 1e12 for source, value in shares[worst].items()},
         "ring_l1mhz_dbc": l_dbc(total_white + total_flicker, low_end_hz, 1e6),
-        "ring_core_l1mhz_dbc": l_dbc(sum(white[source] + flicker[source] for source in SOURCES[:3]), low_end_hz, 1e6),
+        "ring_core_l1mhz_dbc": l_dbc(sum(white[source] + flicker[source] for source in RING_CORE), low_end_hz, 1e6),
         "flicker_corner_khz": flicker_corner(frequency, total_white, total_flicker) / 1e3,
         "ring_mhz": ring / 1e6,
         "isf_rms_per_fc": float(np.sqrt(np.mean(isf_value(isf["fit"]["isf"]["n0"], np.linspace(0, 1, 400, endpoint=False)) ** 2)) * 1e-15),
@@ -657,7 +663,7 @@ def plot(table, png):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=100)
-    colours = iter(plt.cm.tab10.colors)
+    colours = iter(plt.cm.tab20.colors)
     for index, name in enumerate(header[1:], start=1):
         if name == "ring_bank":
             continue

@@ -13,8 +13,8 @@ xcp vdd vss en_bias up upb dn dnb icp vctrl vmid preset cp
 xlpf vctrl vss lpf
 
 * oscillator
-xvtoi vdd vss en_bias en_ring vctrl vmid iring vpg vng vtoi
-xring vdd vss en_ring vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
+xvtoi vdd vss en_bias en_ring vctrl vmid iring vpg vng vpf vnf vtoi
+xring vdd vss en_ring vpg vng vpf vnf b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers, each aux output with the same load
 xbuf0 vdd vss n0 p0 a0 pbuf

@@ -7,7 +7,7 @@ xbias vdd vss en_bias icp iring vmid bias
 xpfd vdd vss ref fb rstn up upb dn dnb wide pfd
 xcp vdd vss en_bias up upb dn dnb icp vctrl vmid preset cp
 xlpf vctrl vss lpf
-xvtoi vdd vss en_bias en_bias vctrl vmid iring vpg vng vtoi
+xvtoi vdd vss en_bias en_bias vctrl vmid iring vpg vng vpf vnf vtoi
 xvco vdd vss vctrl fbraw vco_behavioural f0={f0} kvco1={kvco1} kvco2={kvco2} vmid={vcenter} n={n} cin=1f
 xgate fbraw rstn vss vss vdd vdd fb sky130_fd_sc_hd__and2_1
 .ends laoquad_split

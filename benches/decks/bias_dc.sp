@@ -8,7 +8,7 @@ bias and vtoi dc solution from both rails and from a supply ramp
 * bias and vtoi with vctrl at vmid, the pump's reference diode on icp
 .subckt refs vdd vss en
 xbias vdd vss en icp iring vmid bias
-xvtoi vdd vss en en vctrl vmid iring vpg vng vtoi
+xvtoi vdd vss en en vctrl vmid iring vpg vng vpf vnf vtoi
 rctrl vctrl vmid 10k
 vicp icpd icp 0
 xpump icpd icpd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

@@ -21,7 +21,7 @@ xdp spre 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
 xbias vdd 0 en icp iring vmid bias
 xcp vdd 0 en up upb dn dnb icp vctrl vmid preset cp
 xlpf vctrl 0 lpf
-xvtoi vdd 0 en en vctrl vmid iring vpg vng vtoi
+xvtoi vdd 0 en en vctrl vmid iring vpg vng vpf vnf vtoi
 cpg vpg 0 30f
 cng vng 0 30f
 

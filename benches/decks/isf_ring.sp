@@ -20,8 +20,8 @@ $BANDS
 * bias with the pump reference on icp, tuning held at vctrl = vmid
 xbias vdd vss en_bias icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
-xring vdd vss en_ring vpg vng $BAND_NODES n0 n1 n2 n3 n4 n5 n6 n7 $RAILS ring_rails
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vpf vnf vtoi
+xring vdd vss en_ring vpg vng vpf vnf $BAND_NODES n0 n1 n2 n3 n4 n5 n6 n7 $RAILS ring_rails
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf

@@ -19,7 +19,7 @@ xddnb vss vss vss vdd vdd dnb sky130_fd_sc_hd__buf_2
 xdpre vss vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 
 xbias vdd vss en icp iring vmid bias
-xvtoi vdd vss en en vmid vmid iring vpg vng vtoi
+xvtoi vdd vss en en vmid vmid iring vpg vng vpf vnf vtoi
 xcp vdd vss en up upb dn dnb icp vctrl vmid preset cp
 
 * output in volts per microampere of current into vctrl

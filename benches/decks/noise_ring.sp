@@ -20,8 +20,8 @@ $BANDS
 xbias vdd vss en icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
 vctrl vctrl 0 dc $VCTRL ac 1
-xvtoi vdd vss en en vctrl vmid iring vpg vng vtoi
-xring vdd vss en vpg vng $BAND_NODES n0 n1 n2 n3 n4 n5 n6 n7 $RAILS ring_rails
+xvtoi vdd vss en en vctrl vmid iring vpg vng vpf vnf vtoi
+xring vdd vss en vpg vng vpf vnf $BAND_NODES n0 n1 n2 n3 n4 n5 n6 n7 $RAILS ring_rails
 
 * every ring node and rail held at its value at the bias point; the output is the sum of the
 * currents injected into them, each weighted by its node's ISF in rad/fC

@@ -8,9 +8,10 @@ $TEMPLINE
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* en_bias high from time 0, so that the operating point is the hold; en_ring rises at $RELEASE
+* en_bias high from time 0, so that the operating point is the hold; a 5 ns pulse of en_ring from
+* $PULSE, then the release at $RELEASE
 venb enb_in 0 dc {vdd}
-venr enr_in 0 pwl 0 0 $RELEASE 0 $RELEASEDONE {vdd}
+venr enr_in 0 pwl 0 0 $PULSE 0 $PULSEUP {vdd} $PULSEEND {vdd} $PULSEDOWN 0 $RELEASE 0 $RELEASEDONE {vdd}
 xdrv_enb enb_in vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
 xdrv_enr enr_in vss vss vdd vdd en_ring sky130_fd_sc_hd__buf_2
 
@@ -24,11 +25,11 @@ xdb4 vdd vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
 * references with the pump's mirror input on icp, vctrl tied to vmid
 xbias vdd vss en_bias icp iring vmid bias
 xpumpload icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vtoi
+xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vpf vnf vtoi
 
 * the ring on its own supply source, so that its held current is read apart
 vring vdd vddring 0
-xring vddring vss en_ring vpg vng b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vddring vss en_ring vpg vng vpf vnf b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers into 100 fF, each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf
@@ -67,13 +68,29 @@ xml7 vdd vss a7 monload
 .control
 set wr_singlescale
 set wr_vecnames
+* the dummy's current, which the fixed pair sends through the ring's supply while held
+save all @m.xring.xm150.msky130_fd_pr__pfet_01v8_lvt[id]
 tran $STEP $STOP 0 $STEP
 wrdata $OUTPUT v(n0) v(n4) v(vpg) v(vng) v(en_ring)
-meas tran held_a find i(vring) at=$HELDAT
+meas tran supply_a find i(vring) at=$HELDAT
+meas tran dummy_a find @m.xring.xm150.msky130_fd_pr__pfet_01v8_lvt[id] at=$HELDAT
+let held_a = supply_a - abs(dummy_a)
+let dummy_ua = abs(dummy_a)*1e6
 meas tran vpg_held find v(vpg) at=$HELDAT
 meas tran vng_held find v(vng) at=$HELDAT
 let ring_held_ua = held_a*1e6
-print ring_held_ua vpg_held vng_held
+print ring_held_ua dummy_ua vpg_held vng_held
+
+* the fixed pair's gates before the pulse and over the last 20 ns of the run
+meas tran vpf_before find v(vpf) at=$HELDAT
+meas tran vnf_before find v(vnf) at=$HELDAT
+meas tran vpf_after avg v(vpf) from=$TAIL to=$STOP
+meas tran vnf_after avg v(vnf) from=$TAIL to=$STOP
+let fixed_gate_step_mv = 1000*max(abs(vpf_after - vpf_before), abs(vnf_after - vnf_before))
+print fixed_gate_step_mv
+
+* every held node, and the steered rails, as a share of the supply
+$HELDNODES
 rusage all
 .endc
 .end

@@ -27,8 +27,8 @@ $BANDSOURCES
 * references, with the pump's current mirror input as the load on icp
 xbias vdd 0 en_bias icp iring vmid bias
 xpumpload icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
-xvtoi vdd 0 en_bias en_ring vctrl vmid iring vpg vng vtoi
-xring vdd 0 en_ring vpg vng $BANKPORTS n0 n1 n2 n3 n4 n5 n6 n7 ring
+xvtoi vdd 0 en_bias en_ring vctrl vmid iring vpg vng vpf vnf vtoi
+xring vdd 0 en_ring vpg vng vpf vnf $BANKPORTS n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers into 100 fF, the divider on aux 0 and its dummies on the rest
 xbuf0 vdd 0 n0 p0 a0 pbuf
