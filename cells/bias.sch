@@ -253,12 +253,12 @@ C {devices/lab_pin.sym} 2080 1300 0 0 {name=l147 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 2120 1330 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 1300 0 0 {name=l149 sig_type=std_logic lab=vss}
 T {2 units, l = 4u for flicker} 2140 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MN3 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MN3 L=4 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l150 sig_type=std_logic lab=icp}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l151 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l153 sig_type=std_logic lab=vss}
-T {icp = 8 units = 20 ua} 40 1500 0 0 0.2 0.2 {}
+T {icp = 10 units = 25 ua, 1.25x the first loop's for the two-path ring's wider gain spread at ss} 40 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=MN4 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l154 sig_type=std_logic lab=iring}
 C {devices/lab_pin.sym} 280 1560 0 0 {name=l155 sig_type=std_logic lab=nd}

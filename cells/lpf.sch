@@ -6,12 +6,12 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1 L=19.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1 L=15.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rmid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {two halves of 13.7k in series, 1.25x the first loop's for the ring's wider gain spread at ss} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R2 W=1 L=19.8 model=res_high_po spiceprefix=X mult=1}
+T {two halves of 11k in series} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R2 W=1 L=15.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=rmid}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=vz}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=vss}

@@ -28,11 +28,11 @@ set dummy_n {26.0 0.15}
 # bank per bit: capacitor side, switch finger width and fingers, capacitor row (1 next to the
 # switches, 2 below it)
 set bank {
-    {1.4 0.5 1 1}
-    {2.042 1.0 1 2}
-    {2.95 1.0 2 2}
-    {4.234 1.0 4 2}
-    {6.05 1.0 8 1}
+    {1.558 0.5 1 1}
+    {2.273 1.0 1 2}
+    {3.283 1.0 2 2}
+    {4.712 1.0 4 2}
+    {6.734 1.0 8 1}
 }
 
 # longest finger of the starving and steering devices
