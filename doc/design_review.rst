@@ -437,3 +437,97 @@ ring's speed (25) is still short of its row, and the drawn ring is not yet in th
      - ``blocks`` prints the jitter estimate and each source's share at every corner, drawn in
        ``doc/phase_noise.png``. vtoi's output mirrors lead at every corner. The row stays pending
        with its three attempts.
+
+Review of the revision after the third floorplan
+------------------------------------------------
+
+The landed start hold and third floorplan were read against the specification and the plan, with
+the noise budget read device by device, a merged extraction of the drawn ring simulated against the
+unmerged one, and the transistors run on held-out cases. The runs named below are ``signoff sim``
+runs of one bench at one corner on the schematic of commit e65df2b, unless a line says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A switch in the fixed pair's source or drain moves its filtered gates by about 90 mV at
+       release, and the filter keeps the error for about 250 µs.
+     - blocking
+     - The fixed pair keeps conducting while en_ring is low, its current steered into a dummy
+       stage near the running rail voltage.
+     - ``blocks`` prints ``fixed_gate_step_mv`` at both temperature ends with a 5 ns pulse of
+       en_ring before the release: 1.69 and 2.17 mV at tt, 1.06 and 1.39 mV at ss, 2.84 and
+       2.50 mV at ff (−40 and 125 °C), against the plan's 0.5 mV. Unmet: the fixed headers and
+       footers still run in triode (``doc/failures.rst``, "Fixed pair's gates kicked at the
+       release").
+   * - 30
+     - The fixed pair's gates on vtoi's mirror gates would slow vtoi's settling past
+       ``reference_settle``.
+     - serious
+     - The fixed pair has its own diodes at 1 µm with their own filters and bypass, and the
+       start-up run checks its gates too.
+     - ``reference_settle`` now takes vpf and vnf beside vpg and vng: 1357, 1552 and 1202 ns at
+       tt, ss and ff, the worst of both temperature ends.
+   * - 31
+     - Assists at about 0.3 of the mains bring back the even-odd spacing error.
+     - serious
+     - Assists at or above about 0.47 of low-threshold mains.
+     - The assists are 0.5 of the low-threshold mains. The ring bench on the extracted ring
+       (a copy of the models configuration with the ring's ``layout`` key, 20 fixed-seed samples):
+       worst 7.23 ps at tt (sigma 0.99 ps) and 10.35 ps at ss, where 1 of 20 samples exceeds 10 ps
+       (printed, outside the row).
+   * - 32
+     - A merged extraction with ``m=N`` alone gives each device one finger's threshold spread.
+     - serious
+     - Every merged device carries ``m=N`` and ``mult=N``, and the spreads are compared first.
+     - Not covered here. The merged extraction belongs to the work that puts the drawn ring in the
+       loop.
+   * - 33
+     - A bench time-out at three times its measured time failed at ff on 8 cores.
+     - serious
+     - Each time-out is the CPU cap, times the decks that can share a core on 2 cores, times 2.
+     - The ring configuration's bench has a 10-minute time-out. The other benches keep theirs.
+   * - 34
+     - The tuning pair must carry −66 % to +117 % of I_T0 across the window.
+     - moderate
+     - vtoi's fold source and tails sized for 0.2 to 2.2 times I_T0 at each corner's vmid.
+     - Hand dc sweeps of vtoi and the bias block on the schematic: the tuning current runs from
+       0.35 to 1.95 times I_T0 at tt, 0.40 to 2.11 at ss and 0.30 to 1.80 at ff over 0.50 to
+       1.20 V. ``blocks`` prints Kvco/f
+       across the window in bands 0, 16 and 31: 0.37 to 0.70 /V at tt, 0.28 to 0.83 at ss and
+       0.45 to 0.60 at ff. The plan's 0.50 /V is not met at the window's top in band 0, where
+       the ring is limited by its inverters.
+   * - 35
+     - A 50 mV supply step while locked swung the phase error to −657 ps.
+     - serious
+     - vmid from the filtered reference, and the starving current held against the supply.
+     - Not covered. vmid still follows the supply, the starving devices still run in triode, and
+       no bench prints the frequency's step response yet.
+   * - 36
+     - The held ring is not one snapshot: stage 3 back-feeds its rails and leaves n4 near
+       mid-supply.
+     - moderate
+     - The hold keeps every node within 10 % of its rail.
+     - ``blocks`` prints the held node farthest from its rail: 58.4 % at tt, 56.9 % at ss and
+       61.7 % at ff (n4 at 0.75 V at tt, 125 °C). Unmet.
+   * - 37
+     - A 5 ns en_ring pulse left the headers on and the footers off.
+     - moderate
+     - Both pairs released and held together.
+     - The fixed pair's steering switches take en and enb together. The start-up run now has a
+       5 ns pulse of en_ring before the release and starts within 32.5 ns at tt, 38.5 ns at ss
+       and 29.3 ns at ff. The tuning pair is still held through its gates.
+   * - 38
+     - Equal wiring is not equal spacing: the drawn ring's systematic spacing error was 2.84 ps.
+     - blocking
+     - Every sizing judged on the extracted ring, the systematic error held to about 1 ps.
+     - The redrawn ring with mismatch off: 1.94 ps at the outputs and 1.91 ps at the ring nodes at
+       tt (the same copy of the models configuration), eight nodes at 34.00 to 34.52 fF. Not yet
+       at 1 ps.

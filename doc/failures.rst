@@ -1053,3 +1053,76 @@ Logic's detailed routing over its CPU cap at 40 % utilisation
     sharing the machine. The flow now runs at 35 % with a density of 0.50. About 4.5 of its
     8.45 CPU minutes go to the router's pin access, which the flow runs once in global and once in
     detailed routing.
+
+Two-path starving with the fixed pair far above its running current
+    The first split of the ring's starving current kept the total header width at 1.6 times the
+    first ring's and gave 0.65 of it to the fixed pair (250 µm of 384 µm a stage, footers alike).
+    The fixed pair's mirror current, about 780 µA a stage at tt, was more than twice what the ring
+    drew while it ran, so the fixed headers sat 63 to 94 mV below vdd in triode. When the tuning
+    pair pushed rp up, the fixed current fell, and Kvco/f came to 0.20 /V at tt, 0.37 /V with
+    vtoi's gain made 2.9 times steeper (hand runs of the ``ring_fmax`` deck on the schematic with
+    42.5 fF a node, ±0.1 V about vmid). Each pair is now sized so that its mirror current is near
+    the running current (117 µm tuning and 187.5 µm fixed header, 34.5 and 57 µm footers, 1.5 times
+    the first ring's current in all), and the speed that this gives up comes from low-threshold
+    nmos in the main and assist inverters. At the same current they took the ring at ss from 758 to
+    864 MHz, and Kvco/f at vmid is 0.55, 0.51 and 0.58 /V at tt, ss and ff on the same decks.
+
+The bypass's channel charge held on vtoi's filtered gates
+    vtoi's quiescent fold current was cut to about a third (MP4 from 864 to 565 µm), so that the
+    tuning share swings from about 0.2 to 2.1 times I_T0 across the window. The chain from pgate
+    and ngate to vpg then gains about twice as much, and the charge that the bypass switches MN15
+    and MN16 leave on pgate and ngate as they open (−62 and −73 µV) moved vpg and vng by 0.51 mV,
+    which the 60 µs filters still held at the end of the start-up run. ``reference_settle`` read
+    2464 ns at tt against 1920 ns, and the run's own check that it ends at the dc solution failed.
+    Switches twice as wide doubled the error. Dummy switches on the filtered side of each bypass
+    switch, turned on by bypassb as the bypass opens, take the charge back. Native dummies of half
+    the switch's width gave 1102 ns at tt, but in ``.noise`` at ff a shorted native device reads
+    nan, so the dummies are standard nmos sized for the same charge (0.47 to 1.2 µm at 0.5 µm):
+    1101 ns at tt and 0.015 mV from the dc solution (hand runs of ``vtoi_startup.sp`` from the
+    blocks bench at tt).
+
+Fixed pair's gates kicked at the release
+    While en_ring is low the fixed current is steered into a dummy stage (a diode-connected lvt
+    pmos and nmos between dp and dn), sized so that dp and dn sit within 11 to 44 mV of the running
+    hp and hn at the three corners at 27 °C (dc runs of the schematic, 170 and 26 µm). The fixed
+    headers and footers still run in triode, where their drain-gate capacitance is about half the
+    channel's, and their current differs between the hold and the running ring. Across the
+    release, with a 5 ns pulse of en_ring before it, vpf moved by 1.41 and 1.92 mV at −40 and
+    125 °C at tt and vnf by at most 0.32 mV (``blocks`` at tt), against the plan's 0.5 mV. The
+    filters hold that error for about 60 µs, which the loop sees as a small frequency step at every
+    restart. The drawing adds to it: in the band of static lines vpf runs beside vpg (47.3 fF) and
+    vnf beside vng (60.3 fF) and dp (48.3 fF), and vpg falls by about 0.8 V at every release, so
+    the extracted ring would move vpf by roughly 1.5 mV more (``layout/node_wiring.py`` on the
+    extraction of ``signoff run signoff/ring.toml``, commit e65df2b). A shield between those lines
+    and fixed pairs that stay in saturation are the repairs still to make. Not yet mended; the step
+    is printed at every corner as ``fixed_gate_step_mv``.
+
+Loop bandwidth at ss under its row with the two-path ring
+    With the two-path ring, Kvco/f across the window in bands 0, 16 and 31 spans 0.28 to 0.82 /V at
+    ss, against 0.41 to 0.66 /V on the first ring, because band 0 at the window's top runs into the
+    limit of its inverters. The model's least bandwidth over every band and N fell to 0.599 MHz at
+    ss against the 0.7 MHz row (``blocks`` at ss). The loop filter's resistor was raised first, from
+    11 to 13.7 kΩ: the bandwidth at ss came to 0.72 to 2.30 MHz, but the filter zero moved to
+    1.2 µs and the settling tail with it, so the split run at ff did not assert lock within its
+    4 µs (the model asserted at 4.08 µs) and the model differed from the transistors by 23.2 %
+    (``loop`` at ff). The resistor is back at 11 kΩ and the pump current is 1.25 times the first
+    loop's (the bias block's Icp mirror from 32 to 40 µm), which gives 0.73 to 2.31 MHz at ss with
+    1.31 dB of peaking. The margin at ss is small on both sides: the spread of the gain at ss, not
+    the loop's scale, is the thing to mend.
+
+Band 31 above 580 MHz at ff with the two-path ring
+    The faster ring left the first bank too small: band 31 ran at 652 MHz at ff at vmid against the
+    plan's 580 MHz, so the band search put N = 12 at ff into band 31 with vctrl at 0.749 V, 0.14 V
+    below vmid, where the window's margin is spent (``loop`` at ff). Every bank capacitor is now
+    1.24 times larger in area: band 31 sits at 576 MHz at ff, N = 12 locks in band 29 at 0.900 V,
+    the largest bank step is 5.4 % at ss, and the drawn ring still runs at 846.5 MHz at ss with the
+    bank empty, its nodes at 34.00 to 34.52 fF (commit e65df2b).
+
+Jitter with the two-path starving current (attempt 4)
+    Splitting the starving current into a fixed pair behind 3 kHz filters (0.62 of the stage's
+    starving width) and a tuning pair took the jitter estimate from 12.34, 17.57 and 9.71 ps to 10.54,
+    13.49 and 8.61 ps at tt, ss and ff (``blocks`` at each corner on commit e65df2b). vtoi still
+    gives 12.38 ps of the 13.49 ps at ss. Its output current I_T0 is now the difference of the fold
+    source MP4 (313 µA at tt) and the pair's MN6 (225 µA), so the white noise of both lands on
+    88 µA, and the relative noise at the ring fell less than the plan's 8 to 10 dB. The row stays
+    pending at ss.

@@ -116,10 +116,9 @@ Results
 
 The blocks bench runs the budget at each corner in the middle band (code 16) at vmid, with that
 corner's own pump current, filter, Kvco and reset pulse. The figures below come from
-``signoff sim signoff/laoquad.toml blocks --corner C`` on the schematic of the design as committed
-with this page, after vtoi's gate filters and mirror currents were changed for noise
-(``doc/failures.rst``, "Ring current noise from vtoi and the bias mirrors"). Every figure is an
-estimate.
+``signoff sim signoff/laoquad.toml blocks --corner C`` on the schematic of commit e65df2b, the ring
+with its two starving pairs (``doc/failures.rst``, "Jitter with the two-path starving current
+(attempt 4)"). Every figure is an estimate.
 
 .. list-table:: Estimate by corner
    :header-rows: 1
@@ -129,41 +128,41 @@ estimate.
      - ss
      - ff
    * - ring frequency in the ISF runs (MHz)
-     - 544.6
-     - 403.4
-     - 752.5
+     - 594.0
+     - 447.4
+     - 796.9
    * - integrated jitter, every N from 12 to 16 (ps)
-     - 11.86
-     - 15.65
-     - 9.05
+     - 8.21
+     - 10.61
+     - 6.64
    * - integrated jitter at the gain end, ``jitter_ps`` (ps)
-     - 15.33
-     - 20.0
-     - 11.8
+     - 10.54
+     - 13.49
+     - 8.61
    * - L(1 MHz), ring, vtoi and bias, referred to 600 MHz (dBc/Hz)
-     - −93.0
-     - −91.2
-     - −94.8
+     - −95.3
+     - −93.6
+     - −96.6
    * - L(1 MHz), ring devices alone, referred to 600 MHz (dBc/Hz)
-     - −102.6
-     - −101.9
-     - −104.3
+     - −107.3
+     - −105.8
+     - −107.9
    * - 1/f³ corner of the oscillator (kHz)
-     - 2.2
-     - 1.3
-     - 3.6
+     - 2.3
+     - 1.4
+     - 3.7
    * - dF/dI of a header rail (MHz/µA)
-     - 0.103
-     - 0.103
-     - 0.090
+     - 0.048
+     - 0.052
+     - 0.045
    * - dF/dI of a footer rail (MHz/µA)
-     - −0.065
-     - −0.057
      - −0.068
+     - −0.059
+     - −0.073
    * - CPU of the decks (s)
-     - 108
-     - 105
-     - 114
+     - 179
+     - 168
+     - 199
 
 .. list-table:: Jitter by source at the gain end (ps)
    :header-rows: 1
@@ -173,40 +172,49 @@ estimate.
      - ss
      - ff
    * - vtoi
-     - 13.88
-     - 18.31
-     - 10.71
-   * - ring inverters
-     - 4.57
-     - 5.41
-     - 3.38
+     - 9.70
+     - 12.38
+     - 7.90
    * - bias
-     - 3.01
-     - 4.05
-     - 2.27
-   * - ring starving devices
-     - 2.77
-     - 3.22
-     - 2.27
+     - 2.42
+     - 3.13
+     - 1.94
+   * - ring fixed pair
+     - 1.76
+     - 1.91
+     - 1.61
    * - filter resistor
-     - 1.97
-     - 2.58
-     - 1.55
+     - 1.72
+     - 2.26
+     - 1.34
+   * - ring starving devices (tuning pair)
+     - 1.49
+     - 1.64
+     - 1.34
+   * - ring inverters
+     - 1.39
+     - 2.33
+     - 1.11
    * - pump
      - 1.02
-     - 1.49
+     - 1.45
      - 0.75
    * - reference
-     - 0.19
-     - 0.18
      - 0.20
+     - 0.19
+     - 0.21
+   * - ring steering switches
+     - 0.09
+     - 0.13
+     - 0.06
 
-The sources add in power. The ring's current is a fixed multiple of the currents in vtoi and the
-bias block, so their relative noise becomes the ring's relative frequency noise. The gate filters
-(corner near 3 kHz) now remove the bias block's noise and their own resistors' above the loop
-bandwidth, and what is left of vtoi comes from the devices after the filters: the white noise of
-MN7, MN8, MN4 and MP4 and the flicker of MN9. The ring's own devices meet the −101 dBc/Hz budget at
-every corner. The row (12 ps) is met at ff and missed at tt and ss, and stays on the pending list.
+The sources add in power. The fixed pair has about 0.62 of the ring's starving width, fed from its own
+diodes behind 3 kHz filters, so above 10 kHz only its own channel noise reaches the ring, and it
+gives 1.6 to 1.9 ps. The tuning pair carries the rest from vtoi, whose relative noise still becomes
+the ring's: vtoi's output is the difference of its fold source and the degenerated pair's current,
+so the white noise of both lands on the smaller tuning current. The ring's own devices meet the
+−101 dBc/Hz budget at every corner. The row (12 ps) is met at tt and ff and missed at ss, and
+stays on the pending list.
 
 The ring's own figures carry the ISF's sampling. Two ff runs of an earlier design whose kicks landed
 at slightly different phases gave ring-inverter shares of 3.3 and 5.9 ps, while the vtoi and bias
@@ -215,7 +223,7 @@ shares moved by 3 %.
 .. image:: phase_noise.png
 
 The plot is drawn by ``noise_budget.plot`` from the table ``phase_noise.txt`` that the blocks run at
-tt leaves in its run folder.
+tt on commit e65df2b left in its run folder.
 
 Interface
 ---------

@@ -43,8 +43,8 @@ on the whole transistor IP, about 115 CPU minutes.
 
 | block | cell | contents |
 |---|---|---|
-| ring | `cells/ring.sch`, drawn in `layout/ring.tcl` | four pseudo-differential current-starved stages, assist inverters, 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
-| vtoi | `cells/vtoi.sch` | vctrl to the ring's starving gate voltages, I = I0 + gm·(vctrl − vmid); I0's mirror gates filtered near 3 kHz and bypassed during start-up; while en_ring is low the starving gates are held at the rails and the output mirror's current is steered to vdd |
+| ring | `cells/ring.sch`, drawn in `layout/ring.tcl` | four pseudo-differential current-starved stages with low-threshold nmos, assist inverters, two starving pairs a stage (a tuning pair on vpg/vng and a fixed pair on vpf/vnf, whose current is steered into a dummy stage while en_ring is low), 5-bit MIM bank on all eight nodes (one MIM and one switch a bit and node), start switches |
+| vtoi | `cells/vtoi.sch` | vctrl to the tuning pair's gate voltages, I_T = I_T0 + gm·(vctrl − vmid), and the fixed pair's gates vpf and vnf, a copy of the bias current through their own diodes behind 2.4 MΩ filters under 3 kHz; the mirror gates filtered near 3 kHz and bypassed during start-up, with dummy switches that take back the bypass's charge; while en_ring is low the tuning gates are held at the rails and the output mirror's current is steered to vdd |
 | bias | `cells/bias.sch` | k·VDD/R reference with start-up, its resistor 63 % generic_po and 37 % high_po for a flat ring frequency over temperature; Icp, I0 and vmid (9/19 of VDD) |
 | cp | `cells/cp.sch` | current-steering pump with a replica amplifier and a preset path from vmid |
 | lpf | `cells/lpf.sch` | 11 kΩ poly resistor, 86 pF and 2.4 pF MIM capacitors |
@@ -60,7 +60,7 @@ The whole analog IP is the subcircuit `laoquad` in `spice/laoquad.sp`.
 | vdd, vss | supply | 1.8 V ±5 % |
 | ref | in | 50 MHz reference, logic levels |
 | en_bias | in | references, vtoi and pump on |
-| en_ring | in | releases the ring from its hold (starving gates at the rails, start switches on) |
+| en_ring | in | releases the ring from its hold (tuning gates at the rails, fixed current steered into the dummy stage, start switches on) |
 | rstn | in | divider and PFD reset, active low |
 | preset | in | holds vctrl at vmid with the pump off |
 | b0..b4 | in | band code, 0 (bank empty, fastest) to 31 |
@@ -81,54 +81,69 @@ deck is too slow.
 
 The figures of record are those of the whole CI run (`.ci/run`, which runs `signoff run` on
 `signoff/laoquad.toml` and `signoff/ring.toml`) and print every row at tt, ss and ff into
-`build/signoff/*/report.json`. The rows of `tuning`, `bank`, `ring` and `duty` give the CI run of
-commit d965bbe on 8 cores; those benches and the cells that they simulate have not changed since.
-The PFD's flip-flops were replaced after that run, so the rows of `blocks` and `loop` give
-`signoff sim` runs of those benches at tt, ss and ff on commit 82e8266, the `offset` row a
-`signoff sim` run of its 30 samples at ss on commit d73cb7f, whose cells are those of 82e8266, and
-the logic bench and flow rows the runs of those benches on commit cd3672d. The loop's figures come
-from the schematic (transistors with junction areas and estimated wire loads) or from the model, as
-each row says. The ring is drawn, but its layout is not yet in the loop (below), so the models
-configuration still simulates the ring's schematic.
+`build/signoff/*/report.json`. The table gives `signoff sim` runs of one bench at one corner on
+commit e65df2b, the two-path ring, with two benches at a time sharing the machine: `tuning`,
+`bank`, `blocks`, `loop`, `ring` and `duty` at each corner where the table shows a figure. The
+`offset` row gives a `signoff sim` run of its 30 samples at ss on commit d73cb7f, whose bias, pump
+and PFD are unchanged since, and the logic bench and flow rows the runs of those benches on commit
+cd3672d. The loop's figures come from the schematic (transistors with junction areas and wire
+estimates set to the extracted ring) or from the model, as each row says. The ring is drawn and
+meets `ring_fmax` on its layout (below), but its layout is not yet in the models configuration.
 
 | figure | tt | ss | ff | row | run, source |
 |---|---|---|---|---|---|
-| band 0 / 31 at vmid (MHz) | 1166 / 396 | 913 / 286 | 1501 / 563 | plan ≥ 880 at ss, ≤ 580 at ff | `blocks`, schematic |
-| range, lowest / highest over the bands (MHz) | 324 / 1391 | 238 / 1089 | 454 / 1779 | ≤ 600 / ≥ 800 | `tuning`, schematic |
-| band overlap, largest band step | 88.3 %, 5.9 % | 83.1 %, 7.0 % | 91.1 %, 5.4 % | ≥ 10 % | `tuning`, schematic |
-| bank step at a carry, monotonic | 5.9 %, yes | 7.0 %, yes | 5.3 %, yes | ≤ 10 % | `bank`, schematic |
-| reference spur | −73.4 dBc | −76.9 dBc | −69.6 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
-| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.48 to 0.59 | 0.41 to 0.66 | 0.49 to 0.63 | plan ≥ 0.50 | `blocks`, schematic |
-| drift at band 16 and vmid, −40 to 125 °C | 1.01 % | 1.82 % | 2.78 % | plan ≤ 4 % | `blocks`, schematic |
-| bandwidth over every band and N (MHz) | 1.11 to 1.37 | 0.85 to 1.42 | 1.23 to 1.56 | 0.7 to 2.5 | `blocks`, model |
-| peaking | 1.19 dB | 1.17 dB | 1.38 dB | ≤ 2 dB | `blocks`, model |
-| cold start to lock, worst N | 11.07 µs | 11.35 µs | 10.31 µs | ≤ 15 µs | `blocks`, model with the logic, with the ring's start from its hold (`signoff sim` at each corner on commit 982b004) |
-| jitter, 10 kHz to 25 MHz, gain end | 14.3 ps | 17.0 ps | 11.9 ps | ≤ 12 ps (unmet, pending) | `blocks`, noise budget (estimate) |
+| band 0 / 31 at vmid (MHz) | 1082 / 413 | 863 / 301 | 1360 / 576 | plan ≥ 830 at ss, ≤ 580 at ff | `blocks`, schematic |
+| range, lowest / highest over the bands (MHz) | 330 / 1256 | 242 / 996 | 457 / 1577 | ≤ 600 / ≥ 800 | `tuning`, schematic |
+| band overlap, largest band step | 88.9 %, 4.7 % | 84.3 %, 5.4 % | 91.5 %, 4.4 % | ≥ 10 % | `tuning`, schematic |
+| bank step at a carry, monotonic | 4.7 %, yes | 5.4 %, yes | 4.4 %, yes | ≤ 10 % | `bank`, schematic |
+| reference spur | −75.8 dBc | −79.7 dBc | −72.1 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
+| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.37 to 0.70 | 0.28 to 0.83 | 0.45 to 0.60 | plan ≥ 0.50 (unmet at tt and ss) | `blocks`, schematic |
+| drift at band 16 and vmid, −40 to 125 °C | 1.19 % | 2.60 % | 2.87 % | plan ≤ 4 % | `blocks`, schematic |
+| bandwidth over every band and N (MHz) | 1.07 to 2.08 | 0.73 to 2.31 | 1.41 to 1.87 | 0.7 to 2.5 | `blocks`, model |
+| peaking | 1.22 dB | 1.31 dB | 1.24 dB | ≤ 2 dB | `blocks`, model |
+| cold start to lock, worst N | 10.27 µs | 11.13 µs | 10.55 µs | ≤ 15 µs | `blocks`, model with the logic, with the ring's start from its hold |
+| jitter, 10 kHz to 25 MHz, gain end | 10.54 ps | 13.49 ps | 8.61 ps | ≤ 12 ps (unmet at ss, pending) | `blocks`, noise budget (estimate) |
+| of which vtoi / the fixed pair / the ring's inverters / bias | 9.70 / 1.76 / 1.39 / 2.42 ps | 12.38 / 1.91 / 2.33 / 3.13 ps | 7.90 / 1.61 / 1.11 / 1.94 ps | | same |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
-| vtoi settled after enable, both temperature ends | 1029 ns | 1185 ns | 904 ns | ≤ 1920 ns | `blocks`, schematic |
-| ring start from en_ring's release, band 16 at vmid, −40 / 125 °C | 22.3 / 27.6 ns | 26.7 / 30.9 ns | 19.7 / 25.6 ns | | `blocks`, schematic (`signoff sim signoff/laoquad.toml blocks` at each corner on commit 9f81bab) |
-| ring current while held, −40 / 125 °C | 16.0 / 25.8 µA | 9.7 / 14.7 µA | 24.6 / 45.3 µA | | `blocks`, schematic (`signoff sim signoff/laoquad.toml blocks` at each corner on commit 9f81bab) |
-| split settling, N = 12, 2 ns step: detector asserted | 1.54 µs | 3.20 µs | 1.86 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
-| the model on the same step: difference | 7.4 % | 9.1 % | 6.4 % | ≤ 20 % | `loop`, model against the split run |
-| pump and PFD offset over the window, nominal | 3.5 ps | 5.1 ps | 3.0 ps | | `loop`, schematic |
+| starving gates settled after enable, both temperature ends | 1357 ns | 1552 ns | 1202 ns | ≤ 1920 ns | `blocks`, schematic |
+| ring start from en_ring's release after a 5 ns pulse, band 16 at vmid, −40 / 125 °C | 30.1 / 32.5 ns | 33.6 / 38.5 ns | 25.1 / 29.3 ns | plan ≤ 100 ns | `blocks`, schematic |
+| ring current while held, −40 / 125 °C, without the dummy stage | 17.3 / 28.0 µA | 10.6 / 15.8 µA | 27.2 / 47.3 µA | plan ≤ 50 µA | `blocks`, schematic |
+| fixed current in the dummy stage while held, −40 / 125 °C | 1.40 / 1.53 mA | 0.79 / 1.08 mA | 2.10 / 2.05 mA | | `blocks`, schematic |
+| fixed pair's gate step across the release, −40 / 125 °C | 1.69 / 2.17 mV | 1.06 / 1.39 mV | 2.84 / 2.50 mV | plan ≤ 0.5 mV (unmet) | `blocks`, schematic |
+| held ring node farthest from its rail, share of vdd | 58.4 % | 56.9 % | 61.7 % | plan ≤ 10 % (unmet) | `blocks`, schematic |
+| split settling, N = 12, 2 ns step: detector asserted | 2.42 µs | 2.72 µs | 1.66 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
+| the model on the same step: difference | 7.3 % | 9.1 % | 6.2 % | ≤ 20 % | `loop`, model against the split run |
+| pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
+| static phase error (nominal offsets and the split run's settled error) | 17.4 ps | 21.9 ps | 12.0 ps | ≤ 80 ps at ss | `loop`, schematic |
 | static phase error under mismatch, worst of 30 samples | | 41.08 ps | | ≤ 80 ps | `offset`, schematic |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
-| power in lock at 800 MHz | 12.0 mW | 10.0 mW | 14.8 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
-| spacing error, worst of 20 samples, ring released from its hold | 8.86 ps | 13.08 ps | 5.78 ps | ≤ 10 ps, judged at tt | `ring`, schematic (`signoff sim` of the ring bench on c39f8d0); ss and ff are outside the row, and ss would miss it |
-| duty of p0 to p7, every band at vmid | 49.5 to 50.2 % | 49.1 to 49.8 % | 50.6 to 51.0 % | 50 ± 2 % | `duty`, schematic |
+| power in lock at 800 MHz | 12.2 mW | 10.0 mW | 15.1 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
+| spacing error, worst of 20 samples, ring released from its hold | 8.29 ps | | | ≤ 10 ps, judged at tt | `ring`, schematic |
+| the same on the extracted ring | 7.23 ps (sigma 0.99 ps) | 10.35 ps (1 of 20 over 10 ps) | | outside the row until the layout is in the loop | `ring` of a copy of `signoff/laoquad.toml` with the ring's `layout` key on commit e65df2b, extracted layout |
+| duty of p0 to p7, every band at vmid | 48.4 to 49.6 % | 48.2 to 49.4 % | 49.4 to 50.1 % | 50 ± 2 % | `duty`, schematic |
 | logic bench | 56 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 | logic routed, violations after detailed routing | 0 | | | 0 | `flow`, OpenROAD flow on sky130hd |
 | logic routed, worst setup / hold slack (ns), slow and fast Liberty corners, 5 % derate | 0.79 / 0.086 | | | ≥ 0 / ≥ 0 | `flow`, the flow's extraction of the routed logic |
 
 The static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the
-split run's settled error. In the loop run at ss on commit 82e8266 the split run settled at
-−23.4 ps, so the row reads 23.39 ps. The offset under mismatch has its own row, judged on each of
+split run's settled error. In the loop run at ss on commit e65df2b the split run settled at
+−21.9 ps, so the row reads 21.92 ps. The offset under mismatch has its own row, judged on each of
 30 fixed-seed samples of the `offset` bench at ss. The five samples that the loop bench once drew
 had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD's kit
 flip-flops; with the PFD's own flip-flops the sigma is 13 to 15 ps and the worst sample 41.08 ps
 (`doc/failures.rst`, section Static phase error under mismatch at ss).
 
-The latest whole CI run, on commit 4aa2d38 in a fresh clone with an empty `HOME` on 8 cores, took
+The `signoff sim` runs of commit e65df2b in the table ran two benches at a time. Their benches
+printed `tuning` 15.4, 13.3 and 19.5 CPU minutes at tt, ss and ff, `blocks` 11.6, 11.2 and 14.4,
+`loop` 23.6, 17.9 and 28.6, `bank` 1.5, 1.2 and 1.7, `duty` 2.5, 2.4 and 2.8, and `ring` 0.30 to
+0.44 for each of its 20 samples at tt. The ring now has 126 transistors against 100 and vtoi 60
+devices against 46. `blocks` at tt, ss and ff and `loop` at tt and ff are over their caps of 11 and
+20 CPU minutes in these runs, and every one of the three is over the plan's caps of 14, 10 and 16
+for the drawn ring in the loop. The merged extraction and the short bench for the pump fault that
+the plan gives for those caps are not built yet.
+
+The whole CI run of commit 4aa2d38, on the first ring, in a fresh clone with an empty `HOME` on 8
+cores, took
 1800 s (30.0 minutes) of wall time and 202 CPU minutes (12011 s user and 108 s system), and ended
 SIGNOFF OPEN on both configurations with only `jitter` and `ring_fmax` open, both on the pending
 list. `ring_fmax` read 615.7 MHz at ss and 785.0 MHz at tt and gave no value at ff, where ngspice
@@ -191,12 +206,18 @@ decks instead of running alone at the end, took 10 to 35 % more. A deck's CPU ti
 rises with the number of runs beside it and with the load on the other cores, so `blocks` stays
 near its cap of 11 CPU minutes at ff, and CI's CPU total is not much lower than before.
 
-The jitter estimate is led by the mirrors of vtoi after its gate filters (`doc/phase_noise.rst`), so
-the row is on the pending list with its three attempts. vtoi carries eight times its old current for
-noise, so the power at tt is 12.0 mW against the plan's 10 mW. The headers and footers of the ring
-were widened by 15/14 to keep the empty band at vmid above 880 MHz at ss, which took Kvco/f at ss to
-0.41/V at the window's end against the plan's 0.50/V; the bandwidth rows still hold. The crossings of
-supply, temperature and passives are in `doc/crossings.rst`; they were run on the cells of an earlier
+The jitter estimate is met at tt and ff and missed at ss (13.49 ps), where vtoi's tuning output
+still gives 12.38 ps (`doc/phase_noise.rst`), so the row stays on the pending list with its four
+attempts. The two-path ring's Kvco/f spans 0.28 to 0.83 /V across the window at ss, because band
+0 at the window's top runs into the limit of its inverters, against the plan's 0.50 /V; the pump
+current is 1.25 times the first loop's to keep the least bandwidth at ss at 0.73 MHz, over the
+0.7 MHz row by a small margin (`doc/failures.rst`, "Loop bandwidth at ss under its row with the
+two-path ring"). The power in lock at tt is 12.2 mW, of which the ring runs 4.9 mW. While
+en_ring is low the fixed current (0.8 to 2.1 mA over the corners) flows through the dummy stage.
+The fixed pair's gates still move by 1.1 to 2.8 mV across the release against the plan's 0.5 mV,
+the held ring leaves n4 at 57 to 62 % of the supply from its rail, and no run has yet stepped the
+supply while locked (findings 29, 35 and 36 of `doc/design_review.rst`). The crossings of supply,
+temperature and passives are in `doc/crossings.rst`; they were run on the cells of an earlier
 commit and were not run again.
 
 The whole transistor settling run (`make loop`: every analog block on transistors, the ring and
@@ -209,7 +230,7 @@ minutes on one core. It was not run again on the present cells.
 ### The drawn ring
 
 The ring and its bank are drawn as one flat cell by `layout/ring.tcl`, a Magic script run by
-`make layout`. The four stages are square cells of 54.3 µm in two rows of two around a cross-shaped
+`make layout`. The four stages are square cells of 67.8 µm in two rows of two around a cross-shaped
 channel, each turned a quarter turn from the one before it, so that every hop between stages has the
 same shape and the same neighbours. Because the stages are turned rather than mirrored, the ring
 transistors of stages 1 and 3 have their gates at 90° to those of stages 0 and 2. A mirrored stage
@@ -217,55 +238,52 @@ would face its outputs towards the next stage's outputs, so every hop would have
 crossing and the hops would not share their neighbours.
 
 In each stage the two halves sit one diagonal step apart at the corner next to the channel. Bank B
-is drawn mirrored directly above half B, with its control lines and start switches rising to the
-static lines above it, and the header sits to its left under the static lines. The footer is placed
-to the left of half A and bank A to the left of the footer, with its start switches in a column
-beside it. A stage's inputs arrive from the channel below it, and its outputs cross the channel to
-its right onto two risers that span the same stretch of the channel in every stage, with a vss
-shield between them. The nodes end on these risers, where the phase buffers are to be placed in
-the channel's arms. The wrap from stage 3 to stage 0 swaps the halves on the same risers. Each half
-A input takes a jog that adds one diagonal step of wire, so that every input is as long as half
-B's. The static lines (vdd, vss, vpg, vng, en, enb and b0 to b4) run as rings around the outside, and the
-enable devices sit in stage 0's start columns.
+is drawn mirrored above half B, lifted by 7 µm so that B's route to it is as long as A's, with its
+control lines and start switches rising to the static lines above it. The tuning header sits to its
+left under the static lines and the fixed header beyond it, with the fixed pair's steering pmos
+hanging from its drain strap and a quarter of the dummy stage under the tuning header. To the left
+of half A a slot holds, from the left, the fixed footer, its steering nmos to dn and to rn, and the
+tuning footer, and bank A sits left of the slot with its start switches in a column beside it. A
+stage's inputs arrive from the channel below it, and its outputs cross the channel to its right
+onto two risers that span the same stretch of the channel in every stage, with a vss shield between
+them. The nodes end on these risers, where the phase buffers are to be placed in the channel's
+arms. The wrap from stage 3 to stage 0 swaps the halves on the same risers. Each half A input takes
+a jog that adds one diagonal step of wire, so that every input is as long as half B's. The static
+lines (vpg, vpf, vdd, vss, en, enb, vng, vnf, dp, dn, dx and b0 to b4) run as rings around the
+outside, and the enable devices sit in stage 0's start columns.
 
 Every position follows from the variables at the top of the script: the device sizes, the inverter
-types, the longest starving finger, start_w and the bank table (capacitor side, switch finger width
-and fingers, and row). The bank's switches and capacitors are packed from the table against the
-edge that faces the half, and a table whose switches cannot reach their own capacitors stops the
-script with an error. `make stage` draws stage 0 alone and extracts it with Magic, capacitance only,
-outside signoff.
+types, the longest starving finger, start_w, bank B's lift and the bank table (capacitor side,
+switch finger width and fingers, and row). The bank's switches and capacitors are packed from the
+table against the edge that faces the half, and a table whose switches cannot reach their own
+capacitors stops the script with an error. `make stage` draws stage 0 alone and extracts it with
+Magic, capacitance only, outside signoff.
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| area | 13596 µm² (stage cells of 54.3 µm) | | | | `signoff run signoff/ring.toml` on commit 0171a52, layout |
+| area | 20621 µm² (stage cells of 67.8 µm) | | | | `signoff run signoff/ring.toml` on commit e65df2b, layout |
 | DRC (KLayout deck and Magic's full rules), LVS, layout fault `ring_contact` | pass | | | zero errors, match, LVS fails | same |
-| wiring on each node, n0 to n7 | 30.5 to 31.1 fF (1.9 % apart) | | | 30 fF (unmet), within 2 % | same, the extracted layout with capacitance only, summed by `layout/node_wiring.py` |
-| wiring on each stage's rp and rn | 58.5 fF, 21.0 fF | | | | same |
-| wiring on stage 0's outputs, drawn alone | 25.1 fF (n1), 25.3 fF (n5) | | | | `make stage`, Magic, capacitance only |
-| frequency with the bank empty at vmid, eight loaded buffers | 785 MHz | 616 MHz | 1016 MHz | ≥ 800 MHz (unmet, pending) | `ring` of `signoff/ring.toml` on commit 0171a52, extracted layout |
+| wiring on each node, n0 to n7 | 34.00 to 34.52 fF (0.52 fF apart) | | | ≤ 40 fF, within 1 fF | same, the extracted layout with capacitance only, summed by `layout/node_wiring.py` |
+| wiring on stage 0's rp and rn, on vpf and vnf | 64.2 fF, 23.6 fF; 217 fF, 167 fF | | | | same |
+| wiring on stage 0's outputs, drawn alone | 28.5 fF (n1), 28.4 fF (n5) | | | | `make stage` on commit e65df2b, Magic, capacitance only |
+| frequency with the bank empty at vmid, eight loaded buffers | 1066 MHz | 846.5 MHz | 1346 MHz | ≥ 800 MHz (plan ≥ 830 at ss) | `ring` of `signoff/ring.toml` on commit e65df2b, extracted layout |
+| ring power in that run | 4.87 mW | 3.53 mW | 6.77 mW | plan ≤ 5.2 mW at tt | same |
+| spacing error, mismatch off, at the outputs / ring nodes | 1.94 / 1.91 ps | | | plan about 1 ps | `ring` of a copy of `signoff/laoquad.toml` with the ring's `layout` key, `--samples 0`, on commit e65df2b, extracted layout |
+| spacing error, worst of 20 fixed-seed samples | 7.23 ps (sigma 0.99 ps) | 10.35 ps (1 of 20 over 10 ps) | | ≤ 10 ps, judged at tt | same copy, 20 samples, extracted layout |
 
-The drawn ring is still too slow. The third floorplan took the wiring on each node from 36.9 to
-31.1 fF, against the plan's budget of 30 fF, and the ring from 581 to 616 MHz at ss. Of n1's
-30.5 fF, 6.9 fF go to vss (the substrate and the shield), 6.8 fF to its stage's rp and 3.0 fF to
-rn, mostly from the stripes of its own devices, 2.4 fF to the other half's node and about 3.5 fF
-to its own bank's switch nodes. The nodes of half B carry 0.6 fF more than those of half A,
-because B's route climbs over its own pmos to the bank above it. With the starving devices resized
-and nothing else changed, the drawing stays clean in DRC and LVS against the schematic netlist
-resized to match, and the nodes carry 30.5 to 31.1 fF (1.8 % apart) with headers of 312 µm and
-footers of 95 µm a stage (cells of 60.8 µm), and 30.6 to 31.3 fF (2.4 % apart) with headers of
-480 µm, footers of 145 µm and low-threshold inverter nmos (cells of 75.0 µm), from hand runs of
-`layout/extract.tcl` on the whole ring (`doc/failures.rst`, "Third floorplan over its wiring
-budget"). The ring current is still the first ring's, which the plan raises by about 30 %
-(`doc/failures.rst`, "Drawn ring too slow for 800 MHz at ss", has the three attempts on the first
-drawing). A sizing for 32 fF a node, with main inverters 1.75 times wider and low-threshold nmos
-and 1.1 times the current, was drawn in this floorplan by changing only the script's variables. It
-carried 37.8 to 38.8 fF a node and ran at 750, 936 and 1200 MHz at ss, tt and ff (`signoff run
-signoff/ring.toml`, extracted layout), but it raised the jitter estimate at tt and ff, so it was not
-merged (`doc/failures.rst`, "Ring sizing for 32 fF a node"). The schematic with its wire estimates
-set to the extracted wiring reads 10 to 12 % faster than the extracted ring ("Schematic wire
-estimates against the extracted ring"). The layout is therefore not yet in the models configuration, and the loop's rows,
-`phase_spacing` and `static_phase_error` still come from the schematic with its estimated wire
-loads. Both are on the pending list.
+The ring now meets `ring_fmax` on its layout. Each stage has two starving pairs. The fixed pair
+(lvt headers of 187.5 µm and footers of 57 µm at 1 µm) carries about 0.62 of the stage current by
+its share of the starving width, from vtoi's filtered copy of the bias current, and the tuning pair (117 µm and 34.5 µm) carries
+the rest from vtoi's tuning output. Together they give the ring 1.5 times the first ring's current,
+and low-threshold nmos in the main and assist inverters (assists at 0.5 of the mains) give the
+speed that the drawn load takes. While en_ring is low the fixed current is steered through a pair
+of switches a stage into a dummy stage (a diode-connected lvt pmos of 170 µm and nmos of 26 µm
+between dp and dn, drawn as a quarter in each stage), so that the fixed pair never stops. The
+bank is 1.24 times the first ring's, so that band 31 at ff sits at 576 MHz at vmid. The
+schematic's wire estimates (42 fF a node, 58 and 21 fF on rp and rn) give 863 MHz at ss with the
+bank empty at vmid, within 1.9 % of the extracted ring's 846.5 MHz. The layout is not yet in the models
+configuration, so the loop's rows, `phase_spacing` and `static_phase_error` still come from the
+schematic with its estimated wire loads, and `ring_in_loop` stays on the pending list.
 
 The ring's layout plot, beside the routed logic's below, is drawn from `build/layout/ring.gds` by `doc/layout_plot.py`
 (`make doc/ring_layout.png`).
@@ -303,8 +321,8 @@ The logic's plot is drawn from `build/flow/results/sky130hd/laoquad_ctrl/base/6_
 
 ![closed-loop settling](doc/lock.png)
 
-Both plots are drawn by `doc/plots.py` from the run folders of `tuning` and `loop` at tt in the CI run
-of commit d965bbe (schematic; the settling plot is the split run).
+Both plots are drawn by `doc/plots.py` from the run folders of `tuning` and `loop` at tt in the
+`signoff sim` runs of commit e65df2b (schematic; the settling plot is the split run).
 
 ## Using it
 
@@ -338,7 +356,7 @@ and loop 20 CPU minutes a corner, 16 for the 20 samples of `ring` and 10 for `fl
 |---|---|---|
 | `tuning` | `benches/characterise.py tuning` | every band at the window's ends and at vmid from three stepped transients, range, overlap, band step, reference spur |
 | `bank` | `benches/characterise.py bank` | each bit's step at vmid, monotonic, in one transient |
-| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset, the ring's start from en_ring's release and its held current at both temperature ends; the loop model, the noise budget and the model's cold start |
+| `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset, the ring's start from en_ring's release after a 5 ns pulse, its held current apart from the dummy stage, its held nodes and the fixed pair's gate step at both temperature ends; the loop model, the noise budget and the model's cold start |
 | `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, nominal offsets, the model on the same step |
 | `offset` | `benches/characterise.py offset` | PFD and pump offset with vctrl held at 0.50 V, vmid and 1.20 V in one run, 30 mismatch samples at ss |
 | `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
@@ -355,6 +373,9 @@ value and the divider in reset, release the ring, release the divider 50 ns late
 reference edge from the fb edge that a short first run of the same deck found. The start-up figure
 `ring_start_ns` is the time from en_ring's release until n0 and n4 run half a period apart with every
 period within 1 % of the final one (`benches/decks/ring_start.sp`, measured by `measure.ring_start`).
+That run pulses en_ring high for 5 ns and holds it again before the release, and prints the fixed
+pair's gate step (vpf and vnf before the pulse against their mean over the run's last 20 ns), the
+held node farthest from its rail and the current that the dummy stage takes while held.
 The model's ring starts that long after en_ring rises, so the cold start includes it.
 
 Four faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
