@@ -34,3 +34,38 @@ def test_start_up_takes_the_later_reference_in_either_order():
         assert found["bias_startup_s"] == pytest.approx(1.2e-6)
         assert found["ring_startup_s"] == pytest.approx(2e-9)
         assert found["preset_settle_s"] == pytest.approx(3e-7)
+
+
+def held(low, high):
+    """Held node voltages: n0 to n3 at low, n4 to n7 at high."""
+    return {f"held_n{index}": (low if index < 4 else high) for index in range(8)}
+
+
+def test_held_nodes_at_their_rails_read_zero():
+    assert characterise.held_node_pct(held(0.0, 1.8), 1.8) == pytest.approx(0.0)
+
+
+def test_held_node_distance_from_its_own_rail():
+    figures = held(0.09, 1.8)
+    assert characterise.held_node_pct(figures, 1.8) == pytest.approx(5.0)
+    # a node held high that sags to 0.75 V is 1.05 V from vdd
+    figures["held_n4"] = 0.75
+    assert characterise.held_node_pct(figures, 1.8) == pytest.approx(100 * 1.05 / 1.8)
+
+
+def test_held_node_worst_in_either_half():
+    low_worst = held(0.0, 1.8) | {"held_n2": 0.36, "held_n6": 1.62}
+    high_worst = held(0.0, 1.8) | {"held_n2": 0.18, "held_n6": 1.44}
+    assert characterise.held_node_pct(low_worst, 1.8) == pytest.approx(20.0)
+    assert characterise.held_node_pct(high_worst, 1.8) == pytest.approx(20.0)
+
+
+def test_held_nodes_swapped_halves_read_full_supply():
+    assert characterise.held_node_pct(held(1.8, 0.0), 1.8) == pytest.approx(100.0)
+
+
+def test_held_node_missing_fails():
+    figures = held(0.0, 1.8)
+    del figures["held_n7"]
+    with pytest.raises(KeyError):
+        characterise.held_node_pct(figures, 1.8)
