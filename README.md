@@ -84,9 +84,8 @@ The figures of record are those of the whole CI run (`.ci/run`, which runs `sign
 `build/signoff/*/report.json`. The table gives `signoff sim` runs of one bench at one corner on
 commit e65df2b, the two-path ring, with two benches at a time sharing the machine: `tuning`,
 `bank`, `blocks`, `loop`, `ring` and `duty` at each corner where the table shows a figure. The
-`offset` row gives a `signoff sim` run of its 30 samples at ss on commit d73cb7f, whose bias, pump
-and PFD are unchanged since, and the logic bench and flow rows the runs of those benches on commit
-cd3672d. The loop's figures come from the schematic (transistors with junction areas and wire
+`offset` row gives its 30 samples at ss in the whole CI run of commit 84302d2, whose cells are
+those of e65df2b, and the logic bench and flow rows the runs of those benches on commit cd3672d. The loop's figures come from the schematic (transistors with junction areas and wire
 estimates set to the extracted ring) or from the model, as each row says. The ring is drawn and
 meets `ring_fmax` on its layout (below), but its layout is not yet in the models configuration.
 
@@ -115,7 +114,7 @@ meets `ring_fmax` on its layout (below), but its layout is not yet in the models
 | the model on the same step: difference | 7.3 % | 9.1 % | 6.2 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
 | static phase error (nominal offsets and the split run's settled error) | 17.4 ps | 21.9 ps | 12.0 ps | ≤ 80 ps at ss | `loop`, schematic |
-| static phase error under mismatch, worst of 30 samples | | 41.08 ps | | ≤ 80 ps | `offset`, schematic |
+| static phase error under mismatch, worst of 30 samples | | 35.13 ps | | ≤ 80 ps | `offset`, schematic |
 | ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
 | power in lock at 800 MHz | 12.2 mW | 10.0 mW | 15.1 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
 | spacing error, worst of 20 samples, ring released from its hold | 8.29 ps | | | ≤ 10 ps, judged at tt | `ring`, schematic |
@@ -130,8 +129,9 @@ split run's settled error. In the loop run at ss on commit e65df2b the split run
 −21.9 ps, so the row reads 21.92 ps. The offset under mismatch has its own row, judged on each of
 30 fixed-seed samples of the `offset` bench at ss. The five samples that the loop bench once drew
 had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD's kit
-flip-flops; with the PFD's own flip-flops the sigma is 13 to 15 ps and the worst sample 41.08 ps
-(`doc/failures.rst`, section Static phase error under mismatch at ss).
+flip-flops; with the PFD's own flip-flops the sigma was 13 to 15 ps and the worst sample 41.08 ps
+(`doc/failures.rst`, section Static phase error under mismatch at ss). With the pump current
+1.25 times larger the worst of the 30 samples is 35.13 ps (sample 16).
 
 The `signoff sim` runs of commit e65df2b in the table ran two benches at a time. Their benches
 printed `tuning` 15.4, 13.3 and 19.5 CPU minutes at tt, ss and ff, `blocks` 11.6, 11.2 and 14.4,
