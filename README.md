@@ -133,6 +133,18 @@ flip-flops; with the PFD's own flip-flops the sigma was 13 to 15 ps and the wors
 (`doc/failures.rst`, section Static phase error under mismatch at ss). With the pump current
 1.25 times larger the worst of the 30 samples is 35.13 ps (sample 16).
 
+The whole CI run of commit 84302d2, whose cells are those of e65df2b, in a fresh clone beside
+`../shared` with an empty `HOME` on 8 cores, exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml`
+(only `jitter` failed, on the pending list) and SIGNOFF PASS on `signoff/ring.toml`, and printed
+the same figures as the table. It took 2987 s (49.8 minutes) of wall time and 338 CPU minutes
+(20133 s user and 166 s system), over the 35 minutes allowed on 8 cores and the plan's total of
+about 180 CPU minutes; on a 2-core machine it would not finish inside CI's 120 minutes (an estimate
+from this run, not a run on 2 cores). Its benches printed `tuning` 25.4, 20.9 and 31.1 CPU minutes
+at tt, ss and ff, `blocks` 18.4, 14.9 and 21.1, `loop` 28.1, 28.8 and 33.4, `bank` 2.5, 2.0 and
+2.8, `duty` 3.3, 2.6 and 3.2, `ring` 11.6 for its 20 samples, `offset` about 23 for its 30,
+`flow` 9.7 and `logic` 0.6, and the faults took 439 s. The machine's load reached 20 while every
+bench ran its workers at once, which raises each deck's CPU well above its time alone.
+
 The `signoff sim` runs of commit e65df2b in the table ran two benches at a time. Their benches
 printed `tuning` 15.4, 13.3 and 19.5 CPU minutes at tt, ss and ff, `blocks` 11.6, 11.2 and 14.4,
 `loop` 23.6, 17.9 and 28.6, `bank` 1.5, 1.2 and 1.7, `duty` 2.5, 2.4 and 2.8, and `ring` 0.30 to
