@@ -89,7 +89,7 @@ meas tran vnf_after avg v(vnf) from=$TAIL to=$STOP
 let fixed_gate_step_mv = 1000*max(abs(vpf_after - vpf_before), abs(vnf_after - vnf_before))
 print fixed_gate_step_mv
 
-* every held node, and the steered rails, as a share of the supply
+* the ring nodes while held
 $HELDNODES
 rusage all
 .endc
