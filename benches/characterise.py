@@ -39,6 +39,8 @@ DIVIDER_RESET = 50e-9
 SLOT = 8e-9
 SLOW_SLOT = 12e-9
 SLOT_LEAD = 2.5e-9
+# the supply step at fixed vctrl (finding 35 of the design review): 1.80 to 1.75 V at tt in 1 ns
+SUPPLY_STEP = 0.05
 
 WIDE_SKEWS_NS = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 2.0)
 SETTLE_PHASE_ERROR = 2e-9
@@ -153,8 +155,36 @@ def stepped_job(bench, name, vctrl, sequence, temp=None):
         "settle": f"{SETTLE:.6g}",
         "output": f"{name}.txt",
         "templine": "" if temp is None else f".temp {temp}",
+        "supply": "dc {vdd}",
+        "powerto": f"{stop:.6g}",
     } | release_fields()
     return ("benches/decks/tuning_steps.sp", name, fields)
+
+
+def supply_step_job(bench, vctrl):
+    """The ring in the middle band at a fixed vctrl for two slots, its supply stepped down by
+    SUPPLY_STEP in 1 ns at the end of the first: the step is far faster than the gate filters."""
+    template, name, fields = stepped_job(bench, "supply_step", vctrl, [MIDDLE_CODE, MIDDLE_CODE])
+    moment, vdd = slot_starts([MIDDLE_CODE])[1], bench.context.vdd
+    fields["supply"] = f"pwl 0 {vdd:.4g} {moment:.6g} {vdd:.4g} {moment + 1e-9:.6g} {vdd - SUPPLY_STEP:.4g}"
+    fields["powerto"] = f"{moment:.6g}"
+    return template, name, fields
+
+
+def step_response_pct(edges, sequence):
+    """The frequency's change in percent from the first slot of a stepped run to its second,
+    each read over the slot after its lead, as read_stepped reads a band."""
+    begins, end = slot_starts(sequence)
+    if len(begins) != 2:
+        raise ValueError("a step response needs two slots")
+    before, after = measure.slot_frequencies(edges, [begin + SLOT_LEAD for begin in begins], [begins[1], end])
+    return 100 * (after / before - 1)
+
+
+def read_supply_step(bench):
+    wave = vectors(bench.file("supply_step.txt"))
+    edges = measure.crossings(wave["time"], wave["v(p0)"], (bench.context.vdd - SUPPLY_STEP / 2) / 2)
+    return step_response_pct(edges, [MIDDLE_CODE, MIDDLE_CODE])
 
 
 def release_fields(moment=RELEASE):
@@ -311,6 +341,7 @@ def blocks(arguments):
              for temp in temperature_ends]
     jobs += [("benches/decks/cp_preset.sp", "cp_preset", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
              ("benches/decks/lpf_ac.sp", "lpf_ac", {})]
+    jobs += [supply_step_job(bench, vmid)]
     results = dict(zip((name for _, name, _ in jobs), bench.many(jobs)))
     results |= dict(zip(ring_results, bench.wait(ring_results.values())))
 
@@ -354,6 +385,10 @@ def blocks(arguments):
         print(f"fixed_gate_step_{label}_mv = {found['gate_step_mv']:.3f}")
         print(f"held_node_{label}_pct = {found['held_node_pct']:.2f}")
     print(f"fixed_gate_step_mv = {max(found['gate_step_mv'] for found in starts.values()):.3f}")
+    print(f"supply_step_pct = {read_supply_step(bench):.3f}")
+    # power by source in the middle band at vmid, the supply-step run's first slot
+    for source in ("ring", "vtoi", "bias", "buffers"):
+        print(f"{source}_power_band{MIDDLE_CODE}_mw = {results['supply_step'][f'{source}_power_mw']:.3f}")
     print(f"held_node_pct = {max(found['held_node_pct'] for found in starts.values()):.2f}")
     print(f"ring_start_ns = {max(found['start_s'] for found in starts.values()) * 1e9:.2f}")
     print(f"ring_held_ua = {max(found['held_a'] for found in starts.values()) * 1e6:.3f}")
@@ -739,8 +774,11 @@ def run_minutes(bench, *names):
 
 def settle_run(bench, fit, vmid):
     f0, slope, curve = fit
+    # a 100 ps step at most: the phase integrator is exact at any step and every edge cuts it; a
+    # hand run of this deck at tt on commit 9b47d13 to 1.5 us gave phase errors within 2.6 ps of
+    # a 40 ps step, less than dropping the detector alone moved them (8.4 ps), in 0.68 of the CPU
     fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
-              "step": f"{1 / (500 * FREF):.3g}", "detector": lock_detector()}
+              "step": f"{1 / (200 * FREF):.3g}", "detector": lock_detector()}
     probes = "v(ref) v(fb) v(vctrl) v(lock)"
     # the behavioural ring needs no settling, so the divider's reset is released at 10 ns
     wave, start, figures = two_pass(bench, "benches/decks/loop_split.sp", "settle", fields, "v(fb)", SETTLE_PHASE_ERROR,

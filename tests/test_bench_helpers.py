@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -69,3 +70,34 @@ def test_held_node_missing_fails():
     del figures["held_n7"]
     with pytest.raises(KeyError):
         characterise.held_node_pct(figures, 1.8)
+
+
+def two_slot_edges(before_hz, after_hz):
+    """Rising edges through both slots of a two-slot run of the middle band, at one frequency
+    before the second slot begins and another after it."""
+    sequence = [characterise.MIDDLE_CODE] * 2
+    (first, second), end = characterise.slot_starts(sequence)
+    edges = list(first + 1e-12 + np.arange(0, second - first, 1 / before_hz))
+    edges += list(second + 1e-12 + np.arange(0, end - second, 1 / after_hz))
+    return edges, sequence
+
+
+def test_step_response_known_step():
+    edges, sequence = two_slot_edges(700e6, 707e6)
+    assert characterise.step_response_pct(edges, sequence) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_step_response_keeps_its_sign_both_ways():
+    slower, sequence = two_slot_edges(707e6, 700e6)
+    assert characterise.step_response_pct(slower, sequence) == pytest.approx(100 * (700 / 707 - 1), abs=1e-6)
+    faster, _ = two_slot_edges(700e6, 1400e6)
+    assert characterise.step_response_pct(faster, sequence) == pytest.approx(100.0, abs=1e-6)
+
+
+def test_step_response_needs_edges_in_both_slots():
+    edges, sequence = two_slot_edges(700e6, 707e6)
+    (_, second), _ = characterise.slot_starts(sequence)
+    with pytest.raises(ValueError):
+        characterise.step_response_pct([edge for edge in edges if edge < second], sequence)
+    with pytest.raises(ValueError):
+        characterise.step_response_pct(edges, [characterise.MIDDLE_CODE])
