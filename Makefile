@@ -111,9 +111,11 @@ logic:
 
 # the ring's configuration is short and runs beside the IP's, its report printed after; either
 # verdict's exit status fails the target
+# the drawn ring's configuration runs beside the models configuration on two cores, so that its 23
+# short decks do not crowd the models configuration's queue, whose loop bench at ff ends last
 test: setup netlists layout rtl
 	python3 -m pytest -q tests
-	signoff run signoff/ring.toml > build/ring-signoff.log 2>&1 & ring=$$!; \
+	signoff run signoff/ring.toml -j 2 > build/ring-signoff.log 2>&1 & ring=$$!; \
 	signoff run signoff/laoquad.toml; ip=$$?; \
 	wait $$ring; ringstatus=$$?; \
 	cat build/ring-signoff.log; \

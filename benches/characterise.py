@@ -286,7 +286,9 @@ def bank(arguments):
 def blocks(arguments):
     from model import loop as loop_model
 
-    bench = Bench("blocks", arguments.corner, 4)
+    # six workers: the gain, drift and start-up runs first, then the two ISF runs, the longest,
+    # as soon as the gain curves are read, so that the pump fault's rerun of this bench is short
+    bench = Bench("blocks", arguments.corner, 6)
     context = bench.context
     ends = [max(CODES), MIDDLE_CODE, 0]
 
@@ -327,7 +329,7 @@ def blocks(arguments):
 
     band_fields = {f"b{index}": value for index, value in enumerate(bits(MIDDLE_CODE))}
     isf_plan = noise_budget.isf_plan(context, band_fields, curves[1][MIDDLE_CODE])
-    jobs = isf_plan["jobs"]
+    jobs = isf_plan["jobs"] + [supply_step_job(bench, vmid)]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
     jobs += [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
 
@@ -341,7 +343,6 @@ def blocks(arguments):
              for temp in temperature_ends]
     jobs += [("benches/decks/cp_preset.sp", "cp_preset", {}), ("benches/decks/bias_startup.sp", "bias_startup", {}),
              ("benches/decks/lpf_ac.sp", "lpf_ac", {})]
-    jobs += [supply_step_job(bench, vmid)]
     results = dict(zip((name for _, name, _ in jobs), bench.many(jobs)))
     results |= dict(zip(ring_results, bench.wait(ring_results.values())))
 
@@ -573,12 +574,15 @@ def pfd_thresholds(figures):
 def searched_bands(bench):
     """The bands for N = 12 and 16 from two stepped runs through every band at vmid, as the logic
     searches them, and their tuning fits from the window's ends."""
-    # the slow and the fast half of the bands in two runs side by side, to shorten the bench's chain
+    # the bands in four runs of eight side by side, each from slow to fast, to shorten the bench's
+    # chain: each run is 60 ns of settling and eight slots, against sixteen in two runs before
     codes = sorted(CODES, reverse=True)
-    half = len(codes) // 2
-    slow, fast = stepped(bench, [("search", None, codes[:half], None), ("search_fast", None, codes[half:], None)])
-    centre = slow | fast
-    vmid = bench.vmid["search"]
+    quarter = len(codes) // 4
+    runs = [(f"search_{index}", None, codes[index * quarter:(index + 1) * quarter], None) for index in range(4)]
+    centre = {}
+    for found in stepped(bench, runs):
+        centre |= found
+    vmid = bench.vmid["search_0"]
     low_code = measure.search_band(centre, 12 * FREF)
     high_code = measure.search_band(centre, 16 * FREF)
     pair = sorted({low_code, high_code}, reverse=True)
@@ -589,7 +593,9 @@ def searched_bands(bench):
 
 
 def loop(arguments):
-    bench = Bench("loop", arguments.corner, 2)
+    # four workers for the band search's four runs; the settling and locked chains then take two
+    # threads of their own beside the short runs of the pump, filter and PFD
+    bench = Bench("loop", arguments.corner, 4)
     context = bench.context
     started = cpu_minutes()
 

@@ -494,6 +494,8 @@ otherwise.
      - serious
      - Each time-out is the CPU cap, times the decks that can share a core on 2 cores, times 2.
      - The ring configuration's bench has a 10-minute time-out. The other benches keep theirs.
+       The whole CI run of commit ca82a5c took 2051 s of wall time on 8 cores and 220 CPU
+       minutes, inside 35 minutes but over the plan's 180 CPU minutes.
    * - 34
      - The tuning pair must carry −66 % to +117 % of I_T0 across the window.
      - moderate
@@ -508,8 +510,10 @@ otherwise.
      - A 50 mV supply step while locked swung the phase error to −657 ps.
      - serious
      - vmid from the filtered reference, and the starving current held against the supply.
-     - Not covered. vmid still follows the supply, the starving devices still run in triode, and
-       no bench prints the frequency's step response yet.
+     - ``blocks`` prints ``supply_step_pct``, the ring's step in band 16 at fixed vctrl for a
+       50 mV step in 1 ns. ``signoff sim`` runs on the cells and decks of commit ca82a5c gave
+       −1.44 % at tt, −1.63 % at ss and −1.20 % at ff, against the plan's 0.2 %. Unmet: vmid still follows the supply and the starving devices still run in triode.
+       The locked supply-step run outside CI is not built.
    * - 36
      - The held ring is not one snapshot: stage 3 back-feeds its rails and leaves n4 near
        mid-supply.

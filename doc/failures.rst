@@ -1032,6 +1032,19 @@ CI over its 35 minutes
     a ``signoff sim`` run with the same figures. ``blocks`` runs four decks at a time instead of
     three, and ``make test`` runs the ring's configuration beside the IP's.
 
+CI at 49.8 minutes with the two-path ring
+    The whole CI run of commit 84302d2, the first on the two-path ring, took 2987 s of wall time and
+    338 CPU minutes. The ring now has 126 transistors and vtoi 60 devices, and the stepped ring deck
+    that ``tuning``, ``bank``, ``blocks`` and ``loop`` run also simulated the counting divider on
+    the phase buffer's auxiliary output 0, which cost about half of the deck's CPU (``steps_mid``
+    at tt, 82 against 43 CPU seconds to 120 ns). With eight
+    benches at once the machine's load reached 20, which raised every deck's CPU further. The ring
+    deck now loads that output with the divider's input stage (``divdummy``), which moved the
+    frequency by at most 15 ppm, the split settling run takes a step of at most 100 ps (its settled
+    error at tt within 2.6 ps of the run at 40 ps), ``blocks`` and ``loop`` run more of their decks
+    side by side, and the ring's configuration runs on two threads. The run of commit ca82a5c took
+    2051 s and 220 CPU minutes, inside 35 minutes but over the plan's 180 CPU minutes.
+
 Slow release from vtoi's first hold
     The first hold pulled xlow, the gate of vtoi's output mirror, to vss while en_ring was low. On
     release the fold current had to charge about 39 pF of mirror gates (MN7 and MN8, 576 by 8 µm)

@@ -28,7 +28,7 @@ prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.
 of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after the step and the phase
 error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
 settling run one after the other, with other runs sharing the machine). `make test` is the whole of CI: the project's tests, then
-`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit 4aa2d38 took 1800 s). `make loop` is the same settling
+`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit ca82a5c took 2051 s). `make loop` is the same settling
 on the whole transistor IP, about 115 CPU minutes.
 
 ## Block diagram
@@ -110,6 +110,8 @@ meets `ring_fmax` on its layout (below), but its layout is not yet in the models
 | fixed current in the dummy stage while held, −40 / 125 °C | 1.40 / 1.53 mA | 0.79 / 1.08 mA | 2.10 / 2.05 mA | | `blocks`, schematic |
 | fixed pair's gate step across the release, −40 / 125 °C | 1.69 / 2.17 mV | 1.06 / 1.39 mV | 2.84 / 2.50 mV | plan ≤ 0.5 mV (unmet) | `blocks`, schematic |
 | held ring node farthest from its rail, share of vdd | 58.4 % | 56.9 % | 61.7 % | plan ≤ 10 % (unmet) | `blocks`, schematic |
+| ring frequency step for a 50 mV supply step in 1 ns, band 16 at fixed vctrl = vmid | −1.44 % | −1.63 % | −1.20 % | plan ≤ 0.2 % (unmet) | `blocks`, schematic, cells and decks of commit ca82a5c |
+| power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.33 / 1.91 / 0.13 / 3.85 | 3.17 / 1.41 / 0.10 / 2.67 | 6.02 / 2.54 / 0.18 / 5.65 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | same |
 | split settling, N = 12, 2 ns step: detector asserted | 2.42 µs | 2.72 µs | 1.66 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 7.3 % | 9.1 % | 6.2 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
@@ -132,6 +134,35 @@ had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD
 flip-flops; with the PFD's own flip-flops the sigma was 13 to 15 ps and the worst sample 41.08 ps
 (`doc/failures.rst`, section Static phase error under mismatch at ss). With the pump current
 1.25 times larger the worst of the 30 samples is 35.13 ps (sample 16).
+
+The whole CI run of commit ca82a5c, whose cells are those of e65df2b, in a fresh clone beside
+`../shared` with an empty `HOME` on 8 cores, exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml`
+(only `jitter` failed, on the pending list) and SIGNOFF PASS on `signoff/ring.toml`. It took
+2051 s (34.2 minutes) of wall time, 1594 s of it in the spec stage and 447 s in the faults, and
+220 CPU minutes (13057 s user and 117 s system). That is inside the 35 minutes allowed on 8 cores
+with little margin, and over the plan's total of about 180 CPU minutes; on a 2-core machine the
+same CPU would take about 110 minutes plus the build, near CI's 120 (an estimate from this run,
+not a run on 2 cores). Against the run of commit 84302d2 below, its stepped ring deck loads the phase
+buffer's auxiliary output 0 with the divider's input stage (`divdummy`) instead of the counting
+divider, which halved its CPU and moved the frequency by at most 15 ppm (`steps_mid` at tt,
+413.247 to 450.079 MHz with the divider and 413.253 to 450.082 MHz with the dummy), and the split
+settling run takes a time step of at most 100 ps, whose settled error at tt stayed within 2.6 ps
+of the run at 40 ps. In `signoff sim` runs of that tree before the CI run, `tuning` at tt took
+11.15 CPU minutes (18.3 before), `blocks` at tt 10.34 (13.85) and `loop` at ff 23.9 (35.5). The
+loop bench at ff began 8.6 minutes into the CI run and ended the spec stage. The per-bench CPU
+figures of the CI run itself were not kept.
+
+After that run the loop bench searches the bands in four runs of eight codes side by side instead
+of two of sixteen, `blocks` runs six decks at a time with the supply-step run queued beside the
+ISF runs, and `make test` runs the ring's configuration on two threads beside the models
+configuration. None of this changes a deck or a cell. `signoff sim` runs of the changed benches,
+two at a time: `loop` at tt took 11.45 CPU minutes with the same bands (16 and 7) and figures
+within 0.2 ps of the table's, `blocks` at ff 8.70 CPU minutes and 130 s of wall time, its figures those of the table
+but for drift (2.86 %) and jitter (8.60 ps), 0.01 lower, and `loop` at ff 15.56 CPU minutes and 457 s of wall time
+(23.9 CPU minutes before) with the same bands (29 and 16) and figures (static phase error
+12.46 ps, model 6.37 %). `blocks` runs at ss and tt, beside the loop at ff, took 9.44 and
+8.82 CPU minutes and gave the supply-step and power rows of the table, with the jitter estimate
+at 13.45 ps at ss and 10.56 ps at tt.
 
 The whole CI run of commit 84302d2, whose cells are those of e65df2b, in a fresh clone beside
 `../shared` with an empty `HOME` on 8 cores, exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml`
