@@ -493,7 +493,9 @@ otherwise.
      - A bench time-out at three times its measured time failed at ff on 8 cores.
      - serious
      - Each time-out is the CPU cap, times the decks that can share a core on 2 cores, times 2.
-     - The ring configuration's bench has a 10-minute time-out. The other benches keep theirs.
+     - The ring configuration's bench has a 10-minute time-out, and ``tuning`` 40 minutes for its
+       cap of 20 CPU minutes. ``blocks`` and ``loop`` keep 30 and 45 minutes, above their caps of
+       11 and 20 CPU minutes twice over.
        The whole CI run of commit ca82a5c took 2051 s of wall time on 8 cores and 220 CPU
        minutes, inside 35 minutes but over the plan's 180 CPU minutes.
    * - 34

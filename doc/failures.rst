@@ -1045,6 +1045,19 @@ CI at 49.8 minutes with the two-path ring
     side by side, and the ring's configuration runs on two threads. The run of commit ca82a5c took
     2051 s and 220 CPU minutes, inside 35 minutes but over the plan's 180 CPU minutes.
 
+Ring's frequency step for a 50 mV supply step
+    ``blocks`` reads the ring in band 16 at vctrl = vmid from 1.5 to 11 ns after the supply falls
+    from 1.80 to 1.75 V in 1 ns: −1.44 % at tt against the plan's 0.2 %. Hand runs of copies of that
+    deck at tt, on the cells of commit ca82a5c, split the step by source. With vmid into vtoi held
+    at its value before the step the ring moved by −1.436 %, because vmid has fallen by only 7 mV
+    of its 23.7 mV at the end of the slot. With vtoi and bias on an unstepped supply, so that the
+    starving gates stay put against ground, it moved by −5.45 %, and with only vtoi and bias
+    stepped by +1.98 %. vtoi's gate lines follow vdd (MP6, MF6 and C1 are referred to it) and take
+    back most of the ring's own step. What remains, about −3.4 % at fixed gate-source voltages, is
+    the starving devices in triode, whose current falls with their drain-source voltage faster
+    than the smaller swing speeds the ring. Not fixed: the plan's fix is headers and footers in
+    saturation, which needs the ring redrawn, and the row stays pending.
+
 Slow release from vtoi's first hold
     The first hold pulled xlow, the gate of vtoi's output mirror, to vss while en_ring was low. On
     release the fold current had to charge about 39 pF of mirror gates (MN7 and MN8, 576 by 8 µm)
