@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all setup netlists layout stage lock loop crossings checks rtl flow model logic test clean
+.PHONY: all setup netlists layout stage lock loop supply crossings checks rtl flow model logic test clean
 
 all: netlists layout rtl
 
@@ -71,6 +71,11 @@ lock: setup netlists rtl
 # the settling run on the whole transistor ip at tt, about 115 cpu minutes, outside CI
 loop: setup netlists rtl
 	python3 benches/characterise.py settle --corner tt
+
+# a 50 mV supply step in 1 ns while locked at N = 16 on the whole transistor ip at tt, about 35
+# cpu minutes, outside CI
+supply: setup netlists rtl
+	python3 benches/characterise.py supply --corner tt
 
 # each block's shortest bench at the crossings, once, outside CI
 crossings: netlists

@@ -7,6 +7,8 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 import measure
 from spice import ROOT, Context, SimulationError, vectors
 
@@ -41,6 +43,11 @@ SLOW_SLOT = 12e-9
 SLOT_LEAD = 2.5e-9
 # the supply step at fixed vctrl (finding 35 of the design review): 1.80 to 1.75 V at tt in 1 ns
 SUPPLY_STEP = 0.05
+# the same step while locked, outside CI: at 1.2 us of the run, its phase error judged from 2 us
+# after it against 100 ps, and no 8 consecutive cycles of wide, which the logic reads as lost lock
+SUPPLY_LOCKED_STEP = 1.2e-6
+SUPPLY_LOCKED_LATE = 2e-6
+SUPPLY_LOCKED_ERROR = 100e-12
 
 WIDE_SKEWS_NS = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 2.0)
 SETTLE_PHASE_ERROR = 2e-9
@@ -725,9 +732,40 @@ def transistor_settle(arguments):
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
+def locked_supply_step(arguments):
+    """N = 16 on the whole transistor ip, started in lock, its supply stepped down by 50 mV in 1 ns
+    (make supply, outside CI): the phase error before, at its peak and from 2 us after the step,
+    and the longest run of reference cycles with wide high."""
+    bench = Bench("supply", arguments.corner, 4)
+    vdd = bench.context.vdd
+    _, vmid, _, high_code, fits = searched_bands(bench)
+    v16 = measure.vctrl_for(fits[high_code], vmid, 16 * FREF)
+    step = SUPPLY_LOCKED_STEP
+    fields = control_fields(high_code, 4, vdd) | {
+        "step": f"{1 / (50 * 16 * FREF):.3g}", "initial": f".ic v(vctrl)={v16:.4f}", "detectorlines": "",
+        "supply": f"pwl 0 {{vdd}} {step:.6g} {{vdd}} {step + 1e-9:.6g} {{vdd-{SUPPLY_STEP}}}"}
+    probes = "v(ref) v(xip.fb) v(wide) v(vctrl)"
+    wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "supply", fields, "v(xip.fb)", LOCKED_OFFSET,
+                              step + SUPPLY_LOCKED_LATE + 0.2e-6, probes)
+    found = measure.supply_step_response(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(wide)"], vdd / 2,
+                                         step, SUPPLY_LOCKED_LATE, FREF)
+    vctrl = [float(np.interp(moment, wave["time"], wave["v(vctrl)"])) for moment in (step, float(wave["time"][-1]))]
+    print(f"band_n16 = {high_code}")
+    print(f"vctrl_n16_v = {v16:.4f}")
+    print(f"phase_error_before_ps = {found['before_s'] * 1e12:.1f}")
+    print(f"phase_error_peak_ps = {found['peak_s'] * 1e12:.1f}")
+    print(f"phase_error_late_ps = {found['late_s'] * 1e12:.1f}")
+    print(f"wide_cycles_max = {found['wide_cycles']}")
+    print(f"vctrl_step_mv = {(vctrl[1] - vctrl[0]) * 1e3:.1f}")
+    print(f"held_lock = {int(found['wide_cycles'] < 8 and found['late_s'] <= SUPPLY_LOCKED_ERROR)}")
+    print(f"figures from the whole transistor ip at corner {bench.context.corner}, "
+          f"supply {vdd} to {vdd - SUPPLY_STEP:.2f} V in 1 ns {step * 1e6:.2f} us into the run")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
 def control_fields(code, ratio, vdd):
     sources = [f"vb{bit} b{bit}_in 0 {value * vdd:.4g}\nrb{bit} b{bit} b{bit}_in 1k" for bit, value in enumerate(bits(code))]
-    fields = {"bandsources": "\n".join(sources), "bankports": bank_ports()}
+    fields = {"bandsources": "\n".join(sources), "bankports": bank_ports(), "supply": "dc {vdd}"}
     return fields | {f"r{index}": value for index, value in enumerate(bits(ratio, 3))}
 
 
@@ -886,6 +924,9 @@ def main():
     one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     one.add_argument("--length", type=float, default=5.0, help="run length after the step, in us")
     one.set_defaults(run=transistor_settle)
+    one = commands.add_parser("supply", help="a 50 mV supply step while locked on the whole transistor ip, outside CI")
+    one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    one.set_defaults(run=locked_supply_step)
     one = commands.add_parser("deck", help="run one deck of benches/decks by hand")
     one.add_argument("template")
     one.add_argument("values", nargs="*", help="NAME=VALUE for the deck's $NAME fields")

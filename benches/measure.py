@@ -429,6 +429,32 @@ def locked_cycles(time, ref, fb, ring, up, down, level, start, cycles, fref):
             "mean_phase_error_s": float(np.mean(errors))}
 
 
+def supply_step_response(time, ref, fb, wide, level, step, late, fref):
+    """A locked run whose supply steps at `step`: the mean phase error over the 0.2 us before the
+    step, the largest after it, the largest from `late` after it to the run's end, and the longest
+    run of consecutive reference cycles with wide high, sampled in the middle of each cycle."""
+    time, ref = _waveform(time, ref)
+    _, fb = _waveform(time, fb)
+    _, wide = _waveform(time, wide)
+    step, late, fref = _number(step, "step"), _number(late, "late"), _number(fref, "fref")
+    level = _number(level, "level")
+    edges, errors = phase_errors(time, ref, time, fb, level)
+    before = errors[(edges >= step - 0.2e-6) & (edges < step)]
+    after = errors[edges >= step]
+    tail = errors[edges >= step + late]
+    if before.size < 1 or after.size < 1 or tail.size < 1:
+        raise ValueError("the run does not cover 0.2 us before the step and the late window after it")
+    ref_edges = crossings(time, ref, level)
+    middles = ref_edges[(ref_edges >= step) & (ref_edges + 0.5 / fref <= time[-1])] + 0.5 / fref
+    high = np.interp(middles, time, wide) > level
+    longest = run = 0
+    for flag in high:
+        run = run + 1 if flag else 0
+        longest = max(longest, run)
+    worst = after[np.argmax(np.abs(after))]
+    return {"before_s": float(np.mean(before)), "peak_s": float(worst),
+            "late_s": float(np.max(np.abs(tail))), "wide_cycles": longest}
+
 def average_power(time, current, volts, start, stop):
     """Mean power drawn through a supply source (ngspice's current flows into its + node)."""
     time, current = _waveform(time, current)

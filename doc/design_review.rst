@@ -514,8 +514,12 @@ otherwise.
      - vmid from the filtered reference, and the starving current held against the supply.
      - ``blocks`` prints ``supply_step_pct``, the ring's step in band 16 at fixed vctrl for a
        50 mV step in 1 ns. ``signoff sim`` runs on the cells and decks of commit ca82a5c gave
-       −1.44 % at tt, −1.63 % at ss and −1.20 % at ff, against the plan's 0.2 %. Unmet: vmid still follows the supply and the starving devices still run in triode.
-       The locked supply-step run outside CI is not built.
+       −1.44 % at tt, −1.63 % at ss and −1.20 % at ff, against the plan's 0.2 %.
+       ``make supply`` steps the supply while locked at N = 16 at tt on the whole transistor IP:
+       the phase error went from −15 ps to +1036 ps within 0.1 µs and was 47 ps 2 µs after the
+       step, and ``wide`` was high for 15 consecutive cycles, which the logic reads as lost lock.
+       Unmet: vmid still follows the supply and the starving devices still run in triode
+       (``doc/failures.rst``, "Ring's frequency step for a 50 mV supply step").
    * - 36
      - The held ring is not one snapshot: stage 3 back-feeds its rails and leaves n4 near
        mid-supply.

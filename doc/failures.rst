@@ -1055,8 +1055,10 @@ Ring's frequency step for a 50 mV supply step
     stepped by +1.98 %. vtoi's gate lines follow vdd (MP6, MF6 and C1 are referred to it) and take
     back most of the ring's own step. What remains, about −3.4 % at fixed gate-source voltages, is
     the starving devices in triode, whose current falls with their drain-source voltage faster
-    than the smaller swing speeds the ring. Not fixed: the plan's fix is headers and footers in
-    saturation, which needs the ring redrawn, and the row stays pending.
+    than the smaller swing speeds the ring. While locked at N = 16 at tt (``make supply``) the
+    step drove the phase error from −15 ps to +1036 ps and held ``wide`` high for 15 consecutive
+    cycles. Not fixed: the plan's fix is headers and footers in saturation, which needs the ring
+    redrawn, and the row stays pending.
 
 Slow release from vtoi's first hold
     The first hold pulled xlow, the gate of vtoi's output mirror, to vss while en_ring was low. On

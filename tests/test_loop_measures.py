@@ -160,3 +160,56 @@ def test_settled_error_refuses_short_or_garbled_input():
         measure.settled_error(edges, np.zeros(399), 0)
     with pytest.raises(ValueError):
         measure.settled_error(edges, [math.nan] * 400, 0)
+
+
+def supply_case(swing=-0.6e-9, recover=0.4e-6, wide_cycles=(20, 27), stop=3.2e-6, step=1e-6):
+    """ref at 50 MHz; fb 30 ps late until the step, then late by `swing` decaying with `recover`;
+    wide high over the reference cycles numbered in wide_cycles (from the step, end exclusive)."""
+    time = grid(stop, 20e-12)
+    ref_edges = np.arange(5e-9, stop - 10e-9, 1 / FREF)
+    delays = np.where(ref_edges < step, 30e-12, 30e-12 + swing * np.exp(-np.maximum(ref_edges - step, 0) / recover))
+    first = int(np.searchsorted(ref_edges, step))
+    wide_edges = ref_edges[first + wide_cycles[0]:first + wide_cycles[1]]
+    wide = square(wide_edges, 1 / FREF - 0.1e-9, time) if len(wide_edges) else np.zeros_like(time)
+    return time, square(ref_edges, 10e-9, time), square(ref_edges + delays, 5e-9, time), wide
+
+
+def test_supply_step_response_known_swing_and_wide_run():
+    time, ref, fb, wide = supply_case()
+    found = measure.supply_step_response(time, ref, fb, wide, VDD / 2, 1e-6, 2e-6, FREF)
+    assert abs(found["before_s"] - 30e-12) < 2e-12
+    assert abs(found["peak_s"] - (30e-12 - 0.6e-9)) < 20e-12
+    # 2 us after the step the swing has decayed to 0.6 ns times e^-5
+    assert abs(found["late_s"] - abs(30e-12 - 0.6e-9 * math.exp(-5))) < 3e-12
+    assert found["wide_cycles"] == 7
+
+
+def test_supply_step_response_sign_and_slower_recovery():
+    time, ref, fb, wide = supply_case(swing=0.6e-9, recover=0.8e-6, wide_cycles=(3, 17))
+    found = measure.supply_step_response(time, ref, fb, wide, VDD / 2, 1e-6, 2e-6, FREF)
+    assert abs(found["peak_s"] - 0.63e-9) < 20e-12
+    assert abs(found["late_s"] - (30e-12 + 0.6e-9 * math.exp(-2.5))) < 3e-12
+    assert found["wide_cycles"] == 14
+
+
+def test_supply_step_response_takes_the_longest_run():
+    time, ref, fb, _ = supply_case()
+    first = measure.crossings(time, square(np.arange(5e-9, 3.19e-6, 1 / FREF), 10e-9, time), VDD / 2)
+    after = first[first >= 1e-6]
+    wide = square(np.concatenate([after[2:5], after[10:18]]), 1 / FREF - 0.1e-9, time)
+    found = measure.supply_step_response(time, ref, fb, wide, VDD / 2, 1e-6, 2e-6, FREF)
+    assert found["wide_cycles"] == 8
+    wide = square(np.concatenate([after[2:10], after[20:23]]), 1 / FREF - 0.1e-9, time)
+    found = measure.supply_step_response(time, ref, fb, wide, VDD / 2, 1e-6, 2e-6, FREF)
+    assert found["wide_cycles"] == 8
+
+
+def test_supply_step_response_refuses_a_short_or_missing_run():
+    time, ref, fb, wide = supply_case(stop=2.5e-6)
+    with pytest.raises(ValueError):
+        measure.supply_step_response(time, ref, fb, wide, VDD / 2, 1e-6, 2e-6, FREF)
+    time, ref, fb, wide = supply_case()
+    with pytest.raises(ValueError):
+        measure.supply_step_response(time, ref, fb, None, VDD / 2, 1e-6, 2e-6, FREF)
+    with pytest.raises(ValueError):
+        measure.supply_step_response(time, ref, fb[:-5], wide, VDD / 2, 1e-6, 2e-6, FREF)

@@ -5,7 +5,7 @@
 .include "$ROOT/spice/laoquad.sp"
 .option method=trap xmu=0.45 klu
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 $SUPPLY
 vdrive vdrv 0 {vdd}
 
 * reference and controls through kit buffers; en_bias is high from time 0, so that the operating

@@ -111,7 +111,8 @@ meets `ring_fmax` on its layout (below), but its layout is not yet in the models
 | fixed pair's gate step across the release, −40 / 125 °C | 1.69 / 2.17 mV | 1.06 / 1.39 mV | 2.84 / 2.50 mV | plan ≤ 0.5 mV (unmet) | `blocks`, schematic |
 | held ring node farthest from its rail, share of vdd | 58.4 % | 56.9 % | 61.7 % | plan ≤ 10 % (unmet) | `blocks`, schematic |
 | ring frequency step for a 50 mV supply step in 1 ns, band 16 at fixed vctrl = vmid | −1.44 % | −1.63 % | −1.20 % | plan ≤ 0.2 % (unmet) | `blocks`, schematic, cells and decks of commit ca82a5c |
-| power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.33 / 1.91 / 0.13 / 3.85 | 3.17 / 1.41 / 0.10 / 2.67 | 6.02 / 2.54 / 0.18 / 5.65 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | same |
+| the same step while locked at N = 16: peak phase error, longest run of `wide` cycles, error 2 µs after | +1036 ps, 15, 47 ps | | | plan: fewer than 8 cycles (unmet), ≤ 100 ps | `make supply` on the tree of the commit that adds it, whole transistor IP |
+| power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.33 / 1.91 / 0.13 / 3.85 | 3.17 / 1.41 / 0.10 / 2.67 | 6.02 / 2.54 / 0.18 / 5.65 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | `blocks`, schematic, cells and decks of commit ca82a5c |
 | split settling, N = 12, 2 ns step: detector asserted | 2.42 µs | 2.72 µs | 1.66 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 7.3 % | 9.1 % | 6.2 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
@@ -258,8 +259,15 @@ current is 1.25 times the first loop's to keep the least bandwidth at ss at 0.73
 two-path ring"). The power in lock at tt is 12.2 mW, of which the ring runs 4.9 mW. While
 en_ring is low the fixed current (0.8 to 2.1 mA over the corners) flows through the dummy stage.
 The fixed pair's gates still move by 1.1 to 2.8 mV across the release against the plan's 0.5 mV,
-the held ring leaves n4 at 57 to 62 % of the supply from its rail, and no run has yet stepped the
-supply while locked (findings 29, 35 and 36 of `doc/design_review.rst`). The crossings of supply,
+the held ring leaves n4 at 57 to 62 % of the supply from its rail (findings 29 and 36 of
+`doc/design_review.rst`). The ring's frequency steps by −1.2 to −1.6 % for a 50 mV supply step at
+fixed vctrl, against the plan's 0.2 %, because its starving devices run in triode (finding 35).
+`make supply` makes that step while locked at N = 16 at tt on the whole transistor IP, 1.2 µs
+into a run started in lock in band 7. Its run on the tree of the commit that adds it took 36.5
+CPU minutes on one core. The phase error went from −15 ps before the step to +1036 ps 0.1 µs
+after it, `wide` was high for 15 consecutive reference cycles, which the logic reads as lost
+lock, and the error was 47 ps 2 µs after the step, inside the plan's 100 ps. vctrl rose by
+7.1 mV. The crossings of supply,
 temperature and passives are in `doc/crossings.rst`; they were run on the cells of an earlier
 commit and were not run again.
 
@@ -376,6 +384,7 @@ Both plots are drawn by `doc/plots.py` from the run folders of `tuning` and `loo
 | `make stage` | draws stage 0 of the ring alone, extracts it with Magic (capacitance only) and prints the wiring on its two outputs |
 | `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
 | `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
+| `make supply` | a 50 mV supply step in 1 ns while locked at N = 16 on the whole transistor IP at tt: phase error and the longest run of `wide` cycles, about 35 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
 | `python3 benches/offset_sensitivity.py` | each pump and PFD device's threshold moved by the kit's sigma in turn, the offset's shift for each, outside CI |
