@@ -48,6 +48,8 @@ SUPPLY_STEP = 0.05
 SUPPLY_LOCKED_STEP = 1.2e-6
 SUPPLY_LOCKED_LATE = 2e-6
 SUPPLY_LOCKED_ERROR = 100e-12
+# DROP_CYCLES of rtl/lock_detect.sv
+LOCK_DROP_CYCLES = 8
 
 WIDE_SKEWS_NS = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 2.0)
 SETTLE_PHASE_ERROR = 2e-9
@@ -579,7 +581,7 @@ def pfd_thresholds(figures):
 # loop
 
 def searched_bands(bench):
-    """The bands for N = 12 and 16 from two stepped runs through every band at vmid, as the logic
+    """The bands for N = 12 and 16 from stepped runs through every band at vmid, as the logic
     searches them, and their tuning fits from the window's ends."""
     # the bands in four runs of eight side by side, each from slow to fast, to shorten the bench's
     # chain: each run is 60 ns of settling and eight slots, against sixteen in two runs before
@@ -741,8 +743,7 @@ def locked_supply_step(arguments):
     _, vmid, _, high_code, fits = searched_bands(bench)
     v16 = measure.vctrl_for(fits[high_code], vmid, 16 * FREF)
     step = SUPPLY_LOCKED_STEP
-    fields = control_fields(high_code, 4, vdd) | {
-        "step": f"{1 / (50 * 16 * FREF):.3g}", "initial": f".ic v(vctrl)={v16:.4f}", "detectorlines": "",
+    fields = locked_fields(high_code, v16, vdd) | {
         "supply": f"pwl 0 {{vdd}} {step:.6g} {{vdd}} {step + 1e-9:.6g} {{vdd-{SUPPLY_STEP}}}"}
     probes = "v(ref) v(xip.fb) v(wide) v(vctrl)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "supply", fields, "v(xip.fb)", LOCKED_OFFSET,
@@ -757,7 +758,7 @@ def locked_supply_step(arguments):
     print(f"phase_error_late_ps = {found['late_s'] * 1e12:.1f}")
     print(f"wide_cycles_max = {found['wide_cycles']}")
     print(f"vctrl_step_mv = {(vctrl[1] - vctrl[0]) * 1e3:.1f}")
-    print(f"held_lock = {int(found['wide_cycles'] < 8 and found['late_s'] <= SUPPLY_LOCKED_ERROR)}")
+    print(f"held_lock = {int(found['wide_cycles'] < LOCK_DROP_CYCLES and found['late_s'] <= SUPPLY_LOCKED_ERROR)}")
     print(f"figures from the whole transistor ip at corner {bench.context.corner}, "
           f"supply {vdd} to {vdd - SUPPLY_STEP:.2f} V in 1 ns {step * 1e6:.2f} us into the run")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
@@ -844,11 +845,16 @@ def settle_run(bench, fit, vmid):
     }
 
 
+def locked_fields(code, vctrl, vdd):
+    """The whole transistor ip at N = 16 in a band, vctrl starting at its lock value on the filter,
+    with the pump idle until the first reference edge."""
+    return control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
+                                           "initial": f".ic v(vctrl)={vctrl:.4f}", "detectorlines": ""}
+
+
 def locked_run(bench, code, vctrl):
     vdd = bench.context.vdd
-    # vctrl starts at its lock value on the filter, with the pump idle until the first reference edge
-    fields = control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
-                                        "initial": f".ic v(vctrl)={vctrl:.4f}", "detectorlines": ""}
+    fields = locked_fields(code, vctrl, vdd)
     probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
     wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "locked", fields, "v(xip.fb)", LOCKED_OFFSET,
                               (LOCKED_CYCLES + 0.5) / FREF, probes)

@@ -455,6 +455,7 @@ def supply_step_response(time, ref, fb, wide, level, step, late, fref):
     return {"before_s": float(np.mean(before)), "peak_s": float(worst),
             "late_s": float(np.max(np.abs(tail))), "wide_cycles": longest}
 
+
 def average_power(time, current, volts, start, stop):
     """Mean power drawn through a supply source (ngspice's current flows into its + node)."""
     time, current = _waveform(time, current)
