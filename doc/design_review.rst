@@ -497,7 +497,8 @@ otherwise.
        cap of 20 CPU minutes. ``blocks`` and ``loop`` keep 30 and 45 minutes, above their caps of
        11 and 20 CPU minutes twice over.
        The whole CI run of commit ca82a5c took 2051 s of wall time on 8 cores and 220 CPU
-       minutes, inside 35 minutes but over the plan's 180 CPU minutes.
+       minutes, and that of commit c6d3fda 1641 s and 191 CPU minutes, inside 35 minutes but over
+       the plan's 180 CPU minutes.
    * - 34
      - The tuning pair must carry −66 % to +117 % of I_T0 across the window.
      - moderate

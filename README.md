@@ -28,7 +28,7 @@ prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.
 of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after the step and the phase
 error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
 settling run one after the other, with other runs sharing the machine). `make test` is the whole of CI: the project's tests, then
-`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit ca82a5c took 2051 s). `make loop` is the same settling
+`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit c6d3fda took 1641 s). `make loop` is the same settling
 on the whole transistor IP, about 115 CPU minutes.
 
 ## Block diagram
@@ -135,6 +135,21 @@ had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD
 flip-flops; with the PFD's own flip-flops the sigma was 13 to 15 ps and the worst sample 41.08 ps
 (`doc/failures.rst`, section Static phase error under mismatch at ss). With the pump current
 1.25 times larger the worst of the 30 samples is 35.13 ps (sample 16).
+
+The whole CI run of commit c6d3fda, whose cells are those of e65df2b and whose decks render as
+those of the commit after it, in a fresh clone beside `../shared` with an empty `HOME` on 8 cores,
+exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml` (only `jitter` failed, 13.45 ps at ss, on the
+pending list) and SIGNOFF PASS on `signoff/ring.toml`, with the figures of the `signoff sim` runs
+below. It took 1641 s (27.4 minutes) of wall time, 1310 s of it in the spec stage and 321 s in
+the faults, and 191 CPU minutes (11277 s user and 160 s system), inside the 35 minutes allowed on
+8 cores and a little over the plan's total of about 180 CPU minutes. On a 2-core machine the same
+CPU would take about 95 minutes plus the build, inside CI's 120 (an estimate from this run, not a
+run on 2 cores). Its benches printed `tuning` 9.73, 8.46 and 11.82 CPU minutes at tt, ss and ff,
+`bank` 0.95, 0.59 and 1.06, `blocks` 11.00, 13.18 and 12.11 and `loop` 15.22, 13.42 and 17.90,
+so `blocks` is over its cap of 11 at ss and ff on the loaded machine. Against the plan's caps of
+14, 10 and 16 for the drawn ring in the loop, `tuning` is inside, `blocks` over at every corner and
+`loop` over at ff. The CPU figures of `duty`, `ring`, `offset`,
+`flow` and `logic` in that run were not kept.
 
 The whole CI run of commit ca82a5c, whose cells are those of e65df2b, in a fresh clone beside
 `../shared` with an empty `HOME` on 8 cores, exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml`
