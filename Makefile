@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all setup netlists layout stage lock loop supply crossings checks rtl flow model logic test clean
+.PHONY: all setup netlists layout merged stage lock loop supply crossings checks rtl flow model logic test clean
 
 all: netlists layout rtl
 
@@ -31,7 +31,27 @@ build/cells.spice: $(NETLISTS)
 # the drawn ring and bank, in gds for signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ring.gds build/lvs/ring.spice
+layout: build/layout/ring.gds build/lvs/ring.spice merged build/layout/ring_fingers.gds build/lvs/ring_fingers.spice
+
+# Magic's merged extraction of the drawn ring, capacitance only, parallel fingers as one device
+# with M=N and mult=N: the ring of every bench but the spacing bench's samples
+merged: build/merged/ring.spice
+
+build/merged/ring.spice: build/layout/ring.gds build/lvs/ring.spice layout/merged.tcl layout/merged_netlist.py layout/node_wiring.py
+	@mkdir -p $(@D)
+	cd $(@D) && RING_GDS=$(CURDIR)/build/layout/ring.gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/merged.tcl > magic.log 2>&1
+	@grep -q 'exttospice finished' $(@D)/magic.log || { echo "magic wrote no merged extraction"; tail -20 $(@D)/magic.log; exit 1; }
+	python3 layout/merged_netlist.py $(@D)/ring_magic.spice build/lvs/ring.spice $@
+
+# the same drawing under a second cell name, which signoff extracts finger by finger for the
+# spacing bench, whose samples are judged on that extraction
+build/layout/ring_fingers.gds: build/layout/ring.gds layout/rename.tcl
+	cd $(@D) && RING_GDS=$(CURDIR)/$< magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rename.tcl > rename.log 2>&1
+	@grep -q 'Generating output for cell ring_fingers' $(@D)/rename.log || { echo "magic wrote no ring_fingers"; tail -20 $(@D)/rename.log; exit 1; }
+
+build/lvs/ring_fingers.spice: build/lvs/ring.spice
+	sed -e 's/^\.subckt ring /.subckt ring_fingers /' -e 's/^\.ends.*/.ends ring_fingers/' $< > $@
+	@grep -q '^\.subckt ring_fingers ' $@ || { echo "no subcircuit ring_fingers in $@"; rm -f $@; exit 1; }
 
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p $(@D)
@@ -46,12 +66,10 @@ stage: layout/ring.tcl layout/extract.tcl
 	cd build/layout/stage && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
 	python3 layout/node_wiring.py build/layout/stage/ring.spice --nodes "n1 n5"
 
-# the ring's devices for lvs: its schematic without the wire estimates, which are ideal
-# capacitors that the drawn wires replace
+# the ring's devices for lvs
 build/lvs/ring.spice: build/netlist/ring.spice
 	@mkdir -p $(@D)
-	grep -v -E '^C[12]0[0-7] ' $< > $@
-	@test $$(grep -c -E '^C[12]0[0-7] ' $<) -eq 16 || { echo "expected 16 wire estimates in $<"; rm -f $@; exit 1; }
+	cp $< $@
 
 # the layout plots, with the klayout module of the kit's python
 doc/ring_layout.png: build/layout/ring.gds doc/layout_plot.py
@@ -65,26 +83,26 @@ doc/logic_layout.png: doc/layout_plot.py
 
 # the split settling run at tt with the logic's lock detector, its lock transient drawn in
 # build/dev/lock-tt/lock.png, a few minutes on two cores
-lock: setup netlists rtl
+lock: setup netlists merged rtl
 	python3 benches/characterise.py lock --corner tt
 
 # the settling run on the whole transistor ip at tt, about 115 cpu minutes, outside CI
-loop: setup netlists rtl
+loop: setup netlists merged rtl
 	python3 benches/characterise.py settle --corner tt
 
 # a 50 mV supply step in 1 ns while locked at N = 16 on the whole transistor ip at tt, about 35
 # cpu minutes, outside CI
-supply: setup netlists rtl
+supply: setup netlists merged rtl
 	python3 benches/characterise.py supply --corner tt
 
 # each block's shortest bench at the crossings, once, outside CI
-crossings: netlists
+crossings: netlists merged
 	python3 benches/crossings.py
 
 # block design checks at tt, outside CI: the pump's charge through each switch, its dc
 # mismatch under one sample, one dc solution of bias and vtoi from three starts, and vtoi's
 # start-up through its gate filter bypass
-checks: netlists
+checks: netlists merged
 	python3 benches/characterise.py deck benches/decks/cp_charge.sp VCTRL=0.85 MISMATCH=0
 	python3 benches/characterise.py deck benches/decks/cp_mismatch.sp MISMATCH=0
 	python3 benches/characterise.py deck benches/decks/bias_dc.sp
@@ -114,8 +132,6 @@ build/model/laoquad.vvp: $(MODEL)
 logic:
 	python3 benches/logic.py
 
-# the ring's configuration is short and runs beside the IP's, its report printed after; either
-# verdict's exit status fails the target
 # the drawn ring's configuration runs beside the models configuration on two cores, so that its 23
 # short decks do not crowd the models configuration's queue, whose loop bench at ff ends last
 test: setup netlists layout rtl

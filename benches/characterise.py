@@ -59,8 +59,19 @@ HOLD = 1e-6
 # over less than about three of its time constants extrapolates it tens of ps away
 TAIL = 3e-6
 SETTLE_LENGTH = 5e-6
-LOCKED_OFFSET = 0.2e-9
 LOCKED_CYCLES = 10
+# the locked runs start this close to their lock point, fb late so that the first comparison asks
+# for up
+LOCKED_ERROR = 10e-12
+# the ring is still 0.3 % slow 30 ns after its release and 0.02 % slow 100 ns after it (tt, fixed
+# vctrl), so the locked runs release their divider later than the other runs and take the ring's
+# settled frequency from three windows before that; the find run's reference gives one edge
+# LOCKED_REF after the divider's reset, to time the reference buffer
+LOCKED_RESET = 100e-9
+LOCKED_WINDOWS = (40e-9, 60e-9, 80e-9, LOCKED_RESET)
+LOCKED_REF = 30e-9
+# the least vctrl move from which the locked start measures the band's gain itself
+LOCKED_GAIN_STEP = 1e-3
 
 
 def bits(code, width=BANK_BITS):
@@ -631,7 +642,7 @@ def loop(arguments):
     # lock; the two chains are independent, and side by side they halve the bench's wall time
     with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settle_run, bench, fits[low_code], vmid)
-        locking = pool.submit(locked_run, bench, high_code, v16)
+        locking = pool.submit(locked_run, bench, high_code, fits[high_code], vmid, v16)
     settle, locked = settling.result(), locking.result()
     for name, value in settle.items():
         print(f"{name} = {value:.6g}")
@@ -639,10 +650,18 @@ def loop(arguments):
     counted = set(locked["counts"]) == {16}
     print(f"count_n16_min = {min(locked['counts'])}")
     print(f"count_n16_max = {max(locked['counts'])}")
+    print(f"locked_hold_mhz = {locked['first_hz'] / 1e6:.3f}")
+    print(f"locked_find_mhz = {locked['found_hz'] / 1e6:.3f}")
+    print(f"locked_gain_mhz_per_v = {locked['gain'] / 1e6:.1f}")
+    print(f"locked_vctrl_v = {locked['vctrl']:.4f}")
+    for cycle, error in enumerate(locked["errors"]):
+        print(f"locked_error_{cycle}_ps = {error * 1e12:.2f}")
     print(f"corrections_judged = {locked['judged']}")
+    if locked["slope"] is not None:
+        print(f"correction_slope = {locked['slope']:.3f}")
     print(f"correction_right = {int(locked['right_sign'])}")
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
-    print(f"locked_run_cpu_minutes = {run_minutes(bench, 'locked_find', 'locked'):.2f}")
+    print(f"locked_run_cpu_minutes = {run_minutes(bench, 'locked_hold', 'locked_find', 'locked'):.2f}")
 
     # pump and pfd offset over the window, nominal; the offset bench takes the mismatch samples
     *nominal, pump, lpf, pfd = bench.wait(side)
@@ -746,13 +765,13 @@ def locked_supply_step(arguments):
     fields = locked_fields(high_code, v16, vdd) | {
         "supply": f"pwl 0 {{vdd}} {step:.6g} {{vdd}} {step + 1e-9:.6g} {{vdd-{SUPPLY_STEP}}}"}
     probes = "v(ref) v(xip.fb) v(wide) v(vctrl)"
-    wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "supply", fields, "v(xip.fb)", LOCKED_OFFSET,
-                              step + SUPPLY_LOCKED_LATE + 0.2e-6, probes)
+    wave, start, planned = locked_pass(bench, "supply", fields, fits[high_code], vmid, v16, step + SUPPLY_LOCKED_LATE + 0.2e-6,
+                                       probes)
     found = measure.supply_step_response(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(wide)"], vdd / 2,
                                          step, SUPPLY_LOCKED_LATE, FREF)
     vctrl = [float(np.interp(moment, wave["time"], wave["v(vctrl)"])) for moment in (step, float(wave["time"][-1]))]
     print(f"band_n16 = {high_code}")
-    print(f"vctrl_n16_v = {v16:.4f}")
+    print(f"vctrl_n16_v = {planned['vctrl']:.4f}")
     print(f"phase_error_before_ps = {found['before_s'] * 1e12:.1f}")
     print(f"phase_error_peak_ps = {found['peak_s'] * 1e12:.1f}")
     print(f"phase_error_late_ps = {found['late_s'] * 1e12:.1f}")
@@ -776,7 +795,7 @@ def two_pass(bench, template, name, fields, fb, lead, length, probes, release=No
     release time, preset holds vctrl at vmid until that long before the first reference edge.
     The ring is released from its hold at RELEASE and the divider's reset at `reset`."""
     held = "dc {vdd}" if release is not None else "dc 0"
-    fields = fields | release_fields() | {"reset": f"{reset:.6g}", "resetdone": f"{reset + 50e-12:.6g}"}
+    fields = fields | release_fields() | reset_fields(reset)
     bench.run(template, f"{name}_find", **fields, preset=held, refdelay="1", stop=f"{reset + 35e-9:.6g}",
               output=f"{name}_find.txt", probes=fb)
     wave = vectors(bench.file(f"{name}_find.txt"))
@@ -847,22 +866,100 @@ def settle_run(bench, fit, vmid):
 
 def locked_fields(code, vctrl, vdd):
     """The whole transistor ip at N = 16 in a band, vctrl starting at its lock value on the filter,
-    with the pump idle until the first reference edge."""
-    return control_fields(code, 4, vdd) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
-                                           "initial": f".ic v(vctrl)={vctrl:.4f}", "detectorlines": ""}
+    with the pump idle until the first fb edge."""
+    return control_fields(code, 4, vdd) | locked_fields_at(vctrl) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
+                                                                     "detectorlines": ""}
 
 
-def locked_run(bench, code, vctrl):
+def band_gain(fit, vmid, vctrl):
+    """dF/dvctrl of a band's fit at vctrl, in Hz/V."""
+    f0, slope, curve = (float(value) for value in fit)
+    return f0 * (slope + 2 * curve * (vctrl - vmid))
+
+
+def locked_plan(edge, ring_hz, buffer_s, gain, vctrl, target, error=LOCKED_ERROR, release=RELEASE,
+                reset=DIVIDER_RESET):
+    """The locked run from a find run at vctrl: vctrl moved by the ring's measured frequency error
+    at `gain` Hz/V, the divider's reset and the fb edge moved with the ring's phase (counted from
+    the release) so that the same ring edge is counted first, and the reference source's delay for
+    a phase error of `error` at the detector after a buffer of buffer_s."""
+    if gain <= 0 or ring_hz <= 0 or target <= 0:
+        raise ValueError("the band's gain and the measured frequency must be positive")
+    scale = ring_hz / target
+    moved = release + (edge - release) * scale
+    return {"vctrl": vctrl + (target - ring_hz) / gain, "reset": release + (reset - release) * scale,
+            "fb_edge": moved, "refdelay": moved - error - buffer_s}
+
+
+def locked_pass(bench, name, fields, fit, vmid, vctrl, length, probes):
+    """N = 16 on the whole transistor ip from lock, in three runs. The first holds the divider in
+    reset and reads the ring's settled frequency at vctrl, which moves vctrl along the band's fit.
+    The second, at that vctrl, releases the divider and gives the reference one late edge, and
+    reads the frequency again, the first fb edge and the reference buffer's delay. The third runs
+    `length` from the first reference edge, with vctrl moved once more by the gain that the first
+    two measured, and its timing moved to match (locked_plan)."""
+    vdd = bench.context.vdd
+    level = vdd / 2
+    template = "benches/decks/loop_settle.sp"
+    target = 16 * FREF
+
+    # settled frequency, divider held
+    held = fields | locked_fields_at(vctrl) | release_fields() | reset_fields(1.0)
+    bench.run(template, f"{name}_hold", **held, preset="dc 0", refdelay="1", stop=f"{LOCKED_RESET:.6g}",
+              output=f"{name}_hold.txt", probes="v(p0)")
+    wave = vectors(bench.file(f"{name}_hold.txt"))
+    first_hz = measure.settled_frequency(wave["time"], wave["v(p0)"], level, LOCKED_WINDOWS)
+    fit_gain = band_gain(fit, vmid, vctrl)
+    if fit_gain <= 0:
+        raise SimulationError(f"{name}: the band's fit does not tune at {vctrl:.4f} V")
+    moved = vctrl + (target - first_hz) / fit_gain
+
+    # first fb edge and reference buffer
+    reference = LOCKED_RESET + LOCKED_REF
+    find = fields | locked_fields_at(moved) | release_fields() | reset_fields(LOCKED_RESET)
+    bench.run(template, f"{name}_find", **find, preset="dc 0", refdelay=f"{reference:.6g}",
+              stop=f"{reference + 5e-9:.6g}", output=f"{name}_find.txt", probes="v(xip.fb) v(p0) v(ref)")
+    wave = vectors(bench.file(f"{name}_find.txt"))
+    time = np.asarray(wave["time"])
+    edges = [edge for edge in measure.crossings(time, wave["v(xip.fb)"], level) if LOCKED_RESET + 2e-9 < edge < reference]
+    if not edges:
+        raise SimulationError(f"{name}_find: no fb edge between the divider's reset and the reference edge")
+    ring_hz = measure.settled_frequency(time, wave["v(p0)"], level, LOCKED_WINDOWS)
+    arrived = [edge for edge in measure.crossings(time, wave["v(ref)"], level) if edge > reference]
+    if not arrived:
+        raise SimulationError(f"{name}_find: the reference edge never reached the detector")
+
+    # the fit's gain is used again where the first move was too small to measure one
+    gain = (ring_hz - first_hz) / (moved - vctrl) if abs(moved - vctrl) >= LOCKED_GAIN_STEP else fit_gain
+    if gain <= 0:
+        gain = fit_gain
+    planned = locked_plan(edges[0], ring_hz, arrived[0] - reference, gain, moved, target, reset=LOCKED_RESET)
+    planned |= {"first_hz": first_hz, "found_hz": ring_hz, "gain": gain}
+    run = fields | locked_fields_at(planned["vctrl"]) | release_fields() | reset_fields(planned["reset"])
+    start = planned["refdelay"]
+    figures = bench.run(template, name, **run, preset="dc 0", refdelay=f"{start:.6g}", stop=f"{start + length:.6g}",
+                        output=f"{name}.txt", probes=probes)
+    return vectors(bench.file(f"{name}.txt")), start, planned | {"figures": figures}
+
+
+def reset_fields(reset):
+    return {"reset": f"{reset:.6g}", "resetdone": f"{reset + 50e-12:.6g}"}
+
+
+def locked_fields_at(vctrl):
+    return {"initial": f".ic v(vctrl)={vctrl:.6f}"}
+
+
+def locked_run(bench, code, fit, vmid, vctrl):
     vdd = bench.context.vdd
     fields = locked_fields(code, vctrl, vdd)
     probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
-    wave, start, _ = two_pass(bench, "benches/decks/loop_settle.sp", "locked", fields, "v(xip.fb)", LOCKED_OFFSET,
-                              (LOCKED_CYCLES + 0.5) / FREF, probes)
+    wave, start, planned = locked_pass(bench, "locked", fields, fit, vmid, vctrl, (LOCKED_CYCLES + 0.5) / FREF, probes)
     level = vdd / 2
     found = measure.locked_cycles(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(p0)"], wave["v(xip.up)"],
                                   wave["v(xip.dn)"], level, start, LOCKED_CYCLES, FREF)
     found["power"] = measure.average_power(wave["time"], wave["i(vsupply)"], vdd, start, start + LOCKED_CYCLES / FREF)
-    return found
+    return found | {key: planned[key] for key in ("vctrl", "first_hz", "found_hz", "gain")}
 
 
 def model_parameters(context, vmid, bands, fit, pump, lpf, pfd, settling=None, drift_per_c=0.0):

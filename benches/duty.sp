@@ -87,11 +87,12 @@ xml5 vdd vss a5 monload
 xml6 vdd vss a6 monload
 xml7 vdd vss a7 monload
 
-* 50 steps a cycle up to 1.5 GHz
+* 50 steps a cycle up to 1.5 GHz, and more than a band 0 period at ss after the last slot ends at
+* 422.25 ns, for the last cycle that each measure needs
 .save v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4)
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 .save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
-.tran 5p 423.5n 0 13p
+.tran 5p 425n 0 13p
 
 .control
 set num_threads=1

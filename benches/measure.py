@@ -103,6 +103,25 @@ def frequency(time, value, level, start=None, stop=None, rising=True):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(time, value, level, bounds, ratio_max=0.8):
+    """The frequency that a settling oscillator approaches, from its mean frequencies in three
+    consecutive windows between the four times in `bounds`: an exponential approach leaves the
+    differences of the window means in a constant ratio r, and the rest of the approach after the
+    last window is its difference times r/(1 - r). Where the means do not settle one way (or r is
+    above ratio_max), the last window's mean is returned."""
+    bounds = [_number(bound, "bound") for bound in bounds]
+    if len(bounds) != 4 or any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise ValueError("bounds must be four increasing times")
+    means = [frequency(time, value, level, left, right) for left, right in zip(bounds, bounds[1:])]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == 0 or second * first <= 0 or abs(second) >= abs(first):
+        return means[2]
+    ratio = second / first
+    if ratio > ratio_max:
+        return means[2]
+    return means[2] + second * ratio / (1 - ratio)
+
+
 def phase_errors(ref_time, ref_value, fb_time, fb_value, level):
     """Reference edge times and, for each, fb's rising edge minus the nearest ref rising edge.
 
@@ -401,11 +420,16 @@ def pulse_width(time, value, level, start, stop):
     return float(np.mean(np.interp(grid, time, value) > level) * (stop - start))
 
 
-def locked_cycles(time, ref, fb, ring, up, down, level, start, cycles, fref):
-    """A run started in lock: the ring's rising edges in each fb period, and whether the pump's
-    net pulse (up width less down width) has the sign of every cycle's phase error
-    (fb late asks for up). Cycles within 20 ps of zero error, and those beyond a quarter of the
-    reference period, where the detector's state and the nearest edge can disagree, are not judged."""
+def locked_cycles(time, ref, fb, ring, up, down, level, start, cycles, fref, least=20e-12, span=5e-12, slope_min=0.5):
+    """A run started in lock: each cycle's phase error, the ring's rising edges in each fb period,
+    and whether the pump's corrections have the sign of the phase error (fb late asks for up).
+
+    Each cycle's net pulse (up width less down width) is its error plus the detector's own width
+    offset, a few ps. So a cycle is judged on its own only where its error is at least `least`,
+    and where the errors spread over at least `span`, the net pulse must also rise with the error
+    at a slope of at least slope_min (1 for an ideal detector). Cycles beyond a quarter of the
+    reference period, where the detector's state and the nearest edge can disagree, are left out.
+    With nothing judged either way the corrections do not pass."""
     time, ref = _waveform(time, ref)
     stop = _number(start, "start") + _number(cycles, "cycles") / _number(fref, "fref")
     edges, errors = phase_errors(time, ref, time, fb, level)
@@ -417,16 +441,24 @@ def locked_cycles(time, ref, fb, ring, up, down, level, start, cycles, fref):
     if fb_edges.size < 2:
         raise ValueError("fewer than two fb edges in the locked run")
     counts = [int(np.count_nonzero((ring_edges >= left) & (ring_edges < right))) for left, right in zip(fb_edges, fb_edges[1:])]
-    judged = []
+    judged, nets, near = [], [], []
     for edge, error in zip(edges, errors):
-        if abs(error) < 20e-12 or abs(error) > 0.25 / fref:
+        if abs(error) > 0.25 / fref:
             continue
         begin = edge + min(error, 0) - 0.2e-9
         end = min(edge + max(error, 0) + 2e-9, float(time[-1]))
         net = pulse_width(time, up, level, begin, end) - pulse_width(time, down, level, begin, end)
-        judged.append((net > 0) == (error > 0))
-    return {"counts": counts, "judged": len(judged), "right_sign": bool(judged) and all(judged),
-            "mean_phase_error_s": float(np.mean(errors))}
+        nets.append(net)
+        near.append(error)
+        if abs(error) >= least:
+            judged.append((net > 0) == (error > 0))
+    slope = None
+    if len(near) >= 3 and max(near) - min(near) >= span:
+        slope = float(np.polyfit(near, nets, 1)[0])
+    right = (bool(judged) or slope is not None) and all(judged) and (slope is None or slope >= slope_min)
+    return {"counts": counts, "judged": len(judged), "right_sign": right, "slope": slope,
+            "mean_phase_error_s": float(np.mean(errors)), "errors": [float(error) for error in errors],
+            "nets": [float(net) for net in nets]}
 
 
 def supply_step_response(time, ref, fb, wide, level, step, late, fref):

@@ -24,7 +24,7 @@ xbias vdd vss en_bias icp iring vmid bias
 xpump icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1
 xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vpf vnf vtoi
 
-xring vdd vss en_ring vpg vng vpf vnf b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vdd vss en_ring vpg vng vpf vnf b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring_fingers
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf

@@ -1,4 +1,4 @@
-ring top speed with the bank empty at vctrl = vmid, through the schematic vtoi and bias
+ring speed with the bank empty and full at vctrl = vmid, through the schematic vtoi and bias
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
@@ -9,6 +9,7 @@ Vss vss 0 0
 
 * enables through kit buffers, bank empty; en_bias is high from time 0, so that the operating point
 * is the hold, and en_ring releases the ring at 1 ns
+Vband band vss 0
 Venb enbin 0 dc {vdd}
 Venr enrin 0 pwl 0 0 1n 0 1.05n {vdd}
 xdenb enbin vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
@@ -21,7 +22,7 @@ xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vpf vnf vtoi
 
 * the ring on its own supply source, to read its current apart from the buffers
 Vring vdd vddring 0
-xring vddring vss en_ring vpg vng vpf vnf vss vss vss vss vss n0 n1 n2 n3 n4 n5 n6 n7 ring
+xring vddring vss en_ring vpg vng vpf vnf band band band band band n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers, each main output into 100 fF and each aux into a divider dummy and a monitor load
 xpb0 vdd vss n0 p0 a0 pbuf
@@ -72,6 +73,17 @@ meas tran iring avg i(vring) from=$&tfirst to=$&tlast
 let fmax_mhz = 8e-6/(tlast - tfirst)
 let ring_mw = iring*mean(v(vdd))*1e3
 print fmax_mhz ring_mw
+
+* the same start with the bank full, at twice the step since the ring runs below 650 MHz there;
+* four whole cycles from 45 ns fit in the run down to 250 MHz
+let supply = mean(v(vdd))
+alter vband dc = $&supply
+tran 10p 65n 0 16p
+let half = mean(v(vdd))/2
+meas tran tfull1 when v(p0)=$&half rise=1 td=45n
+meas tran tfull5 when v(p0)=$&half rise=5 td=45n
+let slow_mhz = 4e-6/(tfull5 - tfull1)
+print slow_mhz
 shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

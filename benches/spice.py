@@ -43,6 +43,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+# the drawn ring enters hand runs as Magic's merged extraction, as it enters the models configuration
+DRAWN = {"ring": ROOT / "build" / "merged" / "ring.spice"}
+
+
+def hand_netlists(folder=ROOT / "build" / "netlist", drawn=None):
+    """The cells' netlists for a hand run, each drawn cell's from its extraction."""
+    drawn = DRAWN if drawn is None else drawn
+    paths = []
+    for path in sorted(Path(folder).glob("*.spice")):
+        extracted = drawn.get(path.stem)
+        if extracted is not None and not Path(extracted).exists():
+            raise SimulationError(f"{extracted} is missing: run make merged")
+        paths.append(Path(extracted) if extracted is not None else path)
+    if not paths:
+        raise SimulationError(f"no netlists in {folder}: run make netlists")
+    return paths
+
+
 class Context:
     """Where a run's files go, and the header and netlist that its decks include."""
 
@@ -67,7 +85,7 @@ class Context:
         self.header = self.folder / "header.spice"
         self.header.write_text(self._models(process))
         self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice"))))
+        self.netlist.write_text("\n".join(path.read_text() for path in hand_netlists()))
 
     def _models(self, section):
         # the kit pairs its passive corners with typical devices only, so they are swapped in here

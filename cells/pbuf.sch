@@ -15,12 +15,12 @@ C {devices/lab_pin.sym} -320 -100 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l4 lab=vdd}
 T {min l, sized with mn1 to trip at the ring's mid-swing} -260 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 60 0 0 {name=MN1 L=0.4 W=1.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 60 0 0 {name=MN1 L=0.53 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} -320 60 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} -280 90 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -280 60 0 0 {name=l8 lab=vss}
-T {0.72 um2 for vt matching on the slow ring edge, l = 0.4 lifts the trip point} -260 50 0 0 0.2 0.2 {}
+T {1.27 um2 because its vt mismatch times the rising output edge, w/l 4.5 holds the trip point, no larger for the ring load} -260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP2 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 lab=a}
@@ -33,30 +33,30 @@ C {devices/lab_pin.sym} -20 60 0 0 {name=l14 lab=a}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l16 lab=vss}
 T {wide n catches the slow rise of a} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP3 L=0.15 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP3 L=0.15 W=6.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l18 lab=b}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l19 lab=c}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l20 lab=vdd}
-T {wp = 2.8 wn for equal edges} 340 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MN3 L=0.15 W=2.7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrowed with the wider mn3 to keep the load on b} 340 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MN3 L=0.15 W=3.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l21 lab=c}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l22 lab=b}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 0 {name=l24 lab=vss}
-T {taper 2.2, nf 2 halves drain cap} 340 50 0 0 0.2 0.2 {}
+T {wide n for vt matching on the rising output edge} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP4 L=0.15 W=16.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l26 lab=c}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l28 lab=vdd}
 T {wp = 2.8 wn for equal edges} 640 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MN4 L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MN4 L=0.15 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l30 lab=c}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l32 lab=vss}
-T {100f at 80 ps 20-80 at ss cold, no more for power} 640 50 0 0 0.2 0.2 {}
+T {wider than wp/2.8 to speed the falling edge, which the skewed stages before it delay, for the duty} 640 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MP5 L=0.15 W=2.24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l34 lab=a}

@@ -542,3 +542,94 @@ otherwise.
      - The redrawn ring with mismatch off: 1.94 ps at the outputs and 1.91 ps at the ring nodes at
        tt (the same copy of the models configuration), eight nodes at 34.00 to 34.52 fF. Not yet
        at 1 ps.
+
+Review of the revision after the two-path ring
+----------------------------------------------
+
+The two-path ring, drawn and meeting its own row, was read against the specification and the plan
+with the drawn ring put into every bench that holds it. The runs named below are ``signoff sim``
+runs of one bench at one corner on the tree of the commit that puts the drawn ring into the models
+configuration (the ring from Magic's merged extraction, every other block from its schematic),
+unless a line says otherwise. Findings 40, 41 and 44 belong to the monitor and the relock in
+place, which are the next work, and have no covering run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Benches named devices inside the ring (``xm150`` in the start-up deck, ``xm`` prefixes in the
+       noise budget), so on the extraction ``blocks`` stopped at every corner and every ring
+       device fell into one noise class.
+     - blocking
+     - Currents are read at ports or through deck switches and ammeters, and the noise budget
+       classes each kit transistor by model and terminal nets and fails on an empty class.
+     - ``blocks`` at tt, ss and ff on the extraction prints ``ring_held_ua`` and
+       ``held_dummy_ua`` at both temperature ends and the five ring classes of the noise budget.
+       ``tests/test_noise_budget.py`` classes a line in Magic's form and fails on an empty class.
+       The README lists each figure on the extraction against the schematic at tt.
+   * - 40
+     - The monitor's one-inverter tap differs from the sampled output by 26.6 ps in duty.
+     - serious
+     - The auxiliary output after the same stages as the main output.
+     - Not covered yet (the monitor).
+   * - 41
+     - The monitor's reference and averager cannot resolve 1.6 ps steps.
+     - serious
+     - A narrow reference window, more bits and a settled averager.
+     - Not covered yet (the monitor).
+   * - 42
+     - Band 31 at vmid ran at 606.5 MHz at ff on the extraction against the plan's 580 MHz.
+     - serious
+     - The bank rescaled on the extraction.
+     - ``band31_slow`` of ``signoff/ring.toml`` on signoff's own extraction: 562.3 MHz at ff (at
+       most 580), with ``ring_fmax`` at 819.0, 1030.8 and 1301.3 MHz at ss, tt and ff. DRC, LVS,
+       the eight nodes at 34.29 to 34.82 fF and the ``ring_contact`` fault hold (``signoff run
+       signoff/ring.toml``).
+   * - 43
+     - signoff's extraction costs 2.2 to 4 times the schematic, about 440 CPU minutes for CI.
+     - serious
+     - Magic's merged extraction with ``m=N`` and ``mult=N`` for the nominal benches, the
+       spacing row on signoff's own extraction until the spreads agree.
+     - The ring's deck on both extractions: band 0 and band 31 at vmid within 0.11 % at tt, ss
+       and ff, in 0.36 to 0.42 of the CPU. The 20-sample spacing bench on both: sigma
+       1.46 against 1.34 ps at tt and 2.13 against 1.99 ps at ss (merged against signoff's own),
+       worst 8.03 against 6.41 ps and 11.68 against 9.19 ps. ``phase_spacing`` is judged on signoff's own extraction (cell ``ring_fingers``).
+   * - 44
+     - A supply step while locked sends the sequencer to a full recalibration.
+     - serious
+     - Wait for lock to return in place before PRESET.
+     - Not covered yet (the relock in place).
+   * - 45
+     - The ten locked cycles began 40 ps from lock and drifted to 115 ps, so every correction had an
+       obvious sign.
+     - moderate
+     - Start within about 10 ps of the lock point and print every cycle's error.
+     - ``loop`` at every corner: the first cycle's error is +8.8, +11.9 and +10.7 ps at tt, ss
+       and ff, for a planned +10 ps. The sign check asks that
+       the detector's net pulse follow the error at a slope of at least 0.5 (1.03, 1.02 and 1.14),
+       with every cycle beyond 20 ps of the right sign.
+
+The runs below cover earlier findings that needed the drawn ring in the loop.
+
+- Finding 21 (the ring released from its hold): ``blocks`` on the extraction starts the ring in
+  32.3 to 41.4 ns from en_ring's release after a 5 ns pulse, and every loop deck releases it from the
+  hold.
+- Finding 23 (the whole transistor settling on the final cells): MAKELOOPLINE
+- Finding 24 (equal hops): the extraction's eight nodes carry 34.29 to 34.82 fF, and the ring's
+  spacing with mismatch off is 2.03 ps at tt at the outputs, against the plan's about 1 ps
+  (pending as ``spacing_drawn``).
+- Finding 25 (the wiring budget): ``ring_fmax`` is met on the drawn ring at every corner (819.0 MHz
+  at ss).
+- Finding 27 (CPU): with the merged extraction ``tuning`` took 7.1 to 10.0 CPU minutes a corner
+  and ``blocks`` 7.9 to 10.2, inside the caps of 14 and 10; ``loop`` took 16.2 to 24.0, over its
+  cap of 16, and the spacing bench on signoff's own extraction 17 to 22 for its 20 samples (the
+  README, section CPU and time).
+- Finding 28 (vtoi's white noise): ``blocks`` on the extraction gives the jitter estimate at 11.26,
+  12.72 and 8.48 ps at tt, ss and ff, of which vtoi 10.39, 11.60 and 7.74 ps. The row stays pending
+  at ss.

@@ -1154,3 +1154,70 @@ Jitter with the two-path starving current (attempt 4)
     source MP4 (313 µA at tt) and the pair's MN6 (225 µA), so the white noise of both lands on
     88 µA, and the relative noise at the ring fell less than the plan's 8 to 10 dB. The row stays
     pending at ss.
+
+Benches that named a device inside the ring
+    ``benches/decks/ring_start.sp`` read the dummy stage's current through the schematic's
+    instance ``xm150``, and the noise budget kept only devices whose names begin with ``xm``. The
+    extraction names its devices X0 onwards and splits fingers, so on the drawn ring the start-up
+    measure failed and ``blocks`` stopped at every corner, and every ring device fell into one
+    noise class. The start-up deck now pulls the fixed pair's gates to their rails through two
+    deck switches for a second operating point, so that the dummy stage's current is the
+    difference of the ring's supply current with and without the fixed pair. The noise budget
+    classes each kit transistor by its model and terminal nets and fails where a class comes back
+    empty.
+
+Band 31 too fast on the extraction
+    The schematic's wire estimates were fitted to band 0, so band 31 at vmid ran at 606.5 MHz at ff
+    on the extraction against 575.3 MHz on the schematic. Every bank capacitor's side is now 1.05
+    times larger (1.10 in area). On signoff's own extraction band 31 at vmid ran at 569.9 MHz at ff
+    and band 0 at 842.5 MHz at ss, and the eight nodes carry 34.29 to 34.82 fF (``signoff run
+    signoff/ring.toml``, which now prints ``band31_slow``). With the phase buffer resized for the
+    spacing (below) the two are 562.3 and 819.0 MHz.
+
+signoff's extraction too slow for CI
+    signoff's finger-by-finger extraction of the ring (548 devices) cost 2.2 to 4 times the
+    schematic on the same deck, which would have put CI near 440 CPU minutes. The models
+    configuration takes Magic's merged extraction (``make merged``, 166 devices, each with ``m=N``
+    and ``mult=N``) through the ring's ``extracted`` key. On the ring's own deck it gave band 0
+    and band 31 at vmid within 0.11 % of signoff's extraction at tt, ss and ff in 0.36 to 0.42 of
+    its CPU. The spacing bench keeps signoff's extraction, under the cell name ``ring_fingers``,
+    because the two spreads under mismatch have not been shown to agree.
+
+Locked cycles far from lock
+    The loop bench's ten locked cycles at N = 16 started with vctrl from the band's fit and the
+    reference 0.2 ns ahead of fb, so the phase error ran from +39.9 to +115.4 ps at tt and every
+    correction had a large, obvious sign. Correcting vctrl from the ring's frequency in the first
+    run made it worse (the error ran to −541 ps by cycle 9), because the ring was still 0.3 % slow
+    30 ns after its release, inside the window that was measured. The locked runs now release the
+    divider 100 ns after the ring and take three runs. The first holds the divider and reads the
+    settled frequency at the fit's vctrl, the second reads it again at the corrected vctrl with the
+    first fb edge and the reference buffer's delay, and the third starts 10 ps late with vctrl
+    corrected once more by the gain measured between the first two. At tt the first cycle's error
+    is 9.7 ps. A small error cannot be judged cycle by cycle, because the detector's up pulse is
+    about 8 ps wider than its down pulse at zero error, so a −6 ps error gave a positive net pulse.
+    The check now asks, besides the sign of every cycle beyond 20 ps, that the net pulse rise with
+    the error at a slope of at least 0.5 wherever the errors spread over 5 ps (1.05 at tt).
+
+Phase spacing at ss on the extracted ring
+    On signoff's own extraction the spacing bench at ss gave a worst sample of 10.99 ps (sample 5,
+    1 of 20 over the 10 ps row, sigma 2.24 ps), while the ring nodes' worst was 6.29 ps (sigma
+    1.21 ps), so the phase buffers added about 1.9 ps of sigma. Hand runs with a 20 mV source in
+    series with each buffer device's gate gave each device's delay per mV on the rising output
+    edge, which the row times. Times the kit's threshold sigma for its area, the first stage's
+    nmos (W/L 1.8/0.4 µm) gave 1.53 ps, the second stage's pmos and the third stage's nmos about
+    0.8 ps each, and the rest at most 0.26 ps each. The first-stage nmos is now 2.4/0.53 µm (W/L), at the
+    same W/L so that the trip point holds, the third-stage nmos 3.6 µm (from 2.7) with its pmos
+    6.6 µm (from 7.5) to keep the load on its input, and the output nmos 7.5 µm (from 6.0) to give
+    the falling edge back. The worst sample at ss fell to 9.19 ps (sigma 1.99 ps, ring nodes
+    6.37 ps), the duty error to 0.58 % at ss and 0.79 % at tt, and band 0 at ss to 819.0 MHz from
+    842.5 MHz. A first-stage nmos of 2.7/0.6 µm gave 8.68 ps on sample 5 but took band 0 at ss to
+    805.1 MHz, and was not kept. The duty deck then lost its last measure at ss, whose final cycle
+    ran past the run's end, and its run is now 1.5 ns longer. On the merged extraction the same
+    bench at ss gives 11.68 ps with 2 of 20 samples over 10 ps (sigma 2.13 ps), so the row's margin
+    at ss is small.
+
+Six cycles in the spacing deck
+    A spacing deck of six cycles from 27 ns instead of twelve took 16 to 28 % less CPU, but read the
+    nominal spacing error 0.17 ps higher at tt and 0.33 ps higher at ss, because the ring is still
+    settling over the shorter window and the common drift no longer cancels. The deck keeps its
+    twelve cycles.

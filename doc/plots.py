@@ -42,7 +42,7 @@ def tuning(folder):
     axes.axhspan(600, 800, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"ring tuning, bands 0 (top) to {max(CODES)}, schematic, {Path(folder).name}", fontsize=9)
+    axes.set_title(f"ring tuning, bands 0 (top) to {max(CODES)}, extracted ring, {Path(folder).name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "tuning.png")
 

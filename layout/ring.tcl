@@ -28,11 +28,11 @@ set dummy_n {26.0 0.15}
 # bank per bit: capacitor side, switch finger width and fingers, capacitor row (1 next to the
 # switches, 2 below it)
 set bank {
-    {1.558 0.5 1 1}
-    {2.273 1.0 1 2}
-    {3.283 1.0 2 2}
-    {4.712 1.0 4 2}
-    {6.734 1.0 8 1}
+    {1.635 0.5 1 1}
+    {2.385 1.0 1 2}
+    {3.445 1.0 2 2}
+    {4.95 1.0 4 2}
+    {7.07 1.0 8 1}
 }
 
 # longest finger of the starving and steering devices
@@ -261,12 +261,12 @@ proc bank_plan {} {
         dict set plate $k [list $px $side $row]
     }
 
-    # switches centred over their capacitors, then pushed apart within the edges
+    # switches centred over their capacitors on the grid, then pushed apart within the edges
     set ideal {}
     for {set k 0} {$k < 5} {incr k} {
         lassign [dict get $plate $k] px side
         set len [span [lindex $bank $k 2] 0.15]
-        lappend ideal [list $k [expr {$px + ($side + 0.28 - $len) / 2.0}] $len]
+        lappend ideal [list $k [expr {round(($px + ($side + 0.28 - $len) / 2.0) / 0.005) * 0.005}] $len]
     }
     set ideal [lsort -real -index 1 $ideal]
     set xs {}
@@ -888,9 +888,11 @@ proc stage {k} {
         r m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$half_gap + $h}] [expr {$y + $h}]
     }
 
-    # the stage's own rails named, for the wiring figures
+    # the stage's own rails named, for the wiring figures, and the fixed pair's
     label_on rp$k m2 [expr {$x_b + 1.0}] [expr {$yrp_b - 0.2}] [expr {$x_b + 1.4}] [expr {$yrp_b + 0.2}] 0
     label_on rn$k m2 [expr {$x_a + 1.0}] [expr {$y_a - 0.2}] [expr {$x_a + 1.4}] [expr {$y_a + 0.2}] 0
+    label_on hp$k m1 [expr {$x_left + 0.5}] [expr {$y_strap - 0.2}] [expr {$x_left + 0.9}] [expr {$y_strap + 0.2}] 0
+    label_on hn$k m1 [expr {$x_fixed_footer + 0.5}] [expr {$y_hn - 0.15}] [expr {$x_fixed_footer + 0.9}] [expr {$y_hn + 0.15}] 0
 
     # nodes end at the top of their risers, for the phase buffers in the channel's arms
     foreach node [list $node_a $node_b] x [list $riser_a $riser_b] {
@@ -919,6 +921,13 @@ foreach net {vdd vss en vpg vng vpf vnf b0 b1 b2 b3 b4} {
     set y [line_y $net]
     set h [expr {[width_of $net] / 2.0}]
     label_on $net m3 -10.0 [expr {$y - $h}] -9.0 [expr {$y + $h}]
+}
+
+# inner lines named as in the schematic
+foreach net {enb dp dn dx} {
+    set y [line_y $net]
+    set h [expr {[width_of $net] / 2.0}]
+    label_on $net m3 -10.0 [expr {$y - $h}] -9.0 [expr {$y + $h}] 0
 }
 
 select top cell

@@ -52,6 +52,7 @@ SOURCES = ("ring inverters", "ring starving devices", "ring fixed pair", "ring s
            "pump", "filter", "reference")
 OSCILLATOR = SOURCES[:7]
 RING_CORE = SOURCES[:5]
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 
 
 # deck fields
@@ -89,13 +90,39 @@ def ring_with_rails(netlist):
 
 
 def devices(subcircuit):
-    """{name: (drain, gate, source)} of the MOS devices in a subcircuit's text."""
+    """{name: (drain, gate, source)} of the kit transistors in a subcircuit's text, found by their
+    model whatever their instance names (xschem's XM1, an extraction's X0), all in lower case."""
     found = {}
-    for line in subcircuit.split("\n"):
-        words = line.split()
-        if len(words) > 5 and words[0].lower().startswith("xm") and "fet" in words[5]:
-            found[words[0].lower()] = tuple(word.lower() for word in words[1:4])
+    for line in re.sub(r"\n[ \t]*\+", " ", subcircuit).split("\n"):
+        words = line.lower().split()
+        if len(words) > 5 and words[0][0] not in "*." and TRANSISTOR.fullmatch(words[5]):
+            found[words[0]] = tuple(words[1:4])
     return found
+
+
+def ring_class(terminals):
+    """The noise source of one ring transistor from its (drain, gate, source) nets."""
+    drain, gate, source = terminals
+    if gate in ("vpg", "vng"):
+        return "ring starving devices"
+    if gate in ("vpf", "vnf"):
+        return "ring fixed pair"
+    # an extraction may swap drain and source, so either diffusion may sit on the fixed pair
+    if gate in ("en", "enb") and any(re.fullmatch(r"h[pn]\d", node) for node in (drain, source)):
+        return "ring steering switches"
+    if re.fullmatch(r"b\d+", gate):
+        return "ring bank"
+    return "ring inverters"
+
+
+def ring_classes(subcircuit):
+    """{device: source} of the ring's transistors. A class left without a device fails, because
+    its devices would otherwise be counted silently among the inverters."""
+    classes = {name: ring_class(terminals) for name, terminals in devices(subcircuit).items()}
+    empty = [source for source in RING_CORE if source not in classes.values()]
+    if empty:
+        raise SimulationError(f"the ring has no {' and no '.join(empty)} among its transistors, whose models or nets no longer match")
+    return classes
 
 
 # kicks
@@ -396,6 +423,8 @@ def run_isf(context, band_fields, ring_hz):
 def run_ring_noise(context, isf):
     """Phase-rate PSD ((rad/s)²/Hz) of every device in the ring, vtoi and bias, split into white
     and flicker, from .noise at each bias point with the held nodes weighted by their ISF."""
+    ring_classes(isf["subcircuit"])
+    terminals = devices(isf["subcircuit"])
     held = (*NODES, *RAILS)
     holds = "\n".join(f"vh_{node} {node} 0 dc 0" for node in held)
     holds += "\n" + "\n".join(f"vw_{node} w_{node} 0 dc 0" for node in held)
@@ -412,7 +441,6 @@ def run_ring_noise(context, isf):
     context.run("benches/decks/noise_ring.sp", "noise_ring", bands=isf["sources"], band_nodes=isf["nodes"], ring=isf["ring"],
                 rails=" ".join(RAILS), vctrl=f"{isf['vmid']:.6f}", holds=holds, weighted=weighted, points="\n".join(commands))
 
-    terminals = devices(isf["subcircuit"])
     white, flicker, frequency, gains = {}, {}, None, []
     for index, weight in enumerate(weights):
         raw = read_raw(context.folder / f"noise_ring_{index}.raw")
@@ -431,6 +459,12 @@ def run_ring_noise(context, isf):
             # output volts are rad/s scaled by 1e-15
             white[path] = white.get(path, 0) + np.clip(total - low, 0, None) * 1e30 / len(weights)
             flicker[path] = flicker.get(path, 0) + sign * np.sqrt(low) * 1e15 / len(weights)
+
+    # every class must turn up again under ngspice's device names
+    found = {ring_class(terminals[name]) for name in (path.split(".")[1] for path in white if path.startswith("xring.")) if name in terminals}
+    lost = [source for source in RING_CORE if source not in found]
+    if lost:
+        raise SimulationError(f"the ring's noise has no {' and no '.join(lost)}, so its device names no longer match the netlist")
     return frequency, {path: (white[path], flicker[path] ** 2) for path in white}, terminals, float(np.mean(gains))
 
 
@@ -440,16 +474,7 @@ def ring_source(path, terminals):
         return "vtoi"
     if top == "xbias":
         return "bias"
-    drain, gate, source = terminals.get(rest[0], ("", "", ""))
-    if gate in ("vpg", "vng"):
-        return "ring starving devices"
-    if gate in ("vpf", "vnf"):
-        return "ring fixed pair"
-    if gate in ("en", "enb") and re.fullmatch(r"h[pn]\d", source):
-        return "ring steering switches"
-    if re.fullmatch(r"b\d+", gate):
-        return "ring bank"
-    return "ring inverters"
+    return ring_class(terminals.get(rest[0], ("", "", "")))
 
 
 def run_pump_noise(context, vctrl):

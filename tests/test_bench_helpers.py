@@ -101,3 +101,70 @@ def test_step_response_needs_edges_in_both_slots():
         characterise.step_response_pct([edge for edge in edges if edge < second], sequence)
     with pytest.raises(ValueError):
         characterise.step_response_pct(edges, [characterise.MIDDLE_CODE])
+
+
+def test_hand_netlists_take_the_drawn_cell_from_its_extraction(tmp_path):
+    import spice
+
+    (tmp_path / "ring.spice").write_text(".subckt ring a\n.ends\n")
+    (tmp_path / "vtoi.spice").write_text(".subckt vtoi a\n.ends\n")
+    (tmp_path / "merged").mkdir()
+    extracted = tmp_path / "merged" / "ring.spice"
+    extracted.write_text(".subckt ring a\n.ends\n")
+    paths = spice.hand_netlists(tmp_path, {"ring": extracted})
+    assert paths == [extracted, tmp_path / "vtoi.spice"]
+
+
+def test_hand_netlists_fail_without_the_extraction(tmp_path):
+    import spice
+
+    (tmp_path / "ring.spice").write_text(".subckt ring a\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="make merged"):
+        spice.hand_netlists(tmp_path, {"ring": tmp_path / "missing.spice"})
+
+
+def test_hand_netlists_fail_on_an_empty_folder(tmp_path):
+    import spice
+
+    with pytest.raises(spice.SimulationError, match="make netlists"):
+        spice.hand_netlists(tmp_path, {})
+
+
+FIT = (800e6, 0.6, 0.0)
+
+
+def test_band_gain_is_the_fit_slope_at_vctrl():
+    assert characterise.band_gain(FIT, 0.85, 0.9) == pytest.approx(480e6)
+    assert characterise.band_gain((800e6, 0.6, 0.5), 0.85, 0.95) == pytest.approx(800e6 * (0.6 + 2 * 0.5 * 0.1))
+    assert characterise.band_gain((800e6, 0.6, 0.5), 0.85, 0.75) == pytest.approx(800e6 * (0.6 - 2 * 0.5 * 0.1))
+
+
+def test_locked_plan_on_frequency_keeps_vctrl_and_timing():
+    plan = characterise.locked_plan(72e-9, 800e6, 150e-12, 480e6, 0.9, 800e6, error=10e-12, release=2e-9, reset=50e-9)
+    assert plan["vctrl"] == pytest.approx(0.9)
+    assert plan["reset"] == pytest.approx(50e-9)
+    assert plan["refdelay"] == pytest.approx(72e-9 - 10e-12 - 150e-12)
+
+
+def test_locked_plan_moves_vctrl_against_the_frequency_error():
+    # 1 % fast at 480 MHz/V wants 16.7 mV less, and the ring's phase then runs 1 % later
+    fast = characterise.locked_plan(72e-9, 808e6, 150e-12, 480e6, 0.9, 800e6, error=10e-12, release=2e-9, reset=50e-9)
+    assert fast["vctrl"] == pytest.approx(0.9 - 8e6 / 480e6)
+    assert fast["fb_edge"] == pytest.approx(2e-9 + 70e-9 * 1.01)
+    assert fast["reset"] == pytest.approx(2e-9 + 48e-9 * 1.01)
+    assert fast["refdelay"] == pytest.approx(fast["fb_edge"] - 10e-12 - 150e-12)
+    slow = characterise.locked_plan(72e-9, 792e6, 150e-12, 480e6, 0.9, 800e6, error=10e-12, release=2e-9, reset=50e-9)
+    assert slow["vctrl"] == pytest.approx(0.9 + 8e6 / 480e6)
+    assert slow["fb_edge"] < 72e-9 < fast["fb_edge"]
+
+
+def test_locked_plan_places_an_early_error_after_the_edge():
+    plan = characterise.locked_plan(72e-9, 800e6, 150e-12, 480e6, 0.9, 800e6, error=-10e-12)
+    assert plan["refdelay"] == pytest.approx(72e-9 + 10e-12 - 150e-12)
+
+
+def test_locked_plan_refuses_a_band_that_does_not_tune():
+    with pytest.raises(ValueError):
+        characterise.locked_plan(72e-9, 808e6, 150e-12, 0.0, 0.9, 800e6)
+    with pytest.raises(ValueError):
+        characterise.locked_plan(72e-9, 0.0, 150e-12, 480e6, 0.9, 800e6)

@@ -72,22 +72,31 @@ def test_settling_refuses_a_short_or_missing_run():
         measure.settling(time, ref, ["x"] * len(time), VDD / 2, FREF, 0.3e-9, 1e-3, 1e-6)
 
 
-def locked_case(ratio=16, late=100e-12, swap=False, cycles=10):
+def locked_case(ratio=16, late=100e-12, swap=False, cycles=10, offset=0.0):
+    """late: one error for every cycle, or one a cycle; offset: extra width of every up pulse."""
     stop = (cycles + 2) / FREF
-    time = grid(stop, 5e-12)
+    time = grid(stop, 1e-12)
     ref_edges = 2e-9 + np.arange(cycles + 1) / FREF
-    fb_edges = ref_edges + late
+    fb_edges = ref_edges + np.broadcast_to(late, ref_edges.shape)
     ring_period = 1 / (FREF * ratio)
-    ring_edges = np.arange(ref_edges[0] - 1e-9 + late, stop - 1e-9, ring_period)
+    ring_edges = np.arange(ref_edges[0] - 1e-9 + fb_edges[0] - ref_edges[0], stop - 1e-9, ring_period)
     # both pulses end one reset delay after the later edge
     reset = 0.4e-9
     finish = np.maximum(ref_edges, fb_edges) + reset
-    up = square(ref_edges, (finish - ref_edges)[0], time)
-    down = square(fb_edges, (finish - fb_edges)[0], time)
+    up = pulses(ref_edges, finish + offset, time)
+    down = pulses(fb_edges, finish, time)
     if swap:
         up, down = down, up
     ring = square(ring_edges, ring_period / 2, time)
-    return time, square(ref_edges, 10e-9, time), square(fb_edges, 5e-9, time), ring, up, down, ref_edges[0]
+    return time, square(ref_edges, 10e-9, time), pulses(fb_edges, fb_edges + 5e-9, time), ring, up, down, ref_edges[0]
+
+
+def pulses(rises, falls, time, edge=20e-12):
+    """Pulses of their own widths, with square's edges."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value += np.clip((time - rise) / edge, 0, 1) - np.clip((time - fall) / edge, 0, 1)
+    return VDD * value
 
 
 def test_locked_cycles_count_and_sign():
@@ -213,3 +222,53 @@ def test_supply_step_response_refuses_a_short_or_missing_run():
         measure.supply_step_response(time, ref, fb, None, VDD / 2, 1e-6, 2e-6, FREF)
     with pytest.raises(ValueError):
         measure.supply_step_response(time, ref, fb[:-5], wide, VDD / 2, 1e-6, 2e-6, FREF)
+
+
+def test_locked_cycles_list_every_error():
+    time, ref, fb, ring, up, down, start = locked_case(late=np.linspace(10e-12, -60e-12, 11))
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert len(found["errors"]) == 10
+    assert found["errors"][0] == pytest.approx(10e-12, abs=1e-12)
+    assert found["errors"][9] == pytest.approx(-53e-12, abs=1e-12)
+
+
+def test_locked_cycles_small_errors_pass_on_their_slope_despite_a_width_offset():
+    # an 8 ps wider up pulse turns the net pulse of a -6 ps error positive, yet the net still
+    # follows the error at a slope of 1
+    time, ref, fb, ring, up, down, start = locked_case(late=np.linspace(10e-12, -10e-12, 11), offset=8e-12)
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert found["judged"] == 0
+    assert found["slope"] == pytest.approx(1.0, abs=0.15)
+    assert found["right_sign"]
+
+
+def test_locked_cycles_small_errors_swapped_fail_on_their_slope():
+    time, ref, fb, ring, up, down, start = locked_case(late=np.linspace(10e-12, -10e-12, 11), swap=True)
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert found["slope"] == pytest.approx(-1.0, abs=0.15)
+    assert not found["right_sign"]
+
+
+def test_locked_cycles_drift_either_way_keeps_the_slope():
+    for lates in (np.linspace(10e-12, -60e-12, 11), np.linspace(-10e-12, 60e-12, 11)):
+        time, ref, fb, ring, up, down, start = locked_case(late=lates)
+        found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+        assert found["right_sign"] and found["judged"] >= 4
+        assert found["slope"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_locked_cycles_constant_small_error_is_not_judged():
+    time, ref, fb, ring, up, down, start = locked_case(late=3e-12)
+    found = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert found["judged"] == 0 and found["slope"] is None
+    assert not found["right_sign"]
+
+
+def test_locked_cycles_one_wrong_large_cycle_fails():
+    lates = np.full(11, 5e-12)
+    lates[4] = -40e-12
+    time, ref, fb, ring, up, down, start = locked_case(late=lates)
+    right = measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)
+    assert right["right_sign"] and right["judged"] == 1
+    time, ref, fb, ring, up, down, start = locked_case(late=lates, swap=True)
+    assert not measure.locked_cycles(time, ref, fb, ring, up, down, VDD / 2, start, 10, FREF)["right_sign"]

@@ -456,3 +456,45 @@ def test_ring_start_refuses_missing_input(missing):
     values = {"time": time, "first": first, "second": second, "release": 2e-9} | {missing: None}
     with pytest.raises(ValueError):
         measure.ring_start(values["time"], values["first"], values["second"], 0.9, values["release"])
+
+
+def settling_ring(final, step, tau, stop=110e-9):
+    """A 0..1.8 V ring output whose frequency approaches `final` as final - step*exp(-t/tau)."""
+    time = np.arange(0, stop, 2e-12)
+    rate = final - step * np.exp(-time / tau)
+    phase = np.cumsum(rate) * 2e-12
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+
+
+BOUNDS = (40e-9, 60e-9, 80e-9, 100e-9)
+
+
+def test_settled_frequency_of_an_exponential_approach_from_either_side():
+    for step in (8e6, -8e6):
+        time, wave = settling_ring(800e6, step, 25e-9)
+        found = measure.settled_frequency(time, wave, 0.9, BOUNDS)
+        assert found == pytest.approx(800e6, abs=0.02e6)
+        last = measure.frequency(time, wave, 0.9, 80e-9, 100e-9)
+        assert abs(found - 800e6) < abs(last - 800e6) / 5
+
+
+def test_settled_frequency_of_a_steady_ring_is_its_frequency():
+    time, wave = settling_ring(700e6, 0.0, 25e-9)
+    assert measure.settled_frequency(time, wave, 0.9, BOUNDS) == pytest.approx(700e6, rel=1e-5)
+
+
+def test_settled_frequency_keeps_the_last_window_where_the_means_turn():
+    time, wave = settling_ring(800e6, 8e6, 25e-9)
+    turned = np.where(time < 80e-9, wave, np.sin(2 * np.pi * 790e6 * time) * 0.9 + 0.9)
+    last = measure.frequency(time, turned, 0.9, 80e-9, 100e-9)
+    assert measure.settled_frequency(time, turned, 0.9, BOUNDS) == pytest.approx(last)
+
+
+def test_settled_frequency_refuses_bad_bounds_and_a_stopped_ring():
+    time, wave = settling_ring(800e6, 8e6, 25e-9)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(time, wave, 0.9, (40e-9, 80e-9, 60e-9, 100e-9))
+    with pytest.raises(ValueError):
+        measure.settled_frequency(time, wave, 0.9, BOUNDS[:3])
+    with pytest.raises(ValueError):
+        measure.settled_frequency(time, np.where(time < 70e-9, wave, 0.0), 0.9, BOUNDS)

@@ -282,6 +282,73 @@ def test_read_isf_needs_both_runs(tmp_path):
         budget.read_isf(context, plan)
 
 
+SCHEMATIC_RING = """.subckt ring_rails vdd vss en enb vpg vng vpf vnf b0 n0 n1 rp0 rn0
+XM1 rp0 vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=117 nf=8 ad='int((nf+1)/2) * W/nf * 0.29'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1
+XM2 hn0 vnf vss vss sky130_fd_pr__nfet_01v8 L=1 W=57 nf=4
+XM3 rn0 en hn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
+XM4 s0_0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XM5 n1 n0 rp0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25.9 nf=4
+XM6 n0 enb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1
+XC1 n0 s0_0 sky130_fd_pr__cap_mim_m3_1 W=1.558 L=1.558
+C100 rp0 vss 58f m=1
+.ends ring_rails
+"""
+
+MAGIC_RING = """.subckt ring_rails vdd vss en enb vpg vng vpf vnf b0 n0 n1 rp0 rn0
+X0 rp0 vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.12063 pd=14.915 as=4.24125 ps=29.83 w=14.625 l=1 M=8 mult=8
+X1 vss vnf hn0
++ vss sky130_fd_pr__nfet_01v8 ad=2.06625 pd=14.54 as=4.1325 ps=29.08 w=14.25 l=1 m=4 mult=4
+X2 hn0 en rn0 vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X3 s0_0 b0 vss vss SKY130_FD_PR__NFET_01V8 ad=0.145 pd=1.29 as=0.29 ps=2.58 w=1 l=0.15
+X4 rp0 n0 n1 vdd sky130_fd_pr__pfet_01v8 ad=1.87775 pd=13.53 as=0.93888 ps=6.765 w=6.475 l=0.15 M=4 mult=4
+X5 n0 enb vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=1
+X6 n0 s0_0 sky130_fd_pr__cap_mim_m3_1 l=1.555 w=1.555
+C1 n0 vss 0.19559f
+.ends ring_rails
+"""
+
+CLASSES = ["ring starving devices", "ring fixed pair", "ring steering switches", "ring bank", "ring inverters", "ring inverters"]
+
+
+def test_both_ring_forms_give_the_same_classes():
+    schematic, magic = budget.ring_classes(SCHEMATIC_RING), budget.ring_classes(MAGIC_RING)
+    assert list(schematic) == [f"xm{index}" for index in range(1, 7)]
+    assert list(magic) == [f"x{index}" for index in range(6)]
+    assert list(schematic.values()) == list(magic.values()) == CLASSES
+    terminals = budget.devices(MAGIC_RING)
+    assert terminals["x1"] == ("vss", "vnf", "hn0")
+    assert terminals["x4"] == ("rp0", "n0", "n1")
+    # the noise names a device by its instance path
+    assert budget.ring_source("xring.x2", terminals) == "ring steering switches"
+    assert budget.ring_source("xring.xm3", budget.devices(SCHEMATIC_RING)) == "ring steering switches"
+
+
+def test_only_kit_transistors_are_devices():
+    lines = ["X7 n0 n1 vss vss sky130_fd_pr__res_generic_po w=0.33 l=2", "X8 n0 n1 vss sky130_fd_pr__res_generic_po w=0.33 l=2",
+             "M9 n0 n1 vss vss nfet w=1 l=1", "* X10 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    found = budget.devices(MAGIC_RING.replace(".ends", "\n".join(lines) + "\n.ends"))
+    assert sorted(found) == [f"x{index}" for index in range(6)]
+
+
+def test_steering_with_drain_and_source_swapped():
+    assert budget.ring_class(("hp1", "enb", "rp1")) == budget.ring_class(("rp1", "enb", "hp1")) == "ring steering switches"
+    assert budget.ring_class(("dp", "en", "hp3")) == "ring steering switches"
+    assert budget.ring_class(("hp1", "b1", "vss")) == "ring bank"
+
+
+@pytest.mark.parametrize("change, empty", [(("vnf", "vbias"), "ring fixed pair"), (("en rn0", "go rn0"), "ring steering switches"),
+                                           ((" b0 vss", " sel0 vss"), "ring bank"), (("vpg vdd", "pbias vdd"), "ring starving devices")])
+def test_a_lost_class_fails(change, empty):
+    with pytest.raises(SimulationError, match=empty):
+        budget.ring_classes(MAGIC_RING.replace(*change))
+
+
+def test_ring_noise_checks_the_classes_before_running():
+    with pytest.raises(SimulationError, match="ring fixed pair and no ring steering switches"):
+        budget.run_ring_noise(None, {"subcircuit": RING})
+
+
 def test_band_fields():
     sources, nodes = budget.band_fields_lines({"b4": 1, "b0": 0, "b1": 1, "b2": 0, "b3": 0}, 1.8)
     assert nodes == "b0 b1 b2 b3 b4"

@@ -29,6 +29,13 @@ xvtoi vdd vss en_bias en_ring vmid vmid iring vpg vng vpf vnf vtoi
 
 * the ring on its own supply source, so that its held current is read apart
 vring vdd vddring 0
+
+* the fixed pair's gates pulled to their off rails for the second operating point only: the
+* difference of the two is the fixed current that the dummy stage takes while held
+vfixedoff fixedoff 0 dc 0
+sfixedp vpf vdd fixedoff 0 fixedswitch
+sfixedn vnf vss fixedoff 0 fixedswitch
+.model fixedswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 xring vddring vss en_ring vpg vng vpf vnf b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 n5 n6 n7 ring
 
 * phase buffers into 100 fF, each aux into a divider dummy and a monitor load
@@ -68,18 +75,21 @@ xml7 vdd vss a7 monload
 .control
 set wr_singlescale
 set wr_vecnames
-* the dummy's current, which the fixed pair sends through the ring's supply while held
-save all @m.xring.xm150.msky130_fd_pr__pfet_01v8_lvt[id]
+* the held ring's supply current with the fixed pair on and off, read at the ring's supply port
+op
+let fixed_on_a = i(vring)
+alter vfixedoff dc=1
+op
+let ring_held_ua = i(vring)*1e6
+let dummy_ua = (op1.fixed_on_a - i(vring))*1e6
+print ring_held_ua dummy_ua
+alter vfixedoff dc=0
+
 tran $STEP $STOP 0 $STEP
 wrdata $OUTPUT v(n0) v(n4) v(vpg) v(vng) v(en_ring)
-meas tran supply_a find i(vring) at=$HELDAT
-meas tran dummy_a find @m.xring.xm150.msky130_fd_pr__pfet_01v8_lvt[id] at=$HELDAT
-let held_a = supply_a - abs(dummy_a)
-let dummy_ua = abs(dummy_a)*1e6
 meas tran vpg_held find v(vpg) at=$HELDAT
 meas tran vng_held find v(vng) at=$HELDAT
-let ring_held_ua = held_a*1e6
-print ring_held_ua dummy_ua vpg_held vng_held
+print vpg_held vng_held
 
 * the fixed pair's gates before the pulse and over the last 20 ns of the run
 meas tran vpf_before find v(vpf) at=$HELDAT

@@ -20,16 +20,17 @@ make test
 ```
 
 Both commands first check that the tools and the SKY130 kit are present and install the Python
-packages that are missing (`make setup`), then netlist the cells and build the logic. `make lock`
-runs the loop at tt as the split settling run: a band search on the transistor ring at vmid, then
+packages that are missing (`make setup`), then netlist the cells, extract the drawn ring and build
+the logic. `make lock` runs the loop at tt as the split settling run: a band search on the drawn
+ring's extraction at vmid, then
 N = 12 from the searched band with a 2 ns phase step, the behavioural ring and divider with the
 transistor pump, PFD, filter, vtoi and bias, and the logic's lock detector through `d_cosim`. It
 prints the lock figures and draws the lock transient in `build/dev/lock-tt/lock.png`. On the cells
 of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after the step and the phase
 error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
-settling run one after the other, with other runs sharing the machine). `make test` is the whole of CI: the project's tests, then
-`signoff run` on both configurations, about 35 minutes on 8 cores (the run of commit c6d3fda took 1641 s). `make loop` is the same settling
-on the whole transistor IP, about 115 CPU minutes.
+settling run one after the other, with other runs sharing the machine). `make test` is the whole of
+CI: the project's tests, then `signoff run` on both configurations, about 35 minutes on 8 cores.
+`make loop` is the same settling on the whole transistor IP, about two CPU hours.
 
 ## Block diagram
 
@@ -80,218 +81,176 @@ deck is too slow.
 ## Results
 
 The figures of record are those of the whole CI run (`.ci/run`, which runs `signoff run` on
-`signoff/laoquad.toml` and `signoff/ring.toml`) and print every row at tt, ss and ff into
-`build/signoff/*/report.json`. The table gives `signoff sim` runs of one bench at one corner on
-commit e65df2b, the two-path ring, with two benches at a time sharing the machine: `tuning`,
-`bank`, `blocks`, `loop`, `ring` and `duty` at each corner where the table shows a figure. The
-`offset` row gives its 30 samples at ss in the whole CI run of commit 84302d2, whose cells are
-those of e65df2b, and the logic bench and flow rows the runs of those benches on commit cd3672d. The loop's figures come from the schematic (transistors with junction areas and wire
-estimates set to the extracted ring) or from the model, as each row says. The ring is drawn and
-meets `ring_fmax` on its layout (below), but its layout is not yet in the models configuration.
+`signoff/laoquad.toml` and `signoff/ring.toml`), which prints every row at tt, ss and ff into
+`build/signoff/*/report.json`. The drawn ring is in the models configuration: every bench that
+holds the ring simulates Magic's merged extraction of its layout (`make merged`, capacitance only),
+and `phase_spacing` is judged on signoff's own extraction of the same layout. Every other block is
+simulated from its schematic.
 
-| figure | tt | ss | ff | row | run, source |
+The table gives `signoff sim` runs of one bench at one corner on the tree of the commit that puts
+the drawn ring into the loop, several benches at a time on 8 cores. A source marked "extracted" has
+the ring from its extracted layout and the other blocks from their schematics. The `offset` row
+gives its 30 samples at ss in the whole CI run of commit 84302d2, whose pump, PFD and bias are those
+of this tree, and the logic bench and flow rows the runs of those benches on commit cd3672d.
+
+| figure | tt | ss | ff | row or plan | run, source |
 |---|---|---|---|---|---|
-| band 0 / 31 at vmid (MHz) | 1082 / 413 | 863 / 301 | 1360 / 576 | plan ≥ 830 at ss, ≤ 580 at ff | `blocks`, schematic |
-| range, lowest / highest over the bands (MHz) | 330 / 1256 | 242 / 996 | 457 / 1577 | ≤ 600 / ≥ 800 | `tuning`, schematic |
-| band overlap, largest band step | 88.9 %, 4.7 % | 84.3 %, 5.4 % | 91.5 %, 4.4 % | ≥ 10 % | `tuning`, schematic |
-| bank step at a carry, monotonic | 4.7 %, yes | 5.4 %, yes | 4.4 %, yes | ≤ 10 % | `bank`, schematic |
-| reference spur | −75.8 dBc | −79.7 dBc | −72.1 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), schematic |
-| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.37 to 0.70 | 0.28 to 0.83 | 0.45 to 0.60 | plan ≥ 0.50 (unmet at tt and ss) | `blocks`, schematic |
-| drift at band 16 and vmid, −40 to 125 °C | 1.19 % | 2.60 % | 2.87 % | plan ≤ 4 % | `blocks`, schematic |
-| bandwidth over every band and N (MHz) | 1.07 to 2.08 | 0.73 to 2.31 | 1.41 to 1.87 | 0.7 to 2.5 | `blocks`, model |
-| peaking | 1.22 dB | 1.31 dB | 1.24 dB | ≤ 2 dB | `blocks`, model |
-| cold start to lock, worst N | 10.27 µs | 11.13 µs | 10.55 µs | ≤ 15 µs | `blocks`, model with the logic, with the ring's start from its hold |
-| jitter, 10 kHz to 25 MHz, gain end | 10.54 ps | 13.49 ps | 8.61 ps | ≤ 12 ps (unmet at ss, pending) | `blocks`, noise budget (estimate) |
-| of which vtoi / the fixed pair / the ring's inverters / bias | 9.70 / 1.76 / 1.39 / 2.42 ps | 12.38 / 1.91 / 2.33 / 3.13 ps | 7.90 / 1.61 / 1.11 / 1.94 ps | | same |
+| band 0 / 31 at vmid (MHz) | 1033 / 401 | 822 / 289 | 1303 / 563 | plan ≥ 830 at ss (unmet), ≤ 580 at ff | `blocks`, extracted |
+| range, lowest / highest over the bands (MHz) | 319 / 1210 | 232 / 955 | 446 / 1525 | ≤ 600 / ≥ 800 | `tuning`, extracted |
+| band overlap, largest band step | 87.4 %, 5.6 % | 85.6 %, 5.9 % | 88.1 %, 5.7 % | ≥ 10 % | `tuning`, extracted |
+| bank step at a carry, monotonic | 5.6 %, yes | 5.8 %, yes | 5.7 %, yes | ≤ 10 % | `bank`, extracted |
+| reference spur | −75.4 dBc | −79.5 dBc | −72.0 dBc | ≤ −35 dBc | `tuning` (pump ripple and Kvco), extracted |
+| Kvco/f across the window, bands 0, 16, 31 (/V) | 0.40 to 0.70 | 0.30 to 0.84 | 0.49 to 0.60 | plan ≥ 0.50 (unmet) | `blocks`, extracted |
+| drift at band 16 and vmid, −40 to 125 °C | 0.94 % | 2.31 % | 2.91 % | plan ≤ 4 % | `blocks`, extracted |
+| bandwidth over every band and N (MHz) | 1.16 to 2.09 | 0.77 to 2.34 | 1.52 to 1.87 | 0.7 to 2.5 | `blocks`, model from the extracted ring's gain |
+| peaking | 1.15 dB | 1.26 dB | 1.18 dB | ≤ 2 dB | same |
+| cold start to lock, worst N | 10.63 µs | 11.39 µs | 10.41 µs | ≤ 15 µs | `blocks`, model with the logic and the extracted ring's start from its hold |
+| jitter, 10 kHz to 25 MHz, gain end | 11.26 ps | 12.72 ps | 8.48 ps | ≤ 12 ps (unmet at ss, pending) | `blocks`, noise budget (estimate) |
+| of which vtoi / fixed pair / ring inverters / starving devices / bias | 10.39 / 1.92 / 1.35 / 1.62 / 2.58 ps | 11.60 / 1.91 / 2.23 / 1.64 / 2.89 ps | 7.74 / 1.66 / 1.13 / 1.38 / 1.88 ps | | same |
 | `wide` thresholds at both temperature ends | 375 to 425 ps | 425 ps | 325 to 375 ps | 300 to 500 ps | `blocks`, schematic |
 | starving gates settled after enable, both temperature ends | 1357 ns | 1552 ns | 1202 ns | ≤ 1920 ns | `blocks`, schematic |
-| ring start from en_ring's release after a 5 ns pulse, band 16 at vmid, −40 / 125 °C | 30.1 / 32.5 ns | 33.6 / 38.5 ns | 25.1 / 29.3 ns | plan ≤ 100 ns | `blocks`, schematic |
-| ring current while held, −40 / 125 °C, without the dummy stage | 17.3 / 28.0 µA | 10.6 / 15.8 µA | 27.2 / 47.3 µA | plan ≤ 50 µA | `blocks`, schematic |
-| fixed current in the dummy stage while held, −40 / 125 °C | 1.40 / 1.53 mA | 0.79 / 1.08 mA | 2.10 / 2.05 mA | | `blocks`, schematic |
-| fixed pair's gate step across the release, −40 / 125 °C | 1.69 / 2.17 mV | 1.06 / 1.39 mV | 2.84 / 2.50 mV | plan ≤ 0.5 mV (unmet) | `blocks`, schematic |
-| held ring node farthest from its rail, share of vdd | 58.4 % | 56.9 % | 61.7 % | plan ≤ 10 % (unmet) | `blocks`, schematic |
-| ring frequency step for a 50 mV supply step in 1 ns, band 16 at fixed vctrl = vmid | −1.44 % | −1.63 % | −1.20 % | plan ≤ 0.2 % (unmet) | `blocks`, schematic, cells and decks of commit ca82a5c |
-| the same step while locked at N = 16: peak phase error, longest run of `wide` cycles, error 2 µs after | +1036 ps, 15, 47 ps | | | plan: fewer than 8 cycles (unmet), ≤ 100 ps | `make supply` on the tree of the commit that adds it, whole transistor IP |
-| power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.33 / 1.91 / 0.13 / 3.85 | 3.17 / 1.41 / 0.10 / 2.67 | 6.02 / 2.54 / 0.18 / 5.65 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | `blocks`, schematic, cells and decks of commit ca82a5c |
-| split settling, N = 12, 2 ns step: detector asserted | 2.42 µs | 2.72 µs | 1.66 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
-| the model on the same step: difference | 7.3 % | 9.1 % | 6.2 % | ≤ 20 % | `loop`, model against the split run |
+| ring start from en_ring's release after a 5 ns pulse, band 16 at vmid, −40 / 125 °C | 32.3 / 34.7 ns | 36.6 / 41.4 ns | 26.9 / 31.1 ns | plan ≤ 100 ns | `blocks`, extracted |
+| ring current while held, −40 / 125 °C, without the dummy stage | 17.9 / 28.8 µA | 10.9 / 16.0 µA | 28.3 / 50.0 µA | plan ≤ 50 µA | `blocks`, extracted |
+| fixed current in the dummy stage while held, −40 / 125 °C | 1.43 / 1.57 mA | 0.79 / 1.09 mA | 2.19 / 2.13 mA | | `blocks`, extracted |
+| fixed pair's gate step across the release, −40 / 125 °C | 2.62 / 0.72 mV | 4.77 / 1.67 mV | 1.26 / 0.79 mV | plan ≤ 0.5 mV (unmet) | `blocks`, extracted |
+| held ring node farthest from its rail, share of vdd | 58.4 % | 56.8 % | 62.0 % | plan ≤ 10 % (unmet) | `blocks`, extracted |
+| ring frequency step for a 50 mV supply step in 1 ns, band 16 at fixed vctrl = vmid | −1.41 % | −1.62 % | −1.19 % | plan ≤ 0.2 % (unmet) | `blocks`, extracted |
+| power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.42 / 1.91 / 0.13 / 3.74 | 3.21 / 1.41 / 0.10 / 2.57 | 6.19 / 2.54 / 0.18 / 5.53 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | `blocks`, extracted |
+| split settling, N = 12, 2 ns step: detector asserted | 2.60 µs | 3.28 µs | 2.28 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
+| the model on the same step: difference | 7.3 % | 9.0 % | 6.3 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
-| static phase error (nominal offsets and the split run's settled error) | 17.4 ps | 21.9 ps | 12.0 ps | ≤ 80 ps at ss | `loop`, schematic |
+| static phase error (nominal offsets and the split run's settled error) | 19.7 ps | 27.6 ps | 12.7 ps | ≤ 80 ps at ss | `loop`, schematic |
 | static phase error under mismatch, worst of 30 samples | | 35.13 ps | | ≤ 80 ps | `offset`, schematic |
-| ten cycles at N = 16 from lock | 16 counts, right signs | same | same | | `loop`, whole transistor IP |
-| power in lock at 800 MHz | 12.2 mW | 10.0 mW | 15.1 mW | ≤ 14 mW at tt | `loop`, whole transistor IP |
-| spacing error, worst of 20 samples, ring released from its hold | 8.29 ps | | | ≤ 10 ps, judged at tt | `ring`, schematic |
-| the same on the extracted ring | 7.23 ps (sigma 0.99 ps) | 10.35 ps (1 of 20 over 10 ps) | | outside the row until the layout is in the loop | `ring` of a copy of `signoff/laoquad.toml` with the ring's `layout` key on commit e65df2b, extracted layout |
-| duty of p0 to p7, every band at vmid | 48.4 to 49.6 % | 48.2 to 49.4 % | 49.4 to 50.1 % | 50 ± 2 % | `duty`, schematic |
+| ten cycles at N = 16 from lock: counts, first / last cycle's error, slope of the net pulse | 16, +8.8 / −24.4 ps, 1.03 | 16, +11.9 / −93.9 ps, 1.02 | 16, +10.7 / −11.7 ps, 1.14 | | `loop`, whole transistor IP, extracted |
+| power in lock at 800 MHz | 12.5 mW | 10.4 mW | 15.3 mW | ≤ 14 mW at tt | `loop`, whole transistor IP, extracted |
+| spacing error, worst of 20 fixed-seed samples (sigma) | 6.41 ps (1.34) | 9.19 ps (1.99) | 4.77 ps (0.99) | ≤ 10 ps | `ring`, signoff's own extraction |
+| the same at the ring nodes | 5.05 ps (0.92) | 6.37 ps (1.22) | 3.85 ps (0.67) | | same |
+| duty of p0 to p7, every band at vmid | 50.25 to 50.79 % | 50.05 to 50.58 % | 51.00 to 51.59 % | 50 ± 2 % | `duty`, extracted |
 | logic bench | 56 cases, 0 failures, 0 unknown outputs after reset | | | | `logic` |
 | logic routed, violations after detailed routing | 0 | | | 0 | `flow`, OpenROAD flow on sky130hd |
 | logic routed, worst setup / hold slack (ns), slow and fast Liberty corners, 5 % derate | 0.79 / 0.086 | | | ≥ 0 / ≥ 0 | `flow`, the flow's extraction of the routed logic |
 
-The static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the
-split run's settled error. In the loop run at ss on commit e65df2b the split run settled at
-−21.9 ps, so the row reads 21.92 ps. The offset under mismatch has its own row, judged on each of
-30 fixed-seed samples of the `offset` bench at ss. The five samples that the loop bench once drew
-had hidden a sigma of about 37 ps and a worst sample of 107.4 ps, led by the PFD's kit
-flip-flops; with the PFD's own flip-flops the sigma was 13 to 15 ps and the worst sample 41.08 ps
-(`doc/failures.rst`, section Static phase error under mismatch at ss). With the pump current
-1.25 times larger the worst of the 30 samples is 35.13 ps (sample 16).
+The `ring` run at ss was made in a second working tree holding the same cells and benches. The
+static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the split
+run's settled error, which at ss was −27.6 ps. The offset under mismatch has its own row, judged on
+each of 30 fixed-seed samples of the `offset` bench at ss (`doc/failures.rst`, "Static phase error
+under mismatch at ss"); its cells did not change with the drawn ring.
 
-The whole CI run of commit c6d3fda, whose cells are those of e65df2b and whose decks render as
-those of the commit after it, in a fresh clone beside `../shared` with an empty `HOME` on 8 cores,
-exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml` (only `jitter` failed, 13.45 ps at ss, on the
-pending list) and SIGNOFF PASS on `signoff/ring.toml`, with the figures of the `signoff sim` runs
-below. It took 1641 s (27.4 minutes) of wall time, 1310 s of it in the spec stage and 321 s in
-the faults, and 191 CPU minutes (11277 s user and 160 s system), inside the 35 minutes allowed on
-8 cores and a little over the plan's total of about 180 CPU minutes. On a 2-core machine the same
-CPU would take about 95 minutes plus the build, inside CI's 120 (an estimate from this run, not a
-run on 2 cores). Its benches printed `tuning` 9.73, 8.46 and 11.82 CPU minutes at tt, ss and ff,
-`bank` 0.95, 0.59 and 1.06, `blocks` 11.00, 13.18 and 12.11 and `loop` 15.22, 13.42 and 17.90,
-so `blocks` is over its cap of 11 at ss and ff on the loaded machine. Against the plan's caps of
-14, 10 and 16 for the drawn ring in the loop, `tuning` is inside, `blocks` over at every corner and
-`loop` over at ff. The CPU figures of `duty`, `ring`, `offset`,
-`flow` and `logic` in that run were not kept.
+The ten locked cycles at N = 16 start within about 10 ps of lock (`doc/failures.rst`, "Locked
+cycles far from lock"). After the first cycle the error drifts by about −12 ps a cycle at ss,
+−3.7 ps at tt and −2.5 ps at ff, because over the ten cycles the ring still settles from its
+release to a frequency about 0.06 % above what the three windows before the divider's reset
+foretell at ss. Every cycle counts 16 ring edges, and the detector's net pulse follows the error at
+a slope near 1.
 
-The whole CI run of commit ca82a5c, whose cells are those of e65df2b, in a fresh clone beside
-`../shared` with an empty `HOME` on 8 cores, exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml`
-(only `jitter` failed, on the pending list) and SIGNOFF PASS on `signoff/ring.toml`. It took
-2051 s (34.2 minutes) of wall time, 1594 s of it in the spec stage and 447 s in the faults, and
-220 CPU minutes (13057 s user and 117 s system). That is inside the 35 minutes allowed on 8 cores
-with little margin, and over the plan's total of about 180 CPU minutes; on a 2-core machine the
-same CPU would take about 110 minutes plus the build, near CI's 120 (an estimate from this run,
-not a run on 2 cores). Against the run of commit 84302d2 below, its stepped ring deck loads the phase
-buffer's auxiliary output 0 with the divider's input stage (`divdummy`) instead of the counting
-divider, which halved its CPU and moved the frequency by at most 15 ppm (`steps_mid` at tt,
-413.247 to 450.079 MHz with the divider and 413.253 to 450.082 MHz with the dummy), and the split
-settling run takes a time step of at most 100 ps, whose settled error at tt stayed within 2.6 ps
-of the run at 40 ps. In `signoff sim` runs of that tree before the CI run, `tuning` at tt took
-11.15 CPU minutes (18.3 before), `blocks` at tt 10.34 (13.85) and `loop` at ff 23.9 (35.5). The
-loop bench at ff began 8.6 minutes into the CI run and ended the spec stage. The per-bench CPU
-figures of the CI run itself were not kept.
+The jitter estimate is met at tt and ff and missed at ss (12.72 ps), where vtoi's tuning output
+gives 11.60 ps (`doc/phase_noise.rst`), so the row stays on the pending list with its four attempts.
+The noise budget classes the ring's devices by model and terminal nets into inverters, starving
+devices, fixed pair, steering switches and bank, so that each class's flicker keeps its sign on the
+extraction. Kvco/f spans 0.30 to 0.84 /V across the window at ss, because band 0 at the window's top
+runs into the limit of its inverters, against the plan's 0.50 /V. The least bandwidth at ss is
+0.77 MHz against the 0.7 MHz row. The power in lock at tt is 12.5 mW. While en_ring is low the fixed
+current (0.8 to 2.2 mA over the corners) flows through the dummy stage. The fixed pair's gates move
+by up to 4.8 mV across the release against the plan's 0.5 mV, and the held ring leaves n4 at 57 to
+62 % of the supply from its rail (findings 29 and 36 of `doc/design_review.rst`). The ring's
+frequency steps by −1.2 to −1.6 % for a 50 mV supply step at fixed vctrl, against the plan's 0.2 %,
+because its starving devices run in triode (finding 35). `make supply` makes that step while locked
+at N = 16 at tt on the whole transistor IP. Its run on the tree of the commit that adds it, with the
+ring's schematic, took 36.5 CPU minutes on one core; the phase error went from −15 ps before the step
+to +1036 ps 0.1 µs after it, `wide` was high for 15 consecutive reference cycles, which the logic
+reads as lost lock, and the error was 47 ps 2 µs after the step. It was not run again on the drawn
+ring. The crossings of supply, temperature and passives are in `doc/crossings.rst`.
 
-After that run the loop bench searches the bands in four runs of eight codes side by side instead
-of two of sixteen, `blocks` runs six decks at a time with the supply-step run queued beside the
-ISF runs, and `make test` runs the ring's configuration on two threads beside the models
-configuration. None of this changes a deck or a cell. `signoff sim` runs of the changed benches,
-two at a time: `loop` at tt took 11.45 CPU minutes with the same bands (16 and 7) and figures
-within 0.2 ps of the table's, `blocks` at ff 8.70 CPU minutes and 130 s of wall time, its figures those of the table
-but for drift (2.86 %) and jitter (8.60 ps), 0.01 lower, and `loop` at ff 15.56 CPU minutes and 457 s of wall time
-(23.9 CPU minutes before) with the same bands (29 and 16) and figures (static phase error
-12.46 ps, model 6.37 %). `blocks` runs at ss and tt, beside the loop at ff, took 9.44 and
-8.82 CPU minutes and gave the supply-step and power rows of the table, with the jitter estimate
-at 13.45 ps at ss and 10.56 ps at tt.
+MAKELOOP_PARAGRAPH
 
-The whole CI run of commit 84302d2, whose cells are those of e65df2b, in a fresh clone beside
-`../shared` with an empty `HOME` on 8 cores, exited 0 with SIGNOFF OPEN on `signoff/laoquad.toml`
-(only `jitter` failed, on the pending list) and SIGNOFF PASS on `signoff/ring.toml`, and printed
-the same figures as the table. It took 2987 s (49.8 minutes) of wall time and 338 CPU minutes
-(20133 s user and 166 s system), over the 35 minutes allowed on 8 cores and the plan's total of
-about 180 CPU minutes; on a 2-core machine it would not finish inside CI's 120 minutes (an estimate
-from this run, not a run on 2 cores). Its benches printed `tuning` 25.4, 20.9 and 31.1 CPU minutes
-at tt, ss and ff, `blocks` 18.4, 14.9 and 21.1, `loop` 28.1, 28.8 and 33.4, `bank` 2.5, 2.0 and
-2.8, `duty` 3.3, 2.6 and 3.2, `ring` 11.6 for its 20 samples, `offset` about 23 for its 30,
-`flow` 9.7 and `logic` 0.6, and the faults took 439 s. The machine's load reached 20 while every
-bench ran its workers at once, which raises each deck's CPU well above its time alone.
+### The layout against the schematic
 
-The `signoff sim` runs of commit e65df2b in the table ran two benches at a time. Their benches
-printed `tuning` 15.4, 13.3 and 19.5 CPU minutes at tt, ss and ff, `blocks` 11.6, 11.2 and 14.4,
-`loop` 23.6, 17.9 and 28.6, `bank` 1.5, 1.2 and 1.7, `duty` 2.5, 2.4 and 2.8, and `ring` 0.30 to
-0.44 for each of its 20 samples at tt. The ring now has 126 transistors against 100 and vtoi 60
-devices against 46. `blocks` at tt, ss and ff and `loop` at tt and ff are over their caps of 11 and
-20 CPU minutes in these runs, and every one of the three is over the plan's caps of 14, 10 and 16
-for the drawn ring in the loop. The merged extraction and the short bench for the pump fault that
-the plan gives for those caps are not built yet.
+Before the drawn ring went into the models configuration, every bench that holds the ring was run
+at tt with the ring's extraction and compared with the schematic, whose nodes carried estimated
+wire loads (42 fF a node, 58 and 21 fF on each stage's rp and rn). The schematic's figures are
+those of the table in the README of commit da84020 (`signoff sim` runs on commit e65df2b). The
+extracted figures are those of the table above, so they include the rescaled bank and the phase
+buffer resized for `phase_spacing`, and the schematic's wire estimates have since been removed.
 
-The whole CI run of commit 4aa2d38, on the first ring, in a fresh clone with an empty `HOME` on 8
-cores, took
-1800 s (30.0 minutes) of wall time and 202 CPU minutes (12011 s user and 108 s system), and ended
-SIGNOFF OPEN on both configurations with only `jitter` and `ring_fmax` open, both on the pending
-list. `ring_fmax` read 615.7 MHz at ss and 785.0 MHz at tt and gave no value at ff, where ngspice
-had not finished within the ring bench's time-out of 3 minutes (finding 33 of the design review).
-The commit after it changes only this README. Its benches printed `tuning` 14.5, 12.3 and
-17.5 CPU minutes at tt, ss and ff, `bank` 1.4, 1.0 and 1.7, `blocks` 10.7, 8.9 and 11.6 and `loop`
-17.9, 17.6 and 20.4, so `blocks` and `loop` at ff were just over their caps of 11 and 20 on a loaded
-machine. `offset` took 15.1 CPU minutes for its 30 samples, `ring` 5.1 for its 20, `duty` 2.4,
-`logic` 0.4 and `flow` 7.4, inside its cap of 10, with the same figures as the run in the routed
-logic's table. The faults took 278 s. On a 2-core machine the same CPU would take about 100
-minutes plus the build, inside CI's 120; that is an estimate from this run, not a run on 2 cores.
+| figure at tt | schematic with wire estimates | extracted |
+|---|---|---|
+| band 0 / 31 at vmid | 1082 / 413 MHz | 1033 / 401 MHz |
+| range, lowest / highest | 330 / 1256 MHz | 319 / 1210 MHz |
+| band overlap, largest step | 88.9 %, 4.7 % | 87.4 %, 5.6 % |
+| Kvco/f across the window | 0.37 to 0.70 /V | 0.40 to 0.70 /V |
+| bandwidth, peaking | 1.07 to 2.08 MHz, 1.22 dB | 1.16 to 2.09 MHz, 1.15 dB |
+| cold start | 10.27 µs | 10.63 µs |
+| jitter estimate (vtoi share) | 10.54 ps (9.70 ps) | 11.26 ps (10.39 ps) |
+| ring start −40 / 125 °C | 30.1 / 32.5 ns | 32.3 / 34.7 ns |
+| fixed pair's gate step −40 / 125 °C | 1.69 / 2.17 mV | 2.62 / 0.72 mV |
+| ring / buffer power in band 16 | 4.33 / 3.85 mW | 4.42 / 3.74 mW |
+| static phase error | 17.4 ps | 19.7 ps |
+| power in lock | 12.2 mW | 12.5 mW |
+| spacing error, worst of 20 | 8.29 ps | 6.41 ps |
+| duty | 48.4 to 49.6 % | 50.25 to 50.79 % |
 
-The CI run of commit d965bbe took 1605 s (26.7 minutes) of wall time and 119 CPU minutes (7033 s user and 108 s
-system), and ended SIGNOFF OPEN on both configurations with every miss on the pending list. Each
-bench prints its `cpu_minutes`; in that run `tuning` took 9.9, 8.3 and 11.8 at tt, ss and ff,
-`bank` 0.7, 0.5 and 0.9, `blocks` 7.4, 6.3 and 7.7, and `loop` 10.6, 12.0 and 11.8, inside the
-plan's caps of 12, 8 and 20. `signoff run signoff/ring.toml` took about 1.3 CPU minutes. On a 2-core
-machine the same CPU would take about 60 minutes plus the build, inside CI's 120; that is an
-estimate from the 8-core run, not a run on 2 cores.
+Band 0 is 4.5 % slower on the extraction, 2.8 % of it from the phase buffer's larger first stage,
+so the loop locks N = 16 in band 6 instead of band 7 at tt. The duty moved above 50 % with the
+resized buffer. The wide thresholds and the starving gates' settling did not change, the supply
+step moved by 0.03 % and the drift from 1.19 to 0.94 %.
 
-The `signoff sim` runs of commit 82e8266 ran three corners at a time with other runs on the
-machine, and their CPU figures read high: `blocks` took 11.3, 9.4 and 12.4 CPU minutes and `loop`
-13.0, 11.6 and 14.6 at tt, ss and ff. Run alone on a quiet machine, `blocks` at tt took 7.9 CPU
-minutes on that commit and 7.9 on commit 5b4891f, before the PFD change, so the rise comes from the
-shared machine and not from the PFD. The `offset` bench's 30 samples took 17.5 CPU minutes with four
-samples at a time, about 0.38 CPU minutes a sample when run alone.
+### Two extractions of the ring
 
-The whole CI run of commit f76ae3b took 2589 s (43.2 minutes) of wall time and 189 CPU minutes,
-over the 35 minutes allowed on 8 cores, and ended SIGNOFF OPEN on both configurations with every
-miss on the pending list. Its loop bench at ff started last and ran its runs one after another for
-20 minutes (`doc/failures.rst`, section CI over its 35 minutes). The loop bench now runs its
-settling beside its ten locked cycles and its band search in two halves; a `signoff sim` run of
-the loop at ff then took 11.6 minutes of wall time, with the same bands and figures.
+signoff's own extraction of the ring writes each finger as a device (548 in all) and costs 2.2 to
+4 times the schematic on the same deck, which would have put CI near 440 CPU minutes. `make merged`
+extracts the same GDS with Magic, capacitance only, with parallel fingers merged into one kit
+device that carries both `m=N` and `mult=N` (166 devices), and `layout/merged_netlist.py` writes it
+as the subcircuit `ring` in the schematic's port order. The models configuration takes it through
+the ring's `extracted` key, and signoff checks it against the schematic. The spacing bench
+instantiates the same drawing under the cell name `ring_fingers` (`make layout` writes both), which
+signoff extracts finger by finger, because the spreads under mismatch of the two netlists were not
+shown to agree on earlier cells, and that cause was not found.
 
-The whole CI run of commit 9f5013f took 2100 s of wall time (1643 s in the spec stage and 442 s in
-the faults) and 212 CPU minutes. Its benches printed `tuning` 17.7, 14.6 and 21.3 CPU minutes at
-tt, ss and ff, `blocks` 12.4, 10.4 and 12.8 and `loop` 18.1, 19.8 and 20.2, so `blocks` was over
-its cap at every corner and `tuning` and `loop` at ff. Much of that comes from the load of the
-other runs: at ff on two cores of this machine, with other work on the remaining six, `tuning`
-took 14.2 CPU minutes and `loop` 14.4 to 19.5, and the same deck of the loop's band search took
-108 s or 136 s depending on that load alone.
+| figure, ring deck of `signoff/ring.toml` | tt | ss | ff |
+|---|---|---|---|
+| band 0 at vmid, merged / signoff's own (MHz) | 1061.8 / 1060.8 | 843.45 / 842.54 | 1340.6 / 1339.5 |
+| band 31 at vmid, merged / signoff's own (MHz) | 405.10 / 404.79 | 291.82 / 291.55 | 570.26 / 569.89 |
+| CPU minutes, merged / signoff's own | 0.66 / 1.62 | 0.56 / 1.54 | 0.70 / 1.68 |
 
-The benches were then changed without moving any printed figure (the runs at ff before and after
-print the same value for every figure). The divider, PFD, ripple, preset, vtoi and bias decks use
-KLU as the ring decks do, which takes 23 % off a divider run and 8 % off a PFD or ripple run at
-ff. The offset decks keep the default solver, because KLU moved a nominal offset at ff by 0.03 ps.
-The divider run ends at six fb periods instead of seven, 13 % fewer time points, after the last
-edge that it measures. `blocks` runs its drift and start-up runs beside its gain runs and queues
-the two ISF runs as soon as the gain curves are read, beside its divider, pump, PFD, vtoi and bias
-decks, so the ISF runs no longer follow everything else one after the other. `tuning` runs its
-three ripple runs beside its band runs, and `loop` its nominal offsets and the model's pump,
-filter and PFD beside its settling and locked chains. Each run's CPU, start and wall time are
-written to `runs.txt` in the bench's folder.
+These were run with the rescaled bank and the phase buffer before its resizing (`signoff sim` of a
+copy of `signoff/ring.toml` with the ring's `extracted` key, against `signoff run
+signoff/ring.toml`). The merged netlist is within 0.11 % of signoff's own at every corner.
 
-These changes shorten the benches' wall time where cores are free, and they save little CPU. In a
-paired run of `blocks` at ff, the old and the new bench each on one core of its own under the same
-load, both took 10.5 CPU minutes and 10.6 minutes of wall time, with the same figures. The divider
-and PFD runs took 25 to 40 % less, while the ISF and gain runs, now sharing their core with other
-decks instead of running alone at the end, took 10 to 35 % more. A deck's CPU time on this machine
-rises with the number of runs beside it and with the load on the other cores, so `blocks` stays
-near its cap of 11 CPU minutes at ff, and CI's CPU total is not much lower than before.
+| spacing bench, 20 fixed-seed samples | tt | ss |
+|---|---|---|
+| merged: worst (sigma), ring nodes worst (sigma) | 8.03 ps (1.46), 5.83 ps (0.84) | 11.68 ps (2.13), 7.84 ps (1.06), 2 of 20 over 10 ps |
+| signoff's own: worst (sigma), ring nodes worst (sigma) | 6.41 ps (1.34), 5.05 ps (0.92) | 9.19 ps (1.99), 6.37 ps (1.22) |
+| CPU minutes a sample, merged / signoff's own | 0.31 to 0.46 / 0.76 to 1.18 | 0.27 to 0.41 / about 0.87 |
 
-The jitter estimate is met at tt and ff and missed at ss (13.49 ps), where vtoi's tuning output
-still gives 12.38 ps (`doc/phase_noise.rst`), so the row stays on the pending list with its four
-attempts. The two-path ring's Kvco/f spans 0.28 to 0.83 /V across the window at ss, because band
-0 at the window's top runs into the limit of its inverters, against the plan's 0.50 /V; the pump
-current is 1.25 times the first loop's to keep the least bandwidth at ss at 0.73 MHz, over the
-0.7 MHz row by a small margin (`doc/failures.rst`, "Loop bandwidth at ss under its row with the
-two-path ring"). The power in lock at tt is 12.2 mW, of which the ring runs 4.9 mW. While
-en_ring is low the fixed current (0.8 to 2.1 mA over the corners) flows through the dummy stage.
-The fixed pair's gates still move by 1.1 to 2.8 mV across the release against the plan's 0.5 mV,
-the held ring leaves n4 at 57 to 62 % of the supply from its rail (findings 29 and 36 of
-`doc/design_review.rst`). The ring's frequency steps by −1.2 to −1.6 % for a 50 mV supply step at
-fixed vctrl, against the plan's 0.2 %, because its starving devices run in triode (finding 35).
-`make supply` makes that step while locked at N = 16 at tt on the whole transistor IP, 1.2 µs
-into a run started in lock in band 7. Its run on the tree of the commit that adds it took 36.5
-CPU minutes on one core. The phase error went from −15 ps before the step to +1036 ps 0.1 µs
-after it, `wide` was high for 15 consecutive reference cycles, which the logic reads as lost
-lock, and the error was 47 ps 2 µs after the step, inside the plan's 100 ps. vctrl rose by
-7.1 mV. The crossings of supply,
-temperature and passives are in `doc/crossings.rst`; they were run on the cells of an earlier
-commit and were not run again.
+The merged runs took a copy of `signoff/laoquad.toml` whose spacing deck instantiates `ring`.
+The sigmas now agree within 10 % at both corners, but the same seed draws different devices on
+the two netlists, so their worst samples differ: at ss the merged netlist's worst two samples
+exceed 10 ps. The spread at ss is dominated by the phase buffers (below), and the row's margin at
+ss is small on either netlist. A single kit nfet with `m=4 mult=4` gave a current spread of 1.43 %
+over 60 instances against 1.44 % for one device of the same total width, so the kit's mismatch
+term does scale with `mult` as the merged netlist assumes.
 
-The whole transistor settling run (`make loop`: every analog block on transistors, the ring and
-divider included, with the logic's lock detector through `d_cosim`) was run once, on the cells of
-commit 7703bee at tt, N = 12 from the searched band 13 at vmid with a 2 ns phase step, for 5 µs. The
-detector asserted lock after 2.08 µs and held it to the end, with fb 4.9 ppm from N·fref; the phase
-error over its last microsecond averaged −18.2 ps (tail fit −12.0 ps), and the run took 115.2 CPU
-minutes on one core. It was not run again on the present cells.
+### CPU and time
+
+Each bench prints its `cpu_minutes`. In the runs of the table, several benches at a time on 8
+cores, `tuning` took 10.0, 7.1 and 10.0 CPU minutes at tt, ss and ff, `bank` 0.9, 0.5 and 1.0,
+`blocks` 9.2, 7.9 and 10.2, `loop` 18.3, 16.2 and 24.0 and `duty` about 2.5 a corner. The ring
+deck of `signoff/ring.toml` took 2.6, 2.2 and 3.0 on signoff's own extraction. The spacing bench
+on signoff's own extraction took about 19, 17 and 22 for its 20 samples. Against the plan's caps
+of 14, 10 and 16 a corner, `tuning` and `blocks` are inside and `loop` is over at tt and ff. Its
+ten locked cycles now take three runs (6.7 to 11.8 CPU minutes) against two before. The spacing
+bench costs about 2.5 times its merged run, about 35 CPU minutes more for the three corners than
+on the merged netlist. The whole CI run of commit da84020, on the ring's schematic, took 28.4
+minutes on 8 cores and 194 CPU minutes. The CI run of the commit that puts the drawn ring in the
+loop is not recorded in this file.
+
+A six-cycle spacing deck took 16 to 28 % less CPU, but read the spacing 0.2 to 0.3 ps higher at tt
+and ss, because the ring is still settling over the shorter window, so the deck keeps its twelve
+cycles.
+
+The pump mirror fault reruns the whole `blocks` bench at three corners, because the locked row
+`bandwidth_low` names the figure `blocks.bandwidth_min_mhz`, which only the bench named `blocks`
+can print. The plan's short bench for that fault would need the row's figure to change.
 
 ### The drawn ring
 
@@ -327,29 +286,30 @@ Magic, capacitance only, outside signoff.
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| area | 20621 µm² (stage cells of 67.8 µm) | | | | `signoff run signoff/ring.toml` on commit e65df2b, layout |
+| area | 20967 µm² (stage cells of 67.8 µm) | | | | `signoff run signoff/ring.toml`, layout |
 | DRC (KLayout deck and Magic's full rules), LVS, layout fault `ring_contact` | pass | | | zero errors, match, LVS fails | same |
-| wiring on each node, n0 to n7 | 34.00 to 34.52 fF (0.52 fF apart) | | | ≤ 40 fF, within 1 fF | same, the extracted layout with capacitance only, summed by `layout/node_wiring.py` |
-| wiring on stage 0's rp and rn, on vpf and vnf | 64.2 fF, 23.6 fF; 217 fF, 167 fF | | | | same |
-| wiring on stage 0's outputs, drawn alone | 28.5 fF (n1), 28.4 fF (n5) | | | | `make stage` on commit e65df2b, Magic, capacitance only |
-| frequency with the bank empty at vmid, eight loaded buffers | 1066 MHz | 846.5 MHz | 1346 MHz | ≥ 800 MHz (plan ≥ 830 at ss) | `ring` of `signoff/ring.toml` on commit e65df2b, extracted layout |
-| ring power in that run | 4.87 mW | 3.53 mW | 6.77 mW | plan ≤ 5.2 mW at tt | same |
-| spacing error, mismatch off, at the outputs / ring nodes | 1.94 / 1.91 ps | | | plan about 1 ps | `ring` of a copy of `signoff/laoquad.toml` with the ring's `layout` key, `--samples 0`, on commit e65df2b, extracted layout |
-| spacing error, worst of 20 fixed-seed samples | 7.23 ps (sigma 0.99 ps) | 10.35 ps (1 of 20 over 10 ps) | | ≤ 10 ps, judged at tt | same copy, 20 samples, extracted layout |
+| wiring on each node, n0 to n7 | 34.29 to 34.82 fF (0.53 fF apart) | | | ≤ 40 fF, within 1 fF | `signoff extract signoff/ring.toml ring`, capacitance only, summed by `layout/node_wiring.py` |
+| wiring on stage 0's rp and rn, on vpf and vnf | 65.7 fF, 23.6 fF; 218 fF, 168 fF | | | | same |
+| wiring on stage 0's outputs, drawn alone | 28.7 fF (n1), 28.7 fF (n5) | | | | `make stage`, Magic, capacitance only |
+| frequency with the bank empty at vmid, eight loaded buffers | 1030.8 MHz | 819.0 MHz | 1301.3 MHz | ≥ 800 MHz (plan ≥ 830 at ss, unmet) | `ring` of `signoff/ring.toml`, signoff's own extraction |
+| frequency with the bank full at vmid | 399.8 MHz | 288.2 MHz | 562.3 MHz | ≤ 580 MHz at ff (`band31_slow`) | same |
+| ring power with the bank empty | 4.86 mW | 3.52 mW | 6.74 mW | plan ≤ 5.2 mW at tt | same |
+| spacing error, mismatch off, at the outputs / ring nodes | 2.03 / 1.98 ps | 2.87 / 2.57 ps | 1.49 / 1.50 ps | plan about 1 ps (unmet) | `ring` of `signoff/laoquad.toml`, `--samples 0`, signoff's own extraction |
 
-The ring now meets `ring_fmax` on its layout. Each stage has two starving pairs. The fixed pair
+The ring meets `ring_fmax` on its layout. Each stage has two starving pairs. The fixed pair
 (lvt headers of 187.5 µm and footers of 57 µm at 1 µm) carries about 0.62 of the stage current by
-its share of the starving width, from vtoi's filtered copy of the bias current, and the tuning pair (117 µm and 34.5 µm) carries
-the rest from vtoi's tuning output. Together they give the ring 1.5 times the first ring's current,
-and low-threshold nmos in the main and assist inverters (assists at 0.5 of the mains) give the
-speed that the drawn load takes. While en_ring is low the fixed current is steered through a pair
-of switches a stage into a dummy stage (a diode-connected lvt pmos of 170 µm and nmos of 26 µm
-between dp and dn, drawn as a quarter in each stage), so that the fixed pair never stops. The
-bank is 1.24 times the first ring's, so that band 31 at ff sits at 576 MHz at vmid. The
-schematic's wire estimates (42 fF a node, 58 and 21 fF on rp and rn) give 863 MHz at ss with the
-bank empty at vmid, within 1.9 % of the extracted ring's 846.5 MHz. The layout is not yet in the models
-configuration, so the loop's rows, `phase_spacing` and `static_phase_error` still come from the
-schematic with its estimated wire loads, and `ring_in_loop` stays on the pending list.
+its share of the starving width, from vtoi's filtered copy of the bias current, and the tuning pair
+(117 µm and 34.5 µm) carries the rest from vtoi's tuning output. Together they give the ring 1.5
+times the first ring's current, and low-threshold nmos in the main and assist inverters (assists at
+0.5 of the mains) give the speed that the drawn load takes. While en_ring is low the fixed current
+is steered through a pair of switches a stage into a dummy stage (a diode-connected lvt pmos of
+170 µm and nmos of 26 µm between dp and dn, drawn as a quarter in each stage), so that the fixed
+pair never stops. The bank was sized on the extraction: every capacitor's side is 1.05 times the
+one fitted to the schematic's wire estimates, so that band 31 at vmid at ff is at 562 to 570 MHz
+(`doc/failures.rst`, "Band 31 too fast on the extraction"). The schematic has no wire estimates
+left. The phase buffer's first-stage nmos is 2.4/0.53 µm and its third-stage nmos 3.6 µm wide for
+the spacing at ss (`doc/failures.rst`, "Phase spacing at ss on the extracted ring"), which slowed
+band 0 at ss from 842.5 to 819.0 MHz, under the plan's 830 MHz and over the 800 MHz row.
 
 The ring's layout plot, beside the routed logic's below, is drawn from `build/layout/ring.gds` by `doc/layout_plot.py`
 (`make doc/ring_layout.png`).
@@ -388,14 +348,17 @@ The logic's plot is drawn from `build/flow/results/sky130hd/laoquad_ctrl/base/6_
 ![closed-loop settling](doc/lock.png)
 
 Both plots are drawn by `doc/plots.py` from the run folders of `tuning` and `loop` at tt in the
-`signoff sim` runs of commit e65df2b (schematic; the settling plot is the split run).
+`signoff sim` runs of the table (the extracted ring; the settling plot is the split run, whose
+ring and divider are behavioural, fitted to the extracted ring's band). The ring's layout plot is
+drawn from the GDS of this tree.
 
 ## Using it
 
 | command | what it does |
 |---|---|
 | `make lock` | the split settling run at tt with the logic's lock detector, its lock transient drawn in `build/dev/lock-tt/lock.png` |
-| `make layout` | draws the ring and its bank with Magic into `build/layout/ring.gds`, and writes the ring's devices for LVS |
+| `make layout` | draws the ring and its bank with Magic into `build/layout/ring.gds`, writes the ring's devices for LVS, the same drawing as `ring_fingers` for the spacing bench, and the merged extraction |
+| `make merged` | Magic's extraction of the drawn ring, capacitance only, parallel fingers merged with `m=N mult=N`, into `build/merged/ring.spice`: the ring of every bench but the spacing bench, and of every hand run |
 | `make stage` | draws stage 0 of the ring alone, extracts it with Magic (capacitance only) and prints the wiring on its two outputs |
 | `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
 | `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
@@ -414,8 +377,8 @@ and the sign-off command `signoff`. `signoff` is the project's sign-off: only a 
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. `.ci/run` installs what CI needs and calls `make test`.
 
-CI prints its wall time and CPU total on its line `ci time:`. The benches' CPU caps are tuning 20, blocks 11
-and loop 20 CPU minutes a corner, 16 for the 20 samples of `ring` and 10 for `flow`, and each bench prints its `cpu_minutes`.
+CI prints its wall time and CPU total on its line `ci time:`. The plan's CPU caps are tuning 14, blocks 10
+and loop 16 CPU minutes a corner and 10 for `flow`, about 180 in all with the faults, and each bench prints its `cpu_minutes`.
 
 ## Verification
 
@@ -426,7 +389,7 @@ and loop 20 CPU minutes a corner, 16 for the 20 samples of `ring` and 10 for `fl
 | `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset, the ring's start from en_ring's release after a 5 ns pulse, its held current apart from the dummy stage, its held nodes and the fixed pair's gate step at both temperature ends; the loop model, the noise budget and the model's cold start |
 | `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, nominal offsets, the model on the same step |
 | `offset` | `benches/characterise.py offset` | PFD and pump offset with vctrl held at 0.50 V, vmid and 1.20 V in one run, 30 mismatch samples at ss |
-| `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples |
+| `ring` | `benches/ring.sp` | adjacent-phase spacing error, 20 mismatch samples, on signoff's own extraction of the drawn ring (`ring_fingers`) |
 | `duty` | `benches/duty.sp` | duty of the eight loaded phase outputs in every band at vmid, one stepped transient |
 | `ring` of `signoff/ring.toml` | `benches/ring_fmax.sp` | the drawn ring's frequency with the bank empty at vmid, through the schematic vtoi and bias, into eight loaded phase buffers (extracted layout) |
 | `logic` | `benches/logic.py` | Icarus reset test and the self-checking cases around the model |
@@ -436,8 +399,14 @@ Every bench that runs the ring starts it as the logic does. en_bias is high from
 the operating point is the hold, and en_ring rises through a kit buffer a few ns later. No bench sets
 the ring's nodes with `.ic`. Frequencies, spacings and duties are read only after the ring is within
 0.1 % of its frequency. The loop bench's ten locked cycles start with vctrl on the filter at its lock
-value and the divider in reset, release the ring, release the divider 50 ns later and place the first
-reference edge from the fb edge that a short first run of the same deck found. The start-up figure
+value and the divider in reset, release the ring, and release the divider 100 ns later. A first run
+holds the divider and reads the ring's settled frequency, extrapolated from three windows before
+the divider's release, which moves vctrl along the band's fit. A second run at that vctrl reads the
+frequency again, the first fb edge and the reference buffer's delay, and the gain between the two
+runs moves vctrl once more. The third run places the first reference edge so that fb is 10 ps late
+at the detector, prints each cycle's error, and passes when every cycle counts 16 ring edges, every
+cycle beyond 20 ps of error gets a net pulse of its sign, and the net pulse follows the error at a
+slope of at least 0.5 wherever the errors spread over 5 ps. The start-up figure
 `ring_start_ns` is the time from en_ring's release until n0 and n4 run half a period apart with every
 period within 1 % of the final one (`benches/decks/ring_start.sp`, measured by `measure.ring_start`).
 That run pulses en_ring high for 5 ns and holds it again before the release, and prints the fixed
@@ -447,4 +416,5 @@ The model's ring starts that long after en_ring rises, so the cold start include
 
 Four faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
 mirror slip that halves Icp (bandwidth_low), a bank switch slip (bank_monotonic) and a missing via in
-the drawn ring, which LVS must find (`signoff/ring.toml`).
+the drawn ring, which LVS must find (`signoff/ring.toml`). The pump mirror fault reruns `blocks` at
+every corner, because `bandwidth_low` is a figure of that bench.
