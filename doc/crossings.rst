@@ -4,7 +4,7 @@ Crossings
 The signoff corners pair slow devices with heat and fast devices with cold. The crossings below
 take the other pairings that the specification's ranges allow (1.71 to 1.89 V, −40 to 125 °C) and
 the passives against the devices. Each block's shortest bench runs there once, outside CI, with
-``make crossings`` (``benches/crossings.py``). Every figure is from the schematic.
+``make crossings`` (``benches/crossings.py``).
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -38,10 +38,11 @@ the passives against the devices. Each block's shortest bench runs there once, o
 Results
 -------
 
-The ring starts from its held snapshot in bands 0 and 31 at every crossing, with the first edge of
-phase 0 within 0.7 ns of release, and the divider counts 12 and 16 at band 0's frequency.
+The ring is the drawn ring's merged extraction (``make merged``) and every other block its
+schematic. The ring starts from its hold in bands 0 and 31 at every crossing, and the divider counts
+12 and 16 at band 0's frequency.
 
-.. list-table:: Results of ``python3 benches/crossings.py`` on the design committed with this page
+.. list-table:: Results of ``make crossings`` on the cells of the commit that puts the drawn ring in the loop
    :header-rows: 1
 
    * - Figure
@@ -49,51 +50,56 @@ phase 0 within 0.7 ns of release, and the divider counts 12 and 16 at band 0's f
      - ff_hot_low_supply
      - ff_passives_high
      - ss_passives_low
+   * - first edge of phase 0 after release, band 0 / band 31 (ns)
+     - 12.34 / 12.97
+     - 6.72 / 7.14
+     - 6.58 / 7.05
+     - 10.27 / 10.81
    * - band 0 / band 31 at vmid (MHz)
-     - 854.7 / 261.5
-     - 1206.9 / 476.6
-     - 1127.8 / 344.8
-     - 1010.9 / 401.3
+     - 791.2 / 281.9
+     - 1123.4 / 499.9
+     - 1079.5 / 378.8
+     - 930.9 / 417.8
    * - vmid (V)
      - 0.806
      - 0.806
      - 0.892
      - 0.805
    * - pump up / down at vmid (µA)
-     - 16.82 / 16.82
-     - 20.40 / 20.41
-     - 19.25 / 19.26
-     - 20.02 / 20.02
+     - 20.96 / 20.96
+     - 25.42 / 25.42
+     - 24.00 / 24.00
+     - 24.94 / 24.94
    * - pump mismatch over the window (%)
-     - 0.01
-     - 0.27
      - 0.02
-     - 0.06
+     - 0.43
+     - 0.02
+     - 0.14
    * - bias start-up (ns)
-     - 296
-     - 313
-     - 243
-     - 332
+     - 320
+     - 335
+     - 259
+     - 357
    * - vtoi settled within 0.5 mV (ns)
-     - 975
-     - 998
-     - 736
-     - 1126
+     - 1142
+     - 1284
+     - 884
+     - 1496
    * - vtoi bypass opens (ns)
      - 2838
      - 2145
      - 2976
      - 2083
    * - preset settling (ns)
-     - 291
-     - 170
-     - 174
+     - 321
+     - 196
+     - 245
      - 216
    * - reset pulse (ps)
-     - 460
-     - 355
-     - 296
-     - 494
+     - 544
+     - 429
+     - 398
+     - 547
    * - ``wide`` thresholds, late / early (ps)
      - 425 / 425
      - 375 / 375
@@ -110,9 +116,15 @@ phase 0 within 0.7 ns of release, and the divider counts 12 and 16 at band 0's f
      - right
      - right
 
-Every figure lies inside the block's own limits: vtoi settled before the first band-search count
-(1.92 µs after enable), the reset pulse within 0.15 to 0.7 ns, the ``wide`` thresholds within 0.3 to
-0.5 ns, and the pump mismatch under 3 %.
+Every block figure lies inside the block's own limits: vtoi settled before the first band-search
+count (1.92 µs after enable), the reset pulse within 0.15 to 0.7 ns, the ``wide`` thresholds within
+0.3 to 0.5 ns, and the pump mismatch under 3 %. Band 0 at vmid at ss_cold, 791.2 MHz, is under the
+800 MHz that ``ring_fmax`` asks at ss (125 °C), where signoff's extraction gives 819.0 MHz. The
+phase buffer's larger first stage for ``phase_spacing`` took about 2.8 % off it; before that the
+extraction gave 813.8 MHz at ss and −40 °C. At ss_cold, N = 16 would need vctrl about 20 mV above
+vmid in band 0 at Kvco/f of 0.5 /V; the loop was not run at this crossing. The case is listed as
+``fmax_margin`` on the pending list. This band 0 figure comes from the crossing's stepped start run
+and is read sooner after the release than the ring deck of ``signoff/ring.toml`` reads it.
 
 Blocks mended at the crossings
 ------------------------------

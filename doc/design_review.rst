@@ -620,7 +620,12 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
 - Finding 21 (the ring released from its hold): ``blocks`` on the extraction starts the ring in
   32.3 to 41.4 ns from en_ring's release after a 5 ns pulse, and every loop deck releases it from the
   hold.
-- Finding 23 (the whole transistor settling on the final cells): MAKELOOPLINE
+- Finding 23 (the whole transistor settling on the final cells): ``make loop`` was started on these
+  cells with the drawn ring and had not finished when this revision was committed, so the finding
+  still has no covering run on the drawn ring. ``make supply`` on the same cells ran the whole
+  transistor IP with the drawn ring for 3.4 µs from a locked start, and the loop recovered in
+  place from a 50 mV supply step (51.8 ps 2 µs after it), though ``wide`` stayed high for 13
+  cycles, which the logic reads as lost lock (finding 44).
 - Finding 24 (equal hops): the extraction's eight nodes carry 34.29 to 34.82 fF, and the ring's
   spacing with mismatch off is 2.03 ps at tt at the outputs, against the plan's about 1 ps
   (pending as ``spacing_drawn``).

@@ -1221,3 +1221,12 @@ Six cycles in the spacing deck
     nominal spacing error 0.17 ps higher at tt and 0.33 ps higher at ss, because the ring is still
     settling over the shorter window and the common drift no longer cancels. The deck keeps its
     twelve cycles.
+
+Bank switch fault on the drawn ring
+    The planted bank switch slip changed only the ring's schematic. With the ring simulated from
+    its extraction, signoff refused the extraction as no longer the schematic's ("port b3 lacks 1
+    nfet_01v8 gate"), so the bank bench gave no value instead of a bank that is not monotonic. The
+    patch now wires the same switch to b3 in the drawing too, and the fault rebuilds the netlists
+    and the layout. On a copy at tt the bank bench then read code 16 faster than code 15 (593.9
+    against 552.8 MHz) and code 8 at 680.4 MHz, a 13.95 % step from code 7, and failed
+    ``bank_monotonic`` and ``bank_step``.

@@ -120,6 +120,14 @@ corner's own pump current, filter, Kvco and reset pulse. The figures below come 
 with its two starving pairs (``doc/failures.rst``, "Jitter with the two-path starving current
 (attempt 4)"). Every figure is an estimate.
 
+On the drawn ring's merged extraction (the same runs on the tree of the commit that puts the drawn
+ring in the loop, with the phase buffer resized) the estimate at the gain end is 11.26, 12.72 and
+8.48 ps at tt, ss and ff, of which vtoi gives 10.39, 11.60 and 7.74 ps. The ring's devices are then
+classed by their kit model and terminal nets, not by name: inverters (1.35, 2.23 and 1.13 ps),
+starving devices of the tuning pair (1.62, 1.64 and 1.38 ps), the fixed pair (1.92, 1.91 and
+1.66 ps), its steering switches (under 0.1 ps) and the bank's switches (under 0.001 ps). A class
+that comes back empty fails the run. The table below and the plot are those of the schematic.
+
 .. list-table:: Estimate by corner
    :header-rows: 1
 

@@ -155,19 +155,30 @@ by up to 4.8 mV across the release against the plan's 0.5 mV, and the held ring 
 62 % of the supply from its rail (findings 29 and 36 of `doc/design_review.rst`). The ring's
 frequency steps by −1.2 to −1.6 % for a 50 mV supply step at fixed vctrl, against the plan's 0.2 %,
 because its starving devices run in triode (finding 35). `make supply` makes that step while locked
-at N = 16 at tt on the whole transistor IP. Its run on the tree of the commit that adds it, with the
-ring's schematic, took 36.5 CPU minutes on one core; the phase error went from −15 ps before the step
-to +1036 ps 0.1 µs after it, `wide` was high for 15 consecutive reference cycles, which the logic
-reads as lost lock, and the error was 47 ps 2 µs after the step. It was not run again on the drawn
-ring. The crossings of supply, temperature and passives are in `doc/crossings.rst`.
+at N = 16 at tt on the whole transistor IP, 1.2 µs into a run started in lock as the loop bench's
+locked cycles are. On these cells with the drawn ring's extraction it locked in band 6 at 0.845 V,
+and took 53.6 CPU minutes on one core. The phase error went from −31.3 ps before the step to
++965.4 ps after it, `wide` was high for 13 consecutive reference cycles, which the logic reads as
+lost lock, the error was 51.8 ps 2 µs after the step, inside the plan's 100 ps, and vctrl rose by
+6.6 mV. On the ring's schematic the same run had given +1036 ps, 15 cycles and 47 ps. The crossings of supply, temperature and passives (`make crossings`, run on these cells with
+the merged extraction) are in `doc/crossings.rst`: every block passes its own limits there, but
+band 0 at vmid at ss, 1.71 V and −40 °C reads 791.2 MHz, under the 800 MHz that `ring_fmax` asks at
+ss, and is listed as `fmax_margin`.
 
-MAKELOOP_PARAGRAPH
+The whole transistor settling run (`make loop`: every analog block on transistors, the ring from its
+merged extraction and the divider included, with the logic's lock detector through `d_cosim`) was
+started on these cells at tt, N = 12 from the searched band with a 2 ns phase step, for 5 µs, and had
+not finished when this revision was committed (it had run 58 CPU minutes of its settling run on one
+core). The last finished run is that of commit 7703bee, on the ring's schematic: the detector
+asserted lock after 2.08 µs and held it to the end, with fb 4.9 ppm from N·fref, the phase error over
+its last microsecond averaged −18.2 ps (tail fit −12.0 ps), and the run took 115.2 CPU minutes on
+one core.
 
 ### The layout against the schematic
 
-Before the drawn ring went into the models configuration, every bench that holds the ring was run
-at tt with the ring's extraction and compared with the schematic, whose nodes carried estimated
-wire loads (42 fF a node, 58 and 21 fF on each stage's rp and rn). The schematic's figures are
+Every bench that holds the ring was run at tt with the ring's extraction (the runs of the table
+above) and compared with the schematic, whose nodes carried estimated wire loads (42 fF a node, 58
+and 21 fF on each stage's rp and rn). The schematic's figures are
 those of the table in the README of commit da84020 (`signoff sim` runs on commit e65df2b). The
 extracted figures are those of the table above, so they include the rescaled bank and the phase
 buffer resized for `phase_spacing`, and the schematic's wire estimates have since been removed.
@@ -415,6 +426,7 @@ held node farthest from its rail and the current that the dummy stage takes whil
 The model's ring starts that long after en_ring rises, so the cold start includes it.
 
 Four faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
-mirror slip that halves Icp (bandwidth_low), a bank switch slip (bank_monotonic) and a missing via in
+mirror slip that halves Icp (bandwidth_low), a bank switch slip in the schematic and the drawing alike
+(bank_monotonic) and a missing via in
 the drawn ring, which LVS must find (`signoff/ring.toml`). The pump mirror fault reruns `blocks` at
 every corner, because `bandwidth_low` is a figure of that bench.
