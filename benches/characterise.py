@@ -301,6 +301,71 @@ def bank(arguments):
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
+# loop gain
+
+GAIN_LEVELS = (WINDOW[0], None, WINDOW[1])
+GAIN_CODES = [max(CODES), MIDDLE_CODE, 0]
+
+
+def gain_jobs(bench):
+    """The fastest, middle and slowest bands at the window's ends and at vmid, one run a level."""
+    return [stepped_job(bench, f"gain_{index}", vctrl, GAIN_CODES) for index, vctrl in enumerate(GAIN_LEVELS)]
+
+
+def read_gains(bench):
+    """[{code: Hz}] at the window's low end, vmid and high end, vmid, and each band's window gains."""
+    curves = [read_stepped(bench, f"gain_{index}", GAIN_CODES) for index in range(len(GAIN_LEVELS))]
+    vmid = bench.vmid["gain_1"]
+    points = (WINDOW[0], vmid, WINDOW[1])
+    gains = {code: measure.window_gains(points, [curve[code] for curve in curves], vmid, WINDOW) for code in GAIN_CODES}
+    return curves, vmid, gains
+
+
+def pump_jobs(points):
+    return [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
+
+
+def loop_spread(currents, lpf, gains):
+    """Least and greatest bandwidth, worst peaking and least phase margin of the loop over every
+    pump current, every Kvco/f and every ratio, kvco taken at lock (f = N fref)."""
+    from model import loop as loop_model
+
+    r, c1, c2 = lpf["lpf_r_kohm"] * 1e3, lpf["lpf_c1_pf"] * 1e-12, lpf["lpf_c2_pf"] * 1e-12
+    cases = [loop_model.loop_figures(current, r, c1, c2, gain * (12 + ratio) * FREF, 12 + ratio)
+             for current in currents for gain in gains for ratio in RATIOS]
+    return {"bandwidth_min_mhz": min(case["bandwidth_mhz"] for case in cases),
+            "bandwidth_max_mhz": max(case["bandwidth_mhz"] for case in cases),
+            "peaking_db": max(case["peaking_db"] for case in cases),
+            "phase_margin_min_deg": min(case["phase_margin_deg"] for case in cases)}
+
+
+def gain(arguments):
+    """The loop's bandwidth and peaking from the pump, the filter and the ring's gain alone."""
+    bench = Bench("gain", arguments.corner, 3)
+    waiting = bench.start(gain_jobs(bench))
+    lpf = bench.start([("benches/decks/lpf_ac.sp", "lpf_ac", {})])
+    bench.wait(waiting[1:2])
+    read_stepped(bench, "gain_1", GAIN_CODES)
+    vmid = bench.vmid["gain_1"]
+    pumps = bench.start(pump_jobs((WINDOW[0], vmid, WINDOW[1])))
+    bench.wait(waiting)
+    curves, vmid, gains = read_gains(bench)
+    pump = bench.wait(pumps)
+    lpf, = bench.wait(lpf)
+    print(f"vmid_v = {vmid:.4f}")
+    for code in GAIN_CODES:
+        print(f"band{code}_mid_mhz = {curves[1][code] / 1e6:.2f}")
+        print(f"kvco_over_f_band{code}_min_per_v = {min(gains[code]):.4f}")
+    currents = [(result["iup_ua"] + result["idn_ua"]) / 2 * 1e-6 for result in pump]
+    for label, current in zip(("low", "mid", "high"), currents):
+        print(f"pump_{label}_ua = {current * 1e6:.3f}")
+    spread = loop_spread(currents, lpf, [value for values in gains.values() for value in values])
+    for name, value in spread.items():
+        print(f"{name} = {value:.4f}")
+    print(f"figures from the model on the schematic's pump and filter and the ring at corner {bench.context.corner}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
 # blocks
 
 def blocks(arguments):
@@ -1012,7 +1077,7 @@ def deck(arguments):
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, run in (("tuning", tuning), ("bank", bank), ("blocks", blocks), ("loop", loop)):
+    for name, run in (("tuning", tuning), ("bank", bank), ("gain", gain), ("blocks", blocks), ("loop", loop)):
         one = commands.add_parser(name)
         one.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"], help="hand runs only; signoff sets the corner")
         one.set_defaults(run=run)

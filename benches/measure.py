@@ -392,6 +392,25 @@ def fit_tuning(vctrl, freq, vmid):
     return float(constant), float(slope / constant), float(curvature / constant)
 
 
+def window_gains(vctrl, freq, vmid, window):
+    """Kvco/f (1/V) of one band across the control window from three points: the chord of each
+    half over its mean frequency, then the fitted slope at each end of the window over the fitted
+    frequency there."""
+    vctrl = _samples(vctrl, "vctrl", least=3)
+    freq = _samples(freq, "freq", least=3)
+    if vctrl.size != 3 or freq.size != 3:
+        raise ValueError("window gains take exactly three points")
+    if not np.all(np.diff(vctrl) > 0):
+        raise ValueError("the three control voltages must rise")
+    f0, slope, curve = fit_tuning(vctrl, freq, vmid)
+    chords = [(right - left) / (b - a) / ((right + left) / 2) for a, b, left, right in zip(vctrl, vctrl[1:], freq, freq[1:])]
+    ends = []
+    for edge in window:
+        offset = _number(edge, "window") - vmid
+        ends.append((slope + 2 * curve * offset) / (1 + slope * offset + curve * offset ** 2))
+    return [float(value) for value in chords + ends]
+
+
 def settling(time, ref, fb, level, fref, window, tolerance, hold):
     """A settling run judged over its last `hold` seconds, and the time, from the first reference
     edge, after which every cycle's phase error stayed inside the window."""

@@ -620,9 +620,11 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
 - Finding 21 (the ring released from its hold): ``blocks`` on the extraction starts the ring in
   32.3 to 41.4 ns from en_ring's release after a 5 ns pulse, and every loop deck releases it from the
   hold.
-- Finding 23 (the whole transistor settling on the final cells): ``make loop`` was started on these
-  cells with the drawn ring and had not finished when this revision was committed, so the finding
-  still has no covering run on the drawn ring. ``make supply`` on the same cells ran the whole
+- Finding 23 (the whole transistor settling on the final cells): ``make loop`` on the cells of
+  commit 5a7504a at tt, with the drawn ring's merged extraction, asserted lock 2.52 µs after the
+  2 ns step and held it to the end of its 5 µs (fb 8.0 ppm below N·fref, 136.7 CPU minutes). Its
+  phase error settled at −50.7 ps against −19.7 ps in the split run that the bench judges, a
+  difference whose cause is open. ``make supply`` on the same cells ran the whole
   transistor IP with the drawn ring for 3.4 µs from a locked start, and the loop recovered in
   place from a 50 mV supply step (51.8 ps 2 µs after it), though ``wide`` stayed high for 13
   cycles, which the logic reads as lost lock (finding 44).

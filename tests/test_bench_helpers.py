@@ -168,3 +168,34 @@ def test_locked_plan_refuses_a_band_that_does_not_tune():
         characterise.locked_plan(72e-9, 808e6, 150e-12, 0.0, 0.9, 800e6)
     with pytest.raises(ValueError):
         characterise.locked_plan(72e-9, 0.0, 150e-12, 480e6, 0.9, 800e6)
+
+
+LPF = {"lpf_r_kohm": 20.0, "lpf_c1_pf": 60.0, "lpf_c2_pf": 4.0}
+
+
+def test_loop_spread_of_one_case_is_the_model_at_its_ratios():
+    from model import loop as loop_model
+
+    spread = characterise.loop_spread([100e-6], LPF, [0.8])
+    cases = [loop_model.loop_figures(100e-6, 20e3, 60e-12, 4e-12, 0.8 * n * 50e6, n) for n in range(12, 17)]
+    assert spread["bandwidth_min_mhz"] == pytest.approx(min(case["bandwidth_mhz"] for case in cases))
+    assert spread["bandwidth_max_mhz"] == pytest.approx(max(case["bandwidth_mhz"] for case in cases))
+
+
+def test_loop_spread_takes_the_worst_in_either_order():
+    forward = characterise.loop_spread([50e-6, 100e-6], LPF, [0.4, 0.8])
+    backward = characterise.loop_spread([100e-6, 50e-6], LPF, [0.8, 0.4])
+    assert forward == pytest.approx(backward)
+    narrow = characterise.loop_spread([50e-6], LPF, [0.4])
+    wide = characterise.loop_spread([100e-6], LPF, [0.8])
+    assert forward["bandwidth_min_mhz"] == pytest.approx(narrow["bandwidth_min_mhz"])
+    assert forward["bandwidth_max_mhz"] == pytest.approx(wide["bandwidth_max_mhz"])
+    # halving the pump current narrows the loop by more than a quarter
+    assert narrow["bandwidth_min_mhz"] < 0.75 * characterise.loop_spread([100e-6], LPF, [0.4])["bandwidth_min_mhz"]
+
+
+def test_loop_spread_refuses_a_missing_filter_value():
+    with pytest.raises(KeyError):
+        characterise.loop_spread([100e-6], {"lpf_r_kohm": 20.0, "lpf_c1_pf": 60.0}, [0.8])
+    with pytest.raises(ValueError):
+        characterise.loop_spread([], LPF, [0.8])

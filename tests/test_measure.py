@@ -498,3 +498,39 @@ def test_settled_frequency_refuses_bad_bounds_and_a_stopped_ring():
         measure.settled_frequency(time, wave, 0.9, BOUNDS[:3])
     with pytest.raises(ValueError):
         measure.settled_frequency(time, np.where(time < 70e-9, wave, 0.0), 0.9, BOUNDS)
+
+
+def test_window_gains_of_a_known_quadratic():
+    f0, slope, curve, vmid = 700e6, 0.8, -0.3, 0.85
+    points = [0.5, vmid, 1.2]
+    freq = [f0 * (1 + slope * (v - vmid) + curve * (v - vmid) ** 2) for v in points]
+    chords_and_ends = measure.window_gains(points, freq, vmid, (0.5, 1.2))
+    low_chord = (freq[1] - freq[0]) / (vmid - 0.5) / ((freq[0] + freq[1]) / 2)
+    assert chords_and_ends[0] == pytest.approx(low_chord, rel=1e-9)
+    low_end = (slope + 2 * curve * (0.5 - vmid)) / (freq[0] / f0)
+    high_end = (slope + 2 * curve * (1.2 - vmid)) / (freq[2] / f0)
+    assert chords_and_ends[2] == pytest.approx(low_end, rel=1e-9)
+    assert chords_and_ends[3] == pytest.approx(high_end, rel=1e-9)
+    # the curve bends down, so the high end tunes less than the low end
+    assert chords_and_ends[3] < chords_and_ends[2]
+
+
+def test_window_gains_keep_their_sign_and_scale():
+    points, vmid = [0.5, 0.85, 1.2], 0.85
+    rising = measure.window_gains(points, [600e6, 700e6, 800e6], vmid, (0.5, 1.2))
+    falling = measure.window_gains(points, [800e6, 700e6, 600e6], vmid, (0.5, 1.2))
+    assert all(value > 0 for value in rising) and all(value < 0 for value in falling)
+    steeper = measure.window_gains(points, [500e6, 700e6, 900e6], vmid, (0.5, 1.2))
+    assert steeper[0] == pytest.approx(200e6 / 0.35 / 600e6, rel=1e-9)
+    assert steeper[0] > 1.9 * rising[0]
+
+
+def test_window_gains_refuse_bad_input():
+    with pytest.raises(ValueError):
+        measure.window_gains([0.5, 0.85], [600e6, 700e6], 0.85, (0.5, 1.2))
+    with pytest.raises(ValueError):
+        measure.window_gains([1.2, 0.85, 0.5], [800e6, 700e6, 600e6], 0.85, (0.5, 1.2))
+    with pytest.raises(ValueError):
+        measure.window_gains([0.5, 0.85, 1.2], [600e6, float("nan"), 800e6], 0.85, (0.5, 1.2))
+    with pytest.raises(ValueError):
+        measure.window_gains([0.5, 0.85, 1.2], None, 0.85, (0.5, 1.2))

@@ -30,7 +30,7 @@ of commit 82e8266 it chose band 15, the detector asserted lock 1.54 µs after th
 error settled at −19.7 ps, in 12.3 CPU minutes (15 minutes of wall time, the band search and the
 settling run one after the other, with other runs sharing the machine). `make test` is the whole of
 CI: the project's tests, then `signoff run` on both configurations, about 35 minutes on 8 cores.
-`make loop` is the same settling on the whole transistor IP, about two CPU hours.
+`make loop` is the same settling on the whole transistor IP, about 140 CPU minutes.
 
 ## Block diagram
 
@@ -166,13 +166,15 @@ band 0 at vmid at ss, 1.71 V and −40 °C reads 791.2 MHz, under the 800 MHz th
 ss, and is listed as `fmax_margin`.
 
 The whole transistor settling run (`make loop`: every analog block on transistors, the ring from its
-merged extraction and the divider included, with the logic's lock detector through `d_cosim`) was
-started on these cells at tt, N = 12 from the searched band with a 2 ns phase step, for 5 µs, and had
-not finished when this revision was committed (it had run 58 CPU minutes of its settling run on one
-core). The last finished run is that of commit 7703bee, on the ring's schematic: the detector
-asserted lock after 2.08 µs and held it to the end, with fb 4.9 ppm from N·fref, the phase error over
-its last microsecond averaged −18.2 ps (tail fit −12.0 ps), and the run took 115.2 CPU minutes on
-one core.
+merged extraction and the divider included, with the logic's lock detector through `d_cosim`) ran
+on the cells of commit 5a7504a at tt, N = 12 from the searched band 14 with a 2 ns phase step, for
+5 µs. The detector asserted lock 2.52 µs after the step and held it to the end, with fb 8.0 ppm
+below N·fref, and the run took 136.7 CPU minutes on one core. Its phase error settled at −50.7 ps
+(the tail fit over the last 3 µs, −57.9 ps averaged over the last microsecond), against −19.7 ps
+in the split settling run at the same corner and −12.0 ps in the last whole transistor run on the
+ring's schematic (commit 7703bee). The static phase error row is judged on the split run, which
+holds a behavioural ring and divider, so the whole transistor figure at tt is 31 ps larger than the
+figure that the bench judges; the cause has not been found.
 
 ### The layout against the schematic
 
@@ -372,7 +374,7 @@ drawn from the GDS of this tree.
 | `make merged` | Magic's extraction of the drawn ring, capacitance only, parallel fingers merged with `m=N mult=N`, into `build/merged/ring.spice`: the ring of every bench but the spacing bench, and of every hand run |
 | `make stage` | draws stage 0 of the ring alone, extracts it with Magic (capacitance only) and prints the wiring on its two outputs |
 | `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
-| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 115 CPU minutes, outside CI |
+| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 140 CPU minutes, outside CI |
 | `make supply` | a 50 mV supply step in 1 ns while locked at N = 16 on the whole transistor IP at tt: phase error and the longest run of `wide` cycles, about 35 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
