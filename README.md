@@ -399,6 +399,7 @@ and loop 16 CPU minutes a corner and 10 for `flow`, about 180 in all with the fa
 |---|---|---|
 | `tuning` | `benches/characterise.py tuning` | every band at the window's ends and at vmid from three stepped transients, range, overlap, band step, reference spur |
 | `bank` | `benches/characterise.py bank` | each bit's step at vmid, monotonic, in one transient |
+| `gain` | `benches/characterise.py gain` | Kvco/f across the window in three bands, the pump current over the window and the filter; the loop model's least and greatest bandwidth and peaking |
 | `blocks` | `benches/characterise.py blocks` | Kvco/f in three bands, drift, pump, filter, PFD and its lock window at both temperature ends, divider, bias, vtoi start-up at both temperature ends and preset, the ring's start from en_ring's release after a 5 ns pulse, its held current apart from the dummy stage, its held nodes and the fixed pair's gate step at both temperature ends; the loop model, the noise budget and the model's cold start |
 | `loop` | `benches/characterise.py loop` | band search, split settling with the lock detector through `d_cosim`, ten cycles at N = 16 on transistors, nominal offsets, the model on the same step |
 | `offset` | `benches/characterise.py offset` | PFD and pump offset with vctrl held at 0.50 V, vmid and 1.20 V in one run, 30 mismatch samples at ss |
@@ -428,7 +429,10 @@ held node farthest from its rail and the current that the dummy stage takes whil
 The model's ring starts that long after en_ring rises, so the cold start includes it.
 
 Four faults are planted by patches in `tests/faults/`: a band-search sign slip (logic bench), a pump
-mirror slip that halves Icp (bandwidth_low), a bank switch slip in the schematic and the drawing alike
-(bank_monotonic) and a missing via in
-the drawn ring, which LVS must find (`signoff/ring.toml`). The pump mirror fault reruns `blocks` at
-every corner, because `bandwidth_low` is a figure of that bench.
+mirror slip that halves Icp (`gain_bandwidth_low`), a bank switch slip in the schematic and the
+drawing alike (bank_monotonic) and a missing via in the drawn ring, which LVS must find
+(`signoff/ring.toml`). The pump mirror fault is judged on the `gain` bench, which runs only the
+pump, the filter and the ring's gain in three bands (1.5 to 2.1 CPU minutes a corner) and prints
+the same least bandwidth as `blocks`, so that the fault does not rerun `blocks`. Under the fault
+the least bandwidth fell to 0.62, 0.43 and 0.82 MHz at tt, ss and ff, against 1.16, 0.77 and
+1.52 MHz clean (`signoff run --only faults` on the tree of the commit that adds the bench).
