@@ -435,4 +435,5 @@ drawing alike (bank_monotonic) and a missing via in the drawn ring, which LVS mu
 pump, the filter and the ring's gain in three bands (1.5 to 2.1 CPU minutes a corner) and prints
 the same least bandwidth as `blocks`, so that the fault does not rerun `blocks`. Under the fault
 the least bandwidth fell to 0.62, 0.43 and 0.82 MHz at tt, ss and ff, against 1.16, 0.77 and
-1.52 MHz clean (`signoff run --only faults` on the tree of the commit that adds the bench).
+1.52 MHz clean (the fault's own runs in `signoff run --only faults` on the tree of the commit that
+adds the bench, a run stopped before its clean copy had finished, so it gave no verdict).
