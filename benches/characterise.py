@@ -319,8 +319,10 @@ def blocks(arguments):
     gains = [(f"gain_{index}", vctrl, ends, None) for index, vctrl in enumerate(levels)]
     others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
     start_ends = (min(TEMPERATURES), max(TEMPERATURES))
+    # a start-up run ends in the middle band at vmid, so it is the drift run at its own temperature
+    drift_runs = [temp for temp in others if temp not in start_ends]
     waiting = bench.start([stepped_job(bench, *run) for run in gains])
-    ring_runs = [stepped_job(bench, f"drift_t{temp}", None, [MIDDLE_CODE], temp) for temp in others]
+    ring_runs = [stepped_job(bench, f"drift_t{temp}", None, [MIDDLE_CODE], temp) for temp in drift_runs]
     ring_runs += [ring_start_job(bench, temp) for temp in start_ends]
     ring_results = dict(zip((name for _, name, _ in ring_runs), bench.start(ring_runs)))
     bench.wait(waiting)
@@ -367,7 +369,8 @@ def blocks(arguments):
     results |= dict(zip(ring_results, bench.wait(ring_results.values())))
 
     # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
-    drift = {temp: read_stepped(bench, f"drift_t{temp}", [MIDDLE_CODE])[MIDDLE_CODE] for temp in others}
+    drift = {temp: read_stepped(bench, f"drift_t{temp}", [MIDDLE_CODE])[MIDDLE_CODE] for temp in drift_runs}
+    drift |= {temp: start_run_frequency(bench, temp) for temp in others if temp not in drift_runs}
     drift[context.temp] = curves[1][MIDDLE_CODE]
     centre = drift[min(drift, key=lambda temp: abs(temp - 27))]
     drift_pct = {temp: 100 * (drift[temp] / centre - 1) for temp in sorted(drift)}
@@ -480,6 +483,26 @@ def ring_start_job(bench, temp):
               "pulseend": f"{START_PULSE + 5e-9:.6g}", "pulsedown": f"{START_PULSE + 5.05e-9:.6g}",
               "heldnodes": "\n".join(held)}
     return ("benches/decks/ring_start.sp", name, fields | release_fields(START_RELEASE))
+
+
+def drift_window(release, stop):
+    """(start, stop) in a run released at `release` of the window in which a drift run, released
+    at RELEASE, reads the middle band; the run must last until its end."""
+    lead = SETTLE - RELEASE
+    window = (release + lead + SLOT_LEAD, release + lead + slot_length(MIDDLE_CODE))
+    if window[1] > stop:
+        raise ValueError(f"the run stops at {stop * 1e9:.1f} ns, before the drift window ends at {window[1] * 1e9:.1f} ns")
+    return window
+
+
+def start_run_frequency(bench, temp):
+    """The middle band's frequency in a ring_start run, read on p0 as a drift run reads it, over
+    the same window after the release. After its en_ring pulse this run reads up to 70 ppm
+    faster than a drift run of its own."""
+    wave = vectors(bench.file(f"ring_start_{temperature_label(temp)}.txt"))
+    edges = measure.crossings(wave["time"], wave["v(p0)"], bench.context.vdd / 2)
+    start, stop = drift_window(START_RELEASE, START_RELEASE + START_LENGTH)
+    return measure.slot_frequencies(edges, [start], [stop])[0]
 
 
 def read_ring_start(bench, temp, figures):

@@ -42,7 +42,11 @@ SLOT_CYCLES = 2.0
 SETTLE_CYCLES = 0.6
 SETTLE = 35e-9
 SEED = 7
-# steps a cycle for jitter, and for a frequency alone
+# steps a cycle for jitter, and for a frequency alone. Hand runs on commit 711b2d9 at 100 steps
+# took 0.66 of the CPU and, with the kicks at the same ring phases, gave ISF samples within
+# 0.04e12 rad/C rms of these. The ring's phase at the kicks moves with the step, though, and the
+# jitter at tt with it (11.26 to 10.48 ps), as it does with the seed at 200 steps (10.97 and
+# 10.56 ps for seeds 8 and 9), so the step stays where the figures were taken.
 STEPS_PER_CYCLE = 200
 FREQUENCY_STEPS_PER_CYCLE = 50
 BIAS_POINTS = 16

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -70,6 +71,58 @@ def test_held_node_missing_fails():
     del figures["held_n7"]
     with pytest.raises(KeyError):
         characterise.held_node_pct(figures, 1.8)
+
+
+def test_drift_window_is_a_drift_runs_slot():
+    # a drift run releases at 2 ns and reads the middle band from 62.5 to 72 ns
+    start, stop = characterise.drift_window(characterise.RELEASE, 100e-9)
+    assert start == pytest.approx(62.5e-9)
+    assert stop == pytest.approx(72e-9)
+
+
+def test_drift_window_moves_with_the_release():
+    start, stop = characterise.drift_window(30e-9, 110e-9)
+    assert start == pytest.approx(90.5e-9)
+    assert stop == pytest.approx(100e-9)
+
+
+def test_drift_window_needs_the_run_to_last():
+    with pytest.raises(ValueError):
+        characterise.drift_window(30e-9, 99e-9)
+
+
+def write_start_run(path, window_hz, other_hz, columns=("v(n0)", "v(n4)", "v(p0)")):
+    """A ring_start wrdata file: p0 at window_hz inside the drift window of a run released at
+    START_RELEASE and at other_hz elsewhere, the ring nodes at other_hz throughout."""
+    time = np.arange(0, 110e-9, 2e-12)
+    start, stop = characterise.drift_window(characterise.START_RELEASE, time[-1])
+    inside = (time > start - 2e-9) & (time < stop + 2e-9)
+    phase = np.cumsum(np.where(inside, window_hz, other_hz)) * 2e-12
+    ring = 0.9 + 0.9 * np.sin(2 * np.pi * other_hz * time)
+    waves = {"v(n0)": ring, "v(n4)": 1.8 - ring, "v(p0)": 0.9 + 0.9 * np.sin(2 * np.pi * phase)}
+    rows = [" ".join(["time", *columns])]
+    rows += [" ".join(f"{value:.9e}" for value in (moment, *(waves[name][index] for name in columns)))
+             for index, moment in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def start_bench(folder):
+    return SimpleNamespace(context=SimpleNamespace(vdd=1.8), file=lambda name: folder / name)
+
+
+def test_start_run_frequency_reads_p0_in_the_drift_window(tmp_path):
+    write_start_run(tmp_path / "ring_start_125c.txt", 700e6, 350e6)
+    assert characterise.start_run_frequency(start_bench(tmp_path), 125) == pytest.approx(700e6, rel=1e-4)
+    write_start_run(tmp_path / "ring_start_m40c.txt", 350e6, 700e6)
+    assert characterise.start_run_frequency(start_bench(tmp_path), -40) == pytest.approx(350e6, rel=1e-4)
+
+
+def test_start_run_frequency_needs_p0(tmp_path):
+    write_start_run(tmp_path / "ring_start_125c.txt", 700e6, 350e6, columns=("v(n0)", "v(n4)"))
+    with pytest.raises(KeyError):
+        characterise.start_run_frequency(start_bench(tmp_path), 125)
+    with pytest.raises(FileNotFoundError):
+        characterise.start_run_frequency(start_bench(tmp_path), 27)
 
 
 def two_slot_edges(before_hz, after_hz):

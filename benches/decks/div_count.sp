@@ -37,32 +37,29 @@ xdiv vdddiv vss aux rstn r0 r1 r2 fb div
 xload fb vdd vdd vss vss vdd vdd fbq sky130_fd_sc_hd__dfrtp_1
 cfb fb vss 4f
 
-* fb's sixth rise, the last edge measured, comes about 5.5 fb periods after the reset, so the run
-* ends at six, and up to there its time steps are those of a longer run
+* fb's fourth rise, the last edge measured, comes about 3.5 fb periods after the reset, so the run
+* ends at four, and up to there its time steps are those of a longer run. The counters go through
+* the same sequence in every fb period, so two whole periods after the first show a miscount
 .option method=trap klu
-.tran {period/50} {6n+6*nominal*period} 0 {period/50}
+.tran {period/50} {6n+4*nominal*period} 0 {period/50}
 
 .control
 set num_threads=1
 run
-meas tran tclk trig v(aux) val=$$&vhalf rise=10 targ v(aux) val=$$&vhalf rise=60
-let tclk = tclk/50
+meas tran tclk trig v(aux) val=$$&vhalf rise=10 targ v(aux) val=$$&vhalf rise=50
+let tclk = tclk/40
 meas tran p1 trig v(fb) val=$$&vhalf rise=2 targ v(fb) val=$$&vhalf rise=3
 meas tran p2 trig v(fb) val=$$&vhalf rise=3 targ v(fb) val=$$&vhalf rise=4
-meas tran p3 trig v(fb) val=$$&vhalf rise=4 targ v(fb) val=$$&vhalf rise=5
-meas tran p4 trig v(fb) val=$$&vhalf rise=5 targ v(fb) val=$$&vhalf rise=6
-let ratios = vector(4)
+let ratios = vector(2)
 let ratios[0] = p1/tclk
 let ratios[1] = p2/tclk
-let ratios[2] = p3/tclk
-let ratios[3] = p4/tclk
 let div_ratio = mean(ratios)
 let div_ratio_min = vecmin(ratios)
 let div_ratio_max = vecmax(ratios)
 meas tran thigh trig v(fb) val=$$&vhalf rise=3 targ v(fb) val=$$&vhalf fall=3
 
 * last prescaler edge before the fb edge, then the clock edge that launched it
-meas tran tfb when v(fb)=$$&vhalf rise=5
+meas tran tfb when v(fb)=$$&vhalf rise=3
 let k = 1
 let tlaunch = 0
 while k < 1000

@@ -85,8 +85,9 @@ let dummy_ua = (op1.fixed_on_a - i(vring))*1e6
 print ring_held_ua dummy_ua
 alter vfixedoff dc=0
 
+* p0 also gives the ring's drift at this temperature, read over a drift run's window
 tran $STEP $STOP 0 $STEP
-wrdata $OUTPUT v(n0) v(n4) v(vpg) v(vng) v(en_ring)
+wrdata $OUTPUT v(n0) v(n4) v(p0) v(vpg) v(vng) v(en_ring)
 meas tran vpg_held find v(vpg) at=$HELDAT
 meas tran vng_held find v(vng) at=$HELDAT
 print vpg_held vng_held
