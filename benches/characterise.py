@@ -369,42 +369,29 @@ def gain(arguments):
 # blocks
 
 def blocks(arguments):
-    from model import loop as loop_model
-
     # six workers: the gain, drift and start-up runs first, then the two ISF runs, the longest,
-    # as soon as the gain curves are read, so that the pump fault's rerun of this bench is short
+    # as soon as the gain curves are read
     bench = Bench("blocks", arguments.corner, 6)
     context = bench.context
-    ends = [max(CODES), MIDDLE_CODE, 0]
 
     # gain across the window in the fastest, middle and slowest bands, with the ring's drift and
     # start-up at other temperatures beside it; the runs that need the gain curves are queued
     # ahead of the rest once these are read, the kicked isf runs first
-    levels = (WINDOW[0], None, WINDOW[1])
-    gains = [(f"gain_{index}", vctrl, ends, None) for index, vctrl in enumerate(levels)]
     others = [temp for temp in TEMPERATURES if abs(temp - context.temp) > 1]
     start_ends = (min(TEMPERATURES), max(TEMPERATURES))
     # a start-up run ends in the middle band at vmid, so it is the drift run at its own temperature
     drift_runs = [temp for temp in others if temp not in start_ends]
-    waiting = bench.start([stepped_job(bench, *run) for run in gains])
+    waiting = bench.start(gain_jobs(bench))
     ring_runs = [stepped_job(bench, f"drift_t{temp}", None, [MIDDLE_CODE], temp) for temp in drift_runs]
     ring_runs += [ring_start_job(bench, temp) for temp in start_ends]
     ring_results = dict(zip((name for _, name, _ in ring_runs), bench.start(ring_runs)))
     bench.wait(waiting)
-    curves = [read_stepped(bench, name, sequence) for name, _, sequence, _ in gains]
-    vmid = bench.vmid["gain_1"]
+    curves, vmid, slopes = read_gains(bench)
     points = (WINDOW[0], vmid, WINDOW[1])
     print(f"vmid_v = {vmid:.4f}")
-    slopes = {}
-    for code in ends:
-        values = [curve[code] for curve in curves]
-        fit = measure.fit_tuning(points, values, vmid)
-        # chords of each half, and the fitted slope at the window's ends
-        chords = [(right - left) / (b - a) / ((right + left) / 2) for a, b, left, right in zip(points, points[1:], values, values[1:])]
-        ends_slope = [fit[1] + 2 * fit[2] * (v - vmid) for v in WINDOW]
-        ends_slope = [slope / (1 + fit[1] * (v - vmid) + fit[2] * (v - vmid) ** 2) for slope, v in zip(ends_slope, WINDOW)]
-        slopes[code] = chords + ends_slope
-        print(f"band{code}_mid_mhz = {values[1] / 1e6:.2f}")
+    for code in GAIN_CODES:
+        fit = measure.fit_tuning(points, [curve[code] for curve in curves], vmid)
+        print(f"band{code}_mid_mhz = {curves[1][code] / 1e6:.2f}")
         print(f"kvco_over_f_band{code}_per_v = {fit[1]:.4f}")
     every = [slope for values in slopes.values() for slope in values]
     print(f"kvco_over_f_min_per_v = {min(every):.4f}")
@@ -418,7 +405,7 @@ def blocks(arguments):
     isf_plan = noise_budget.isf_plan(context, band_fields, curves[1][MIDDLE_CODE])
     jobs = isf_plan["jobs"] + [supply_step_job(bench, vmid)]
     jobs += [("benches/decks/div_count.sp", f"div_r{ratio}", {"freq": f"{fastest:.6g}", "ratio": ratio}) for ratio in RATIOS]
-    jobs += [("benches/decks/cp_currents.sp", f"cp_v{vctrl:.2f}", {"vctrl": vctrl}) for vctrl in points]
+    jobs += pump_jobs(points)
 
     # phase detector, filter, bias and preset; the phase detector and vtoi's start-up also at the
     # temperature ends that the corner does not run at
@@ -502,16 +489,12 @@ def blocks(arguments):
     print(f"div_test_mhz = {fastest / 1e6:.1f}")
     print(f"div_wrong_ratios = {wrong}")
 
-    # the loop over every band and ratio: kvco/f is the band's, at lock f = n fref
-    r, c1, c2 = lpf["lpf_r_kohm"] * 1e3, lpf["lpf_c1_pf"] * 1e-12, lpf["lpf_c2_pf"] * 1e-12
-    # each ratio with its own kvco, and the pump current wherever in the window the band locks
+    # the loop over every band and ratio, each ratio with its own kvco, and the pump current
+    # wherever in the window the band locks
     currents = [(result["iup_ua"] + result["idn_ua"]) / 2 * 1e-6 for result in pump]
-    cases = [loop_model.loop_figures(current, r, c1, c2, gain * (12 + ratio) * FREF, 12 + ratio)
-             for current in currents for gain in every for ratio in RATIOS]
-    print(f"bandwidth_min_mhz = {min(case['bandwidth_mhz'] for case in cases):.4f}")
-    print(f"bandwidth_max_mhz = {max(case['bandwidth_mhz'] for case in cases):.4f}")
-    print(f"peaking_db = {max(case['peaking_db'] for case in cases):.4f}")
-    print(f"phase_margin_min_deg = {min(case['phase_margin_deg'] for case in cases):.2f}")
+    for name, value in loop_spread(currents, lpf, every).items():
+        print(f"{name} = {value:.4f}")
+    r, c1, c2 = lpf["lpf_r_kohm"] * 1e3, lpf["lpf_c1_pf"] * 1e-12, lpf["lpf_c2_pf"] * 1e-12
     # phase noise and jitter, an estimate from the ring's isf and device noise in the middle band
     middle_fit = measure.fit_tuning(points, [curve[MIDDLE_CODE] for curve in curves], vmid)
     print(f"kvco2_band{MIDDLE_CODE}_per_v2 = {middle_fit[2]:.4f}")
@@ -523,7 +506,7 @@ def blocks(arguments):
             print(f"{name} = {value:.4g}")
 
     # cold start with the band search, from this run's figures; the bank is 1/f linear in the code
-    table = measure.bank_table({code: curves[1][code] for code in ends}, max(CODES))
+    table = measure.bank_table({code: curves[1][code] for code in GAIN_CODES}, max(CODES))
     settling = start_up(bench.ring_startup * 1e9, bias["bias_startup_ns"], vtoi["vtoi_settle_ns"], preset["preset_settle_ns"])
     drift_per_c = drift_slope(drift_pct)
     parameters = model_parameters(context, vmid, table, middle_fit, pump[1], lpf, wide, settling, drift_per_c)
