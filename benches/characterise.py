@@ -70,8 +70,10 @@ LOCKED_ERROR = 10e-12
 LOCKED_RESET = 100e-9
 LOCKED_WINDOWS = (40e-9, 60e-9, 80e-9, LOCKED_RESET)
 LOCKED_REF = 30e-9
-# the least vctrl move from which the locked start measures the band's gain itself
-LOCKED_GAIN_STEP = 1e-3
+# the band search reads codes 31, 16 and 0, then the codes around each target's deciding pair in
+# one more run, because the fill from those three codes was at most a code off at tt, ss and ff;
+# two further runs are left for a pair that is further off
+SEARCH_RUNS = 4
 
 
 def bits(code, width=BANK_BITS):
@@ -591,18 +593,38 @@ def pfd_thresholds(figures):
 
 # loop
 
+def search_wanted(measured, targets):
+    """Codes still to read at vmid before the band search decides on each target, slowest first:
+    where the pair that decides a target over the bank filled in from the measured codes is not
+    measured yet, that pair and a code on either side, because the fill can be a code off."""
+    table = measure.bank_filled(measured, max(CODES))
+    wanted = set()
+    for target in targets:
+        pair = measure.deciding_codes(table, target)
+        if not set(pair) <= set(measured):
+            wanted |= {code for code in range(pair[0] - 1, pair[-1] + 2) if code in CODES}
+    return sorted(wanted - set(measured), reverse=True)
+
+
 def searched_bands(bench):
-    """The bands for N = 12 and 16 from stepped runs through every band at vmid, as the logic
-    searches them, and their tuning fits from the window's ends."""
-    # the bands in four runs of eight side by side, each from slow to fast, to shorten the bench's
-    # chain: each run is 60 ns of settling and eight slots, against sixteen in two runs before
-    codes = sorted(CODES, reverse=True)
-    quarter = len(codes) // 4
-    runs = [(f"search_{index}", None, codes[index * quarter:(index + 1) * quarter], None) for index in range(4)]
-    centre = {}
-    for found in stepped(bench, runs):
-        centre |= found
+    """The bands for N = 12 and 16 at vmid, as the logic searches them, and their tuning fits from
+    the window's ends. A short stepped run through codes 31, 16 and 0 fills in the bank on 1/f,
+    and a second reads the codes around each target's deciding pair; the search then runs over
+    the filled bank, whose measured codes decide it (search_wanted)."""
+    top = max(CODES)
+    targets = (12 * FREF, 16 * FREF)
+    measured, = stepped(bench, [("search_0", None, [top, MIDDLE_CODE, 0], None)])
     vmid = bench.vmid["search_0"]
+    for index in range(1, SEARCH_RUNS):
+        sequence = search_wanted(measured, targets)
+        if not sequence:
+            break
+        found, = stepped(bench, [(f"search_{index}", None, sequence, None)])
+        measured |= found
+    missing = search_wanted(measured, targets)
+    if missing:
+        raise SimulationError(f"the band search still needs codes {missing} after {SEARCH_RUNS} runs")
+    centre = measure.bank_filled(measured, top)
     low_code = measure.search_band(centre, 12 * FREF)
     high_code = measure.search_band(centre, 16 * FREF)
     pair = sorted({low_code, high_code}, reverse=True)
@@ -613,9 +635,9 @@ def searched_bands(bench):
 
 
 def loop(arguments):
-    # four workers for the band search's four runs; the settling and locked chains then take two
-    # threads of their own beside the short runs of the pump, filter and PFD
-    bench = Bench("loop", arguments.corner, 4)
+    # two workers for the window's two fits; the settling and locked chains then take two threads
+    # of their own beside the short runs of the pump, filter and PFD
+    bench = Bench("loop", arguments.corner, 2)
     context = bench.context
     started = cpu_minutes()
 
@@ -642,7 +664,7 @@ def loop(arguments):
     # lock; the two chains are independent, and side by side they halve the bench's wall time
     with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settle_run, bench, fits[low_code], vmid)
-        locking = pool.submit(locked_run, bench, high_code, fits[high_code], vmid, v16)
+        locking = pool.submit(locked_run, bench, high_code, v16)
     settle, locked = settling.result(), locking.result()
     for name, value in settle.items():
         print(f"{name} = {value:.6g}")
@@ -650,10 +672,7 @@ def loop(arguments):
     counted = set(locked["counts"]) == {16}
     print(f"count_n16_min = {min(locked['counts'])}")
     print(f"count_n16_max = {max(locked['counts'])}")
-    print(f"locked_hold_mhz = {locked['first_hz'] / 1e6:.3f}")
-    print(f"locked_find_mhz = {locked['found_hz'] / 1e6:.3f}")
-    print(f"locked_gain_mhz_per_v = {locked['gain'] / 1e6:.1f}")
-    print(f"locked_vctrl_v = {locked['vctrl']:.4f}")
+    print(f"locked_reference_mhz = {locked['fref'] / 1e6:.4f}")
     for cycle, error in enumerate(locked["errors"]):
         print(f"locked_error_{cycle}_ps = {error * 1e12:.2f}")
     print(f"corrections_judged = {locked['judged']}")
@@ -661,7 +680,7 @@ def loop(arguments):
         print(f"correction_slope = {locked['slope']:.3f}")
     print(f"correction_right = {int(locked['right_sign'])}")
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
-    print(f"locked_run_cpu_minutes = {run_minutes(bench, 'locked_hold', 'locked_find', 'locked'):.2f}")
+    print(f"locked_run_cpu_minutes = {run_minutes(bench, 'locked_find', 'locked'):.2f}")
 
     # pump and pfd offset over the window, nominal; the offset bench takes the mismatch samples
     *nominal, pump, lpf, pfd = bench.wait(side)
@@ -765,13 +784,13 @@ def locked_supply_step(arguments):
     fields = locked_fields(high_code, v16, vdd) | {
         "supply": f"pwl 0 {{vdd}} {step:.6g} {{vdd}} {step + 1e-9:.6g} {{vdd-{SUPPLY_STEP}}}"}
     probes = "v(ref) v(xip.fb) v(wide) v(vctrl)"
-    wave, start, planned = locked_pass(bench, "supply", fields, fits[high_code], vmid, v16, step + SUPPLY_LOCKED_LATE + 0.2e-6,
-                                       probes)
+    wave, _, planned = locked_pass(bench, "supply", fields, v16, step + SUPPLY_LOCKED_LATE + 0.2e-6, probes)
     found = measure.supply_step_response(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(wide)"], vdd / 2,
-                                         step, SUPPLY_LOCKED_LATE, FREF)
+                                         step, SUPPLY_LOCKED_LATE, planned["fref"])
     vctrl = [float(np.interp(moment, wave["time"], wave["v(vctrl)"])) for moment in (step, float(wave["time"][-1]))]
     print(f"band_n16 = {high_code}")
-    print(f"vctrl_n16_v = {planned['vctrl']:.4f}")
+    print(f"vctrl_n16_v = {v16:.4f}")
+    print(f"locked_reference_mhz = {planned['fref'] / 1e6:.4f}")
     print(f"phase_error_before_ps = {found['before_s'] * 1e12:.1f}")
     print(f"phase_error_peak_ps = {found['peak_s'] * 1e12:.1f}")
     print(f"phase_error_late_ps = {found['late_s'] * 1e12:.1f}")
@@ -785,7 +804,8 @@ def locked_supply_step(arguments):
 
 def control_fields(code, ratio, vdd):
     sources = [f"vb{bit} b{bit}_in 0 {value * vdd:.4g}\nrb{bit} b{bit} b{bit}_in 1k" for bit, value in enumerate(bits(code))]
-    fields = {"bandsources": "\n".join(sources), "bankports": bank_ports(), "supply": "dc {vdd}"}
+    fields = {"bandsources": "\n".join(sources), "bankports": bank_ports(), "supply": "dc {vdd}",
+              "refperiod": f"{1 / FREF:.9g}"}
     return fields | {f"r{index}": value for index, value in enumerate(bits(ratio, 3))}
 
 
@@ -871,53 +891,33 @@ def locked_fields(code, vctrl, vdd):
                                                                      "detectorlines": ""}
 
 
-def band_gain(fit, vmid, vctrl):
-    """dF/dvctrl of a band's fit at vctrl, in Hz/V."""
-    f0, slope, curve = (float(value) for value in fit)
-    return f0 * (slope + 2 * curve * (vctrl - vmid))
+def locked_plan(edge, ring_hz, buffer_s, ratio=16, error=LOCKED_ERROR):
+    """The locked run's reference from its find run: a period of `ratio` ring periods at the
+    measured frequency, and a first edge placed so that fb, which comes at the find run's first
+    fb edge, is `error` late at the detector after a buffer of buffer_s."""
+    values = (edge, ring_hz, buffer_s, ratio, error)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError("the find run's edge, frequency and buffer delay must be finite numbers")
+    if ring_hz <= 0 or ratio <= 0:
+        raise ValueError("the ring's frequency and the ratio must be positive")
+    return {"period": ratio / ring_hz, "refdelay": edge - error - buffer_s}
 
 
-def locked_plan(edge, ring_hz, buffer_s, gain, vctrl, target, error=LOCKED_ERROR, release=RELEASE,
-                reset=DIVIDER_RESET):
-    """The locked run from a find run at vctrl: vctrl moved by the ring's measured frequency error
-    at `gain` Hz/V, the divider's reset and the fb edge moved with the ring's phase (counted from
-    the release) so that the same ring edge is counted first, and the reference source's delay for
-    a phase error of `error` at the detector after a buffer of buffer_s."""
-    if gain <= 0 or ring_hz <= 0 or target <= 0:
-        raise ValueError("the band's gain and the measured frequency must be positive")
-    scale = ring_hz / target
-    moved = release + (edge - release) * scale
-    return {"vctrl": vctrl + (target - ring_hz) / gain, "reset": release + (reset - release) * scale,
-            "fb_edge": moved, "refdelay": moved - error - buffer_s}
-
-
-def locked_pass(bench, name, fields, fit, vmid, vctrl, length, probes):
-    """N = 16 on the whole transistor ip from lock, in three runs. The first holds the divider in
-    reset and reads the ring's settled frequency at vctrl, which moves vctrl along the band's fit.
-    The second, at that vctrl, releases the divider and gives the reference one late edge, and
-    reads the frequency again, the first fb edge and the reference buffer's delay. The third runs
-    `length` from the first reference edge, with vctrl moved once more by the gain that the first
-    two measured, and its timing moved to match (locked_plan)."""
+def locked_pass(bench, name, fields, vctrl, length, probes):
+    """N = 16 on the whole transistor ip from lock, in two runs at the same vctrl and divider
+    reset. The find run gives the reference one late edge, and reads the ring's settled frequency,
+    the first fb edge and the reference buffer's delay. The locked run runs `length` from its first
+    reference edge, with the reference at the ring's own rate over 16 and fb `LOCKED_ERROR` late
+    (locked_plan). Up to that edge the two runs are the same circuit, so fb comes where the find
+    run saw it, but for the pull of the reference edge that now comes just ahead of it."""
     vdd = bench.context.vdd
     level = vdd / 2
     template = "benches/decks/loop_settle.sp"
-    target = 16 * FREF
+    common = fields | locked_fields_at(vctrl) | release_fields() | reset_fields(LOCKED_RESET)
 
-    # settled frequency, divider held
-    held = fields | locked_fields_at(vctrl) | release_fields() | reset_fields(1.0)
-    bench.run(template, f"{name}_hold", **held, preset="dc 0", refdelay="1", stop=f"{LOCKED_RESET:.6g}",
-              output=f"{name}_hold.txt", probes="v(p0)")
-    wave = vectors(bench.file(f"{name}_hold.txt"))
-    first_hz = measure.settled_frequency(wave["time"], wave["v(p0)"], level, LOCKED_WINDOWS)
-    fit_gain = band_gain(fit, vmid, vctrl)
-    if fit_gain <= 0:
-        raise SimulationError(f"{name}: the band's fit does not tune at {vctrl:.4f} V")
-    moved = vctrl + (target - first_hz) / fit_gain
-
-    # first fb edge and reference buffer
+    # settled frequency, first fb edge and reference buffer
     reference = LOCKED_RESET + LOCKED_REF
-    find = fields | locked_fields_at(moved) | release_fields() | reset_fields(LOCKED_RESET)
-    bench.run(template, f"{name}_find", **find, preset="dc 0", refdelay=f"{reference:.6g}",
+    bench.run(template, f"{name}_find", **common, preset="dc 0", refdelay=f"{reference:.6g}",
               stop=f"{reference + 5e-9:.6g}", output=f"{name}_find.txt", probes="v(xip.fb) v(p0) v(ref)")
     wave = vectors(bench.file(f"{name}_find.txt"))
     time = np.asarray(wave["time"])
@@ -929,17 +929,14 @@ def locked_pass(bench, name, fields, fit, vmid, vctrl, length, probes):
     if not arrived:
         raise SimulationError(f"{name}_find: the reference edge never reached the detector")
 
-    # the fit's gain is used again where the first move was too small to measure one
-    gain = (ring_hz - first_hz) / (moved - vctrl) if abs(moved - vctrl) >= LOCKED_GAIN_STEP else fit_gain
-    if gain <= 0:
-        gain = fit_gain
-    planned = locked_plan(edges[0], ring_hz, arrived[0] - reference, gain, moved, target, reset=LOCKED_RESET)
-    planned |= {"first_hz": first_hz, "found_hz": ring_hz, "gain": gain}
-    run = fields | locked_fields_at(planned["vctrl"]) | release_fields() | reset_fields(planned["reset"])
-    start = planned["refdelay"]
-    figures = bench.run(template, name, **run, preset="dc 0", refdelay=f"{start:.6g}", stop=f"{start + length:.6g}",
+    # the source takes the period and delay as written, so the run is judged on those
+    planned = locked_plan(edges[0], ring_hz, arrived[0] - reference)
+    period, start = (float(f"{planned[key]:.9g}") for key in ("period", "refdelay"))
+    run = common | {"refperiod": f"{period:.9g}"}
+    figures = bench.run(template, name, **run, preset="dc 0", refdelay=f"{start:.9g}", stop=f"{start + length:.6g}",
                         output=f"{name}.txt", probes=probes)
-    return vectors(bench.file(f"{name}.txt")), start, planned | {"figures": figures}
+    found = {"ring_hz": ring_hz, "fref": 1 / period, "figures": figures}
+    return vectors(bench.file(f"{name}.txt")), start, found
 
 
 def reset_fields(reset):
@@ -950,16 +947,17 @@ def locked_fields_at(vctrl):
     return {"initial": f".ic v(vctrl)={vctrl:.6f}"}
 
 
-def locked_run(bench, code, fit, vmid, vctrl):
+def locked_run(bench, code, vctrl):
     vdd = bench.context.vdd
     fields = locked_fields(code, vctrl, vdd)
     probes = "v(ref) v(xip.fb) v(p0) v(xip.up) v(xip.dn) i(vsupply)"
-    wave, start, planned = locked_pass(bench, "locked", fields, fit, vmid, vctrl, (LOCKED_CYCLES + 0.5) / FREF, probes)
+    wave, start, planned = locked_pass(bench, "locked", fields, vctrl, (LOCKED_CYCLES + 0.5) / FREF, probes)
     level = vdd / 2
+    fref = planned["fref"]
     found = measure.locked_cycles(wave["time"], wave["v(ref)"], wave["v(xip.fb)"], wave["v(p0)"], wave["v(xip.up)"],
-                                  wave["v(xip.dn)"], level, start, LOCKED_CYCLES, FREF)
-    found["power"] = measure.average_power(wave["time"], wave["i(vsupply)"], vdd, start, start + LOCKED_CYCLES / FREF)
-    return found | {key: planned[key] for key in ("vctrl", "first_hz", "found_hz", "gain")}
+                                  wave["v(xip.dn)"], level, start, LOCKED_CYCLES, fref)
+    found["power"] = measure.average_power(wave["time"], wave["i(vsupply)"], vdd, start, start + LOCKED_CYCLES / fref)
+    return found | {"fref": fref}
 
 
 def model_parameters(context, vmid, bands, fit, pump, lpf, pfd, settling=None, drift_per_c=0.0):

@@ -709,6 +709,38 @@ def bank_table(frequencies, top):
     return {code: float(1 / (intercept + slope * code)) for code in range(int(top) + 1)}
 
 
+def bank_filled(frequencies, top):
+    """Every code's frequency of a binary bank from some measured codes, 0 and top among them: the
+    measured codes as they are, the others with 1/f (the node capacitance) straight between the
+    measured codes on either side. The measured codes must slow the ring in order, so that the
+    table is monotonic and a search over it ends beside measured codes."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise ValueError("frequencies must map measured codes to Hz")
+    top = int(_number(top, "top"))
+    codes = sorted(frequencies)
+    if codes[0] != 0 or codes[-1] != top:
+        raise ValueError(f"codes 0 and {top} must both be measured")
+    values = [_number(frequencies[code], f"code {code}") for code in codes]
+    if min(values) <= 0:
+        raise ValueError("frequencies must be positive")
+    if any(later >= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError("the measured codes do not slow the ring in order")
+    measured = dict(zip(codes, values))
+    periods = np.interp(np.arange(top + 1), codes, [1 / value for value in values])
+    return {code: measured.get(code, float(1 / periods[code])) for code in range(top + 1)}
+
+
+def deciding_codes(frequencies, target):
+    """The codes on which search_band decides over a monotonic bank: the last code that runs faster
+    than the target (0 where none does) and the next one, which the search compares with it."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise ValueError("frequencies must map every code to Hz")
+    target = _number(target, "target")
+    faster = [code for code in frequencies if _number(frequencies[code], f"code {code}") > target]
+    last = max(faster, default=0)
+    return [last, last + 1] if last < max(frequencies) else [last]
+
+
 def pump_offset(early_skew, early_charge, late_skew, late_charge):
     """Skew of fb against ref at which the pump's charge per cycle is zero, on the straight line
     through an early and a late point (skews in ps, fb late positive; charges in fC into vctrl).

@@ -141,6 +141,49 @@ def test_search_band_refuses_a_gap():
         measure.search_band({0: 1e9, 1: 0.9e9, 3: 0.8e9}, 0.85e9)
 
 
+
+def linear_bank(code):
+    return 1e9 / (1 + 0.04 * code)
+
+
+def test_bank_filled_keeps_measured_codes_and_fills_on_one_over_f():
+    measured = {0: linear_bank(0), 16: linear_bank(16) * 1.01, 31: linear_bank(31)}
+    table = measure.bank_filled(measured, 31)
+    assert sorted(table) == list(range(32))
+    assert table[16] == measured[16]
+    # 1/f halfway between codes 0 and 16, and a quarter of the way from 16 to 31 is not halfway
+    assert 1 / table[8] == pytest.approx((1 / measured[0] + 1 / measured[16]) / 2, rel=1e-12)
+    assert 1 / table[20] == pytest.approx(1 / measured[16] + 4 / 15 * (1 / measured[31] - 1 / measured[16]), rel=1e-12)
+    assert all(table[code] > table[code + 1] for code in range(31))
+
+
+def test_bank_filled_refuses_an_unordered_or_incomplete_bank():
+    with pytest.raises(ValueError):
+        measure.bank_filled({0: 1e9, 16: 0.5e9, 20: 0.6e9, 31: 0.4e9}, 31)
+    with pytest.raises(ValueError):
+        measure.bank_filled({0: 1e9, 16: 0.6e9}, 31)
+    with pytest.raises(ValueError):
+        measure.bank_filled({16: 0.6e9, 31: 0.4e9}, 31)
+    with pytest.raises(ValueError):
+        measure.bank_filled({0: 1e9, 16: None, 31: 0.4e9}, 31)
+    with pytest.raises(ValueError):
+        measure.bank_filled({0: 1e9, 16: -0.6e9, 31: 0.4e9}, 31)
+
+
+def test_deciding_codes_bracket_the_target():
+    table = {code: linear_bank(code) for code in range(32)}
+    # 600 MHz lies between codes 16 (609.8 MHz) and 17 (595.2 MHz)
+    assert measure.deciding_codes(table, 600e6) == [16, 17]
+    assert measure.search_band(table, 600e6) in (16, 17)
+    assert measure.deciding_codes(table, 800e6) == [6, 7]
+    # above the fastest band the search stays at 0 and compares 1, below the slowest it ends at 31
+    assert measure.deciding_codes(table, 2e9) == [0, 1]
+    assert measure.deciding_codes(table, 1e8) == [31]
+    with pytest.raises(ValueError):
+        measure.deciding_codes(table, None)
+    with pytest.raises(ValueError):
+        measure.deciding_codes({}, 600e6)
+
 def test_vctrl_for_linear_and_quadratic():
     assert measure.vctrl_for((600e6, 0.5, 0.0), 0.85, 630e6) == pytest.approx(0.95)
     assert measure.vctrl_for((600e6, 0.5, 0.0), 0.85, 570e6) == pytest.approx(0.75)

@@ -1,4 +1,5 @@
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import characterise  # noqa: E402
+import measure  # noqa: E402
 
 
 def test_drift_slope_from_the_temperature_ends_in_either_order():
@@ -130,41 +132,155 @@ def test_hand_netlists_fail_on_an_empty_folder(tmp_path):
         spice.hand_netlists(tmp_path, {})
 
 
-FIT = (800e6, 0.6, 0.0)
+def test_locked_plan_places_fb_late_by_the_error():
+    plan = characterise.locked_plan(112e-9, 800e6, 150e-12, error=10e-12)
+    assert plan["refdelay"] == pytest.approx(112e-9 - 10e-12 - 150e-12)
+    assert plan["period"] == pytest.approx(20e-9)
 
 
-def test_band_gain_is_the_fit_slope_at_vctrl():
-    assert characterise.band_gain(FIT, 0.85, 0.9) == pytest.approx(480e6)
-    assert characterise.band_gain((800e6, 0.6, 0.5), 0.85, 0.95) == pytest.approx(800e6 * (0.6 + 2 * 0.5 * 0.1))
-    assert characterise.band_gain((800e6, 0.6, 0.5), 0.85, 0.75) == pytest.approx(800e6 * (0.6 - 2 * 0.5 * 0.1))
-
-
-def test_locked_plan_on_frequency_keeps_vctrl_and_timing():
-    plan = characterise.locked_plan(72e-9, 800e6, 150e-12, 480e6, 0.9, 800e6, error=10e-12, release=2e-9, reset=50e-9)
-    assert plan["vctrl"] == pytest.approx(0.9)
-    assert plan["reset"] == pytest.approx(50e-9)
-    assert plan["refdelay"] == pytest.approx(72e-9 - 10e-12 - 150e-12)
-
-
-def test_locked_plan_moves_vctrl_against_the_frequency_error():
-    # 1 % fast at 480 MHz/V wants 16.7 mV less, and the ring's phase then runs 1 % later
-    fast = characterise.locked_plan(72e-9, 808e6, 150e-12, 480e6, 0.9, 800e6, error=10e-12, release=2e-9, reset=50e-9)
-    assert fast["vctrl"] == pytest.approx(0.9 - 8e6 / 480e6)
-    assert fast["fb_edge"] == pytest.approx(2e-9 + 70e-9 * 1.01)
-    assert fast["reset"] == pytest.approx(2e-9 + 48e-9 * 1.01)
-    assert fast["refdelay"] == pytest.approx(fast["fb_edge"] - 10e-12 - 150e-12)
-    slow = characterise.locked_plan(72e-9, 792e6, 150e-12, 480e6, 0.9, 800e6, error=10e-12, release=2e-9, reset=50e-9)
-    assert slow["vctrl"] == pytest.approx(0.9 + 8e6 / 480e6)
-    assert slow["fb_edge"] < 72e-9 < fast["fb_edge"]
+def test_locked_plan_period_is_sixteen_ring_periods():
+    # a ring 1 % fast gives a reference 1 % fast, and the edge stays where the find run saw fb
+    fast = characterise.locked_plan(112e-9, 808e6, 150e-12, error=10e-12)
+    assert fast["period"] == pytest.approx(16 / 808e6)
+    assert fast["refdelay"] == pytest.approx(112e-9 - 160e-12)
+    slow = characterise.locked_plan(112e-9, 792e6, 150e-12, error=10e-12)
+    assert slow["period"] == pytest.approx(16 / 792e6)
+    assert characterise.locked_plan(112e-9, 600e6, 150e-12, ratio=12)["period"] == pytest.approx(20e-9)
 
 
 def test_locked_plan_places_an_early_error_after_the_edge():
-    plan = characterise.locked_plan(72e-9, 800e6, 150e-12, 480e6, 0.9, 800e6, error=-10e-12)
-    assert plan["refdelay"] == pytest.approx(72e-9 + 10e-12 - 150e-12)
+    plan = characterise.locked_plan(112e-9, 800e6, 150e-12, error=-10e-12)
+    assert plan["refdelay"] == pytest.approx(112e-9 + 10e-12 - 150e-12)
 
 
-def test_locked_plan_refuses_a_band_that_does_not_tune():
+@pytest.mark.parametrize("edge, ring_hz, buffer_s", [(112e-9, 0.0, 150e-12), (112e-9, -800e6, 150e-12),
+                                                      (None, 800e6, 150e-12), (112e-9, "800e6", 150e-12),
+                                                      (112e-9, 800e6, float("nan"))])
+def test_locked_plan_refuses_a_stopped_ring_or_garbled_input(edge, ring_hz, buffer_s):
     with pytest.raises(ValueError):
-        characterise.locked_plan(72e-9, 808e6, 150e-12, 0.0, 0.9, 800e6)
+        characterise.locked_plan(edge, ring_hz, buffer_s)
+
+
+def bank_of_weights(weights):
+    """A bank whose bits add these weights of node capacitance, 4 % of band 0's for a weight of 1."""
+    return {code: 1e9 / (1 + 0.04 * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1))
+            for code in range(32)}
+
+
+def searched(bank, target):
+    """The loop bench's band search, reading codes from a bank: the band and the stepped runs taken."""
+    measured = {code: bank[code] for code in (31, 16, 0)}
+    runs = 1
+    while wanted := characterise.search_wanted(measured, [target]):
+        measured |= {code: bank[code] for code in wanted}
+        runs += 1
+    return measure.search_band(measure.bank_filled(measured, 31), target), runs
+
+
+def test_search_from_few_codes_matches_the_whole_bank():
+    # carries that weigh more than their bits put the fill from codes 0, 16 and 31 a code off either way
+    bank = bank_of_weights([1, 2.5, 5, 9, 18])
+    offsets = set()
+    for target in np.linspace(bank[31] * 1.0005, bank[0] * 0.9995, 300):
+        fill = measure.bank_filled({code: bank[code] for code in (0, 16, 31)}, 31)
+        offsets.add(measure.deciding_codes(fill, target)[0] - measure.deciding_codes(bank, target)[0])
+        assert searched(bank, target) == (measure.search_band(bank, target), 2)
+    assert offsets == {-1, 0, 1}
+
+
+# band frequencies at vmid at ss from the loop bench's stepped runs, in MHz: the fill from codes 0,
+# 16 and 31 puts 600 MHz in band 6, where the whole bank gives band 7
+SS_BANK = [822.54, 782.27, 744.63, 710.28, 670.90, 642.63, 615.64, 591.26, 562.74, 540.99, 520.99, 502.19, 482.16,
+           466.30, 451.29, 437.37, 423.56, 410.99, 398.87, 387.69, 375.39, 365.78, 356.13, 347.47, 339.52, 331.34,
+           323.38, 315.99, 308.20, 301.61, 295.08, 289.09]
+
+
+def test_search_at_ss_keeps_the_bands_of_the_whole_bank():
+    bank = {code: value * 1e6 for code, value in enumerate(SS_BANK)}
+    fill = measure.bank_filled({code: bank[code] for code in (0, 16, 31)}, 31)
+    assert measure.search_band(fill, 600e6) == 6
+    assert searched(bank, 600e6) == (7, 2)
+    assert searched(bank, 800e6) == (1, 2)
+
+
+def test_search_wanted_reads_around_each_pair_and_again_after_a_miss():
+    measured = {0: 1e9, 16: 0.6e9, 31: 0.4e9}
+    # the fill puts 590 MHz between codes 16 and 17, and 0.9 GHz between 2 and 3
+    assert characterise.search_wanted(measured, [0.59e9]) == [18, 17, 15]
+    assert characterise.search_wanted(measured, [0.59e9, 0.9e9]) == [18, 17, 15, 4, 3, 2, 1]
+    # codes 17 to 19 read faster than the fill, so the pair moves to 19 and 20
+    measured |= {15: 0.62e9, 17: 0.5985e9, 18: 0.597e9, 19: 0.5955e9}
+    assert characterise.search_wanted(measured, [0.59e9]) == [21, 20]
+    measured |= {20: 0.58e9, 21: 0.57e9}
+    assert characterise.search_wanted(measured, [0.59e9]) == []
     with pytest.raises(ValueError):
-        characterise.locked_plan(72e-9, 0.0, 150e-12, 480e6, 0.9, 800e6)
+        characterise.search_wanted({0: 1e9, 16: 0.6e9}, [0.59e9])
+
+
+
+def pulses(rises, falls, time, edge=40e-12):
+    """0 to 1.8 V pulses, each ramp straddling two samples of a 10 ps grid."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value += np.clip((time - rise) / edge, 0, 1) - np.clip((time - fall) / edge, 0, 1)
+    return 1.8 * value
+
+
+class LockedBench:
+    """Stands in for the loop bench in the locked runs: each run keeps its fields and writes the
+    waves of a ring at ring_hz whose divider gives its first fb edge at fb_edge, a reference
+    buffer of buffer_s, a detector whose pulses end 0.4 ns after the later edge, and 5 mA drawn."""
+
+    def __init__(self, folder, ring_hz=808e6, fb_edge=112.3e-9, buffer_s=150e-12):
+        self.context = types.SimpleNamespace(vdd=1.8)
+        self.folder = folder
+        self.ring_hz, self.fb_edge, self.buffer_s = ring_hz, fb_edge, buffer_s
+        self.runs = {}
+
+    def file(self, name):
+        return self.folder / name
+
+    def run(self, template, name, **fields):
+        self.runs[name] = fields
+        stop, period = float(fields["stop"]), float(fields["refperiod"])
+        time = np.arange(0, stop, 10e-12)
+        ring = characterise.RELEASE + np.arange(0, stop * self.ring_hz) / self.ring_hz
+        fb = self.fb_edge + np.arange(0, stop * self.ring_hz / 16) * 16 / self.ring_hz
+        ref = float(fields["refdelay"]) + self.buffer_s + np.arange(0, stop / period) * period
+        ref, fb = ref[ref < stop - 1e-9], fb[fb < stop - 1e-9]
+        paired = [fb[np.argmin(abs(fb - edge))] for edge in ref]
+        finish = [max(edge, other) + 0.4e-9 for edge, other in zip(ref, paired)]
+        waves = {"v(p0)": pulses(ring, ring + 0.5 / self.ring_hz, time), "v(xip.fb)": pulses(fb, fb + 5e-9, time),
+                 "v(ref)": pulses(ref, ref + 10e-9, time), "v(xip.up)": pulses(ref, finish, time),
+                 "v(xip.dn)": pulses(paired, finish, time), "i(vsupply)": np.full_like(time, -5e-3)}
+        probes = fields["probes"].split()
+        rows = ["time " + " ".join(probes)]
+        rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *(waves[probe] for probe in probes))]
+        self.file(fields["output"]).write_text("\n".join(rows) + "\n")
+        return {}
+
+
+def test_locked_run_starts_fb_late_at_the_ring_own_rate(tmp_path):
+    bench = LockedBench(tmp_path)
+    found = characterise.locked_run(bench, 15, 0.88)
+    find, locked = bench.runs["locked_find"], bench.runs["locked"]
+    # one circuit up to the first reference edge: same vctrl and divider reset
+    for key in ("initial", "reset", "release", "r2", "bandsources"):
+        assert locked[key] == find[key]
+    assert "0.880000" in locked["initial"]
+    assert float(locked["refperiod"]) == pytest.approx(16 / 808e6, rel=1e-8)
+    assert float(locked["refdelay"]) == pytest.approx(112.3e-9 - 10e-12 - 150e-12, abs=1e-15)
+    assert found["fref"] == pytest.approx(50.5e6, rel=1e-8)
+    # ten cycles of the run's own reference, every one 10 ps late, and 16 ring edges in each
+    assert len(found["errors"]) == 10
+    assert found["errors"] == pytest.approx([10e-12] * 10, abs=0.5e-12)
+    assert set(found["counts"]) == {16}
+    assert found["power"] == pytest.approx(9e-3, rel=1e-3)
+
+
+def test_locked_run_fails_without_an_fb_edge_before_the_reference(tmp_path):
+    from spice import SimulationError
+
+    bench = LockedBench(tmp_path, fb_edge=131e-9)
+    with pytest.raises(SimulationError):
+        characterise.locked_run(bench, 15, 0.88)

@@ -10,7 +10,7 @@ vdrive vdrv 0 {vdd}
 
 * reference and controls through kit buffers; en_bias is high from time 0, so that the operating
 * point is the ring's hold, en_ring releases the ring and the divider's reset follows once it has settled
-vref ref_in 0 pulse 0 {vdd} $REFDELAY 100p 100p 9.9n 20n
+vref ref_in 0 pulse 0 {vdd} $REFDELAY 100p 100p {$REFPERIOD/2-100p} $REFPERIOD
 venb enb_in 0 dc {vdd}
 venr enr_in 0 pwl 0 0 $RELEASE 0 $RELEASEDONE {vdd}
 vrst rst_in 0 pwl 0 0 $RESET 0 $RESETDONE {vdd}
