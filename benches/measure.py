@@ -501,7 +501,8 @@ def average_power(time, current, volts, start, stop):
 
 def settled_error(edges, errors, start):
     """The phase error that a settling tail approaches: e = final + a·exp(−t/τ) fitted to the
-    cycles from start on, with τ searched from 50 ns to 20 µs. Returns (final, τ)."""
+    cycles from start on. τ is searched from 50 ns to 20 µs on a log grid, then by golden section
+    between the best grid point's neighbours. Returns (final, τ)."""
     edges, errors = _edges(edges, "edges"), _samples(errors, "errors")
     if edges.size != errors.size:
         raise ValueError("edges and errors differ in length")
@@ -509,14 +510,33 @@ def settled_error(edges, errors, start):
     time, error = edges[keep] - edges[keep][0] if np.any(keep) else edges[keep], errors[keep]
     if time.size < 8:
         raise ValueError(f"{time.size} cycles to fit, fewer than 8")
-    best = None
-    for tau in np.geomspace(50e-9, 20e-6, 200):
-        basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
+
+    def fit(log_tau):
+        basis = np.column_stack([np.ones_like(time), np.exp(-time / math.exp(log_tau))])
         solution, *_ = np.linalg.lstsq(basis, error, rcond=None)
-        residual = float(np.sum((basis @ solution - error) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, float(solution[0]), float(tau))
-    return best[1], best[2]
+        return float(np.sum((basis @ solution - error) ** 2)), float(solution[0])
+
+    # coarse grid
+    grid = np.log(np.geomspace(50e-9, 20e-6, 200))
+    best = int(np.argmin([fit(point)[0] for point in grid]))
+
+    # the final value moves by about 4 ps between neighbouring grid points on a tail that is still
+    # 20 ps from it at the end of the fit, so the grid's optimum is refined
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    left, right = high - golden * (high - low), low + golden * (high - low)
+    left_residual, right_residual = fit(left)[0], fit(right)[0]
+    for _ in range(40):
+        if left_residual <= right_residual:
+            high, right, right_residual = right, left, left_residual
+            left = high - golden * (high - low)
+            left_residual = fit(left)[0]
+        else:
+            low, left, left_residual = left, right, right_residual
+            right = low + golden * (high - low)
+            right_residual = fit(right)[0]
+    middle = 0.5 * (low + high)
+    return fit(middle)[1], math.exp(middle)
 
 
 def settled_level(time, value, start):

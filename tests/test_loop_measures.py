@@ -154,6 +154,16 @@ def test_settled_error_finds_the_asymptote_and_its_sign():
         assert tau == pytest.approx(0.9e-6, rel=0.05)
 
 
+def test_settled_error_between_grid_points():
+    # a tail like ss's, 30 ps off at the run's end; a 200-point grid alone is 2 ps and 1.5 % out
+    edges = np.arange(251) / FREF
+    for final in (-25.6e-12, 25.6e-12):
+        errors = final - np.sign(final) * 30e-12 * np.exp((edges[-1] - edges) / 1.095e-6)
+        found, tau = measure.settled_error(edges, errors, edges[-1] - 3e-6)
+        assert found == pytest.approx(final, abs=0.05e-12)
+        assert tau == pytest.approx(1.095e-6, rel=5e-4)
+
+
 def test_settled_error_tells_a_doubled_offset():
     edges = np.arange(400) / FREF
     one, _ = measure.settled_error(edges, 30e-12 + 1e-9 * np.exp(-edges / 0.5e-6), 1e-6)
@@ -169,6 +179,10 @@ def test_settled_error_refuses_short_or_garbled_input():
         measure.settled_error(edges, np.zeros(399), 0)
     with pytest.raises(ValueError):
         measure.settled_error(edges, [math.nan] * 400, 0)
+    with pytest.raises(ValueError):
+        measure.settled_error(edges[::-1], np.zeros(400), 0)
+    with pytest.raises(ValueError):
+        measure.settled_error(edges, np.zeros(400), None)
 
 
 def supply_case(swing=-0.6e-9, recover=0.4e-6, wide_cycles=(20, 27), stop=3.2e-6, step=1e-6):
