@@ -66,10 +66,11 @@ LOCKED_ERROR = 10e-12
 # the ring is still 0.3 % slow 30 ns after its release and 0.02 % slow 100 ns after it (tt, fixed
 # vctrl), so the locked runs release their divider later than the other runs and take the ring's
 # settled frequency from three windows before that; the find run's reference gives one edge
-# LOCKED_REF after the divider's reset, to time the reference buffer
+# LOCKED_REF after the divider's reset, to time the reference buffer, and the first fb edge comes
+# 8.9 to 9.1 ns after the reset at tt, ss and ff, well ahead of it
 LOCKED_RESET = 100e-9
 LOCKED_WINDOWS = (40e-9, 60e-9, 80e-9, LOCKED_RESET)
-LOCKED_REF = 30e-9
+LOCKED_REF = 15e-9
 # the band search reads codes 31, 16 and 0, then the codes around each target's deciding pair in
 # one more run, because the fill from those three codes was at most a code off at tt, ss and ff;
 # two further runs are left for a pair that is further off
@@ -856,13 +857,23 @@ def run_minutes(bench, *names):
     return sum(bench.context.cpu[name] for name in names) / 60
 
 
-def settle_run(bench, fit, vmid):
+def settle_fields(fit, vmid):
+    """The settling deck's behavioural ring at N = 12, from a band's tuning fit (f0, kvco1, kvco2)
+    about vmid."""
+    values = (*fit, vmid) if isinstance(fit, (tuple, list)) and len(fit) == 3 else ()
+    if not values or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError("the tuning fit needs f0, kvco1 and kvco2, and vmid, as finite numbers")
     f0, slope, curve = fit
-    # a 100 ps step at most: the phase integrator is exact at any step and every edge cuts it; a
-    # hand run of this deck at tt on commit 9b47d13 to 1.5 us gave phase errors within 2.6 ps of
-    # a 40 ps step, less than dropping the detector alone moved them (8.4 ps), in 0.68 of the CPU
-    fields = {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
-              "step": f"{1 / (200 * FREF):.3g}", "detector": lock_detector()}
+    # a 200 ps step at most: the phase integrator is exact at any step and every edge cuts it;
+    # against 100 ps, hand runs of this deck at ss and ff on commit 5e0e69b moved the settled
+    # error by 0.3 ps at most, the lock assert by none at ss and two reference cycles at ff, and
+    # the model's difference by 0.02 points, in 0.82 of the CPU
+    return {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
+            "step": f"{1 / (100 * FREF):.3g}"}
+
+
+def settle_run(bench, fit, vmid):
+    fields = settle_fields(fit, vmid) | {"detector": lock_detector()}
     probes = "v(ref) v(fb) v(vctrl) v(lock)"
     # the behavioural ring needs no settling, so the divider's reset is released at 10 ns
     wave, start, figures = two_pass(bench, "benches/decks/loop_split.sp", "settle", fields, "v(fb)", SETTLE_PHASE_ERROR,

@@ -217,6 +217,22 @@ def test_search_wanted_reads_around_each_pair_and_again_after_a_miss():
         characterise.search_wanted({0: 1e9, 16: 0.6e9}, [0.59e9])
 
 
+def test_settle_fields_carry_the_fit_and_a_200_ps_step():
+    fields = characterise.settle_fields((590.9e6, 0.5586, -0.1615), 0.806)
+    assert float(fields["f0"]) == pytest.approx(590.9e6, rel=1e-6)
+    assert float(fields["kvco1"]) == pytest.approx(0.5586, rel=1e-6)
+    assert float(fields["kvco2"]) == pytest.approx(-0.1615, rel=1e-6)
+    assert fields["vcenter"] == "0.8060"
+    assert fields["ratio"] == 12
+    assert float(fields["step"]) == pytest.approx(200e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("fit, vmid", [((590.9e6, 0.5586), 0.806), ((590.9e6, float("nan"), -0.1615), 0.806),
+                                       ((590.9e6, 0.5586, -0.1615), None), (None, 0.806), ("fit", 0.806)])
+def test_settle_fields_refuse_a_garbled_fit(fit, vmid):
+    with pytest.raises(ValueError):
+        characterise.settle_fields(fit, vmid)
+
 
 def pulses(rises, falls, time, edge=40e-12):
     """0 to 1.8 V pulses, each ramp straddling two samples of a 10 ps grid."""
@@ -248,7 +264,7 @@ class LockedBench:
         fb = self.fb_edge + np.arange(0, stop * self.ring_hz / 16) * 16 / self.ring_hz
         ref = float(fields["refdelay"]) + self.buffer_s + np.arange(0, stop / period) * period
         ref, fb = ref[ref < stop - 1e-9], fb[fb < stop - 1e-9]
-        paired = [fb[np.argmin(abs(fb - edge))] for edge in ref]
+        paired = [fb[np.argmin(abs(fb - edge))] for edge in ref] if fb.size else []
         finish = [max(edge, other) + 0.4e-9 for edge, other in zip(ref, paired)]
         waves = {"v(p0)": pulses(ring, ring + 0.5 / self.ring_hz, time), "v(xip.fb)": pulses(fb, fb + 5e-9, time),
                  "v(ref)": pulses(ref, ref + 10e-9, time), "v(xip.up)": pulses(ref, finish, time),
@@ -268,6 +284,8 @@ def test_locked_run_starts_fb_late_at_the_ring_own_rate(tmp_path):
     for key in ("initial", "reset", "release", "r2", "bandsources"):
         assert locked[key] == find[key]
     assert "0.880000" in locked["initial"]
+    assert float(find["refdelay"]) == pytest.approx(115e-9, abs=1e-15)
+    assert float(find["stop"]) == pytest.approx(120e-9, abs=1e-15)
     assert float(locked["refperiod"]) == pytest.approx(16 / 808e6, rel=1e-8)
     assert float(locked["refdelay"]) == pytest.approx(112.3e-9 - 10e-12 - 150e-12, abs=1e-15)
     assert found["fref"] == pytest.approx(50.5e6, rel=1e-8)
@@ -281,6 +299,7 @@ def test_locked_run_starts_fb_late_at_the_ring_own_rate(tmp_path):
 def test_locked_run_fails_without_an_fb_edge_before_the_reference(tmp_path):
     from spice import SimulationError
 
-    bench = LockedBench(tmp_path, fb_edge=131e-9)
-    with pytest.raises(SimulationError):
-        characterise.locked_run(bench, 15, 0.88)
+    for edge in (116e-9, 131e-9):
+        bench = LockedBench(tmp_path, fb_edge=edge)
+        with pytest.raises(SimulationError):
+            characterise.locked_run(bench, 15, 0.88)
