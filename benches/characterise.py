@@ -898,6 +898,9 @@ def settle_run(bench, fit, vmid):
 def locked_fields(code, vctrl, vdd):
     """The whole transistor ip at N = 16 in a band, vctrl starting at its lock value on the filter,
     with the pump idle until the first fb edge."""
+    # a 25 ps step at most: against it, hand runs of the find and locked runs at 35 and 50 ps on
+    # commit 2f58bed moved the first cycle's error by up to 2.6 ps and the slope by up to 0.3 at ff,
+    # moved the ring's reading by up to 0.13 % at ss, and saved at most 5 % of the two runs' CPU
     return control_fields(code, 4, vdd) | locked_fields_at(vctrl) | {"step": f"{1 / (50 * 16 * FREF):.3g}",
                                                                      "detectorlines": ""}
 

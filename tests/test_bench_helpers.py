@@ -286,6 +286,7 @@ def test_locked_run_starts_fb_late_at_the_ring_own_rate(tmp_path):
     assert "0.880000" in locked["initial"]
     assert float(find["refdelay"]) == pytest.approx(115e-9, abs=1e-15)
     assert float(find["stop"]) == pytest.approx(120e-9, abs=1e-15)
+    assert float(find["step"]) == float(locked["step"]) == pytest.approx(25e-12, rel=1e-9)
     assert float(locked["refperiod"]) == pytest.approx(16 / 808e6, rel=1e-8)
     assert float(locked["refdelay"]) == pytest.approx(112.3e-9 - 10e-12 - 150e-12, abs=1e-15)
     assert found["fref"] == pytest.approx(50.5e6, rel=1e-8)
