@@ -520,7 +520,8 @@ def average_power(time, current, volts, start, stop):
 
 def settled_error(edges, errors, start):
     """The phase error that a settling tail approaches: e = final + a·exp(−t/τ) fitted to the
-    cycles from start on, with τ searched from 50 ns to 20 µs. Returns (final, τ)."""
+    cycles from start on. τ is searched from 50 ns to 20 µs on a log grid, then by golden section
+    between the best grid point's neighbours. Returns (final, τ)."""
     edges, errors = _edges(edges, "edges"), _samples(errors, "errors")
     if edges.size != errors.size:
         raise ValueError("edges and errors differ in length")
@@ -528,14 +529,33 @@ def settled_error(edges, errors, start):
     time, error = edges[keep] - edges[keep][0] if np.any(keep) else edges[keep], errors[keep]
     if time.size < 8:
         raise ValueError(f"{time.size} cycles to fit, fewer than 8")
-    best = None
-    for tau in np.geomspace(50e-9, 20e-6, 200):
-        basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
+
+    def fit(log_tau):
+        basis = np.column_stack([np.ones_like(time), np.exp(-time / math.exp(log_tau))])
         solution, *_ = np.linalg.lstsq(basis, error, rcond=None)
-        residual = float(np.sum((basis @ solution - error) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, float(solution[0]), float(tau))
-    return best[1], best[2]
+        return float(np.sum((basis @ solution - error) ** 2)), float(solution[0])
+
+    # coarse grid
+    grid = np.log(np.geomspace(50e-9, 20e-6, 200))
+    best = int(np.argmin([fit(point)[0] for point in grid]))
+
+    # the final value moves by about 4 ps between neighbouring grid points on a tail that is still
+    # 20 ps from it at the end of the fit, so the grid's optimum is refined
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    left, right = high - golden * (high - low), low + golden * (high - low)
+    left_residual, right_residual = fit(left)[0], fit(right)[0]
+    for _ in range(40):
+        if left_residual <= right_residual:
+            high, right, right_residual = right, left, left_residual
+            left = high - golden * (high - low)
+            left_residual = fit(left)[0]
+        else:
+            low, left, left_residual = left, right, right_residual
+            right = low + golden * (high - low)
+            right_residual = fit(right)[0]
+    middle = 0.5 * (low + high)
+    return fit(middle)[1], math.exp(middle)
 
 
 def settled_level(time, value, start):
@@ -726,6 +746,38 @@ def bank_table(frequencies, top):
     if slope <= 0:
         raise ValueError("the bank does not slow the ring")
     return {code: float(1 / (intercept + slope * code)) for code in range(int(top) + 1)}
+
+
+def bank_filled(frequencies, top):
+    """Every code's frequency of a binary bank from some measured codes, 0 and top among them: the
+    measured codes as they are, the others with 1/f (the node capacitance) straight between the
+    measured codes on either side. The measured codes must slow the ring in order, so that the
+    table is monotonic and a search over it ends beside measured codes."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise ValueError("frequencies must map measured codes to Hz")
+    top = int(_number(top, "top"))
+    codes = sorted(frequencies)
+    if codes[0] != 0 or codes[-1] != top:
+        raise ValueError(f"codes 0 and {top} must both be measured")
+    values = [_number(frequencies[code], f"code {code}") for code in codes]
+    if min(values) <= 0:
+        raise ValueError("frequencies must be positive")
+    if any(later >= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError("the measured codes do not slow the ring in order")
+    measured = dict(zip(codes, values))
+    periods = np.interp(np.arange(top + 1), codes, [1 / value for value in values])
+    return {code: measured.get(code, float(1 / periods[code])) for code in range(top + 1)}
+
+
+def deciding_codes(frequencies, target):
+    """The codes on which search_band decides over a monotonic bank: the last code that runs faster
+    than the target (0 where none does) and the next one, which the search compares with it."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise ValueError("frequencies must map every code to Hz")
+    target = _number(target, "target")
+    faster = [code for code in frequencies if _number(frequencies[code], f"code {code}") > target]
+    last = max(faster, default=0)
+    return [last, last + 1] if last < max(frequencies) else [last]
 
 
 def pump_offset(early_skew, early_charge, late_skew, late_charge):
