@@ -610,10 +610,11 @@ place, which are the next work, and have no covering run yet.
        obvious sign.
      - moderate
      - Start within about 10 ps of the lock point and print every cycle's error.
-     - ``loop`` at every corner: the first cycle's error is +8.8, +11.9 and +10.7 ps at tt, ss
-       and ff, for a planned +10 ps. The sign check asks that
-       the detector's net pulse follow the error at a slope of at least 0.5 (1.03, 1.02 and 1.14),
-       with every cycle beyond 20 ps of the right sign.
+     - ``loop`` at every corner: the first cycle's error is +9.8, +9.3 and +6.4 ps at tt, ss and
+       ff, for a planned +10 ps, with the reference at 16 times the ring's settled rate
+       (``signoff sim`` runs on commit c61059e). The sign check asks that the detector's net pulse
+       follow the error at a slope of at least 0.5 (1.05, 1.04 and 1.17), with every cycle beyond
+       20 ps of the right sign.
 
 The runs below cover earlier findings that needed the drawn ring in the loop.
 
@@ -621,10 +622,11 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   32.3 to 41.4 ns from en_ring's release after a 5 ns pulse, and every loop deck releases it from the
   hold.
 - Finding 23 (the whole transistor settling on the final cells): ``make loop`` on the cells of
-  commit 5a7504a at tt, with the drawn ring's merged extraction, asserted lock 2.52 µs after the
-  2 ns step and held it to the end of its 5 µs (fb 8.0 ppm below N·fref, 136.7 CPU minutes). Its
-  phase error settled at −50.7 ps against −19.7 ps in the split run that the bench judges, a
-  difference whose cause is open. ``make supply`` on the same cells ran the whole
+  commit 5a7504a with the drawn ring's merged extraction asserted lock 2.52 µs after the 2 ns step
+  at tt and 2.72 µs after it at ss, and held it to the end of its 5 µs (136.7 and 111.4 CPU
+  minutes). Its phase error settled at −50.4 ps at tt and −54.5 ps at ss, against −20.0 and
+  −25.8 ps in the split run that the bench judges, a difference of about 30 ps whose cause is
+  open (README, the whole transistor settling). ``make supply`` on the same cells ran the whole
   transistor IP with the drawn ring for 3.4 µs from a locked start, and the loop recovered in
   place from a 50 mV supply step (51.8 ps 2 µs after it), though ``wide`` stayed high for 13
   cycles, which the logic reads as lost lock (finding 44).
@@ -633,10 +635,13 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   (pending as ``spacing_drawn``).
 - Finding 25 (the wiring budget): ``ring_fmax`` is met on the drawn ring at every corner (819.0 MHz
   at ss).
-- Finding 27 (CPU): with the merged extraction ``tuning`` took 7.1 to 10.0 CPU minutes a corner
-  and ``blocks`` 7.9 to 10.2, inside the caps of 14 and 10; ``loop`` took 16.2 to 24.0, over its
-  cap of 16, and the spacing bench on signoff's own extraction 17 to 22 for its 20 samples (the
-  README, section CPU and time).
+- Finding 27 (CPU): the whole CI run of commit 711b2d9 took 2270 s and 239.5 CPU minutes, with
+  ``blocks`` at 11.9 to 15.5 and ``loop`` at 18.7 to 26.2 CPU minutes a corner. The pump mirror
+  fault now reruns the ``gain`` bench (1.5 to 2.1 CPU minutes a corner) rather than ``blocks``,
+  the locked cycles take two runs and the band search two, and ``signoff sim`` runs then gave
+  ``tuning`` 6.9 to 9.2, ``blocks`` 6.9 to 9.1 and ``loop`` 8.3 to 13.9 CPU minutes a corner.
+  Under CI's full load a deck costs up to twice its CPU alone, so the caps stay listed as
+  ``cpu_caps`` until a CI run shows them met (README, section CPU and time).
 - Finding 28 (vtoi's white noise): ``blocks`` on the extraction gives the jitter estimate at 11.26,
   12.72 and 8.48 ps at tt, ss and ff, of which vtoi 10.39, 11.60 and 7.74 ps. The row stays pending
   at ss.

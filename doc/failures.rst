@@ -1197,6 +1197,12 @@ Locked cycles far from lock
     about 8 ps wider than its down pulse at zero error, so a −6 ps error gave a positive net pulse.
     The check now asks, besides the sign of every cycle beyond 20 ps, that the net pulse rise with
     the error at a slope of at least 0.5 wherever the errors spread over 5 ps (1.05 at tt).
+    The three runs cost 6.7 to 11.8 CPU minutes a corner, and the fit's gain missed the measured
+    one by up to 18 %, so a single correction left up to 0.03 % of frequency error. The chain is
+    now two runs at the fit's vctrl: the first reads the settled frequency, the first fb edge and
+    the reference buffer, and the second is the same circuit up to its first reference edge, with
+    the reference at 16 ring periods of that frequency. The first cycle's error is then +9.8, +9.3
+    and +6.4 ps at tt, ss and ff, and the reference runs 0.04 to 0.19 % from 50 MHz.
 
 Phase spacing at ss on the extracted ring
     On signoff's own extraction the spacing bench at ss gave a worst sample of 10.99 ps (sample 5,
@@ -1230,3 +1236,24 @@ Bank switch fault on the drawn ring
     and the layout. On a copy at tt the bank bench then read code 16 faster than code 15 (593.9
     against 552.8 MHz) and code 8 at 680.4 MHz, a 13.95 % step from code 7, and failed
     ``bank_monotonic`` and ``bank_step``.
+
+CI over its CPU caps with the drawn ring
+    The whole CI run of commit 711b2d9, the first with the drawn ring in the loop, took 2270 s and
+    239.5 CPU minutes against 35 minutes and about 180. The locked cycles had grown to three runs,
+    the spacing bench runs on signoff's own extraction, and the pump mirror fault reran the whole
+    ``blocks`` bench at three corners (about 41 CPU minutes). The fault is now judged on a short
+    ``gain`` bench (pump, filter and the ring's gain in three bands) with its own least-bandwidth
+    row, the locked cycles take two runs, the band search reads three codes and then the pair
+    around each target, the behavioural settling run takes a 200 ps step, and ``blocks`` reads its
+    drift from the start-up runs. A 100-step ISF run per ring cycle would save another 10 % of
+    ``blocks`` but moves the jitter estimate by up to 0.78 ps at tt, because the kicks then land
+    at other ring phases, and the pump ripple runs did not hold their figures at a 50 ps step, so
+    neither was taken. A deck under CI's full load also costs up to twice its CPU alone (43.9
+    against 18.9 s for the same run), which ``signoff sim`` runs do not show.
+
+Extraction order moved the loop's figures
+    Magic writes the merged extraction's elements in a new order on every run. Two builds of the
+    same tree gave the locked cycles' first error as 8.23 and 13.05 ps at ff, and the ring's band
+    0 at ss as 821.41 and 821.42 MHz, because ngspice's matrix is ordered by the netlist.
+    ``layout/merged_netlist.py`` now sorts the elements by nets and values and numbers them afresh,
+    and two runs of ``make merged`` give the same file.

@@ -116,13 +116,13 @@ of this tree, and the logic bench and flow rows the runs of those benches on com
 | held ring node farthest from its rail, share of vdd | 58.4 % | 56.8 % | 62.0 % | plan ≤ 10 % (unmet) | `blocks`, extracted |
 | ring frequency step for a 50 mV supply step in 1 ns, band 16 at fixed vctrl = vmid | −1.41 % | −1.62 % | −1.19 % | plan ≤ 0.2 % (unmet) | `blocks`, extracted |
 | power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.42 / 1.91 / 0.13 / 3.74 | 3.21 / 1.41 / 0.10 / 2.57 | 6.19 / 2.54 / 0.18 / 5.53 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | `blocks`, extracted |
-| split settling, N = 12, 2 ns step: detector asserted | 2.60 µs | 3.28 µs | 2.28 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
-| the model on the same step: difference | 7.3 % | 9.0 % | 6.3 % | ≤ 20 % | `loop`, model against the split run |
+| split settling, N = 12, 2 ns step: detector asserted | 2.60 µs | 3.32 µs | 2.32 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
+| the model on the same step: difference | 7.4 % | 9.0 % | 6.3 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
-| static phase error (nominal offsets and the split run's settled error) | 19.7 ps | 27.6 ps | 12.7 ps | ≤ 80 ps at ss | `loop`, schematic |
+| static phase error (nominal offsets and the split run's settled error) | 20.0 ps | 25.8 ps | 12.6 ps | ≤ 80 ps at ss | `loop`, schematic |
 | static phase error under mismatch, worst of 30 samples | | 35.13 ps | | ≤ 80 ps | `offset`, schematic |
-| ten cycles at N = 16 from lock: counts, first / last cycle's error, slope of the net pulse | 16, +8.8 / −24.4 ps, 1.03 | 16, +11.9 / −93.9 ps, 1.02 | 16, +10.7 / −11.7 ps, 1.14 | | `loop`, whole transistor IP, extracted |
-| power in lock at 800 MHz | 12.5 mW | 10.4 mW | 15.3 mW | ≤ 14 mW at tt | `loop`, whole transistor IP, extracted |
+| ten cycles at N = 16 from lock: counts, first / last cycle's error, slope of the net pulse | 16, +9.8 / −26.0 ps, 1.05 | 16, +9.3 / −79.9 ps, 1.04 | 16, +6.4 / −6.9 ps, 1.17 | | `loop`, whole transistor IP, extracted |
+| power in lock at 16 times the reference | 12.5 mW | 10.5 mW | 15.3 mW | ≤ 14 mW at tt | `loop`, whole transistor IP, extracted |
 | spacing error, worst of 20 fixed-seed samples (sigma) | 6.41 ps (1.34) | 9.19 ps (1.99) | 4.77 ps (0.99) | ≤ 10 ps | `ring`, signoff's own extraction |
 | the same at the ring nodes | 5.05 ps (0.92) | 6.37 ps (1.22) | 3.85 ps (0.67) | | same |
 | duty of p0 to p7, every band at vmid | 50.25 to 50.79 % | 50.05 to 50.58 % | 51.00 to 51.59 % | 50 ± 2 % | `duty`, extracted |
@@ -131,17 +131,20 @@ of this tree, and the logic bench and flow rows the runs of those benches on com
 | logic routed, worst setup / hold slack (ns), slow and fast Liberty corners, 5 % derate | 0.79 / 0.086 | | | ≥ 0 / ≥ 0 | `flow`, the flow's extraction of the routed logic |
 
 The `ring` run at ss was made in a second working tree holding the same cells and benches. The
-static phase error row (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the split
-run's settled error, which at ss was −27.6 ps. The offset under mismatch has its own row, judged on
-each of 30 fixed-seed samples of the `offset` bench at ss (`doc/failures.rst`, "Static phase error
-under mismatch at ss"); its cells did not change with the drawn ring.
+rows of the `loop` bench come from `signoff sim` runs of that bench at each corner on commit
+c61059e, which put its ten locked cycles in two runs and its band search in two; its other figures
+and those of the other benches did not change with that commit. The static phase error row
+(≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the split run's settled error,
+which at ss was −25.8 ps. The offset under mismatch has its own row, judged on each of 30
+fixed-seed samples of the `offset` bench at ss (`doc/failures.rst`, "Static phase error under
+mismatch at ss"); its cells did not change with the drawn ring.
 
 The ten locked cycles at N = 16 start within about 10 ps of lock (`doc/failures.rst`, "Locked
-cycles far from lock"). After the first cycle the error drifts by about −12 ps a cycle at ss,
-−3.7 ps at tt and −2.5 ps at ff, because over the ten cycles the ring still settles from its
-release to a frequency about 0.06 % above what the three windows before the divider's reset
-foretell at ss. Every cycle counts 16 ring edges, and the detector's net pulse follows the error at
-a slope near 1.
+cycles far from lock"). After the first cycle the error falls by about 10 ps a cycle at ss, 4 ps
+at tt and 1.5 ps at ff, although the reference runs at 16 times the ring's own settled rate. The
+fall has the sign of the whole transistor IP's static phase error (about −50 ps at tt and ss,
+below), toward which the loop pulls. Every cycle counts 16 ring edges, and the detector's net pulse
+follows the error at a slope near 1.
 
 The jitter estimate is met at tt and ff and missed at ss (12.72 ps), where vtoi's tuning output
 gives 11.60 ps (`doc/phase_noise.rst`), so the row stays on the pending list with its four attempts.
@@ -166,15 +169,23 @@ band 0 at vmid at ss, 1.71 V and −40 °C reads 791.2 MHz, under the 800 MHz th
 ss, and is listed as `fmax_margin`.
 
 The whole transistor settling run (`make loop`: every analog block on transistors, the ring from its
-merged extraction and the divider included, with the logic's lock detector through `d_cosim`) ran
-on the cells of commit 5a7504a at tt, N = 12 from the searched band 14 with a 2 ns phase step, for
-5 µs. The detector asserted lock 2.52 µs after the step and held it to the end, with fb 8.0 ppm
-below N·fref, and the run took 136.7 CPU minutes on one core. Its phase error settled at −50.7 ps
-(the tail fit over the last 3 µs, −57.9 ps averaged over the last microsecond), against −19.7 ps
-in the split settling run at the same corner and −12.0 ps in the last whole transistor run on the
-ring's schematic (commit 7703bee). The static phase error row is judged on the split run, which
-holds a behavioural ring and divider, so the whole transistor figure at tt is 31 ps larger than the
-figure that the bench judges; the cause has not been found.
+merged extraction and the divider included, with the logic's lock detector through `d_cosim`), N = 12
+from the searched band with a 2 ns phase step for 5 µs, ran on the cells of commit 5a7504a, which
+have not changed since, at tt and at ss (`python3 benches/characterise.py settle --corner ss`).
+
+| whole transistor settling | tt | ss |
+|---|---|---|
+| band, detector asserted after the step | 14, 2.52 µs | 7, 2.72 µs |
+| fb against N·fref over the last microsecond | −8.0 ppm | +23.6 ppm |
+| settled phase error (tail fit over the last 3 µs), mean of the last microsecond | −50.4 ps, −57.9 ps | −54.5 ps, −31.4 ps |
+| split run at the same corner (`loop` bench) | −20.0 ps | −25.8 ps |
+| CPU minutes on one core | 136.7 | 111.4 |
+
+The detector held lock to the end of both runs. The settled errors above were read from the runs'
+waveforms with the bench's own `measure.settled_error`. The static phase error row is judged on
+the split run, which holds a behavioural ring and divider, and on the whole transistor IP the error
+is about 30 ps larger at both corners, still inside the row's 80 ps. Its cause has not been found.
+The last whole transistor run on the ring's schematic (commit 7703bee) had settled at −12.0 ps.
 
 ### The layout against the schematic
 
@@ -245,17 +256,34 @@ term does scale with `mult` as the merged netlist assumes.
 
 ### CPU and time
 
-Each bench prints its `cpu_minutes`. In the runs of the table, several benches at a time on 8
-cores, `tuning` took 10.0, 7.1 and 10.0 CPU minutes at tt, ss and ff, `bank` 0.9, 0.5 and 1.0,
-`blocks` 9.2, 7.9 and 10.2, `loop` 18.3, 16.2 and 24.0 and `duty` about 2.5 a corner. The ring
-deck of `signoff/ring.toml` took 2.6, 2.2 and 3.0 on signoff's own extraction. The spacing bench
-on signoff's own extraction took about 19, 17 and 22 for its 20 samples. Against the plan's caps
-of 14, 10 and 16 a corner, `tuning` and `blocks` are inside and `loop` is over at tt and ff. Its
-ten locked cycles now take three runs (6.7 to 11.8 CPU minutes) against two before. The spacing
-bench costs about 2.5 times its merged run, about 35 CPU minutes more for the three corners than
-on the merged netlist. The whole CI run of commit da84020, on the ring's schematic, took 28.4
-minutes on 8 cores and 194 CPU minutes. The CI run of the commit that puts the drawn ring in the
-loop is not recorded in this file.
+Each bench prints its `cpu_minutes`. The whole CI run of commit 711b2d9, the first with the drawn
+ring in the loop (fresh clone beside `../shared`, empty HOME, 8 cores), was green in 2270 s and 239.5
+CPU minutes, over the plan's 35 minutes and about 180 CPU minutes. In that run `tuning` took 11.6,
+9.7 and 13.9 CPU minutes at tt, ss and ff, `blocks` 13.7, 11.9 and 15.5, `loop` 21.8, 18.7 and 26.2,
+`duty` 2.8, 2.7 and 3.3, `bank` 1.2, 0.8 and 1.2, the spacing bench 18.6 for its 20 samples and
+`offset` 15.7 for its 30, and the pump mirror fault reran `blocks` at every corner.
+
+Since then the pump mirror fault is judged on the `gain` bench (1.5 to 2.1 CPU minutes
+a corner). The loop bench's locked cycles take two runs instead of three, its band search reads
+codes 31, 16 and 0 and then the pair around each target in two runs instead of four, and its
+behavioural settling run takes a 200 ps maximum step, which moved the settled error by under
+0.3 ps at ss and ff once `measure.settled_error` refines its time constant. `blocks` reads the
+drift at each temperature end from that end's start-up run and counts two fb periods a ratio.
+Magic writes the merged extraction's elements in a new order on every run, which moved the locked
+cycles' first error by up to 5 ps between two builds of the same tree, so `layout/merged_netlist.py`
+now sorts them by nets and values. `signoff sim` runs of one bench at one corner, with other runs sharing the machine, then gave:
+
+| bench, CPU minutes | tt | ss | ff | plan's cap |
+|---|---|---|---|---|
+| `tuning` | 8.1 | 6.9 | 9.2 | 14 |
+| `gain` | 1.5 | 1.5 | 2.1 | (none) |
+| `blocks` | 8.3 | 6.9 | 9.1 | 10 |
+| `loop` | 10.8 | 8.3 | 13.9 | 16 |
+
+The `gain` figures at ss and ff are those of the pump mirror fault's runs, the only runs of that
+bench at those corners before CI. These are not CI's minutes. The same deck costs up to twice its CPU under CI's full load: `gain_0`
+of `blocks` at tt took 43.9 CPU seconds in the CI run of commit 711b2d9 and 18.9 s alone, so the
+per-core throughput falls as every core is busy. The figures of a bench are the same either way.
 
 A six-cycle spacing deck took 16 to 28 % less CPU, but read the spacing 0.2 to 0.3 ps higher at tt
 and ss, because the ring is still settling over the shorter window, so the deck keeps its twelve
@@ -374,7 +402,7 @@ drawn from the GDS of this tree.
 | `make merged` | Magic's extraction of the drawn ring, capacitance only, parallel fingers merged with `m=N mult=N`, into `build/merged/ring.spice`: the ring of every bench but the spacing bench, and of every hand run |
 | `make stage` | draws stage 0 of the ring alone, extracts it with Magic (capacitance only) and prints the wiring on its two outputs |
 | `make doc/ring_layout.png` | the layout plot, with the `klayout` module of `$PYTHON_EXE` |
-| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 140 CPU minutes, outside CI |
+| `make loop` | the settling run on the whole transistor IP at tt with the lock detector, about 140 CPU minutes on one core, outside CI |
 | `make supply` | a 50 mV supply step in 1 ns while locked at N = 16 on the whole transistor IP at tt: phase error and the longest run of `wide` cycles, about 35 CPU minutes, outside CI |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make checks` | the pump's charge per switch, its DC mismatch and the bias's one-DC-solution check, outside CI |
@@ -412,15 +440,16 @@ and loop 16 CPU minutes a corner and 10 for `flow`, about 180 in all with the fa
 Every bench that runs the ring starts it as the logic does. en_bias is high from time 0, so that
 the operating point is the hold, and en_ring rises through a kit buffer a few ns later. No bench sets
 the ring's nodes with `.ic`. Frequencies, spacings and duties are read only after the ring is within
-0.1 % of its frequency. The loop bench's ten locked cycles start with vctrl on the filter at its lock
-value and the divider in reset, release the ring, and release the divider 100 ns later. A first run
-holds the divider and reads the ring's settled frequency, extrapolated from three windows before
-the divider's release, which moves vctrl along the band's fit. A second run at that vctrl reads the
-frequency again, the first fb edge and the reference buffer's delay, and the gain between the two
-runs moves vctrl once more. The third run places the first reference edge so that fb is 10 ps late
-at the detector, prints each cycle's error, and passes when every cycle counts 16 ring edges, every
-cycle beyond 20 ps of error gets a net pulse of its sign, and the net pulse follows the error at a
-slope of at least 0.5 wherever the errors spread over 5 ps. The start-up figure
+0.1 % of its frequency. The loop bench's ten locked cycles start with vctrl on the filter at the band fit's lock value and
+the divider in reset, release the ring, and release the divider 100 ns later. A first run reads the
+ring's settled frequency, extrapolated from three windows before the divider's release, the first
+fb edge and the reference buffer's delay from one reference edge 15 ns after the release. The
+second run is the same circuit up to its first reference edge, with the reference's period set to
+16 ring periods at that frequency (within 0.2 % of 20 ns, printed as `locked_reference_mhz`) and its
+first edge placed so that fb is 10 ps late at the detector. It prints each cycle's error, and passes
+when every cycle counts 16 ring edges, every cycle beyond 20 ps of error gets a net pulse of its
+sign, and the net pulse follows the error at a slope of at least 0.5 wherever the errors spread over
+5 ps. The start-up figure
 `ring_start_ns` is the time from en_ring's release until n0 and n4 run half a period apart with every
 period within 1 % of the final one (`benches/decks/ring_start.sp`, measured by `measure.ring_start`).
 That run pulses en_ring high for 5 ns and holds it again before the release, and prints the fixed
