@@ -66,8 +66,8 @@ LOCKED_ERROR = 10e-12
 # the ring is still 0.3 % slow 30 ns after its release and 0.02 % slow 100 ns after it (tt, fixed
 # vctrl), so the locked runs release their divider later than the other runs and take the ring's
 # settled frequency from three windows before that; the find run's reference gives one edge
-# LOCKED_REF after the divider's reset, to time the reference buffer, and the first fb edge comes
-# 8.9 to 9.1 ns after the reset at tt, ss and ff, well ahead of it
+# LOCKED_REF after the divider's reset, to time the reference buffer; the first fb edge comes
+# 8.9 to 9.1 ns after the reset at tt, ss and ff, about 6 ns ahead of it
 LOCKED_RESET = 100e-9
 LOCKED_WINDOWS = (40e-9, 60e-9, 80e-9, LOCKED_RESET)
 LOCKED_REF = 15e-9
@@ -866,8 +866,8 @@ def settle_fields(fit, vmid):
     f0, slope, curve = fit
     # a 200 ps step at most: the phase integrator is exact at any step and every edge cuts it;
     # against 100 ps, hand runs of this deck at ss and ff on commit 5e0e69b moved the settled
-    # error by 0.3 ps at most, the lock assert by none at ss and two reference cycles at ff, and
-    # the model's difference by 0.02 points, in 0.82 of the CPU
+    # error by 0.3 ps at most and the model's difference by 0.02 points, left the lock assert at
+    # ss and put it two reference cycles (0.04 us) later at ff, in 0.82 of the CPU
     return {"f0": f"{f0:.6g}", "kvco1": f"{slope:.6g}", "kvco2": f"{curve:.6g}", "vcenter": f"{vmid:.4f}", "ratio": 12,
             "step": f"{1 / (100 * FREF):.3g}"}
 

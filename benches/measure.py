@@ -520,8 +520,8 @@ def settled_error(edges, errors, start):
     grid = np.log(np.geomspace(50e-9, 20e-6, 200))
     best = int(np.argmin([fit(point)[0] for point in grid]))
 
-    # the final value moves by about 4 ps between neighbouring grid points on a tail that is still
-    # 20 ps from it at the end of the fit, so the grid's optimum is refined
+    # refine the grid's optimum, because at ss the tail is still about 30 ps from its final value
+    # at the run's end and the final value moved by about 4 ps between neighbouring grid points
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
     golden = (math.sqrt(5) - 1) / 2
     left, right = high - golden * (high - low), low + golden * (high - low)
