@@ -637,7 +637,7 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   at ss).
 - Finding 27 (CPU): the whole CI run of commit 711b2d9 took 2270 s and 239.5 CPU minutes, with
   ``blocks`` at 11.9 to 15.5 and ``loop`` at 18.7 to 26.2 CPU minutes a corner. The pump mirror
-  fault now reruns the ``gain`` bench (1.5 to 2.1 CPU minutes a corner) rather than ``blocks``,
+  fault now reruns the ``gain`` bench (0.9 to 1.5 CPU minutes a corner) rather than ``blocks``,
   the locked cycles take two runs and the band search two, and ``signoff sim`` runs then gave
   ``tuning`` 6.9 to 9.2, ``blocks`` 6.9 to 9.1 and ``loop`` 8.3 to 13.9 CPU minutes a corner.
   Under CI's full load a deck costs up to twice its CPU alone, so the caps stay listed as

@@ -263,7 +263,7 @@ CPU minutes, over the plan's 35 minutes and about 180 CPU minutes. In that run `
 `duty` 2.8, 2.7 and 3.3, `bank` 1.2, 0.8 and 1.2, the spacing bench 18.6 for its 20 samples and
 `offset` 15.7 for its 30, and the pump mirror fault reran `blocks` at every corner.
 
-Since then the pump mirror fault is judged on the `gain` bench (1.5 to 2.1 CPU minutes
+Since then the pump mirror fault is judged on the `gain` bench (0.9 to 1.5 CPU minutes
 a corner). The loop bench's locked cycles take two runs instead of three, its band search reads
 codes 31, 16 and 0 and then the pair around each target in two runs instead of four, and its
 behavioural settling run takes a 200 ps maximum step, which moved the settled error by under
@@ -276,12 +276,12 @@ now sorts them by nets and values. `signoff sim` runs of one bench at one corner
 | bench, CPU minutes | tt | ss | ff | plan's cap |
 |---|---|---|---|---|
 | `tuning` | 8.1 | 6.9 | 9.2 | 14 |
-| `gain` | 1.5 | 1.5 | 2.1 | (none) |
+| `gain` | 1.5 | 0.9 | 1.4 | (none) |
 | `blocks` | 8.3 | 6.9 | 9.1 | 10 |
 | `loop` | 10.8 | 8.3 | 13.9 | 16 |
 
-The `gain` figures at ss and ff are those of the pump mirror fault's runs, the only runs of that
-bench at those corners before CI. These are not CI's minutes. The same deck costs up to twice its CPU under CI's full load: `gain_0`
+The `gain` runs at ss and ff had the machine to themselves and give the same least bandwidth as
+`blocks` (0.7718 and 1.5153 MHz). These are not CI's minutes. The same deck costs up to twice its CPU under CI's full load: `gain_0`
 of `blocks` at tt took 43.9 CPU seconds in the CI run of commit 711b2d9 and 18.9 s alone, so the
 per-core throughput falls as every core is busy. The figures of a bench are the same either way.
 
@@ -461,7 +461,7 @@ Four faults are planted by patches in `tests/faults/`: a band-search sign slip (
 mirror slip that halves Icp (`gain_bandwidth_low`), a bank switch slip in the schematic and the
 drawing alike (bank_monotonic) and a missing via in the drawn ring, which LVS must find
 (`signoff/ring.toml`). The pump mirror fault is judged on the `gain` bench, which runs only the
-pump, the filter and the ring's gain in three bands (1.5 to 2.1 CPU minutes a corner) and prints
+pump, the filter and the ring's gain in three bands (0.9 to 1.5 CPU minutes a corner) and prints
 the same least bandwidth as `blocks`, so that the fault does not rerun `blocks`. Under the fault
 the least bandwidth fell to 0.62, 0.43 and 0.82 MHz at tt, ss and ff, against 1.16, 0.77 and
 1.52 MHz clean (the fault's own runs in `signoff run --only faults` on the tree of the commit that
