@@ -628,7 +628,8 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   −25.8 ps in the split run that the bench judges, a difference of about 30 ps whose cause is
   open (README, the whole transistor settling). ``make supply`` on the same cells ran the whole
   transistor IP with the drawn ring for 3.4 µs from a locked start, and the loop recovered in
-  place from a 50 mV supply step (51.8 ps 2 µs after it), though ``wide`` stayed high for 13
+  place from a 50 mV supply step (52.4 ps 2 µs after it, in the run on the tree that puts the
+  loop bench in fewer runs), though ``wide`` stayed high for 13
   cycles, which the logic reads as lost lock (finding 44).
 - Finding 24 (equal hops): the extraction's eight nodes carry 34.29 to 34.82 fF, and the ring's
   spacing with mismatch off is 2.03 ps at tt at the outputs, against the plan's about 1 ps

@@ -159,11 +159,12 @@ by up to 4.8 mV across the release against the plan's 0.5 mV, and the held ring 
 frequency steps by −1.2 to −1.6 % for a 50 mV supply step at fixed vctrl, against the plan's 0.2 %,
 because its starving devices run in triode (finding 35). `make supply` makes that step while locked
 at N = 16 at tt on the whole transistor IP, 1.2 µs into a run started in lock as the loop bench's
-locked cycles are. On these cells with the drawn ring's extraction it locked in band 6 at 0.845 V,
-and took 53.6 CPU minutes on one core. The phase error went from −31.3 ps before the step to
-+965.4 ps after it, `wide` was high for 13 consecutive reference cycles, which the logic reads as
-lost lock, the error was 51.8 ps 2 µs after the step, inside the plan's 100 ps, and vctrl rose by
-6.6 mV. On the ring's schematic the same run had given +1036 ps, 15 cycles and 47 ps. The crossings of supply, temperature and passives (`make crossings`, run on these cells with
+locked cycles are. On the tree of the commit that puts the loop bench in fewer runs, with the drawn
+ring's merged extraction, it locked in band 6 at 0.8446 V with the reference at 49.9776 MHz, and
+took 35.4 CPU minutes on one core. The phase error went from −31.7 ps before the step to
++962.4 ps after it, `wide` was high for 13 consecutive reference cycles, which the logic reads as
+lost lock, the error was 52.4 ps 2 µs after the step, inside the plan's 100 ps, and vctrl rose by
+6.5 mV. On the ring's schematic the same run had given +1036 ps, 15 cycles and 47 ps. The crossings of supply, temperature and passives (`make crossings`, run on these cells with
 the merged extraction) are in `doc/crossings.rst`: every block passes its own limits there, but
 band 0 at vmid at ss, 1.71 V and −40 °C reads 791.2 MHz, under the 800 MHz that `ring_fmax` asks at
 ss, and is listed as `fmax_margin`.
