@@ -610,11 +610,11 @@ place, which are the next work, and have no covering run yet.
        obvious sign.
      - moderate
      - Start within about 10 ps of the lock point and print every cycle's error.
-     - ``loop`` at every corner: the first cycle's error is +9.8, +9.3 and +6.4 ps at tt, ss and
-       ff, for a planned +10 ps, with the reference at 16 times the ring's settled rate
-       (``signoff sim`` runs on commit c61059e). The sign check asks that the detector's net pulse
-       follow the error at a slope of at least 0.5 (1.05, 1.04 and 1.17), with every cycle beyond
-       20 ps of the right sign.
+     - ``loop`` at every corner: the first cycle's error is +9.8, +9.3 and +7.9 ps at tt, ss and
+       ff, for a planned +10 ps, with the reference at 16 times the ring's settled rate (whole CI
+       run of commit f8b057f). The sign check asks that the detector's net pulse follow the error
+       at a slope of at least 0.5 (1.05, 1.04 and 1.19), with every cycle beyond 20 ps of the
+       right sign.
 
 The runs below cover earlier findings that needed the drawn ring in the loop.
 
@@ -625,7 +625,7 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   commit 5a7504a with the drawn ring's merged extraction asserted lock 2.52 µs after the 2 ns step
   at tt and 2.72 µs after it at ss, and held it to the end of its 5 µs (136.7 and 111.4 CPU
   minutes). Its phase error settled at −50.4 ps at tt and −54.5 ps at ss, against −20.0 and
-  −25.8 ps in the split run that the bench judges, a difference of about 30 ps whose cause is
+  −25.8 ps in the split run that the bench judges (−19.8 and −25.8 ps in CI), a difference of about 30 ps whose cause is
   open (README, the whole transistor settling). ``make supply`` on the same cells ran the whole
   transistor IP with the drawn ring for 3.4 µs from a locked start, and the loop recovered in
   place from a 50 mV supply step (52.4 ps 2 µs after it, in the run on the tree that puts the
@@ -638,11 +638,11 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   at ss).
 - Finding 27 (CPU): the whole CI run of commit 711b2d9 took 2270 s and 239.5 CPU minutes, with
   ``blocks`` at 11.9 to 15.5 and ``loop`` at 18.7 to 26.2 CPU minutes a corner. The pump mirror
-  fault now reruns the ``gain`` bench (0.9 to 1.5 CPU minutes a corner) rather than ``blocks``,
-  the locked cycles take two runs and the band search two, and ``signoff sim`` runs then gave
-  ``tuning`` 6.9 to 9.2, ``blocks`` 6.9 to 9.1 and ``loop`` 8.3 to 13.9 CPU minutes a corner.
-  Under CI's full load a deck costs up to twice its CPU alone, so the caps stay listed as
-  ``cpu_caps`` until a CI run shows them met (README, section CPU and time).
+  fault now reruns the ``gain`` bench (0.9 to 1.6 CPU minutes a corner) rather than ``blocks``,
+  the locked cycles take two runs and the band search two. The whole CI run of commit f8b057f then
+  took 1366 s and 143.9 CPU minutes, with ``tuning`` at 6.7 to 9.7, ``blocks`` at 8.7 to 11.1 and
+  ``loop`` at 9.2 to 13.9 CPU minutes a corner. ``blocks`` at ff is over its cap of 10 and is
+  listed as ``cpu_caps`` (README, section CPU and time).
 - Finding 28 (vtoi's white noise): ``blocks`` on the extraction gives the jitter estimate at 11.26,
   12.72 and 8.48 ps at tt, ss and ff, of which vtoi 10.39, 11.60 and 7.74 ps. The row stays pending
   at ss.

@@ -1202,7 +1202,7 @@ Locked cycles far from lock
     now two runs at the fit's vctrl: the first reads the settled frequency, the first fb edge and
     the reference buffer, and the second is the same circuit up to its first reference edge, with
     the reference at 16 ring periods of that frequency. The first cycle's error is then +9.8, +9.3
-    and +6.4 ps at tt, ss and ff, and the reference runs 0.04 to 0.19 % from 50 MHz.
+    and +7.9 ps at tt, ss and ff in CI, and the reference runs 0.04 to 0.19 % from 50 MHz.
 
 Phase spacing at ss on the extracted ring
     On signoff's own extraction the spacing bench at ss gave a worst sample of 10.99 ps (sample 5,
@@ -1249,7 +1249,9 @@ CI over its CPU caps with the drawn ring
     ``blocks`` but moves the jitter estimate by up to 0.78 ps at tt, because the kicks then land
     at other ring phases, and the pump ripple runs did not hold their figures at a 50 ps step, so
     neither was taken. A deck under CI's full load also costs up to twice its CPU alone (43.9
-    against 18.9 s for the same run), which ``signoff sim`` runs do not show.
+    against 18.9 s for the same run), which ``signoff sim`` runs do not show. The whole CI run of
+    commit f8b057f took 1366 s and 143.9 CPU minutes, with ``blocks`` still 1.1 CPU minutes over
+    its cap at ff (11.13).
 
 Extraction order moved the loop's figures
     Magic writes the merged extraction's elements in a new order on every run. Two builds of the

@@ -116,12 +116,12 @@ of this tree, and the logic bench and flow rows the runs of those benches on com
 | held ring node farthest from its rail, share of vdd | 58.4 % | 56.8 % | 62.0 % | plan ≤ 10 % (unmet) | `blocks`, extracted |
 | ring frequency step for a 50 mV supply step in 1 ns, band 16 at fixed vctrl = vmid | −1.41 % | −1.62 % | −1.19 % | plan ≤ 0.2 % (unmet) | `blocks`, extracted |
 | power in band 16 at vmid: ring / vtoi / bias / phase buffers (mW) | 4.42 / 1.91 / 0.13 / 3.74 | 3.21 / 1.41 / 0.10 / 2.57 | 6.19 / 2.54 / 0.18 / 5.53 | plan at tt: ring ≤ 5.2, vtoi and bias ≤ 1.8 (unmet) | `blocks`, extracted |
-| split settling, N = 12, 2 ns step: detector asserted | 2.60 µs | 3.32 µs | 2.32 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
+| split settling, N = 12, 2 ns step: detector asserted | 2.58 µs | 3.32 µs | 2.32 µs | | `loop`, behavioural ring with transistor pump, PFD, filter, vtoi and bias |
 | the model on the same step: difference | 7.4 % | 9.0 % | 6.3 % | ≤ 20 % | `loop`, model against the split run |
 | pump and PFD offset over the window, nominal | 2.9 ps | 4.6 ps | 2.5 ps | | `loop`, schematic |
-| static phase error (nominal offsets and the split run's settled error) | 20.0 ps | 25.8 ps | 12.6 ps | ≤ 80 ps at ss | `loop`, schematic |
+| static phase error (nominal offsets and the split run's settled error) | 19.8 ps | 25.8 ps | 12.6 ps | ≤ 80 ps at ss | `loop`, schematic |
 | static phase error under mismatch, worst of 30 samples | | 35.13 ps | | ≤ 80 ps | `offset`, schematic |
-| ten cycles at N = 16 from lock: counts, first / last cycle's error, slope of the net pulse | 16, +9.8 / −26.0 ps, 1.05 | 16, +9.3 / −79.9 ps, 1.04 | 16, +6.4 / −6.9 ps, 1.17 | | `loop`, whole transistor IP, extracted |
+| ten cycles at N = 16 from lock: counts, first / last cycle's error, slope of the net pulse | 16, +9.8 / −26.0 ps, 1.05 | 16, +9.3 / −79.9 ps, 1.04 | 16, +7.9 / −9.9 ps, 1.19 | | `loop`, whole transistor IP, extracted |
 | power in lock at 16 times the reference | 12.5 mW | 10.5 mW | 15.3 mW | ≤ 14 mW at tt | `loop`, whole transistor IP, extracted |
 | spacing error, worst of 20 fixed-seed samples (sigma) | 6.41 ps (1.34) | 9.19 ps (1.99) | 4.77 ps (0.99) | ≤ 10 ps | `ring`, signoff's own extraction |
 | the same at the ring nodes | 5.05 ps (0.92) | 6.37 ps (1.22) | 3.85 ps (0.67) | | same |
@@ -131,9 +131,9 @@ of this tree, and the logic bench and flow rows the runs of those benches on com
 | logic routed, worst setup / hold slack (ns), slow and fast Liberty corners, 5 % derate | 0.79 / 0.086 | | | ≥ 0 / ≥ 0 | `flow`, the flow's extraction of the routed logic |
 
 The `ring` run at ss was made in a second working tree holding the same cells and benches. The
-rows of the `loop` bench come from `signoff sim` runs of that bench at each corner on commit
-c61059e, which put its ten locked cycles in two runs and its band search in two; its other figures
-and those of the other benches did not change with that commit. The static phase error row
+rows of the `loop` bench come from the whole CI run of commit f8b057f, which holds the benches and
+cells of this commit, with the ten locked cycles in two runs and the band search in two; the figures
+of the other benches in that run are those of the table. The static phase error row
 (≤ 80 ps, judged at ss) takes the worst of the nominal offsets and the split run's settled error,
 which at ss was −25.8 ps. The offset under mismatch has its own row, judged on each of 30
 fixed-seed samples of the `offset` bench at ss (`doc/failures.rst`, "Static phase error under
@@ -141,7 +141,7 @@ mismatch at ss"); its cells did not change with the drawn ring.
 
 The ten locked cycles at N = 16 start within about 10 ps of lock (`doc/failures.rst`, "Locked
 cycles far from lock"). After the first cycle the error falls by about 10 ps a cycle at ss, 4 ps
-at tt and 1.5 ps at ff, although the reference runs at 16 times the ring's own settled rate. The
+at tt and 2 ps at ff, although the reference runs at 16 times the ring's own settled rate. The
 fall has the sign of the whole transistor IP's static phase error (about −50 ps at tt and ss,
 below), toward which the loop pulls. Every cycle counts 16 ring edges, and the detector's net pulse
 follows the error at a slope near 1.
@@ -179,7 +179,7 @@ have not changed since, at tt and at ss (`python3 benches/characterise.py settle
 | band, detector asserted after the step | 14, 2.52 µs | 7, 2.72 µs |
 | fb against N·fref over the last microsecond | −8.0 ppm | +23.6 ppm |
 | settled phase error (tail fit over the last 3 µs), mean of the last microsecond | −50.4 ps, −57.9 ps | −54.5 ps, −31.4 ps |
-| split run at the same corner (`loop` bench) | −20.0 ps | −25.8 ps |
+| split run at the same corner (`loop` bench) | −19.8 ps | −25.8 ps |
 | CPU minutes on one core | 136.7 | 111.4 |
 
 The detector held lock to the end of both runs. The settled errors above were read from the runs'
@@ -282,7 +282,21 @@ now sorts them by nets and values. `signoff sim` runs of one bench at one corner
 | `loop` | 10.8 | 8.3 | 13.9 | 16 |
 
 The `gain` runs at ss and ff had the machine to themselves and give the same least bandwidth as
-`blocks` (0.7718 and 1.5153 MHz). These are not CI's minutes. The same deck costs up to twice its CPU under CI's full load: `gain_0`
+`blocks` (0.7718 and 1.5153 MHz). The whole CI run of commit f8b057f, which holds the benches and cells of this commit (fresh clone
+beside `../shared`, empty HOME, 8 cores), was green in 1366 s and 143.9 CPU minutes, inside the
+plan's 35 minutes and about 180 CPU minutes. Its benches took:
+
+| bench, CPU minutes in CI | tt | ss | ff | plan's cap |
+|---|---|---|---|---|
+| `tuning` | 8.0 | 6.7 | 9.7 | 14 |
+| `gain` | 1.4 | 1.1 | 1.6 | (none) |
+| `blocks` | 9.7 | 8.7 | 11.1 | 10 (over at ff) |
+| `loop` | 11.8 | 9.2 | 13.9 | 16 |
+| `bank` | 1.0 | 0.8 | 0.9 | (none) |
+
+`flow` took 6.3 and `logic` 0.4 CPU minutes, and the three faults of `signoff/laoquad.toml` 85 s of
+wall time. `blocks` at ff is 1.1 CPU minutes over its cap and is listed as `cpu_caps`. The
+`signoff sim` runs above are not CI's minutes. The same deck costs up to twice its CPU under CI's full load: `gain_0`
 of `blocks` at tt took 43.9 CPU seconds in the CI run of commit 711b2d9 and 18.9 s alone, so the
 per-core throughput falls as every core is busy. The figures of a bench are the same either way.
 
