@@ -1,9 +1,11 @@
 """Running the project's ngspice decks, under signoff or by hand while designing."""
 
+import fcntl
 import os
 import re
 import string
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -41,6 +43,86 @@ def _section(path, name):
 
 class SimulationError(RuntimeError):
     pass
+
+
+# signoff runs several benches side by side, one core each, and a bench runs several decks at once,
+# so the decks of all benches could number three times the cores. The CPU time of a deck grows with
+# that load: blocks at ff took 7.24 CPU minutes in a signoff sim run of commit d2cebc9's tree alone
+# on the machine, and 9.47 and 11.13 in the whole CI runs of commits d2cebc9 and f8b057f, and 1, 8,
+# 16 and 40 copies of one divider deck at once took 8.14, 8.20, 8.76 and 9.68 CPU seconds each on
+# 8 cores. So every ngspice run of the project's benches takes one of as many slots as the machine
+# gives this process cores before it starts, in the order in which the runs asked. A slot and a
+# place in the queue are file locks, which the kernel frees when their holder ends, however it ends.
+SLOTS = ROOT / "build" / "cores"
+
+
+class CoreSlot:
+    """One of `count` slots in `folder` while the block runs. A waiter holds a ticket, named by the
+    system's monotonic clock when it asked, and takes a free slot once no live ticket is older;
+    it looks every `poll` seconds."""
+
+    def __init__(self, count=None, folder=SLOTS, poll=0.2):
+        self.count = len(os.sched_getaffinity(0)) if count is None else count
+        if self.count < 1:
+            raise ValueError("a slot pool needs at least one slot")
+        self.folder = Path(folder)
+        self.tickets = self.folder / "tickets"
+        self.poll = poll
+        self.handle = None
+        self.index = None
+
+    def __enter__(self):
+        self.tickets.mkdir(parents=True, exist_ok=True)
+        # tickets are named under a lock, so their names sort in the order the runs asked, and are
+        # locked before they are moved into the queue, where a waiter takes an unlocked one for dead
+        with open(self.folder / "queue.lock", "a") as queue:
+            fcntl.flock(queue, fcntl.LOCK_EX)
+            name = f"{time.monotonic_ns():020d}_{os.getpid()}_{threading.get_ident()}"
+            ticket = open(self.folder / f"new_{name}", "w")
+            fcntl.flock(ticket, fcntl.LOCK_EX)
+            path = self.tickets / name
+            os.rename(self.folder / f"new_{name}", path)
+        try:
+            while self.handle is None:
+                if self._first() == path.name:
+                    self._take()
+                if self.handle is None:
+                    time.sleep(self.poll)
+        finally:
+            path.unlink(missing_ok=True)
+            ticket.close()
+        return self
+
+    def _first(self):
+        """The oldest live ticket's name; a ticket whose holder has ended is removed."""
+        for name in sorted(os.listdir(self.tickets)):
+            try:
+                handle = open(self.tickets / name, "a")
+            except FileNotFoundError:
+                continue
+            with handle:
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    return name
+                (self.tickets / name).unlink(missing_ok=True)
+        return None
+
+    def _take(self):
+        for index in range(self.count):
+            handle = open(self.folder / f"slot{index}.lock", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            self.handle, self.index = handle, index
+            return
+
+    def __exit__(self, *_):
+        handle, self.handle = self.handle, None
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 # the drawn ring enters hand runs as Magic's merged extraction, as it enters the models configuration
@@ -119,14 +201,17 @@ class Context:
         environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
         if "SIGNOFF_HEADER" not in os.environ:
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        began = time.monotonic()
-        with open(log, "w") as out:
+        queued = time.monotonic()
+        with CoreSlot(), open(log, "w") as out:
+            began = time.monotonic()
             process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder, env=environment)
             _, status, usage = os.wait4(process.pid, 0)
+            ended = time.monotonic()
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         # one line a run, for finding a bench's longest runs and its serial tail
         with open(self.folder / "runs.txt", "a") as out:
-            out.write(f"{name} cpu_s={self.cpu[name]:.1f} began_s={began - STARTED:.1f} wall_s={time.monotonic() - began:.1f}\n")
+            out.write(f"{name} cpu_s={self.cpu[name]:.1f} began_s={began - STARTED:.1f} wall_s={ended - began:.1f} "
+                      f"waited_s={began - queued:.1f}\n")
         code = os.waitstatus_to_exitcode(status)
         text = log.read_text(errors="replace")
         problems = errors(text)

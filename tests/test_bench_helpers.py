@@ -1,4 +1,5 @@
 import sys
+import time
 import types
 from pathlib import Path
 from types import SimpleNamespace
@@ -388,3 +389,96 @@ def test_loop_spread_refuses_a_missing_filter_value():
         characterise.loop_spread([100e-6], {"lpf_r_kohm": 20.0, "lpf_c1_pf": 60.0}, [0.8])
     with pytest.raises(ValueError):
         characterise.loop_spread([], LPF, [0.8])
+
+
+def test_core_slots_hold_at_most_their_count(tmp_path):
+    import threading
+
+    import spice
+
+    running, most, guard = [0], [0], threading.Lock()
+
+    def work():
+        with spice.CoreSlot(2, tmp_path, poll=0.005):
+            with guard:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.05)
+            with guard:
+                running[0] -= 1
+
+    threads = [threading.Thread(target=work) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+    assert running[0] == 0
+
+
+def test_core_slot_is_freed_when_its_holder_fails(tmp_path):
+    import spice
+
+    with pytest.raises(RuntimeError):
+        with spice.CoreSlot(1, tmp_path, poll=0.005):
+            raise RuntimeError("a run that failed")
+    began = time.monotonic()
+    with spice.CoreSlot(1, tmp_path, poll=0.005) as slot:
+        assert slot.index == 0
+    assert time.monotonic() - began < 1.0
+
+
+def test_core_slots_refuse_an_empty_pool(tmp_path):
+    import spice
+
+    with pytest.raises(ValueError):
+        spice.CoreSlot(0, tmp_path)
+
+
+def test_core_slots_go_in_the_order_asked(tmp_path):
+    import threading
+
+    import spice
+
+    order, guard = [], threading.Lock()
+
+    def work(label):
+        with spice.CoreSlot(1, tmp_path, poll=0.005):
+            with guard:
+                order.append(label)
+            time.sleep(0.02)
+
+    with spice.CoreSlot(1, tmp_path, poll=0.005):
+        threads = []
+        for label in range(5):
+            threads.append(threading.Thread(target=work, args=(label,)))
+            threads[-1].start()
+            # each waiter has its ticket before the next asks
+            deadline = time.monotonic() + 2
+            while len(list((tmp_path / "tickets").iterdir())) < label + 1 and time.monotonic() < deadline:
+                time.sleep(0.002)
+    for thread in threads:
+        thread.join()
+    assert order == [0, 1, 2, 3, 4]
+
+
+def test_core_slot_passes_a_dead_ticket(tmp_path):
+    import threading
+
+    import spice
+
+    # a ticket older than any, left by a waiter that ended without removing it
+    (tmp_path / "tickets").mkdir()
+    (tmp_path / "tickets" / ("0" * 20 + "_1_1")).write_text("")
+    taken = []
+
+    def work():
+        with spice.CoreSlot(1, tmp_path, poll=0.005) as slot:
+            taken.append(slot.index)
+
+    thread = threading.Thread(target=work, daemon=True)
+    thread.start()
+    thread.join(timeout=5)
+    assert not thread.is_alive(), "the waiter is still behind the dead ticket"
+    assert taken == [0]
+    assert list((tmp_path / "tickets").iterdir()) == []
