@@ -641,8 +641,11 @@ The runs below cover earlier findings that needed the drawn ring in the loop.
   fault now reruns the ``gain`` bench (0.9 to 1.6 CPU minutes a corner) rather than ``blocks``,
   the locked cycles take two runs and the band search two. The whole CI run of commit f8b057f then
   took 1366 s and 143.9 CPU minutes, with ``tuning`` at 6.7 to 9.7, ``blocks`` at 8.7 to 11.1 and
-  ``loop`` at 9.2 to 13.9 CPU minutes a corner. ``blocks`` at ff is over its cap of 10 and is
-  listed as ``cpu_caps`` (README, section CPU and time).
+  ``loop`` at 9.2 to 13.9 CPU minutes a corner, ``blocks`` at ff over its cap of 10; that of
+  commit d2cebc9 took 1273 s and 140.0 CPU minutes, with ``blocks`` at 7.2 to 9.5. Up to about
+  thirty ngspice runs of the benches shared the eight cores, which raised each run's CPU, so every
+  run now takes one of as many slots as the machine has cores, first come first served
+  (README, section CPU and time).
 - Finding 28 (vtoi's white noise): ``blocks`` on the extraction gives the jitter estimate at 11.26,
   12.72 and 8.48 ps at tt, ss and ff, of which vtoi 10.39, 11.60 and 7.74 ps. The row stays pending
   at ss.

@@ -1251,7 +1251,23 @@ CI over its CPU caps with the drawn ring
     neither was taken. A deck under CI's full load also costs up to twice its CPU alone (43.9
     against 18.9 s for the same run), which ``signoff sim`` runs do not show. The whole CI run of
     commit f8b057f took 1366 s and 143.9 CPU minutes, with ``blocks`` still 1.1 CPU minutes over
-    its cap at ff (11.13).
+    its cap at ff (11.13); that of commit d2cebc9 took 1273 s and 140.0 CPU minutes, with
+    ``blocks`` at 9.47 at ff, inside its cap by 5 %.
+
+    The cause of the load is the benches' own: signoff runs up to eight benches side by side, one
+    core each, and ``blocks`` runs six decks at once, ``tuning`` and ``gain`` three and ``loop``
+    two, so that up to about thirty ngspice runs shared the eight cores. ``blocks`` at ff took
+    7.28 CPU minutes in a ``signoff sim`` run of commit d2cebc9's tree alone on the machine, and
+    1, 8, 16 and 40 copies of one divider deck run at once took 8.14, 8.20, 8.76 and 9.68 CPU
+    seconds each: the cores themselves do not slow down when all eight are busy, but a core shared
+    by several runs does. Every ngspice run of the project's benches now takes one of as many
+    slots as the machine has cores, in the order in which the runs asked, before it starts
+    (``benches/spice.py``, ``CoreSlot``); a bench's decks and figures are unchanged.
+
+    Merging the supply-step run into ``gain_1`` of ``blocks`` (the middle band once more, stepped)
+    was tried and taken back: it saved 6 % of ``blocks`` at ff, but ``vmid`` is read over the
+    whole run, so the stepped supply moved it by 1.8 mV and every gain with it, and the step read
+    after band 0 instead of after the same band gave −1.455 % against −1.187 % at ff.
 
 Extraction order moved the loop's figures
     Magic writes the merged extraction's elements in a new order on every run. Two builds of the

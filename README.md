@@ -295,10 +295,21 @@ plan's 35 minutes and about 180 CPU minutes. Its benches took:
 | `bank` | 1.0 | 0.8 | 0.9 | (none) |
 
 `flow` took 6.3 and `logic` 0.4 CPU minutes, and the three faults of `signoff/laoquad.toml` 85 s of
-wall time. `blocks` at ff is 1.1 CPU minutes over its cap and is listed as `cpu_caps`. The
-`signoff sim` runs above are not CI's minutes. The same deck costs up to twice its CPU under CI's full load: `gain_0`
-of `blocks` at tt took 43.9 CPU seconds in the CI run of commit 711b2d9 and 18.9 s alone, so the
-per-core throughput falls as every core is busy. The figures of a bench are the same either way.
+wall time. `blocks` at ff was 1.1 CPU minutes over its cap. The whole CI run of commit d2cebc9
+(same conditions) was green in 1273 s and 140.0 CPU minutes, with `tuning` at 8.39, 6.89 and 9.93,
+`gain` 1.23, 0.92 and 1.63, `blocks` 8.18, 7.16 and 9.47, `loop` 10.95, 10.15 and 12.36 and `bank`
+0.75, 0.55 and 0.84 CPU minutes at tt, ss and ff: `blocks` at ff inside its cap by 5 %.
+
+The `signoff sim` runs above are not CI's minutes. The same deck cost up to twice its CPU under
+CI's full load: `gain_0` of `blocks` at tt took 43.9 CPU seconds in the CI run of commit 711b2d9
+and 18.9 s alone. The load was the benches' own: signoff runs up to eight benches side by side, one
+core each, and a bench runs up to six decks at once, so about thirty ngspice runs shared eight
+cores. Copies of one divider deck took 8.14, 8.20, 8.76 and 9.68 CPU seconds each with 1, 8, 16
+and 40 of them at once, so a busy core is no slower, a shared one is. Every ngspice run of the
+benches now takes one of as many slots as the machine has cores, first come first served
+(`CoreSlot` in `benches/spice.py`), and each run's line in its bench's `runs.txt` gives the seconds
+it waited. `blocks` at ff took 7.28 CPU minutes in a `signoff sim` run of commit d2cebc9's tree
+alone on the machine. The figures of a bench are the same either way.
 
 A six-cycle spacing deck took 16 to 28 % less CPU, but read the spacing 0.2 to 0.3 ps higher at tt
 and ss, because the ring is still settling over the shorter window, so the deck keeps its twelve
