@@ -648,6 +648,15 @@ def search_band(frequencies, target):
     """The logic's band search: MSB first, a bit stays set while the band runs faster than the
     target, then the result and its slower neighbour are compared and the nearer wins.
     frequencies: {code: Hz} for every code of the bank, code 0 the fastest."""
+    code = _descend(frequencies, target)
+    if code < max(frequencies) and abs(frequencies[code + 1] - target) < abs(frequencies[code] - target):
+        code += 1
+    return code
+
+
+def _descend(frequencies, target):
+    """search_band's descent over a bank that holds every code: the code whose bits stay set, MSB
+    first, while the band runs faster than the target."""
     if not isinstance(frequencies, dict) or not frequencies:
         raise ValueError("frequencies must map every code to Hz")
     top = max(frequencies)
@@ -660,8 +669,6 @@ def search_band(frequencies, target):
         if _number(frequencies[code | bit], f"code {code | bit}") > target:
             code |= bit
         bit >>= 1
-    if code < top and abs(frequencies[code + 1] - target) < abs(frequencies[code] - target):
-        code += 1
     return code
 
 
@@ -770,13 +777,9 @@ def bank_filled(frequencies, top):
 
 
 def deciding_codes(frequencies, target):
-    """The codes on which search_band decides over a monotonic bank: the last code that runs faster
-    than the target (0 where none does) and the next one, which the search compares with it."""
-    if not isinstance(frequencies, dict) or not frequencies:
-        raise ValueError("frequencies must map every code to Hz")
-    target = _number(target, "target")
-    faster = [code for code in frequencies if _number(frequencies[code], f"code {code}") > target]
-    last = max(faster, default=0)
+    """The codes on which search_band decides: where its descent ends and the next code, which it
+    compares with that one (the descent's code alone at the bank's top)."""
+    last = _descend(frequencies, target)
     return [last, last + 1] if last < max(frequencies) else [last]
 
 
