@@ -425,7 +425,8 @@ def blocks(arguments):
 
     # drift at fixed band and vctrl over temperature; the corner's own temperature is read above
     drift = {temp: read_stepped(bench, f"drift_t{temp}", [MIDDLE_CODE])[MIDDLE_CODE] for temp in drift_runs}
-    drift |= {temp: start_run_frequency(bench, temp) for temp in others if temp not in drift_runs}
+    starts = {temp: read_ring_start(bench, temp, results[f"ring_start_{temperature_label(temp)}"]) for temp in start_ends}
+    drift |= {temp: starts[temp]["drift_hz"] for temp in others if temp not in drift_runs}
     drift[context.temp] = curves[1][MIDDLE_CODE]
     centre = drift[min(drift, key=lambda temp: abs(temp - 27))]
     drift_pct = {temp: 100 * (drift[temp] / centre - 1) for temp in sorted(drift)}
@@ -454,7 +455,6 @@ def blocks(arguments):
         print(f"vtoi_bypass_off_{temperature_label(temp)}_ns = {figures['bypass_off_ns']:.2f}")
     print(f"vtoi_settle_max_ns = {max(figures['vtoi_settle_ns'] for figures in [vtoi, *vtoi_ends]):.2f}")
     print(f"preset_settle_ns = {preset['preset_settle_ns']:.2f}")
-    starts = {temp: read_ring_start(bench, temp, results[f"ring_start_{temperature_label(temp)}"]) for temp in start_ends}
     for temp, found in starts.items():
         label = temperature_label(temp)
         print(f"ring_start_{label}_ns = {found['start_s'] * 1e9:.2f}")
@@ -546,18 +546,18 @@ def drift_window(release, stop):
     return window
 
 
-def start_run_frequency(bench, temp):
-    """The middle band's frequency in a ring_start run, read on p0 as a drift run reads it, over
-    the same window after the release. After its en_ring pulse this run reads up to 70 ppm
+def start_run_frequency(wave, vdd):
+    """The middle band's frequency in a ring_start run's waves, read on p0 as a drift run reads
+    it, over the same window after the release. After its en_ring pulse this run reads up to 70 ppm
     faster than a drift run of its own."""
-    wave = vectors(bench.file(f"ring_start_{temperature_label(temp)}.txt"))
-    edges = measure.crossings(wave["time"], wave["v(p0)"], bench.context.vdd / 2)
+    edges = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2)
     start, stop = drift_window(START_RELEASE, START_RELEASE + START_LENGTH)
     return measure.slot_frequencies(edges, [start], [stop])[0]
 
 
 def read_ring_start(bench, temp, figures):
-    """Start time after release, final frequency and held ring current of one ring_start run."""
+    """Start time after release, final frequency, the middle band's frequency in a drift run's
+    window and held ring current of one ring_start run."""
     wave = vectors(bench.file(f"ring_start_{temperature_label(temp)}.txt"))
     for name in ("ring_held_ua", "dummy_ua", "vpg_held", "vng_held", "fixed_gate_step_mv", *(f"held_{node}" for node in RING_NODES)):
         if name not in figures:
@@ -568,7 +568,7 @@ def read_ring_start(bench, temp, figures):
         raise SimulationError(f"ring_start at {temp} C: vpg {figures['vpg_held']:.3f} V and vng "
                               f"{figures['vng_held']:.3f} V while held, not at the rails")
     start, final = measure.ring_start(wave["time"], wave["v(n0)"], wave["v(n4)"], vdd / 2, START_RELEASE)
-    return {"start_s": start, "final_hz": final, "held_a": figures["ring_held_ua"] * 1e-6,
+    return {"start_s": start, "final_hz": final, "drift_hz": start_run_frequency(wave, vdd), "held_a": figures["ring_held_ua"] * 1e-6,
             "gate_step_mv": figures["fixed_gate_step_mv"], "held_node_pct": held_node_pct(figures, vdd),
             "dummy_a": figures["dummy_ua"] * 1e-6}
 

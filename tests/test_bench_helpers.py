@@ -2,7 +2,6 @@ import sys
 import time
 import types
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -341,23 +340,19 @@ def write_start_run(path, window_hz, other_hz, columns=("v(n0)", "v(n4)", "v(p0)
     path.write_text("\n".join(rows) + "\n")
 
 
-def start_bench(folder):
-    return SimpleNamespace(context=SimpleNamespace(vdd=1.8), file=lambda name: folder / name)
-
-
 def test_start_run_frequency_reads_p0_in_the_drift_window(tmp_path):
     write_start_run(tmp_path / "ring_start_125c.txt", 700e6, 350e6)
-    assert characterise.start_run_frequency(start_bench(tmp_path), 125) == pytest.approx(700e6, rel=1e-4)
+    assert characterise.start_run_frequency(characterise.vectors(tmp_path / "ring_start_125c.txt"), 1.8) == pytest.approx(700e6, rel=1e-4)
     write_start_run(tmp_path / "ring_start_m40c.txt", 350e6, 700e6)
-    assert characterise.start_run_frequency(start_bench(tmp_path), -40) == pytest.approx(350e6, rel=1e-4)
+    assert characterise.start_run_frequency(characterise.vectors(tmp_path / "ring_start_m40c.txt"), 1.8) == pytest.approx(350e6, rel=1e-4)
 
 
 def test_start_run_frequency_needs_p0(tmp_path):
     write_start_run(tmp_path / "ring_start_125c.txt", 700e6, 350e6, columns=("v(n0)", "v(n4)"))
     with pytest.raises(KeyError):
-        characterise.start_run_frequency(start_bench(tmp_path), 125)
+        characterise.start_run_frequency(characterise.vectors(tmp_path / "ring_start_125c.txt"), 1.8)
     with pytest.raises(FileNotFoundError):
-        characterise.start_run_frequency(start_bench(tmp_path), 27)
+        characterise.start_run_frequency(characterise.vectors(tmp_path / "ring_start_27c.txt"), 1.8)
 
 
 LPF = {"lpf_r_kohm": 20.0, "lpf_c1_pf": 60.0, "lpf_c2_pf": 4.0}
