@@ -96,8 +96,9 @@ class CoreSlot:
     def _first(self):
         """The oldest live ticket's name; a ticket whose holder has ended is removed."""
         for name in sorted(os.listdir(self.tickets)):
+            # opened for reading, so that a ticket removed since the listing is not made again
             try:
-                handle = open(self.tickets / name, "a")
+                handle = open(self.tickets / name)
             except FileNotFoundError:
                 continue
             with handle:
