@@ -311,6 +311,23 @@ benches now takes one of as many slots as the machine has cores, first come firs
 it waited. `blocks` at ff took 7.28 CPU minutes in a `signoff sim` run of commit d2cebc9's tree
 alone on the machine. The figures of a bench are the same either way.
 
+The whole CI run of commit 013d89d, the first with the queue (fresh clone beside `../shared`,
+empty HOME, 8 cores), was green in 1123 s of wall time and 119.6 CPU minutes (`ci time: 1122.79 s
+wall, 7073.42 s user, 101.15 s system`), inside the plan's 35 minutes and about 180 CPU minutes.
+No run waited more than 100 s for a core. The static phase error, lock times, power and jitter
+estimate were those of commit d2cebc9's run to the printed digit. Its benches took:
+
+| bench, CPU minutes in CI | tt | ss | ff | plan's cap |
+|---|---|---|---|---|
+| `tuning` | 6.77 | 5.88 | 8.30 | 14 |
+| `gain` | 1.10 | 0.82 | 1.38 | (none) |
+| `blocks` | 6.73 | 5.93 | 8.37 | 10 |
+| `loop` | 9.49 | 8.03 | 11.30 | 16 |
+| `bank` | 0.58 | 0.42 | 0.82 | (none) |
+
+At about 120 CPU minutes, a 2-core machine would need about 60 minutes of simulation, plus the
+serial tail of the loop bench; CI has not been run on one with the queue.
+
 A six-cycle spacing deck took 16 to 28 % less CPU, but read the spacing 0.2 to 0.3 ps higher at tt
 and ss, because the ring is still settling over the shorter window, so the deck keeps its twelve
 cycles.
