@@ -91,7 +91,9 @@ The table gives `signoff sim` runs of one bench at one corner on the tree of the
 the drawn ring into the loop, several benches at a time on 8 cores. A source marked "extracted" has
 the ring from its extracted layout and the other blocks from their schematics. The `offset` row
 gives its 30 samples at ss in the whole CI run of commit 84302d2, whose pump, PFD and bias are those
-of this tree, and the logic bench and flow rows the runs of those benches on commit cd3672d.
+of this tree, and the logic bench and flow rows the runs of those benches on commit cd3672d. Figures
+over the window, or at its ends, take vctrl from 0.50 to 1.20 V, the window that the plan sets
+for the pump's compliance at 1.71 V (Laoquad architecture, section Frequency plan and loop).
 
 | figure | tt | ss | ff | row or plan | run, source |
 |---|---|---|---|---|---|
