@@ -330,6 +330,22 @@ estimate were those of commit d2cebc9's run to the printed digit. Its benches to
 At about 120 CPU minutes, a 2-core machine would need about 60 minutes of simulation, plus the
 serial tail of the loop bench; CI has not been run on one with the queue.
 
+The whole CI run of commit 6fb30bb, whose benches and cells are those of commit 013d89d, on a
+second machine (fresh clone beside `../shared`, empty HOME, 8 cores), was green in 1940 s and
+190.8 CPU minutes (`ci time: 1939.87 s wall, 11278.84 s user, 170.21 s system`): inside the plan's
+35 minutes, over its about 180 CPU minutes, and over the caps of `blocks` and `loop` at ff. Its
+benches took 1.3 to 2.0 times their CPU in the run of commit 013d89d, and one run waited 149.6 s
+for a core. The static phase error, its worst under mismatch, power, bandwidth, peaking, cold
+start and jitter estimate were those of the results table. Its benches took:
+
+| bench, CPU minutes in CI | tt | ss | ff | plan's cap |
+|---|---|---|---|---|
+| `tuning` | 10.48 | 8.75 | 12.82 | 14 |
+| `gain` | 2.18 | 1.83 | 2.11 | (none) |
+| `blocks` | 9.86 | 8.32 | 10.81 | 10 (over at ff) |
+| `loop` | 15.72 | 14.79 | 19.38 | 16 (over at ff) |
+| `bank` | 0.90 | 0.70 | 1.01 | (none) |
+
 A six-cycle spacing deck took 16 to 28 % less CPU, but read the spacing 0.2 to 0.3 ps higher at tt
 and ss, because the ring is still settling over the shorter window, so the deck keeps its twelve
 cycles.
