@@ -334,7 +334,7 @@ The whole CI run of commit 6fb30bb, whose benches and cells are those of commit 
 second machine (fresh clone beside `../shared`, empty HOME, 8 cores), was green in 1940 s and
 190.8 CPU minutes (`ci time: 1939.87 s wall, 11278.84 s user, 170.21 s system`): inside the plan's
 35 minutes, over its about 180 CPU minutes, and over the caps of `blocks` and `loop` at ff. Its
-benches took 1.3 to 2.0 times their CPU in the run of commit 013d89d, and one run waited 149.6 s
+benches took 1.2 to 2.2 times their CPU in the run of commit 013d89d, and one run waited 149.6 s
 for a core. The static phase error, its worst under mismatch, power, bandwidth, peaking, cold
 start and jitter estimate were those of the results table. Its benches took:
 
